@@ -1,14 +1,19 @@
-.subckt bp_core vdd vss vin vcm vtn bp
+.subckt bp_core vdd vss vin vcm vtn bp fb
 
 * damping follower and gyrator
+* fb is g1's inverting input, tied to bp by the channel, so that a bench can open the loop here
 * q3 = g2/g1 = 13/5 with c1 = c2, and the peak gain is one whatever the ratio
-xg1 vdd vss vin bp bp vtn ota_g1
+xg1 vdd vss vin fb bp vtn ota_g1
 xg2 vdd vss vcm bp x vtn ota
 xg3 vdd vss x vcm bp vtn ota
 
 * estimated wiring to the capacitor array
 xwbp bp vss cparasitic c=60f
 xwx x vss cparasitic c=60f
+
+* lead for the mirrors' lag: g r at the centre cancels the phase of g2 and g3
+xrl1 x rl vss rppd w=0.5u l=582u
+xrl2 rl xc vss rppd w=0.5u l=582u
 
 * c1 and c2, 12 units of 1 pf each
 * 12 pf rather than 23 pf: long pairs and degeneration diodes give about half the gm of the weak-inversion estimate
@@ -24,16 +29,16 @@ xc1_9 bp vss cap_cmim w=25.8u l=25.8u
 xc1_10 bp vss cap_cmim w=25.8u l=25.8u
 xc1_11 bp vss cap_cmim w=25.8u l=25.8u
 xc1_12 bp vss cap_cmim w=25.8u l=25.8u
-xc2_1 x vss cap_cmim w=25.8u l=25.8u
-xc2_2 x vss cap_cmim w=25.8u l=25.8u
-xc2_3 x vss cap_cmim w=25.8u l=25.8u
-xc2_4 x vss cap_cmim w=25.8u l=25.8u
-xc2_5 x vss cap_cmim w=25.8u l=25.8u
-xc2_6 x vss cap_cmim w=25.8u l=25.8u
-xc2_7 x vss cap_cmim w=25.8u l=25.8u
-xc2_8 x vss cap_cmim w=25.8u l=25.8u
-xc2_9 x vss cap_cmim w=25.8u l=25.8u
-xc2_10 x vss cap_cmim w=25.8u l=25.8u
-xc2_11 x vss cap_cmim w=25.8u l=25.8u
-xc2_12 x vss cap_cmim w=25.8u l=25.8u
+xc2_1 xc vss cap_cmim w=25.8u l=25.8u
+xc2_2 xc vss cap_cmim w=25.8u l=25.8u
+xc2_3 xc vss cap_cmim w=25.8u l=25.8u
+xc2_4 xc vss cap_cmim w=25.8u l=25.8u
+xc2_5 xc vss cap_cmim w=25.8u l=25.8u
+xc2_6 xc vss cap_cmim w=25.8u l=25.8u
+xc2_7 xc vss cap_cmim w=25.8u l=25.8u
+xc2_8 xc vss cap_cmim w=25.8u l=25.8u
+xc2_9 xc vss cap_cmim w=25.8u l=25.8u
+xc2_10 xc vss cap_cmim w=25.8u l=25.8u
+xc2_11 xc vss cap_cmim w=25.8u l=25.8u
+xc2_12 xc vss cap_cmim w=25.8u l=25.8u
 .ends bp_core

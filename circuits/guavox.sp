@@ -2,8 +2,8 @@
 
 xref vdd vss vbp bmref
 xdac vdd vss vbp b0 b1 b2 b3 b4 b5 vtn dac6
-xbp vdd vss vin vcm vtn bp bp_core
-xlp vdd vss vin vtn lp lowpass
+xbp vdd vss vin vcm vtn bp bp bp_core
+xlp vdd vss vin vtn lp lp lowpass
 
 * estimated wiring of the two bias nets across the channel
 xwvbp vbp vss cparasitic c=40f

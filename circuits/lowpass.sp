@@ -1,6 +1,6 @@
-.subckt lowpass vdd vss vin vtn lp
+.subckt lowpass vdd vss vin vtn lp fb
 
-xg vdd vss vin lp lp vtn ota
+xg vdd vss vin fb lp vtn ota
 xwlp lp vss cparasitic c=60f
 
 * c3 equals c1, so the corner sits at the bandpass centre
