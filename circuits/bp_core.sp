@@ -7,10 +7,6 @@ xg1 vdd vss vin fb bp vtn ota_g1
 xg2 vdd vss vcm bp x vtn ota
 xg3 vdd vss x vcm bp vtn ota
 
-* estimated wiring to the capacitor array
-xwbp bp vss cparasitic c=60f
-xwx x vss cparasitic c=60f
-
 * lead for the mirrors' lag: g r at the centre cancels the phase of g2 and g3
 xrl1 x rl vss rppd w=0.5u l=582u
 xrl2 rl xc vss rppd w=0.5u l=582u

@@ -1,0 +1,410 @@
+import math
+import os
+import re
+import sys
+
+kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path += [os.path.join(kit, "python"), os.path.join(kit, "python", "pycell4klayout-api", "source", "python")]
+
+import pya
+import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+
+root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+output = os.path.join(root, "build", "gds", "bp_core.gds")
+
+layers = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+    "topvia1": (125, 0), "tm1": (126, 0), "topvia2": (133, 0), "tm2": (134, 0),
+    "m3pin": (30, 2), "m3text": (30, 25),
+}
+
+
+# netlist reader
+
+def read_cells(names):
+    cells = {}
+    for name in names:
+        with open(os.path.join(root, "circuits", name + ".sp")) as f:
+            lines = f.read().splitlines()
+        current = None
+        for line in lines:
+            fields = line.split()
+            if not fields or line.startswith("*"):
+                continue
+            if fields[0].lower() == ".subckt":
+                current = cells[fields[1]] = {"ports": fields[2:], "parts": []}
+            elif fields[0].lower() == ".ends":
+                current = None
+            elif current is not None and fields[0].lower().startswith("x"):
+                params = dict(re.findall(r"(\w+)=(\S+)", line))
+                nodes = [x for x in fields[1:] if "=" not in x]
+                current["parts"].append({"name": fields[0], "nets": nodes[:-1], "model": nodes[-1], "params": params})
+            elif current is not None:
+                raise SystemExit(f"{name}.sp: line not understood: {line}")
+    return cells
+
+
+def microns(text):
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3}
+    match = re.fullmatch(r"([0-9.eE+-]+)([unm]?)", text)
+    if not match:
+        raise SystemExit(f"size not understood: {text}")
+    return float(match.group(1)) * scale.get(match.group(2), 1e6)
+
+
+cells = read_cells(["bp_core", "ota", "ota_g1"])
+core = cells["bp_core"]
+mosfets, resistors, capacitors = [], [], []
+for part in core["parts"]:
+    if part["model"] in cells:
+        block = cells[part["model"]]
+        netmap = dict(zip(block["ports"], part["nets"]))
+        for device in block["parts"]:
+            if device["model"] not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                raise SystemExit(f"{part['model']}: unexpected device {device['name']}")
+            d, g, s, b = [netmap.get(n, f"{part['name']}_{n}") for n in device["nets"]]
+            mosfets.append({"block": part["name"], "name": device["name"], "pmos": device["model"].endswith("pmos"),
+                            "w": microns(device["params"]["w"]), "l": microns(device["params"]["l"]),
+                            "d": d, "g": g, "s": s})
+    elif part["model"] == "rppd":
+        resistors.append({"nets": part["nets"][:2], "w": microns(part["params"]["w"]),
+                          "l": microns(part["params"]["l"])})
+    elif part["model"] == "cap_cmim":
+        capacitors.append({"top": part["nets"][0], "bottom": part["nets"][1],
+                           "w": microns(part["params"]["w"]), "l": microns(part["params"]["l"])})
+    else:
+        raise SystemExit(f"bp_core: no layout for {part['name']} ({part['model']})")
+
+
+# drawing helpers
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("bp_core")
+index = {key: layout.layer(*value) for key, value in layers.items()}
+pcells = {}
+
+
+def box(layer, x0, y0, x1, y1):
+    top.shapes(index[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def square(layer, x, y, size):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        cell = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+        if cell is None:
+            raise SystemExit(f"the kit has no PCell {name}")
+        pcells[key] = cell
+    return pcells[key]
+
+
+def place(cell, x, y):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+
+
+def shapes_of(cell, layer):
+    found = []
+    for shape in cell.shapes(index[layer]).each():
+        found.append(shape.dbbox())
+    return sorted(found, key=lambda b: b.left)
+
+
+def um(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+# device columns
+
+bus_pitch = 0.8
+bus_width = 0.3
+buses = {}
+vertical = []
+
+
+def add_bus(net, x, y_low, y_high):
+    buses.setdefault(net, []).append([x, y_low, y_high])
+    vertical.append((x, net))
+
+
+def column(x0, rows, tap_every):
+    """Stack devices along y, sources left, drains right, gates on pads above each gate."""
+    placed = []
+    y = 0.0
+    count = 0
+    is_pmos = rows[0]["pmos"]
+    for device in rows:
+        if count and count % tap_every == 0:
+            placed.append({"tap": True, "y": y})
+            y += 2.0
+        cell = pcell("pmos" if device["pmos"] else "nmos", w=um(device["w"]), l=um(device["l"]), ng=1)
+        metal = shapes_of(cell, "m1")
+        gate = shapes_of(cell, "poly")[0]
+        height = max(b.top for b in metal)
+        placed.append({"device": device, "cell": cell, "y": y, "source": metal[0], "drain": metal[-1], "gate": gate})
+        y += height + (1.3 if device["pmos"] else 1.0)
+        count += 1
+    placed.append({"tap": True, "y": y})
+    height = y + 2.0
+
+    left_nets, right_nets, gate_nets = [], [], []
+    for row in placed:
+        if "tap" in row:
+            net = "vdd" if is_pmos else "vss"
+            left_nets += [net] if net not in left_nets else []
+            continue
+        device = row["device"]
+        left_nets += [device["s"]] if device["s"] not in left_nets else []
+        right_nets += [device["d"]] if device["d"] not in right_nets else []
+        gate_nets += [device["g"]] if device["g"] not in gate_nets else []
+    length = max(row["drain"].right for row in placed if "device" in row)
+    gate_start = min(row["gate"].left for row in placed if "device" in row)
+    gate_end = min(row["gate"].right for row in placed if "device" in row)
+    left_x = {net: x0 - 1.0 - bus_pitch * i for i, net in enumerate(left_nets)}
+    width_left = 1.0 + bus_pitch * len(left_nets)
+    offset = x0 + width_left
+    left_x = {net: x + width_left for net, x in left_x.items()}
+    right_x = {net: offset + length + 1.0 + bus_pitch * i for i, net in enumerate(right_nets)}
+    gate_x = {net: offset + gate_start + 1.0 + bus_pitch * i for i, net in enumerate(gate_nets)}
+    if gate_nets and max(gate_x.values()) > offset + gate_end - 0.5:
+        raise SystemExit("too many gate nets for the gate length of a column")
+
+    tops = {}
+    for row in placed:
+        y = row["y"]
+        if "tap" in row:
+            net = "vdd" if is_pmos else "vss"
+            cell = pcell("ntap1", w="1u", l="1u") if is_pmos else pcell("ptap1", w="0.78u", l="0.78u")
+            place(cell, offset, y)
+            pad = shapes_of(cell, "m1")[0]
+            yc = y + pad.center().y
+            box("m1", left_x[net] - 0.15, yc - 0.15, offset + pad.right, yc + 0.15)
+            square("via1", left_x[net], yc, 0.19)
+            tops[net] = max(tops.get(net, -1e9), yc + 0.15)
+            continue
+        device = row["device"]
+        place(row["cell"], offset, y)
+        for side, net, x in (("source", device["s"], left_x[device["s"]]), ("drain", device["d"], right_x[device["d"]])):
+            contact = row[side]
+            yc = y + contact.center().y
+            box("m1", x, yc - 0.15, offset + contact.center().x, yc + 0.15)
+            box("m1", x - 0.15, yc - 0.15, x + 0.15, yc + 0.15)
+            square("via1", x, yc, 0.19)
+            tops[net] = max(tops.get(net, -1e9), yc + 0.15)
+        gx = gate_x[device["g"]]
+        ptop = y + row["gate"].top
+        box("poly", gx - 0.15, ptop - 0.05, gx + 0.15, ptop + 0.28)
+        box("cont", gx - 0.08, ptop + 0.05, gx + 0.08, ptop + 0.21)
+        box("m1", gx - 0.15, ptop - 0.02, gx + 0.15, ptop + 0.28)
+        square("via1", gx, ptop + 0.13, 0.19)
+        tops[device["g"]] = max(tops.get(device["g"], -1e9), ptop + 0.28)
+
+    for group in (left_x, right_x, gate_x):
+        for net, x in group.items():
+            add_bus(net, x, None, tops[net])
+    if is_pmos:
+        box("nwell", offset - 0.5, -0.5, offset + length + 0.5, height)
+    return x0 + width_left + length + 1.0 + bus_pitch * len(right_nets) + 3.0, height
+
+
+def kind(device):
+    for role, pattern in (("pmos", r"x[lp]\d"), ("flip", r"xf"), ("pair", r"xm[12]_"), ("diode", r"xd[12]_"), ("tail", r"xt_")):
+        if re.match(pattern, device["name"]):
+            return role
+    raise SystemExit(f"no place for {device['block']}.{device['name']}")
+
+
+def finger(device):
+    match = re.search(r"_(\d+)$", device["name"])
+    return int(match.group(1)) if match else 0
+
+
+blocks = list(dict.fromkeys(device["block"] for device in mosfets))
+groups = {role: [] for role in ("pmos", "flip", "pair", "diode", "tail")}
+for block in blocks:
+    own = [d for d in mosfets if d["block"] == block]
+    by_name = {d["name"]: d for d in own}
+    groups["pmos"] += [by_name[n] for n in ("xp1", "xl1", "xl2", "xp2")]
+    groups["flip"] += [by_name[n] for n in ("xfc", "xfd1", "xfd2", "xfm")]
+    for role in ("pair", "diode"):
+        members = sorted((d for d in own if kind(d) == role), key=lambda d: (finger(d), d["name"]))
+        groups[role] += members
+    groups["tail"] += sorted((d for d in own if kind(d) == "tail"), key=finger)
+if sum(len(g) for g in groups.values()) != len(mosfets) or any(kind(d) != r for r, g in groups.items() for d in g):
+    raise SystemExit("the OTA netlists no longer match the placement")
+
+x = 0.0
+tier_height = 0.0
+for role in ("pmos", "flip", "pair", "diode", "tail"):
+    x, height = column(x, groups[role], 4 if role == "pmos" else 10)
+    tier_height = max(tier_height, height)
+
+
+# lead resistor, straight segments joined in metal
+
+chain_start, chain_end = resistors[0]["nets"][0], resistors[-1]["nets"][1]
+for before, after in zip(resistors, resistors[1:]):
+    if before["nets"][1] != after["nets"][0]:
+        raise SystemExit("the lead resistors are no series chain")
+segments = []
+for resistor in resistors:
+    count = math.ceil(resistor["l"] / (tier_height - 4.0))
+    while abs(resistor["l"] * 100 / count - round(resistor["l"] * 100 / count)) > 1e-6 and count < 40:
+        count += 1
+    segments += [(resistor["w"], resistor["l"] / count)] * count
+if len(segments) % 2:
+    raise SystemExit("an odd number of resistor segments leaves one end at the top")
+x += 2.0
+pitch = 2.0
+heads = []
+for i, (w, length) in enumerate(segments):
+    cell = pcell("rppd", w=um(w), l=um(length), b=0)
+    place(cell, x + i * pitch, 1.0)
+    contacts = shapes_of(cell, "m1")
+    heads.append([(x + i * pitch + c.center().x, 1.0 + c.center().y) for c in sorted(contacts, key=lambda b: b.bottom)])
+for i in range(len(segments) - 1):
+    end = 1 if i % 2 == 0 else 0
+    (xa, ya), (xb, yb) = heads[i][end], heads[i + 1][end]
+    box("m1", xa - 0.23, ya - 0.15, xb + 0.23, yb + 0.15)
+for net, (xh, yh) in ((chain_start, heads[0][0]), (chain_end, heads[-1][0])):
+    box("m1", xh - 0.23, yh - 0.15, xh + 0.23, yh + 0.15)
+    square("via1", xh, yh, 0.19)
+    add_bus(net, xh, None, yh + 0.15)
+x += len(segments) * pitch + 4.0
+
+
+# routing channel below the devices
+
+nets = list(buses)
+track = {net: -2.0 - bus_pitch * i for i, net in enumerate(nets)}
+channel_bottom = min(track.values()) - 2.0
+for net, segments_of_net in buses.items():
+    for bus in segments_of_net:
+        bx, _, y_high = bus
+        box("m2", bx - bus_width / 2, track[net] - 0.15, bx + bus_width / 2, y_high)
+        square("via2", bx, track[net], 0.19)
+ports = ["vdd", "vss", "vin", "vcm", "vtn", "bp", "fb"]
+left_edge = min(b[0] for s in buses.values() for b in s) - 2.0
+reach = {net: [min(b[0] for b in s) - 0.15, max(b[0] for b in s) + 0.15] for net, s in buses.items()}
+for net in ports:
+    if net not in track:
+        raise SystemExit(f"port {net} reaches no device")
+    reach[net][0] = left_edge
+
+
+def stack(x, y, to_tm2=True):
+    """M3 up to TopMetal2; returns the height of the TopVia2."""
+    square("via3", x, y, 0.19)
+    square("m4", x, y, 0.6)
+    square("via4", x, y, 0.19)
+    square("m5", x, y, 1.2)
+    square("topvia1", x, y, 0.42)
+    box("tm1", x - 1.3, y - 1.3, x + 1.3, y + 3.3)
+    square("topvia2", x, y + 2.0, 0.9)
+    square("tm2", x, y + 2.0, 2.4)
+    return y + 2.0
+
+
+# capacitor array, common centroid with a ring of dummies
+
+units = {}
+for capacitor in capacitors:
+    units.setdefault(capacitor["top"], []).append(capacitor)
+if len(units) != 2 or any(c["bottom"] != "vss" for c in capacitors):
+    raise SystemExit("the array expects two capacitors with their bottom plates on vss")
+(net_a, caps_a), (net_b, caps_b) = units.items()
+unit_w, unit_l = caps_a[0]["w"], caps_a[0]["l"]
+if any((c["w"], c["l"]) != (unit_w, unit_l) for c in capacitors) or len(caps_a) % 2 or len(caps_b) % 2:
+    raise SystemExit("the array needs equal units and even counts")
+total = len(caps_a) + len(caps_b)
+rows = 4 if total > 8 else 2
+columns = math.ceil(total / rows)
+columns += columns % 2 if rows % 2 else 0
+cells_in_array = [(r, c) for r in range(rows) for c in range(columns)]
+centre = ((rows - 1) / 2, (columns - 1) / 2)
+pairs = sorted({tuple(sorted([(r, c), (rows - 1 - r, columns - 1 - c)])) for r, c in cells_in_array},
+               key=lambda p: ((p[0][0] - centre[0]) ** 2 + (p[0][1] - centre[1]) ** 2, p))
+assignment = {}
+left = {net_a: len(caps_a), net_b: len(caps_b)}
+turn = [net_a, net_b]
+for i, pair in enumerate(pairs):
+    net = turn[i % 2] if left[turn[i % 2]] else turn[(i + 1) % 2]
+    if not left[net]:
+        net = "vss"
+    else:
+        left[net] -= 2
+    for position in pair:
+        assignment[position] = net
+
+array_pitch = unit_w + 1.2
+array_x = x + 14.0
+array_y = 0.6
+cmim = pcell("cmim", w=um(unit_w), l=um(unit_l))
+ring_rows, ring_columns = rows + 2, columns + 2
+lines = {}
+for r in range(ring_rows):
+    for c in range(ring_columns):
+        ux, uy = array_x + c * array_pitch, array_y + r * array_pitch
+        place(cmim, ux, uy)
+        inner = (r - 1, c - 1)
+        net = assignment.get(inner, "vss") if 0 < r < ring_rows - 1 and 0 < c < ring_columns - 1 else "vss"
+        row_centre = uy + unit_l / 2
+        offsets = {net_a: 5.0, "vss": 0.0, net_b: -5.0}
+        line_y = row_centre + offsets[net]
+        square("topvia2", ux + unit_w / 2, line_y, 0.9)
+        span = lines.setdefault((r, net), [ux + unit_w / 2, ux + unit_w / 2, line_y])
+        span[0], span[1] = min(span[0], ux + unit_w / 2), max(span[1], ux + unit_w / 2)
+
+sheet_left, sheet_right = array_x - 6.6, array_x + ring_columns * array_pitch - 1.2 + 6.6
+box("m5", sheet_left, array_y - 0.6, sheet_right, array_y + ring_rows * array_pitch - 0.6)
+spine_a, spine_b = sheet_left - 6.0, sheet_right + 6.0
+drop_left, drop_right = array_x - 3.7, array_x + ring_columns * array_pitch - 1.2 + 3.7
+for (r, net), (x_low, x_high, line_y) in lines.items():
+    if net == "vss":
+        x_low, x_high = drop_left, drop_right
+        for drop in (drop_left, drop_right):
+            box("tm1", drop - 1.3, line_y - 3.3, drop + 1.3, line_y + 1.3)
+            square("topvia2", drop, line_y, 0.9)
+            square("topvia1", drop, line_y - 2.0, 0.42)
+    elif net == net_a:
+        x_low = spine_a
+    else:
+        x_high = spine_b
+    box("tm2", x_low - 1.2, line_y - 1.2, x_high + 1.2, line_y + 1.2)
+
+lines_a = [v[2] for (r, n), v in lines.items() if n == net_a]
+lines_b = [v[2] for (r, n), v in lines.items() if n == net_b]
+stack_a, stack_b, stack_vss = spine_a, spine_a + 8.0, spine_a + 16.0
+for net, sx in ((net_a, stack_a), (net_b, stack_b), ("vss", stack_vss)):
+    reach.setdefault(net, [sx, sx])
+    reach[net][1] = max(reach[net][1], sx + 0.15)
+via_a = stack(stack_a, track[net_a])
+box("tm2", spine_a - 1.2, via_a - 1.2, spine_a + 1.2, max(lines_a) + 1.2)
+via_b = stack(stack_b, track[net_b])
+box("tm2", stack_b - 1.2, via_b - 1.2, spine_b + 1.2, via_b + 1.2)
+box("tm2", spine_b - 1.2, via_b - 1.2, spine_b + 1.2, max(lines_b) + 1.2)
+box("m5", stack_vss - 0.6, track["vss"] - 0.6, stack_vss + 0.6, array_y)
+square("via3", stack_vss, track["vss"], 0.19)
+square("m4", stack_vss, track["vss"], 0.6)
+square("via4", stack_vss, track["vss"], 0.19)
+
+for net, (x_low, x_high) in reach.items():
+    box("m3", x_low, track[net] - 0.15, x_high, track[net] + 0.15)
+
+
+# pins
+
+for net in ports:
+    box("m3pin", left_edge, track[net] - 0.15, left_edge + 1.0, track[net] + 0.15)
+    top.shapes(index["m3text"]).insert(pya.DText(net, pya.DTrans(left_edge + 0.5, track[net])))
+
+os.makedirs(os.path.dirname(output), exist_ok=True)
+layout.write(output)
+bounds = top.dbbox()
+print(f"bp_core: {bounds.width():.1f} x {bounds.height():.1f} um, {bounds.width() * bounds.height():.0f} um2")
