@@ -347,6 +347,7 @@ array_x = x + 14.0
 array_y = 0.6
 cmim = pcell("cmim", w=um(unit_w), l=um(unit_l))
 ring_rows, ring_columns = rows + 2, columns + 2
+offsets = {net_a: 5.0, "vss": 0.0, net_b: -5.0}
 lines = {}
 for r in range(ring_rows):
     for c in range(ring_columns):
@@ -354,9 +355,7 @@ for r in range(ring_rows):
         place(cmim, ux, uy)
         inner = (r - 1, c - 1)
         net = assignment.get(inner, "vss") if 0 < r < ring_rows - 1 and 0 < c < ring_columns - 1 else "vss"
-        row_centre = uy + unit_l / 2
-        offsets = {net_a: 5.0, "vss": 0.0, net_b: -5.0}
-        line_y = row_centre + offsets[net]
+        line_y = uy + unit_l / 2 + offsets[net]
         square("topvia2", ux + unit_w / 2, line_y, 0.9)
         span = lines.setdefault((r, net), [ux + unit_w / 2, ux + unit_w / 2, line_y])
         span[0], span[1] = min(span[0], ux + unit_w / 2), max(span[1], ux + unit_w / 2)
