@@ -239,78 +239,6 @@ for block in blocks:
 if sum(len(g) for g in groups.values()) != len(mosfets) or any(kind(d) != r for r, g in groups.items() for d in g):
     raise SystemExit("the OTA netlists no longer match the placement")
 
-x = 0.0
-tier_height = 0.0
-for role in ("pmos", "flip", "pair", "diode", "tail"):
-    x, height = column(x, groups[role], 4 if role == "pmos" else 10)
-    tier_height = max(tier_height, height)
-
-
-# lead resistor, straight segments joined in metal
-
-chain_start, chain_end = resistors[0]["nets"][0], resistors[-1]["nets"][1]
-for before, after in zip(resistors, resistors[1:]):
-    if before["nets"][1] != after["nets"][0]:
-        raise SystemExit("the lead resistors are no series chain")
-segments = []
-for resistor in resistors:
-    count = math.ceil(resistor["l"] / (tier_height - 4.0))
-    while abs(resistor["l"] * 100 / count - round(resistor["l"] * 100 / count)) > 1e-6 and count < 40:
-        count += 1
-    segments += [(resistor["w"], resistor["l"] / count)] * count
-if len(segments) % 2:
-    raise SystemExit("an odd number of resistor segments leaves one end at the top")
-x += 2.0
-pitch = 2.0
-heads = []
-for i, (w, length) in enumerate(segments):
-    cell = pcell("rppd", w=um(w), l=um(length), b=0)
-    place(cell, x + i * pitch, 1.0)
-    contacts = shapes_of(cell, "m1")
-    heads.append([(x + i * pitch + c.center().x, 1.0 + c.center().y) for c in sorted(contacts, key=lambda b: b.bottom)])
-for i in range(len(segments) - 1):
-    end = 1 if i % 2 == 0 else 0
-    (xa, ya), (xb, yb) = heads[i][end], heads[i + 1][end]
-    box("m1", xa - 0.23, ya - 0.15, xb + 0.23, yb + 0.15)
-for net, (xh, yh) in ((chain_start, heads[0][0]), (chain_end, heads[-1][0])):
-    box("m1", xh - 0.23, yh - 0.15, xh + 0.23, yh + 0.15)
-    square("via1", xh, yh, 0.19)
-    add_bus(net, xh, None, yh + 0.15)
-x += len(segments) * pitch + 4.0
-
-
-# routing channel below the devices
-
-nets = list(buses)
-track = {net: -2.0 - bus_pitch * i for i, net in enumerate(nets)}
-channel_bottom = min(track.values()) - 2.0
-for net, segments_of_net in buses.items():
-    for bus in segments_of_net:
-        bx, _, y_high = bus
-        box("m2", bx - bus_width / 2, track[net] - 0.15, bx + bus_width / 2, y_high)
-        square("via2", bx, track[net], 0.19)
-ports = ["vdd", "vss", "vin", "vcm", "vtn", "bp", "fb"]
-left_edge = min(b[0] for s in buses.values() for b in s) - 2.0
-reach = {net: [min(b[0] for b in s) - 0.15, max(b[0] for b in s) + 0.15] for net, s in buses.items()}
-for net in ports:
-    if net not in track:
-        raise SystemExit(f"port {net} reaches no device")
-    reach[net][0] = left_edge
-
-
-def stack(x, y, to_tm2=True):
-    """M3 up to TopMetal2; returns the height of the TopVia2."""
-    square("via3", x, y, 0.19)
-    square("m4", x, y, 0.6)
-    square("via4", x, y, 0.19)
-    square("m5", x, y, 1.2)
-    square("topvia1", x, y, 0.42)
-    box("tm1", x - 1.3, y - 1.3, x + 1.3, y + 3.3)
-    square("topvia2", x, y + 2.0, 0.9)
-    square("tm2", x, y + 2.0, 2.4)
-    return y + 2.0
-
-
 # capacitor array, common centroid with a ring of dummies
 
 units = {}
@@ -325,7 +253,6 @@ if any((c["w"], c["l"]) != (unit_w, unit_l) for c in capacitors) or len(caps_a) 
 total = len(caps_a) + len(caps_b)
 rows = 4 if total > 8 else 2
 columns = math.ceil(total / rows)
-columns += columns % 2 if rows % 2 else 0
 cells_in_array = [(r, c) for r in range(rows) for c in range(columns)]
 centre = ((rows - 1) / 2, (columns - 1) / 2)
 pairs = sorted({tuple(sorted([(r, c), (rows - 1 - r, columns - 1 - c)])) for r, c in cells_in_array},
@@ -338,12 +265,14 @@ for i, pair in enumerate(pairs):
     if not left[net]:
         net = "vss"
     else:
-        left[net] -= 2
+        left[net] -= len(set(pair))
     for position in pair:
         assignment[position] = net
+if any(left.values()):
+    raise SystemExit("the array has no common-centroid place for every unit")
 
 array_pitch = unit_w + 1.2
-array_x = x + 14.0
+array_x = 14.0
 array_y = 0.6
 cmim = pcell("cmim", w=um(unit_w), l=um(unit_l))
 ring_rows, ring_columns = rows + 2, columns + 2
@@ -360,10 +289,13 @@ for r in range(ring_rows):
         span = lines.setdefault((r, net), [ux + unit_w / 2, ux + unit_w / 2, line_y])
         span[0], span[1] = min(span[0], ux + unit_w / 2), max(span[1], ux + unit_w / 2)
 
-sheet_left, sheet_right = array_x - 6.6, array_x + ring_columns * array_pitch - 1.2 + 6.6
+# bottom plates share one metal5 sheet on vss; dummy tops drop to it beside the array
+array_right = array_x + ring_columns * array_pitch - 1.2
+sheet_left, sheet_right = array_x - 6.6, array_right + 6.6
 box("m5", sheet_left, array_y - 0.6, sheet_right, array_y + ring_rows * array_pitch - 0.6)
-spine_a, spine_b = sheet_left - 6.0, sheet_right + 6.0
-drop_left, drop_right = array_x - 3.7, array_x + ring_columns * array_pitch - 1.2 + 3.7
+spine_b, spine_a = sheet_left - 6.0, sheet_right + 10.0
+stack_vss, stack_b = sheet_right - 4.0, sheet_right + 2.0
+drop_left, drop_right = array_x - 3.7, array_right + 3.7
 for (r, net), (x_low, x_high, line_y) in lines.items():
     if net == "vss":
         x_low, x_high = drop_left, drop_right
@@ -372,36 +304,103 @@ for (r, net), (x_low, x_high, line_y) in lines.items():
             square("topvia2", drop, line_y, 0.9)
             square("topvia1", drop, line_y - 2.0, 0.42)
     elif net == net_a:
-        x_low = spine_a
+        x_high = spine_a
     else:
-        x_high = spine_b
+        x_low = spine_b
     box("tm2", x_low - 1.2, line_y - 1.2, x_high + 1.2, line_y + 1.2)
-
 lines_a = [v[2] for (r, n), v in lines.items() if n == net_a]
 lines_b = [v[2] for (r, n), v in lines.items() if n == net_b]
-stack_a, stack_b, stack_vss = spine_a, spine_a + 8.0, spine_a + 16.0
-for net, sx in ((net_a, stack_a), (net_b, stack_b), ("vss", stack_vss)):
-    reach.setdefault(net, [sx, sx])
-    reach[net][1] = max(reach[net][1], sx + 0.15)
-via_a = stack(stack_a, track[net_a])
+
+
+# lead resistor, straight segments joined in metal
+
+chain_start, chain_end = resistors[0]["nets"][0], resistors[-1]["nets"][1]
+for before, after in zip(resistors, resistors[1:]):
+    if before["nets"][1] != after["nets"][0]:
+        raise SystemExit("the lead resistors are no series chain")
+segments = []
+for resistor in resistors:
+    count = math.ceil(resistor["l"] / 80.0)
+    while abs(resistor["l"] * 100 / count - round(resistor["l"] * 100 / count)) > 1e-6 and count < 40:
+        count += 1
+    segments += [(resistor["w"], resistor["l"] / count)] * count
+if len(segments) % 2:
+    raise SystemExit("an odd number of resistor segments leaves one end at the top")
+x = spine_a + 6.0
+pitch = 2.0
+heads = []
+for i, (w, length) in enumerate(segments):
+    cell = pcell("rppd", w=um(w), l=um(length), b=0)
+    place(cell, x + i * pitch, 1.0)
+    contacts = shapes_of(cell, "m1")
+    heads.append([(x + i * pitch + c.center().x, 1.0 + c.center().y) for c in sorted(contacts, key=lambda b: b.bottom)])
+for i in range(len(segments) - 1):
+    end = 1 if i % 2 == 0 else 0
+    (xa, ya), (xb, yb) = heads[i][end], heads[i + 1][end]
+    box("m1", xa - 0.23, ya - 0.15, xb + 0.23, yb + 0.15)
+for net, (xh, yh) in ((chain_end, heads[0][0]), (chain_start, heads[-1][0])):
+    box("m1", xh - 0.23, yh - 0.15, xh + 0.23, yh + 0.15)
+    square("via1", xh, yh, 0.19)
+    add_bus(net, xh, None, yh + 0.15)
+x += len(segments) * pitch + 3.0
+
+
+# transistors, the outputs' columns nearest the array
+
+for role in ("pmos", "flip", "pair", "diode", "tail"):
+    x, height = column(x, groups[role], 4 if role == "pmos" else 10)
+
+
+# routing channel below everything
+
+nets = list(buses)
+track = {net: -2.0 - bus_pitch * i for i, net in enumerate(nets)}
+for net, segments_of_net in buses.items():
+    for bus in segments_of_net:
+        bx, _, y_high = bus
+        box("m2", bx - bus_width / 2, track[net] - 0.15, bx + bus_width / 2, y_high)
+        square("via2", bx, track[net], 0.19)
+reach = {net: [min(b[0] for b in s) - 0.15, max(b[0] for b in s) + 0.15] for net, s in buses.items()}
+for net, sx in ((net_a, spine_a), (net_b, stack_b), ("vss", stack_vss)):
+    reach[net][0] = min(reach[net][0], sx - 0.15)
+for net in reach:
+    reach[net][1] = max(reach[net][1], reach[net][0] + 1.0)
+
+
+def stack(x, y):
+    """Metal3 up to TopMetal2; returns the height of the TopVia2."""
+    square("via3", x, y, 0.19)
+    square("m4", x, y, 0.6)
+    square("via4", x, y, 0.19)
+    square("m5", x, y, 1.2)
+    square("topvia1", x, y, 0.42)
+    box("tm1", x - 1.3, y - 1.3, x + 1.3, y + 3.3)
+    square("topvia2", x, y + 2.0, 0.9)
+    square("tm2", x, y + 2.0, 2.4)
+    return y + 2.0
+
+
+via_a = stack(spine_a, track[net_a])
 box("tm2", spine_a - 1.2, via_a - 1.2, spine_a + 1.2, max(lines_a) + 1.2)
 via_b = stack(stack_b, track[net_b])
-box("tm2", stack_b - 1.2, via_b - 1.2, spine_b + 1.2, via_b + 1.2)
+box("tm2", spine_b - 1.2, via_b - 1.2, stack_b + 1.2, via_b + 1.2)
 box("tm2", spine_b - 1.2, via_b - 1.2, spine_b + 1.2, max(lines_b) + 1.2)
 box("m5", stack_vss - 0.6, track["vss"] - 0.6, stack_vss + 0.6, array_y)
 square("via3", stack_vss, track["vss"], 0.19)
 square("m4", stack_vss, track["vss"], 0.6)
 square("via4", stack_vss, track["vss"], 0.19)
-
 for net, (x_low, x_high) in reach.items():
     box("m3", x_low, track[net] - 0.15, x_high, track[net] + 0.15)
 
 
 # pins
 
-for net in ports:
-    box("m3pin", left_edge, track[net] - 0.15, left_edge + 1.0, track[net] + 0.15)
-    top.shapes(index["m3text"]).insert(pya.DText(net, pya.DTrans(left_edge + 0.5, track[net])))
+for net in ("vdd", "vss", "vin", "vcm", "vtn", "bp", "fb"):
+    if net not in track:
+        raise SystemExit(f"port {net} reaches no device")
+    x_low = reach[net][0]
+    box("m3pin", x_low, track[net] - 0.15, x_low + 1.0, track[net] + 0.15)
+    top.shapes(index["m3text"]).insert(pya.DText(net, pya.DTrans(x_low + 0.5, track[net])))
 
 os.makedirs(os.path.dirname(output), exist_ok=True)
 layout.write(output)
