@@ -125,16 +125,14 @@ def um(value):
 bus_pitch = 0.8
 bus_width = 0.3
 buses = {}
-vertical = []
 
 
-def add_bus(net, x, y_low, y_high):
-    buses.setdefault(net, []).append([x, y_low, y_high])
-    vertical.append((x, net))
+def add_bus(net, x, y_high):
+    buses.setdefault(net, []).append((x, y_high))
 
 
+# one device a row, source buses on the left, drain buses on the right, gate pads above each gate
 def column(x0, rows, tap_every):
-    """Stack devices along y, sources left, drains right, gates on pads above each gate."""
     placed = []
     y = 0.0
     count = 0
@@ -166,10 +164,9 @@ def column(x0, rows, tap_every):
     length = max(row["drain"].right for row in placed if "device" in row)
     gate_start = min(row["gate"].left for row in placed if "device" in row)
     gate_end = min(row["gate"].right for row in placed if "device" in row)
-    left_x = {net: x0 - 1.0 - bus_pitch * i for i, net in enumerate(left_nets)}
     width_left = 1.0 + bus_pitch * len(left_nets)
     offset = x0 + width_left
-    left_x = {net: x + width_left for net, x in left_x.items()}
+    left_x = {net: offset - 1.0 - bus_pitch * i for i, net in enumerate(left_nets)}
     right_x = {net: offset + length + 1.0 + bus_pitch * i for i, net in enumerate(right_nets)}
     gate_x = {net: offset + gate_start + 1.0 + bus_pitch * i for i, net in enumerate(gate_nets)}
     if gate_nets and max(gate_x.values()) > offset + gate_end - 0.5:
@@ -207,7 +204,9 @@ def column(x0, rows, tap_every):
 
     for group in (left_x, right_x, gate_x):
         for net, x in group.items():
-            add_bus(net, x, None, tops[net])
+            add_bus(net, x, tops[net])
+
+    # the well runs 1 um past the last ntap1, because ending flush with it breaks NBL.a
     if is_pmos:
         box("nwell", offset - 0.5, -0.5, offset + length + 0.5, height)
     return x0 + width_left + length + 1.0 + bus_pitch * len(right_nets) + 3.0, height
@@ -313,6 +312,7 @@ lines_b = [v[2] for (r, n), v in lines.items() if n == net_b]
 
 
 # lead resistor, straight segments joined in metal
+# a bent rppd extracts at least w long, so every segment is straight and LVS merges them in series
 
 chain_start, chain_end = resistors[0]["nets"][0], resistors[-1]["nets"][1]
 for before, after in zip(resistors, resistors[1:]):
@@ -341,12 +341,13 @@ for i in range(len(segments) - 1):
 for net, (xh, yh) in ((chain_end, heads[0][0]), (chain_start, heads[-1][0])):
     box("m1", xh - 0.23, yh - 0.15, xh + 0.23, yh + 0.15)
     square("via1", xh, yh, 0.19)
-    add_bus(net, xh, None, yh + 0.15)
+    add_bus(net, xh, yh + 0.15)
 x += len(segments) * pitch + 3.0
 
 
 # transistors, the outputs' columns nearest the array
 
+# a tap every 10 nmos rows keeps each device within the 20 um of LU.b
 for role in ("pmos", "flip", "pair", "diode", "tail"):
     x, height = column(x, groups[role], 4 if role == "pmos" else 10)
 
@@ -357,7 +358,7 @@ nets = list(buses)
 track = {net: -2.0 - bus_pitch * i for i, net in enumerate(nets)}
 for net, segments_of_net in buses.items():
     for bus in segments_of_net:
-        bx, _, y_high = bus
+        bx, y_high = bus
         box("m2", bx - bus_width / 2, track[net] - 0.15, bx + bus_width / 2, y_high)
         square("via2", bx, track[net], 0.19)
 reach = {net: [min(b[0] for b in s) - 0.15, max(b[0] for b in s) + 0.15] for net, s in buses.items()}
@@ -367,8 +368,8 @@ for net in reach:
     reach[net][1] = max(reach[net][1], reach[net][0] + 1.0)
 
 
+# metal3 up to topmetal2, returning the height of the topvia2
 def stack(x, y):
-    """Metal3 up to TopMetal2; returns the height of the TopVia2."""
     square("via3", x, y, 0.19)
     square("m4", x, y, 0.6)
     square("via4", x, y, 0.19)
