@@ -37,3 +37,15 @@ The first start-up pulled `kick` up through a stack of three diode-connected PMO
 ## 2% THD search that did not converge
 
 The dynamic-range bench first stepped its input as if THD grew with the square of the amplitude, and took the last two trials for its next guess. At typical THD flattens near 2% and the steps crept, and at slow they swung across the target; both ran out of trials with no figure. The search now overshoots by 5% until 2% is bracketed and then interpolates in log-log between the bracket ends, which takes three to five transients at every corner.
+
+## nBuLay width at the last ntap1 of the PMOS column
+
+The first drawn core failed NBL.a twice at the ntap1 above the last PMOS device. The column's own NWell ended flush with the top of that tap, inside the nBuLay that the ntap1 cell draws around itself. The NWell now runs 1 um past the last tap, and DRC is clean (signoff run signoff/bp_core.toml --only drc,lvs).
+
+## Bias cells listed without layout voided the core row
+
+With `bmref` and `dac6` listed in `signoff/bp_core.toml` and no layout, the spec check failed `core_peak_gain` with "bmref, dac6 has no layout yet; met on the schematic", although the row is on `bp_core` alone. Only `bp_core` is listed now, with `ota.sp` and `ota_g1.sp` as further schematic files, and the bench takes the bias cells from its own includes. The check notes the kit devices that are in no layout.
+
+## Lowpass fit residual with the extracted core
+
+Once `signoff/guavox.toml` simulates the extracted core, the `ac` bench's post stops at typical with a lowpass fit residual of 0.0505 against its limit of 0.05 (0.0485 on the schematic). The extracted `bp` carries 477 fF against the former 60 fF estimate, so the trim lands on code 35 instead of 33, and the lowpass, whose C3 is unchanged, moves from 997 Hz to 1038 Hz, where its single-pole fit is poorer. At the fast corner the bandpass fit already fails on the schematic (residual 0.0631), and 0.0551 with the extracted core. The fit limit and the lowpass's estimated load are not changed here, and the case stays on the pending list.
