@@ -65,8 +65,15 @@ for part in core["parts"]:
             if device["model"] not in ("sg13_lv_nmos", "sg13_lv_pmos"):
                 raise SystemExit(f"{part['model']}: unexpected device {device['name']}")
             d, g, s, b = [netmap.get(n, f"{part['name']}_{n}") for n in device["nets"]]
+            w = microns(device["params"]["w"])
+            if set(device["params"]) != {"w", "l"} or b != ("vdd" if device["model"].endswith("pmos") else "vss"):
+                raise SystemExit(f"{part['name']}.{device['name']}: only w and l, and the body on its rail, are drawn")
+
+            # the PCell leaves out the contacts of a narrow finger that is off the 10 nm grid
+            if w < 0.3 and abs(w * 100 - round(w * 100)) > 1e-6:
+                raise SystemExit(f"{part['name']}.{device['name']}: w={w} um can't be drawn by the kit's PCell")
             mosfets.append({"block": part["name"], "name": device["name"], "pmos": device["model"].endswith("pmos"),
-                            "w": microns(device["params"]["w"]), "l": microns(device["params"]["l"]),
+                            "w": w, "l": microns(device["params"]["l"]),
                             "d": d, "g": g, "s": s})
     elif part["model"] == "rppd":
         resistors.append({"nets": part["nets"][:2], "w": microns(part["params"]["w"]),
