@@ -4,7 +4,7 @@ vsig sig cmdiv dc 0 ac 1
 
 .control
 .include $ROOT/benches/trim.ctl
-ac dec 40 100 10k
+ac dec 100 100 10k
 write ac.raw v(bp) v(lp) v(vin)
 .endc
 .end

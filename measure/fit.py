@@ -7,6 +7,8 @@ from measure.errors import MeasureError
 
 MAX_RESIDUAL = 0.05
 WINDOW_DB = 20.0
+BANDPASS_WINDOWS_DB = (6.0, 10.0, 20.0)
+MAX_OFFSET_DEG = 20.0
 MIN_POINTS = 5
 
 
@@ -59,27 +61,62 @@ def fit_bandpass(freq_hz, h_complex, max_residual=MAX_RESIDUAL) -> BandpassFit:
         q_start = fc_start / (2 * (high - fc_start))
     else:
         fc_start, q_start = freq[peak], 1.0
-    gain_start = _signed(h[peak])
 
     # fit window
-    # keep to within 20 dB of the peak: the far skirts of a real channel carry
-    # feedthrough and parasitic poles that a second-order model does not hold
-    span = _window(magnitude, magnitude[peak], peak)
+    # the magnitude is fitted around the -3 dB points, where Q3 is defined; the skirts and the
+    # phase of a real channel carry lossy integrators and mirror poles that a second-order model
+    # does not hold, and fitting them pulled Q3 and the gain low
+    span = None
+    for window_db in BANDPASS_WINDOWS_DB:
+        span = _window(magnitude, magnitude[peak], peak, window_db, required=False)
+        if span is not None:
+            break
+    if span is None:
+        span = _window(magnitude, magnitude[peak], peak, BANDPASS_WINDOWS_DB[-1])
     freq, h = freq[span], h[span]
 
     def residuals(x):
-        model = bandpass(freq, np.exp(x[0]), np.exp(x[1]), x[2])
-        return _stack((model - h) / np.abs(h))
+        return np.log(np.abs(bandpass(freq, np.exp(x[0]), np.exp(x[1]), 1.0)) / np.abs(h)) + x[2]
 
-    x = _solve(residuals, [np.log(fc_start), np.log(q_start), gain_start], "bandpass")
-    fc_hz, q, gain = float(np.exp(x[0])), float(np.exp(x[1])), float(x[2])
-    residual = _rms_relative(bandpass(freq, fc_hz, q, gain), h)
-    _check_residual(residual, max_residual, "bandpass")
+    x = _solve(residuals, [np.log(fc_start), np.log(q_start), np.log(magnitude[peak])], "bandpass")
+    fc_hz, q, size = float(np.exp(x[0])), float(np.exp(x[1])), float(np.exp(x[2]))
     if not freq[0] < fc_hz < freq[-1]:
         raise MeasureError(f"bandpass fit centre {fc_hz:.6g} Hz is outside the fitted band")
 
+    # sign and shape from the complex response
+    # a constant phase offset up to MAX_OFFSET_DEG is allowed, since the two inputs of a follower
+    # reach its output through different mirrors
+    model = bandpass(freq, fc_hz, q, size)
+    offset = float(np.angle(np.sum(h / model)))
+    gain = size
+    if abs(offset) > np.pi / 2:
+        gain = -size
+        offset = float(np.angle(np.exp(1j * (offset - np.pi))))
+    if abs(np.degrees(offset)) > MAX_OFFSET_DEG:
+        raise MeasureError(f"bandpass phase is {np.degrees(offset):.3g} deg off the second-order response")
+    residual = _rms_relative(bandpass(freq, fc_hz, q, gain) * np.exp(1j * offset), h)
+    _check_residual(residual, max_residual, "bandpass")
+
     # for a second-order bandpass the -3 dB bandwidth is exactly fc/Q
-    return BandpassFit(fc_hz, q, gain, 20 * np.log10(abs(gain)), residual)
+    return BandpassFit(fc_hz, q, gain, 20 * np.log10(size), residual)
+
+
+def response_peak(freq_hz, h) -> tuple[float, float]:
+    """Frequency and level in dB of the largest |h|, refined between sweep points."""
+    freq, h = _checked(freq_hz, h)
+    level_db = 20 * np.log10(np.abs(h))
+    peak = int(np.argmax(level_db))
+    if peak in (0, len(freq) - 1):
+        raise MeasureError(f"response peak at the end of the sweep ({freq[peak]:.6g} Hz)")
+
+    # parabola in dB over log frequency through the largest point and its neighbours
+    x = np.log(freq[peak - 1 : peak + 2])
+    y = level_db[peak - 1 : peak + 2]
+    curve = np.polyfit(x - x[1], y, 2)
+    if curve[0] >= 0:
+        return float(freq[peak]), float(y[1])
+    shift = float(np.clip(-curve[1] / (2 * curve[0]), x[0] - x[1], x[2] - x[1]))
+    return float(freq[peak] * np.exp(shift)), float(np.polyval(curve, shift))
 
 
 def fit_lowpass(freq_hz, h, max_residual=MAX_RESIDUAL) -> LowpassFit:
@@ -135,8 +172,8 @@ def _crossing(freq, magnitude, level, start, step):
     return None
 
 
-def _window(magnitude, reference, start):
-    floor = reference * 10 ** (-WINDOW_DB / 20)
+def _window(magnitude, reference, start, window_db=WINDOW_DB, required=True):
+    floor = reference * 10 ** (-window_db / 20)
     first = start
     while first > 0 and magnitude[first - 1] >= floor:
         first -= 1
@@ -144,7 +181,9 @@ def _window(magnitude, reference, start):
     while last < len(magnitude) - 1 and magnitude[last + 1] >= floor:
         last += 1
     if last - first + 1 < MIN_POINTS:
-        raise MeasureError(f"only {last - first + 1} points within {WINDOW_DB:g} dB of the reference")
+        if not required:
+            return None
+        raise MeasureError(f"only {last - first + 1} points within {window_db:g} dB of the reference")
     return slice(first, last + 1)
 
 

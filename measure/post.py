@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.errors import MeasureError
-from measure.fit import fit_bandpass, fit_lowpass
+from measure.fit import fit_bandpass, fit_lowpass, response_peak
 from measure.noise import integrated_noise
 from measure.raw import read_traces
 from measure.thd import thd_percent, tone_amplitude
@@ -17,14 +17,16 @@ def measure_ac(folder: Path) -> dict[str, float]:
     freq, vin = traces["frequency"], traces["v(vin)"]
     if np.any(vin == 0):
         raise MeasureError("v(vin) is zero at some frequency")
-    bandpass = fit_bandpass(freq, traces["v(bp)"] / vin)
+    response = traces["v(bp)"] / vin
+    bandpass = fit_bandpass(freq, response)
     lowpass = fit_lowpass(freq, traces["v(lp)"] / vin)
     if bandpass.gain < 0 or lowpass.gain < 0:
         raise MeasureError("inverted response: the channel output is out of phase with its input")
+    _, peak_db = response_peak(freq, response)
     return {
         "fc_hz": bandpass.fc_hz,
         "q3": bandpass.q3,
-        "peak_db": bandpass.peak_db,
+        "peak_db": peak_db,
         "lp_fc_hz": lowpass.fc_hz,
     }
 

@@ -18,6 +18,8 @@ DEFAULTS = {
         "q": 2.6,
         "gain": 1,
         "fclp": 300,
+        "fpole": 1e12,
+        "density": 50,
         "filetype": "binary",
         "fstart": 30,
         "fstop": 30e3,

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.fit import bandpass, fit_bandpass, fit_lowpass, lowpass
+from measure.fit import bandpass, fit_bandpass, fit_lowpass, lowpass, response_peak
 from measure.raw import read_traces
 
 
@@ -107,3 +107,107 @@ def test_rlc_from_ngspice(spice):
     assert result.fc_hz == pytest.approx(1 / (2 * np.pi * np.sqrt(inductance * capacitance)), rel=1e-3)
     assert result.q3 == pytest.approx(np.sqrt(inductance / capacitance) / resistance, rel=1e-3)
     assert result.gain == pytest.approx(1.0, rel=1e-3)
+
+
+def with_pole(freq, fc, q, pole_hz):
+    return bandpass(freq, fc, q, 1.0) / (1 + 1j * np.asarray(freq) / pole_hz)
+
+
+def with_lossy_integrator(freq, fc, q, zero_hz):
+    # numerator s + wz: the gyrator's integrator leaks, as with a finite transconductor gain
+    s = 2j * np.pi * np.asarray(freq)
+    wc, wz = 2 * np.pi * fc, 2 * np.pi * zero_hz
+    return (wc / q) * (s + wz) / (s * s + (wc / q) * s + wc * wc)
+
+
+def exact_band(response):
+    """Peak level in dB and the -3 dB centre and Q3 of a response, on a dense grid."""
+    freq = np.logspace(2, 4, 400001)
+    magnitude = np.abs(response(freq))
+    peak = int(np.argmax(magnitude))
+    below = magnitude < magnitude[peak] / np.sqrt(2)
+    low = freq[:peak][below[:peak]][-1]
+    high = freq[peak:][below[peak:]][0]
+    centre = np.sqrt(low * high)
+    return 20 * np.log10(magnitude[peak]), centre, centre / (high - low)
+
+
+SKEWED = {
+    "pole_10k": lambda f: with_pole(f, 1000.0, 2.6, 10000.0),
+    "pole_5k": lambda f: with_pole(f, 1000.0, 2.6, 5000.0),
+    "lossy_30": lambda f: with_lossy_integrator(f, 1000.0, 2.6, 30.0),
+    "lag_3deg": lambda f: bandpass(f, 1000.0, 2.6, 1.0) * np.exp(-1j * np.radians(3)),
+}
+
+
+@pytest.mark.parametrize("density", [40, 400])
+@pytest.mark.parametrize("name", list(SKEWED))
+def test_skewed_response_peak_and_band(name, density):
+    response = SKEWED[name]
+    peak_db, centre, q3 = exact_band(response)
+    freq = np.logspace(2, 4, 2 * density + 1)
+    h = response(freq)
+    assert response_peak(freq, h)[1] == pytest.approx(peak_db, abs=0.01)
+
+    # the fit follows the -3 dB points, not the skirts
+    result = fit_bandpass(freq, h)
+    assert result.fc_hz == pytest.approx(centre, rel=2e-3)
+    assert result.q3 == pytest.approx(q3, rel=5e-3)
+    assert result.peak_db == pytest.approx(peak_db, abs=0.02)
+
+
+@pytest.mark.parametrize("density", [40, 400])
+def test_peak_behind_a_near_pole(density):
+    peak_db, _, _ = exact_band(lambda f: with_pole(f, 1000.0, 2.6, 2000.0))
+    freq = np.logspace(2, 4, 2 * density + 1)
+    h = with_pole(freq, 1000.0, 2.6, 2000.0)
+    assert response_peak(freq, h)[1] == pytest.approx(peak_db, abs=0.01)
+
+    # 27 deg of lag at the centre is no second-order bandpass
+    with pytest.raises(MeasureError):
+        fit_bandpass(freq, h)
+
+
+def test_skewed_response_off_by_a_factor_of_two():
+    freq = np.logspace(2, 4, 81)
+    h = 2 * with_pole(freq, 1000.0, 2.6, 5000.0)
+    peak_db, _, _ = exact_band(lambda f: with_pole(f, 1000.0, 2.6, 5000.0))
+    assert response_peak(freq, h)[1] == pytest.approx(peak_db + 6.0206, abs=0.01)
+    assert fit_bandpass(freq, -h).gain < 0
+
+
+@pytest.mark.parametrize("low_gain, high_gain", [(1.0, 0.8), (0.8, 1.0)])
+def test_peak_is_the_larger_of_two(low_gain, high_gain):
+    freq = np.logspace(2, 4, 81)
+    h = bandpass(freq, 500.0, 6.0, low_gain) + bandpass(freq, 2000.0, 6.0, high_gain)
+    frequency, level = response_peak(freq, h)
+    dense = np.logspace(2, 4, 200001)
+    magnitude = np.abs(bandpass(dense, 500.0, 6.0, low_gain) + bandpass(dense, 2000.0, 6.0, high_gain))
+    assert level == pytest.approx(20 * np.log10(magnitude.max()), abs=0.01)
+    assert frequency == pytest.approx(dense[np.argmax(magnitude)], rel=5e-3)
+
+
+def test_peak_at_sweep_end_is_refused():
+    freq = np.logspace(1, np.log10(500), 60)
+    with pytest.raises(MeasureError, match="end of the sweep"):
+        response_peak(freq, bandpass(freq, 1000, 2.6, 1.0))
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf, 0.0])
+def test_peak_of_a_garbled_response_is_refused(bad):
+    freq = np.logspace(2, 4, 81)
+    h = bandpass(freq, 1000, 2.6, 1.0)
+    h[40] = bad
+    with pytest.raises(MeasureError):
+        response_peak(freq, h)
+
+
+def test_peak_of_an_empty_response_is_refused():
+    with pytest.raises(MeasureError):
+        response_peak(np.array([]), np.array([], dtype=complex))
+
+
+def test_large_phase_offset_is_refused():
+    freq = np.logspace(2, 4, 81)
+    with pytest.raises(MeasureError, match="deg off"):
+        fit_bandpass(freq, bandpass(freq, 1000.0, 2.6, 1.0) * np.exp(-1j * np.radians(35)))

@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 from conftest import figures, run_post
 
@@ -21,6 +22,20 @@ def test_ac(spice):
     assert values["q3"] == pytest.approx(2.45, rel=1e-3)
     assert values["peak_db"] == pytest.approx(db(1.05), abs=0.01)
     assert values["lp_fc_hz"] == pytest.approx(410, rel=1e-3)
+
+
+def test_ac_peak_with_an_extra_pole(spice):
+    folder = spice("biquad_ac", fc=1000, q=2.6, fpole=4000, density=40, fstart=100, fstop=10e3)
+    result = run_post("ac", folder)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+
+    # exact peak of the biquad behind an rc pole
+    freq = np.logspace(2, 4, 400001)
+    s = 2j * np.pi * freq
+    wc = 2 * np.pi * 1000
+    response = (wc / 2.6) * s / (s * s + (wc / 2.6) * s + wc * wc) / (1 + s / (2 * np.pi * 4000))
+    assert values["peak_db"] == pytest.approx(20 * np.log10(np.abs(response).max()), abs=0.01)
 
 
 def test_ac_double_gain(spice):
