@@ -7,7 +7,7 @@ from measure.errors import MeasureError
 
 MAX_RESIDUAL = 0.05
 WINDOW_DB = 20.0
-BANDPASS_WINDOWS_DB = (6.0, 10.0, 20.0)
+FIT_WINDOWS_DB = (6.0, 10.0, 20.0)
 MAX_OFFSET_DEG = 20.0
 MIN_POINTS = 5
 
@@ -66,13 +66,7 @@ def fit_bandpass(freq_hz, h_complex, max_residual=MAX_RESIDUAL) -> BandpassFit:
     # the magnitude is fitted around the -3 dB points, where Q3 is defined; the skirts and the
     # phase of a real channel carry lossy integrators and mirror poles that a second-order model
     # does not hold, and fitting them pulled Q3 and the gain low
-    span = None
-    for window_db in BANDPASS_WINDOWS_DB:
-        span = _window(magnitude, magnitude[peak], peak, window_db, required=False)
-        if span is not None:
-            break
-    if span is None:
-        span = _window(magnitude, magnitude[peak], peak, BANDPASS_WINDOWS_DB[-1])
+    span = _band(magnitude, magnitude[peak], peak)
     freq, h = freq[span], h[span]
 
     def residuals(x):
@@ -129,19 +123,19 @@ def fit_lowpass(freq_hz, h, max_residual=MAX_RESIDUAL) -> LowpassFit:
         raise MeasureError("lowpass does not fall 3 dB inside the sweep")
     gain_start = _signed(h[0])
 
-    # fit window
-    span = _window(magnitude, magnitude[0], 0)
+    # fit window, the magnitude down to 6 dB below the start as for the bandpass
+    span = _band(magnitude, magnitude[0], 0)
     freq, h = freq[span], h[span]
 
     def residuals(x):
-        return _stack((lowpass(freq, np.exp(x[0]), x[1]) - h) / np.abs(h))
+        return np.log(np.abs(lowpass(freq, np.exp(x[0]), 1.0)) / np.abs(h)) + x[1]
 
-    x = _solve(residuals, [np.log(corner), gain_start], "lowpass")
-    fc_hz, gain = float(np.exp(x[0])), float(x[1])
-    residual = _rms_relative(lowpass(freq, fc_hz, gain), h)
-    _check_residual(residual, max_residual, "lowpass")
+    x = _solve(residuals, [np.log(corner), np.log(magnitude[0])], "lowpass")
+    fc_hz, gain = float(np.exp(x[0])), float(np.exp(x[1])) * np.sign(gain_start)
     if not freq[0] < fc_hz < freq[-1]:
         raise MeasureError(f"lowpass fit corner {fc_hz:.6g} Hz is outside the fitted band")
+    residual = _rms_relative(lowpass(freq, fc_hz, gain), h)
+    _check_residual(residual, max_residual, "lowpass")
     return LowpassFit(fc_hz, gain, residual)
 
 
@@ -185,6 +179,15 @@ def _window(magnitude, reference, start, window_db=WINDOW_DB, required=True):
             return None
         raise MeasureError(f"only {last - first + 1} points within {window_db:g} dB of the reference")
     return slice(first, last + 1)
+
+
+def _band(magnitude, reference, start):
+    # the narrowest window that holds enough points; a sharp response on a coarse sweep needs a wider one
+    for window_db in FIT_WINDOWS_DB[:-1]:
+        span = _window(magnitude, reference, start, window_db, required=False)
+        if span is not None:
+            return span
+    return _window(magnitude, reference, start, FIT_WINDOWS_DB[-1])
 
 
 def _signed(value):

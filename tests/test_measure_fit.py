@@ -211,3 +211,16 @@ def test_large_phase_offset_is_refused():
     freq = np.logspace(2, 4, 81)
     with pytest.raises(MeasureError, match="deg off"):
         fit_bandpass(freq, bandpass(freq, 1000.0, 2.6, 1.0) * np.exp(-1j * np.radians(35)))
+
+
+@pytest.mark.parametrize("pole_hz", [30e3, 100e3])
+def test_lowpass_behind_a_far_pole(pole_hz):
+    freq = np.logspace(2, 4, 201)
+    h = lowpass(freq, 1000.0, 1.0) / (1 + 1j * freq / pole_hz)
+    dense = np.logspace(1, 4, 300001)
+    magnitude = np.abs(lowpass(dense, 1000.0, 1.0) / (1 + 1j * dense / pole_hz))
+    corner = dense[np.argmax(magnitude < 1 / np.sqrt(2))]
+    result = fit_lowpass(freq, h)
+    assert result.fc_hz == pytest.approx(corner, rel=5e-3)
+    assert result.gain == pytest.approx(1.0, rel=5e-3)
+    assert fit_lowpass(freq, -h).gain == pytest.approx(-1.0, rel=5e-3)
