@@ -3,43 +3,9 @@
 .include $ROOT/circuits/bp_core.sp
 .include $ROOT/circuits/lowpass.sp
 .include $ROOT/circuits/guavox.sp
-.include $ROOT/benches/next_input.sp
-
-* supply, and the corner temperature as a voltage
-btemp tcorner 0 v=temper
-vdd vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
-
-* vcm from a divider on a fixed 1.2 v source, independent of vdd
-vref ref 0 dc 1.2
-rtop ref cmdiv 300k
-rbot cmdiv 0 600k
-rcm cmdiv vcm 100k
-
-* signal through its source impedance, riding on the divider
-rsig sig vin 10k
-
-* code pins through 1 kohm, at the reset code 32 until the trim
-vb0 b0s 0 dc 0 pwl(0 0 1 0)
-vb1 b1s 0 dc 0 pwl(0 0 1 0)
-vb2 b2s 0 dc 0 pwl(0 0 1 0)
-vb3 b3s 0 dc 0 pwl(0 0 1 0)
-vb4 b4s 0 dc 0 pwl(0 0 1 0)
-vb5 b5s 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
-rb0 b0s b0 1k
-rb1 b1s b1 1k
-rb2 b2s b2 1k
-rb3 b3s b3 1k
-rb4 b4s b4 1k
-rb5 b5s b5 1k
+.include $ROOT/benches/sources.sp
 
 xdut vdd 0 vin vcm b0 b1 b2 b3 b4 b5 bp lp guavox
 
 * start the operating-point search near the running reference, not its zero-current state
 .nodeset v(xdut.vbp)={vdd-0.28} v(xdut.xref.vbn)=0.27 v(xdut.xref.cascode)=0.52 v(xdut.vtn)=0.27
-
-* next channel's input on each output, on a supply of its own so that i(vdd) is the channel's
-vddnext vddnext 0 dc {vdd}
-xnextbp vddnext 0 bp nextvtn next_input
-xnextlp vddnext 0 lp nextvtn next_input
-inext vddnext nextvtn 40n
-

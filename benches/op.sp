@@ -2,6 +2,75 @@ op: saturation margins over vcm, input and supply, and open-loop gain of each tr
 .include $ROOT/benches/fixture.sp
 vsig sig cmdiv dc 0 ac 1
 
+* headroom needs, read by measure.headroom; every mos device of the channel's cells must match a row
+* a row names a device of its cell, all fingers at once (xm1 covers xm1_1 to xm1_13), or a device
+* inside one of the cell's instances (xg1.xm2), which then takes precedence over the device's own cell
+* need is the least drain-source voltage in ut; "while bN" counts a dac unit only while its bit is on
+*
+*@ cell     device    need      reason
+*@ bmref    xp1       5         diode
+*@ bmref    xp2       4         mirror
+*@ bmref    xn3       5         diode
+*@ bmref    xn4       4         mirror
+*@ bmref    xnd       5         diode
+*@ bmref    xnc       4         cascode
+*@ bmref    xsu1      exempt    start-up pull-up, in triode once the reference runs
+*@ bmref    xsd       exempt    start-up pull-down, in triode once the reference runs
+*@ bmref    xsk       exempt    start-up injector, off once the reference runs
+*@ dac6     xu0       4 while b0    unit copy
+*@ dac6     xu1       4 while b1    unit copy
+*@ dac6     xu2       4 while b2    unit copy
+*@ dac6     xu3       4 while b3    unit copy
+*@ dac6     xu4       4 while b4    unit copy
+*@ dac6     xu5       4 while b5    unit copy
+*@ dac6     xd        5         tail bias diode
+*@ dac6     xs0       exempt    bit switch, in triode when on
+*@ dac6     xs1       exempt    bit switch, in triode when on
+*@ dac6     xs2       exempt    bit switch, in triode when on
+*@ dac6     xs3       exempt    bit switch, in triode when on
+*@ dac6     xs4       exempt    bit switch, in triode when on
+*@ dac6     xs5       exempt    bit switch, in triode when on
+*@ dac6     xip0      exempt    bit inverter, logic
+*@ dac6     xin0      exempt    bit inverter, logic
+*@ dac6     xip1      exempt    bit inverter, logic
+*@ dac6     xin1      exempt    bit inverter, logic
+*@ dac6     xip2      exempt    bit inverter, logic
+*@ dac6     xin2      exempt    bit inverter, logic
+*@ dac6     xip3      exempt    bit inverter, logic
+*@ dac6     xin3      exempt    bit inverter, logic
+*@ dac6     xip4      exempt    bit inverter, logic
+*@ dac6     xin4      exempt    bit inverter, logic
+*@ dac6     xip5      exempt    bit inverter, logic
+*@ dac6     xin5      exempt    bit inverter, logic
+*@ ota      xl1       5         load diode
+*@ ota      xl2       5         load diode
+*@ ota      xp1       4         output copy
+*@ ota      xp2       4         copy to the flip mirror
+*@ ota      xfd1      5         flip mirror diode, upper
+*@ ota      xfd2      5         flip mirror diode, lower
+*@ ota      xfc       4         flip mirror cascode
+*@ ota      xfm       4         flip mirror copy
+*@ ota      xm1       4         input pair
+*@ ota      xm2       4         input pair
+*@ ota      xd1       5         degeneration diode
+*@ ota      xd2       5         degeneration diode
+*@ ota      xt        4         tail
+*@ ota_g1   xl1       5         load diode
+*@ ota_g1   xl2       5         load diode
+*@ ota_g1   xp1       4         output copy
+*@ ota_g1   xp2       4         copy to the flip mirror
+*@ ota_g1   xfd1      5         flip mirror diode, upper
+*@ ota_g1   xfd2      5         flip mirror diode, lower
+*@ ota_g1   xfc       4         flip mirror cascode
+*@ ota_g1   xfm       4         flip mirror copy
+*@ ota_g1   xm1       4         input pair
+*@ ota_g1   xm2       4         input pair
+*@ ota_g1   xd1       5         degeneration diode
+*@ ota_g1   xd2       5         degeneration diode
+*@ ota_g1   xt        4         tail
+*@ bp_core  xg1.xm2   5         follower input on the output side
+*@ lowpass  xg.xm2    5         follower input on the output side
+
 * bias for the transconductor copies, on the channel's code pins
 xgref vdd 0 gvbp bmref
 xgdac vdd 0 gvbp b0 b1 b2 b3 b4 b5 gvtn dac6
@@ -51,47 +120,16 @@ xc5_12 gout5 0 cap_cmim w=25.8u l=25.8u
 set num_threads=1
 .include $ROOT/benches/trim.ctl
 
-* every op and ac opens a new plot, so values that must outlive one are kept in variables
-let ut = 8.617333e-5 * ($temp_corner + 273.15)
-set ut = "$&ut"
-
-* devices that must stay saturated: name, drain-side and source-side nets, need in ut
-* one finger stands for each group; pmos rows list source over drain
-set sat_name = ( xref.xp1 xref.xp2 xref.xnd xref.xn3 xref.xn4 xref.xnc xdac.xd )
-set sat_high = ( vdd xdut.xref.src xdut.xref.cascode xdut.xref.vbn xdut.xref.mirror xdut.vbp xdut.vtn )
-set sat_low = ( xdut.vbp xdut.xref.cascode xdut.xref.vbn ground ground xdut.xref.mirror ground )
-set sat_need = ( 5 4 5 5 4 4 5 )
-set ota_name = ( xbp.xg1 xbp.xg2 xbp.xg3 xlp.xg )
-set ota_out = ( bp xdut.xbp.x bp lp )
-set ota_follower = ( 5 4 4 5 )
-foreach index 1 2 3 4
-  set ota = $ota_name[$index]
-  set out = $ota_out[$index]
-  set mirror = xdut.{$ota}.mirror
-  set s1 = xdut.{$ota}.s1
-  set s2 = xdut.{$ota}.s2
-  set tail = xdut.{$ota}.tail
-  set sat_name = ( $sat_name {$ota}.xl1 {$ota}.xl2 {$ota}.xm1 {$ota}.xm2 {$ota}.xd1 {$ota}.xd2 {$ota}.xt )
-  set sat_high = ( $sat_high vdd vdd $mirror $out $s1 $s2 $tail )
-  set sat_low = ( $sat_low $mirror $out $s1 $s2 $tail $tail ground )
-  set sat_need = ( $sat_need 5 4 4 $ota_follower[$index] 5 5 4 )
+* highest code that the bank placement uses, found at the corner
+set vdd_now = $vdd_corner
+set target = 1386.3
+.include $ROOT/benches/seek.ctl
+set code_high = $found
+set codes = ( $code )
+if $code_high ne $code
+  set codes = ( $code $code_high )
 end
-
-* dac units count only while their switch is on
-foreach bit 0 1 2 3 4 5
-  let bit_on = floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1))
-  if bit_on gt 0.5
-    set sat_name = ( $sat_name xdac.xu{$bit} )
-    set sat_high = ( $sat_high vdd )
-    set sat_low = ( $sat_low xdut.xdac.u{$bit} )
-    set sat_need = ( $sat_need 4 )
-  end
-end
-let device_count = 0
-foreach name $sat_name
-  let device_count = device_count + 1
-end
-set device_count = "$&device_count"
+echo "code_high = $code_high"
 
 * corner supply first, then whichever of 1.08 and 1.32 v it is not
 set supplies = ( $vdd_corner )
@@ -102,94 +140,81 @@ foreach supply 1.08 1.32
   end
 end
 
+* operating points for the headroom, each written whole for measure.headroom
 * vcm 0.78 and 0.82 v through the divider source, input at vcm and 70 mv below
 * a failed op falls back to a transient that can leave the reference off, so each op
 * counts only with the reference current between 10 and 40 na
-* the least margin is set with the input 70 mv low at 1.08 v: by g1's diode xd1 at ff,
-* below zero, and the lowpass tail xt at ss, both at vcm 0.78 v; by g3's input xm1 at tt, vcm 0.82 v
-set worst = 1e9
-set worst_device = none
-set worst_case = none
+let ut = 8.617333e-5 * ($temp_corner + 273.15)
+echo "ut = $&ut" > op.txt
+set case = 0
 set op_failures = 0
-foreach vcm_level 0.78 0.82
-  let ref_level = 1.5 * $vcm_level
-  alter vref dc=$&ref_level
-  foreach input_offset 0 -0.07
-    alter vsig dc=$input_offset
-    foreach supply $supplies
-      alter vdd dc=$supply
-      set level = $supply
-      set apply = $code
-      .include $ROOT/benches/setcode.ctl
-      op
-      let iref = @n.xdut.xref.xn3.nsg13_lv_nmos[ids]
-      if iref lt 10e-9 or iref gt 40e-9
-        echo "Error: reference off at vcm $vcm_level, input offset $input_offset, vdd $supply"
-        let failures = $op_failures + 1
-        set op_failures = "$&failures"
-      end
-      set case_worst = 1e9
-      set case_device = none
-      let index = 1
-      while index le $device_count
-        set slot = "$&index"
-        set high = $sat_high[$slot]
-        set low = $sat_low[$slot]
-        strcmp to_ground $low ground
-        if $to_ground eq 0
-          let margin = v($high) / $ut - $sat_need[$slot]
-        else
-          let margin = (v($high) - v($low)) / $ut - $sat_need[$slot]
+foreach apply_code $codes
+  foreach vcm_level 0.78 0.82
+    let ref_level = 1.5 * $vcm_level
+    alter vref dc=$&ref_level
+    foreach input_offset 0 -0.07
+      alter vsig dc=$input_offset
+      foreach supply $supplies
+        alter vdd dc=$supply
+        set level = $supply
+        set apply = $apply_code
+        .include $ROOT/benches/setcode.ctl
+        op
+        let iref = @n.xdut.xref.xn3.nsg13_lv_nmos[ids]
+        if iref lt 10e-9 or iref gt 40e-9
+          echo "Error: reference off at code $apply_code, vcm $vcm_level, input offset $input_offset, vdd $supply"
+          let failures = $op_failures + 1
+          set op_failures = "$&failures"
         end
-        if margin lt $case_worst
-          set case_worst = "$&margin"
-          set case_device = $sat_name[$slot]
-        end
-        let index = index + 1
-      end
-      set iref = "$&iref"
-      echo vcm $vcm_level input offset $input_offset vdd $supply iref $iref least margin $case_worst ut at $case_device
-      let case_lower = $case_worst lt $worst
-      if case_lower
-        set worst = $case_worst
-        set worst_device = $case_device
-        set worst_case = "vcm $vcm_level, input offset $input_offset, vdd $supply"
+        write op_{$case}.raw
+        echo "code_$case = $apply_code" >> op.txt
+        echo "vdd_$case = $supply" >> op.txt
+        echo "vcm_$case = $vcm_level" >> op.txt
+        echo "offset_$case = $input_offset" >> op.txt
+        let next_case = $case + 1
+        set case = "$&next_case"
       end
     end
   end
 end
-echo worst device: $worst_device at $worst_case
+echo "cases = $case" >> op.txt
 
-* back to the corner for the gain
+* open-loop gain at 1e-3 hz through the copies alone, inputs at vcm, at the corner supply and at 1.08 v
 alter vref dc=1.2
 alter vsig dc=0
-alter vdd dc=$vdd_corner
-set level = $vdd_corner
-set apply = $code
-.include $ROOT/benches/setcode.ctl
-
-* gain at 1e-3 hz through the copies alone, inputs at vcm
 alter @vsig[acmag] = 0
 alter @vg13[acmag] = 1
 alter @vg5[acmag] = 1
-ac lin 1 1m 1m
-let gain_iref = @n.xgref.xn3.nsg13_lv_nmos[ids]
-set gain_iref = "$&gain_iref"
-let gain_ota_db = db(v(gout13) / (v(gin13) - v(gfb13)))
-let gain_ota_g1_db = db(v(gout5) / (v(gin5) - v(gfb5)))
-print gain_ota_db gain_ota_g1_db
-if $gain_iref lt 10e-9 or $gain_iref gt 40e-9
-  echo "Error: reference of the transconductor copies off"
-else
-  let dc_gain_db = gain_ota_db
-  if gain_ota_g1_db lt gain_ota_db
-    let dc_gain_db = gain_ota_g1_db
+set gain_supplies = ( $vdd_corner )
+let low_supply = abs($vdd_corner - 1.08) gt 1e-6
+if low_supply
+  set gain_supplies = ( $vdd_corner 1.08 )
+end
+set point = 0
+foreach apply_code $codes
+  foreach supply $gain_supplies
+    alter vdd dc=$supply
+    set level = $supply
+    set apply = $apply_code
+    .include $ROOT/benches/setcode.ctl
+    ac lin 1 1m 1m
+    let gain_iref = @n.xgref.xn3.nsg13_lv_nmos[ids]
+    if gain_iref lt 10e-9 or gain_iref gt 40e-9
+      echo "Error: reference of the transconductor copies off at code $apply_code, vdd $supply"
+      let failures = $op_failures + 1
+      set op_failures = "$&failures"
+    end
+    let gain_ota_db = db(v(gout13) / (v(gin13) - v(gfb13)))
+    let gain_ota_g1_db = db(v(gout5) / (v(gin5) - v(gfb5)))
+    echo "gain_code_$point = $apply_code" >> op.txt
+    echo "gain_vdd_$point = $supply" >> op.txt
+    echo "gain_ota_db_$point = $&gain_ota_db" >> op.txt
+    echo "gain_ota_g1_db_$point = $&gain_ota_g1_db" >> op.txt
+    let next_point = $point + 1
+    set point = "$&next_point"
   end
-  print dc_gain_db
 end
-if $op_failures eq 0
-  let sat_margin_ut = $worst
-  print sat_margin_ut
-end
+echo "gain_points = $point" >> op.txt
+echo "failures = $op_failures" >> op.txt
 .endc
 .end

@@ -1,67 +1,20 @@
-stability: phase margin of the bandpass and lowpass followers, loop broken in place
-.include $ROOT/benches/fixture.sp
+stability: phase margin of the bandpass and lowpass followers, loops opened at their fb pins
+.include $ROOT/circuits/bp_core.sp
+.include $ROOT/circuits/lowpass.sp
+.include $ROOT/benches/sources.sp
 vsig sig cmdiv dc 0 ac 1
 
-* bias for the copies, on the channel's code pins
-xsref vdd 0 svbp bmref
-xsdac vdd 0 svbp b0 b1 b2 b3 b4 b5 svtn dac6
-xwsvbp svbp 0 cparasitic c=40f
-xwsvtn svtn 0 cparasitic c=80f
-.nodeset v(svbp)={vdd-0.28} v(xsref.vbn)=0.27 v(xsref.cascode)=0.52 v(svtn)=0.27
-
-* bandpass copy, injection between bp and the inverting input of g1
-xsg1 vdd 0 vin sbpin sbp svtn ota_g1
-vinjbp sbp sbpin dc 0 ac 0
-xsg2 vdd 0 vcm sbp sx svtn ota
-xsg3 vdd 0 sx vcm sbp svtn ota
-xswbp sbp 0 cparasitic c=60f
-xswx sx 0 cparasitic c=60f
-xsc1_1 sbp 0 cap_cmim w=25.8u l=25.8u
-xsc1_2 sbp 0 cap_cmim w=25.8u l=25.8u
-xsc1_3 sbp 0 cap_cmim w=25.8u l=25.8u
-xsc1_4 sbp 0 cap_cmim w=25.8u l=25.8u
-xsc1_5 sbp 0 cap_cmim w=25.8u l=25.8u
-xsc1_6 sbp 0 cap_cmim w=25.8u l=25.8u
-xsc1_7 sbp 0 cap_cmim w=25.8u l=25.8u
-xsc1_8 sbp 0 cap_cmim w=25.8u l=25.8u
-xsc1_9 sbp 0 cap_cmim w=25.8u l=25.8u
-xsc1_10 sbp 0 cap_cmim w=25.8u l=25.8u
-xsc1_11 sbp 0 cap_cmim w=25.8u l=25.8u
-xsc1_12 sbp 0 cap_cmim w=25.8u l=25.8u
-xsc2_1 sx 0 cap_cmim w=25.8u l=25.8u
-xsc2_2 sx 0 cap_cmim w=25.8u l=25.8u
-xsc2_3 sx 0 cap_cmim w=25.8u l=25.8u
-xsc2_4 sx 0 cap_cmim w=25.8u l=25.8u
-xsc2_5 sx 0 cap_cmim w=25.8u l=25.8u
-xsc2_6 sx 0 cap_cmim w=25.8u l=25.8u
-xsc2_7 sx 0 cap_cmim w=25.8u l=25.8u
-xsc2_8 sx 0 cap_cmim w=25.8u l=25.8u
-xsc2_9 sx 0 cap_cmim w=25.8u l=25.8u
-xsc2_10 sx 0 cap_cmim w=25.8u l=25.8u
-xsc2_11 sx 0 cap_cmim w=25.8u l=25.8u
-xsc2_12 sx 0 cap_cmim w=25.8u l=25.8u
-
-* lowpass copy, injection between lp and the inverting input
-xslp vdd 0 vin slpin slp svtn ota
-vinjlp slp slpin dc 0 ac 0
-xswlp slp 0 cparasitic c=60f
-xsc3_1 slp 0 cap_cmim w=25.8u l=25.8u
-xsc3_2 slp 0 cap_cmim w=25.8u l=25.8u
-xsc3_3 slp 0 cap_cmim w=25.8u l=25.8u
-xsc3_4 slp 0 cap_cmim w=25.8u l=25.8u
-xsc3_5 slp 0 cap_cmim w=25.8u l=25.8u
-xsc3_6 slp 0 cap_cmim w=25.8u l=25.8u
-xsc3_7 slp 0 cap_cmim w=25.8u l=25.8u
-xsc3_8 slp 0 cap_cmim w=25.8u l=25.8u
-xsc3_9 slp 0 cap_cmim w=25.8u l=25.8u
-xsc3_10 slp 0 cap_cmim w=25.8u l=25.8u
-xsc3_11 slp 0 cap_cmim w=25.8u l=25.8u
-xsc3_12 slp 0 cap_cmim w=25.8u l=25.8u
-
-* next channel on each copy output
-xsnextbp vddnext 0 sbp snextvtn next_input
-xsnextlp vddnext 0 slp snextvtn next_input
-isnext vddnext snextvtn 40n
+* the channel's blocks, placed and wired as in guavox, with each follower's fb pin fed
+* from its output through an injection source
+xref vdd 0 vbp bmref
+xdac vdd 0 vbp b0 b1 b2 b3 b4 b5 vtn dac6
+xbp vdd 0 vin vcm vtn bp fbbp bp_core
+xlp vdd 0 vin vtn lp fblp lowpass
+xwvbp vbp 0 cparasitic c=40f
+xwvtn vtn 0 cparasitic c=80f
+vinjbp bp fbbp dc 0 ac 0
+vinjlp lp fblp dc 0 ac 0
+.nodeset v(vbp)={vdd-0.28} v(xref.vbn)=0.27 v(xref.cascode)=0.52 v(vtn)=0.27
 
 .control
 set num_threads=1
@@ -70,11 +23,10 @@ set num_threads=1
 * channel input quiet
 alter @vsig[acmag] = 0
 
-* t = -v(output side) / v(input side) across the injection source
+* t = -v(output side) / v(fb side) across the injection source
 * margin = 180 - |phase of t| at every unity crossing, the least one kept; unlike the
 * phase, that curve has no jump at the wrap, so it interpolates cleanly
-* the follower's input gates are not a negligible load beside 12 pf, so t read this way
-* is a few degrees off either way at the crossings
+* fb is a gate, far above the 12 pf on the output side, so t read this way is close to the true loop gain
 
 * g1 loop: its output also carries c1 and the gyrator g2-g3, which looks like an inductor
 * from bp, so t = gm1 z(bp) is a resonance: |t| rises through 1 below the centre, peaks near
@@ -89,13 +41,13 @@ foreach index 1 2
   alter @{$injection}[acmag] = 1
   ac dec 50 1 10meg
   alter @{$injection}[acmag] = 0
-  let iref = @n.xsref.xn3.nsg13_lv_nmos[ids]
+  let iref = @n.xref.xn3.nsg13_lv_nmos[ids]
   if iref lt 10e-9 or iref gt 40e-9
-    echo "Error: reference of the copies off in the $loop loop"
+    echo "Error: reference off in the $loop loop"
     let failures = $loop_failures + 1
     set loop_failures = "$&failures"
   end
-  let loop_gain = -v(s{$loop}) / v(s{$loop}in)
+  let loop_gain = -v({$loop}) / v(fb{$loop})
   let loop_gain_db = db(loop_gain)
   let margin = 180 - abs(ph(loop_gain)) * 180 / pi
 

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import least_squares
 
+from measure.checks import paired
 from measure.errors import MeasureError
 
 MAX_RESIDUAL = 0.05
@@ -140,14 +141,8 @@ def fit_lowpass(freq_hz, h, max_residual=MAX_RESIDUAL) -> LowpassFit:
 
 
 def _checked(freq_hz, h):
-    freq = np.asarray(freq_hz, dtype=float)
-    h = np.asarray(h, dtype=complex)
-    if freq.ndim != 1 or freq.shape != h.shape:
-        raise MeasureError("frequency and response differ in shape")
-    if len(freq) < MIN_POINTS:
-        raise MeasureError(f"only {len(freq)} points in the sweep")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(h))):
-        raise MeasureError("sweep holds NaN or inf")
+    freq, h = paired(freq_hz, h, "frequency and response", min_points=MIN_POINTS)
+    h = h.astype(complex)
     if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
         raise MeasureError("sweep frequencies are not positive and increasing")
     if np.any(h == 0):

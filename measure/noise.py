@@ -1,16 +1,13 @@
 import numpy as np
 
+from measure.checks import paired
 from measure.errors import MeasureError
 
 
 def integrated_noise(freq_hz, spectrum_v_per_rthz, f_lo=100.0, f_hi=20000.0) -> float:
     """Rms voltage of a noise density between f_lo and f_hi."""
-    freq = np.asarray(freq_hz, dtype=float)
-    density = np.asarray(spectrum_v_per_rthz, dtype=float)
-    if freq.ndim != 1 or freq.shape != density.shape or len(freq) < 2:
-        raise MeasureError("frequency and spectrum differ in shape or are too short")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
-        raise MeasureError("noise spectrum holds NaN or inf")
+    freq, density = paired(freq_hz, spectrum_v_per_rthz, "noise frequency and spectrum")
+    density = density.astype(float)
     if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
         raise MeasureError("noise frequencies are not positive and increasing")
     if np.any(density < 0):

@@ -7,9 +7,12 @@ import numpy as np
 
 from measure.errors import MeasureError
 from measure.fit import fit_bandpass, fit_lowpass, response_peak
+from measure.headroom import assign_needs, margins, mos_devices, read_needs, read_netlist
 from measure.noise import integrated_noise
-from measure.raw import read_traces
+from measure.raw import read_plots, read_traces
 from measure.thd import thd_percent, tone_amplitude
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def measure_ac(folder: Path) -> dict[str, float]:
@@ -99,6 +102,48 @@ def measure_dr(folder: Path) -> dict[str, float]:
     }
 
 
+def measure_op(folder: Path, needs_path: Path = ROOT / "benches" / "op.sp") -> dict[str, float]:
+    settings = read_settings(folder / "op.txt", ["ut", "cases", "gain_points", "failures"])
+    if settings["failures"] != 0:
+        raise MeasureError(f"{settings['failures']:g} operating points without a running reference")
+    cases, points = _count(settings["cases"], "cases"), _count(settings["gain_points"], "gain points")
+
+    subcircuits, top = read_netlist(folder / "run.sp")
+    assigned = assign_needs(mos_devices(subcircuits, top, "xdut"), read_needs(needs_path))
+
+    ut = settings["ut"]
+    keys = [f"{kind}_{index}" for index in range(cases) for kind in ("code", "vdd", "vcm", "offset")]
+    keys += [f"{kind}_{index}" for index in range(points) for kind in ("gain_code", "gain_ota_db", "gain_ota_g1_db")]
+    settings = read_settings(folder / "op.txt", keys)
+
+    worst = None
+    for index in range(cases):
+        voltages = {name: float(np.real(values[0])) for name, values in _op_traces(folder / f"op_{index}.raw").items()}
+        for margin in margins(assigned, voltages, ut, settings[f"code_{index}"]):
+            if worst is None or margin.margin_ut < worst[0].margin_ut:
+                worst = (margin, index)
+
+    margin, index = worst
+    case = ", ".join(f"{kind} {settings[f'{kind}_{index}']:g}" for kind in ("code", "vdd", "vcm", "offset"))
+    print(f"op: least margin at {margin.device}, {case}", file=sys.stderr)
+    gains = [settings[f"{kind}_{index}"] for index in range(points) for kind in ("gain_ota_db", "gain_ota_g1_db")]
+    return {"sat_margin_ut": margin.margin_ut, "dc_gain_db": min(gains)}
+
+
+def _count(value: float, what: str) -> int:
+    if value < 1 or value != int(value):
+        raise MeasureError(f"op.txt: {value:g} {what}")
+    return int(value)
+
+
+def _op_traces(path: Path) -> dict[str, np.ndarray]:
+    plots = read_plots(path)
+    traces = plots[0].traces
+    if any(values.size != 1 for values in traces.values()):
+        raise MeasureError(f"{path}: not a single operating point")
+    return traces
+
+
 def worst_rejection(center_db: float, low_db: float, high_db: float) -> float:
     return min(center_db - low_db, center_db - high_db)
 
@@ -128,6 +173,7 @@ def read_settings(path: Path, keys: list[str]) -> dict[str, float]:
 
 KINDS = {
     "ac": measure_ac,
+    "op": measure_op,
     "drift": measure_drift,
     "thd": measure_thd,
     "chan": measure_chan,

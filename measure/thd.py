@@ -1,6 +1,7 @@
 import numpy as np
 from scipy.interpolate import CubicSpline
 
+from measure.checks import paired
 from measure.errors import MeasureError
 
 MIN_POINTS_PER_PERIOD = 20
@@ -42,12 +43,8 @@ def _whole(value, what):
 
 
 def _resample(t, v, window_s, periods):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or len(t) < 4:
-        raise MeasureError("time and waveform differ in shape or are too short")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("waveform holds NaN or inf")
+    t, v = paired(t, v, "time and waveform", min_points=4)
+    v = v.astype(float)
     if not window_s > 0:
         raise MeasureError(f"window of {window_s} s")
     step = np.diff(t)

@@ -48,6 +48,14 @@ DEFAULTS = {
     },
     "rc_noise": {"r": 100e3, "c": 1.5915494309189535e-9, "fstart": 10, "fstop": 100e3, "vin_mv": 21.5},
     "two_plots": {"filetype": "binary"},
+    "headroom_op": {
+        "first_d1": 0.9,
+        "second_d1": 0.9,
+        "code": 33,
+        "first_gain": 50,
+        "second_gain": 50,
+        "failures": 0,
+    },
 }
 
 

@@ -1,0 +1,236 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from measure.errors import MeasureError
+
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+GROUND = {"0", "gnd"}
+
+
+@dataclass(frozen=True)
+class Device:
+    path: tuple[tuple[str, str], ...]
+    drain: str
+    source: str
+    pmos: bool
+
+    @property
+    def name(self) -> str:
+        return ".".join(instance for instance, _ in self.path)
+
+
+@dataclass(frozen=True)
+class Need:
+    cell: str
+    device: str
+    ut: float | None
+    bit: int | None
+    reason: str
+
+
+@dataclass(frozen=True)
+class Margin:
+    device: str
+    margin_ut: float
+
+
+def read_netlist(path: str | Path) -> tuple[dict, list]:
+    """Subcircuits (name: ports, instances) and top-level instances of a deck and its local includes."""
+    path = Path(path)
+    subcircuits: dict[str, tuple[list[str], list]] = {}
+    top: list = []
+    _read_into(path, subcircuits, top, set())
+    return subcircuits, top
+
+
+def _read_into(path, subcircuits, top, seen):
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such netlist")
+    if path.resolve() in seen:
+        return
+    seen.add(path.resolve())
+
+    current = None
+    for line in _joined_lines(path.read_text(errors="replace")):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".include":
+            # kit files lie outside the run folder and hold no cell of the project
+            target = Path(words[1].strip("'\""))
+            if not target.is_absolute():
+                target = path.parent / target
+            if target.resolve().is_relative_to(path.parent.resolve()):
+                _read_into(target, subcircuits, top, seen)
+        elif keyword == ".subckt":
+            current = words[1].lower()
+            ports = [word.lower() for word in words[2:] if "=" not in word]
+            subcircuits[current] = (ports, [])
+        elif keyword == ".ends":
+            current = None
+        elif keyword == ".control":
+            break
+        elif keyword.startswith("x"):
+            nets = [word.lower() for word in words[1:] if "=" not in word]
+            if len(nets) < 2:
+                raise MeasureError(f"{path}: instance without a cell: {line}")
+            instance = (keyword, nets[:-1], nets[-1])
+            if current is None:
+                top.append(instance)
+            else:
+                subcircuits[current][1].append(instance)
+
+
+def _joined_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def mos_devices(subcircuits: dict, top: list, root: str) -> list[Device]:
+    """Every MOS device under the top-level instance root, with its nets named from the top."""
+    for instance, nets, cell in top:
+        if instance == root.lower():
+            break
+    else:
+        raise MeasureError(f"no top-level instance {root}")
+    devices: list[Device] = []
+    _expand(subcircuits, instance, nets, cell, (), {}, devices)
+    if not devices:
+        raise MeasureError(f"no MOS device under {root}")
+    return devices
+
+
+def _expand(subcircuits, instance, nets, cell, path, parent_nets, devices):
+    def resolve(net):
+        if net in GROUND:
+            return "0"
+        if net in parent_nets:
+            return parent_nets[net]
+        return ".".join([name for name, _ in path] + [net]) if path else net
+
+    if cell in MOS_MODELS:
+        drain, _, source = (resolve(net) for net in nets[:3])
+        devices.append(Device(path + ((instance, cell),), drain, source, "pmos" in cell))
+        return
+    if cell not in subcircuits:
+        return
+    ports, body = subcircuits[cell]
+    if len(ports) != len(nets):
+        raise MeasureError(f"{instance}: {len(nets)} nets for the {len(ports)} ports of {cell}")
+    mapping = dict(zip(ports, (resolve(net) for net in nets)))
+    for child, child_nets, child_cell in body:
+        _expand(subcircuits, child, child_nets, child_cell, path + ((instance, cell),), mapping, devices)
+
+
+def read_needs(path: str | Path) -> list[Need]:
+    """Rows `*@ cell device need [while bN] reason` of a deck; the first row is the heading."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such deck")
+    needs = []
+    rows = [line[2:].split() for line in path.read_text().splitlines() if line.startswith("*@")]
+    for number, words in enumerate(rows[1:], 2):
+        if len(words) < 3:
+            raise MeasureError(f"{path}: row {number} of the needs is short: {' '.join(words)}")
+        cell, device, need = words[0].lower(), words[1].lower(), words[2].lower()
+        rest = words[3:]
+        if need == "exempt":
+            if not rest:
+                raise MeasureError(f"{path}: exempt {cell} {device} gives no reason")
+            needs.append(Need(cell, device, None, None, " ".join(rest)))
+            continue
+        try:
+            ut = float(need)
+        except ValueError:
+            raise MeasureError(f"{path}: need of {cell} {device} is not a number: {need}") from None
+        bit = None
+        if len(rest) >= 2 and rest[0].lower() == "while":
+            match = re.fullmatch(r"b([0-5])", rest[1].lower())
+            if not match:
+                raise MeasureError(f"{path}: {cell} {device} counts while an unknown bit: {rest[1]}")
+            bit = int(match.group(1))
+            rest = rest[2:]
+        needs.append(Need(cell, device, ut, bit, " ".join(rest)))
+    if not needs:
+        raise MeasureError(f"{path}: no needs rows")
+    return needs
+
+
+def assign_needs(devices: list[Device], needs: list[Need]) -> dict[Device, Need]:
+    """The row of each device, from its outermost cell that has one; a device or row left over is an error."""
+    table: dict[tuple[str, str], Need] = {}
+    for need in needs:
+        key = (need.cell, need.device)
+        if key in table:
+            raise MeasureError(f"two rows for {need.cell} {need.device}")
+        table[key] = need
+
+    assigned = {}
+    uncovered = []
+    named = set()
+    for device in devices:
+        found = None
+        for key in _keys(device):
+            if key in table:
+                named.add(key)
+                found = found or table[key]
+        if found is None:
+            uncovered.append(device.name)
+        else:
+            assigned[device] = found
+
+    if uncovered:
+        shown = ", ".join(uncovered[:8]) + (f" and {len(uncovered) - 8} more" if len(uncovered) > 8 else "")
+        raise MeasureError(f"{len(uncovered)} devices have no headroom row: {shown}")
+    unused = sorted(set(table) - named)
+    if unused:
+        raise MeasureError("headroom rows that match no device: " + ", ".join(f"{c} {d}" for c, d in unused))
+    return assigned
+
+
+def _keys(device):
+    # outermost cell first, the whole instance name before the one without its finger number
+    instances = [instance for instance, _ in device.path]
+    last = instances[-1]
+    names = [last] + ([re.sub(r"_\d+$", "", last)] if re.search(r"_\d+$", last) else [])
+    for depth, (_, cell) in enumerate(device.path[:-1]):
+        inner = ".".join(instances[depth + 1 : -1])
+        for name in names:
+            yield cell, f"{inner}.{name}" if inner else name
+
+
+def margins(assigned: dict[Device, Need], voltages: dict[str, float], ut: float, code: int) -> list[Margin]:
+    """Drain-source voltage in ut less the need, for each device that must stay saturated."""
+    if not ut > 0:
+        raise MeasureError(f"thermal voltage of {ut} V")
+    if not 0 <= code <= 63 or code != int(code):
+        raise MeasureError(f"code {code} is not a 6-bit code")
+    result = []
+    for device, need in assigned.items():
+        if need.ut is None:
+            continue
+        if need.bit is not None and not (int(code) >> need.bit) & 1:
+            continue
+        drain, source = _voltage(voltages, device.drain), _voltage(voltages, device.source)
+        vds = source - drain if device.pmos else drain - source
+        result.append(Margin(device.name, vds / ut - need.ut))
+    if not result:
+        raise MeasureError("no device must stay saturated")
+    return result
+
+
+def _voltage(voltages, net):
+    if net == "0":
+        return 0.0
+    for name in (net, f"v({net})"):
+        if name in voltages:
+            return float(voltages[name])
+    raise MeasureError(f"no voltage of net {net} in the operating point")
