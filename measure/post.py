@@ -10,7 +10,7 @@ from measure.fit import fit_bandpass, fit_lowpass, response_peak
 from measure.headroom import assign_needs, margins, mos_devices, read_needs, read_netlist
 from measure.noise import integrated_noise
 from measure.raw import read_plots, read_traces
-from measure.thd import thd_percent, tone_amplitude
+from measure.thd import level_at, thd_percent, tone_amplitude
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -91,14 +91,25 @@ def measure_chan(folder: Path) -> dict[str, float]:
 
 
 def measure_dr(folder: Path) -> dict[str, float]:
-    settings = read_settings(folder / "dr.txt", ["vin_2pct_mv"])
+    settings = read_settings(folder / "dr.txt", ["f0", "cycles", "levels"])
+    count = _count(settings["levels"], "levels")
+    levels = read_settings(folder / "dr.txt", [f"level_{index}" for index in range(count)])
+    thd = []
+    for index in range(count):
+        traces = read_traces(folder / f"dr_{index}.raw", ["time", "v(bp)"])
+        thd.append(thd_percent(traces["time"], traces["v(bp)"], settings["f0"], settings["cycles"]))
+    for index in range(count):
+        print(f"dr: {levels[f'level_{index}']:g} mV rms gives {thd[index]:.4g}% THD", file=sys.stderr)
+    vin_mv = level_at([levels[f"level_{index}"] for index in range(count)], thd)
+
     traces = read_traces(folder / "noise.raw", ["frequency", "onoise_spectrum"])
     vnoise = integrated_noise(traces["frequency"], traces["onoise_spectrum"])
-    if vnoise <= 0 or settings["vin_2pct_mv"] <= 0:
-        raise MeasureError("noise or 2% THD input is not positive")
+    if vnoise <= 0:
+        raise MeasureError("output noise is not positive")
     return {
+        "vin_2pct_mv": vin_mv,
         "vnoise_uv": vnoise * 1e6,
-        "dr_db": 20 * math.log10(settings["vin_2pct_mv"] * 1e-3 / vnoise),
+        "dr_db": 20 * math.log10(vin_mv * 1e-3 / vnoise),
     }
 
 
@@ -132,7 +143,7 @@ def measure_op(folder: Path, needs_path: Path = ROOT / "benches" / "op.sp") -> d
 
 def _count(value: float, what: str) -> int:
     if value < 1 or value != int(value):
-        raise MeasureError(f"op.txt: {value:g} {what}")
+        raise MeasureError(f"{value:g} {what}")
     return int(value)
 
 

@@ -73,3 +73,22 @@ def _resample(t, v, window_s, periods):
     spline = CubicSpline(t[first:], v[first:])
     count = max(MIN_SAMPLES, 4 * inside)
     return spline(start + window_s * np.arange(count) / count)
+
+
+def level_at(levels, thd_pct, target=2.0) -> float:
+    """Input level at which THD first reaches target, by log-log interpolation along a rising ladder."""
+    levels, thd_pct = paired(levels, thd_pct, "levels and THD")
+    thd_pct = thd_pct.astype(float)
+    if levels[0] <= 0 or np.any(np.diff(levels) <= 0):
+        raise MeasureError("levels are not positive and increasing")
+    if np.any(thd_pct <= 0):
+        raise MeasureError("THD is not positive at every level")
+    if thd_pct[0] >= target:
+        raise MeasureError(f"THD is {thd_pct[0]:.3g}% at the lowest level, {levels[0]:.6g}")
+    above = np.nonzero(thd_pct >= target)[0]
+    if not len(above):
+        raise MeasureError(f"THD stays below {target:g}% up to {levels[-1]:.6g} ({thd_pct[-1]:.3g}%)")
+    high = int(above[0])
+    low = high - 1
+    slope = np.log(thd_pct[high] / thd_pct[low]) / np.log(levels[high] / levels[low])
+    return float(levels[low] * (target / thd_pct[low]) ** (1 / slope))

@@ -46,7 +46,14 @@ DEFAULTS = {
         "tstop": 10e-3,
         "maxstep": 2e-6,
     },
-    "rc_noise": {"r": 100e3, "c": 1.5915494309189535e-9, "fstart": 10, "fstop": 100e3, "vin_mv": 21.5},
+    "rc_noise": {"r": 100e3, "c": 1.5915494309189535e-9, "fstart": 10, "fstop": 100e3},
+    "dr_ladder": {
+        "r": 100e3,
+        "c": 1.5915494309189535e-9,
+        "f0": 1000,
+        "level2pct": 130,
+        "levels": "25 35 50 71 100 141 200 283 400",
+    },
     "two_plots": {"filetype": "binary"},
     "headroom_op": {
         "first_d1": 0.9,

@@ -136,21 +136,34 @@ def test_chan_cycles_must_hold_the_low_tone(spice):
 
 def test_dr(spice):
     resistance, capacitance = 100e3, 1.5915494309189535e-9
-    folder = spice("rc_noise", r=resistance, c=capacitance, vin_mv=21.5)
+    folder = spice("dr_ladder", r=resistance, c=capacitance, level2pct=130)
     result = run_post("dr", folder)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert list(values) == ["vnoise_uv", "dr_db"]
+    assert list(values) == ["vin_2pct_mv", "vnoise_uv", "dr_db"]
 
     corner = 1 / (2 * math.pi * resistance * capacitance)
     band = corner * (math.atan(20000 / corner) - math.atan(100 / corner))
     vnoise = math.sqrt(4 * 1.380649e-23 * 300.15 * resistance * band)
+    assert values["vin_2pct_mv"] == pytest.approx(130, rel=5e-3)
     assert values["vnoise_uv"] == pytest.approx(vnoise * 1e6, rel=1e-3)
-    assert values["dr_db"] == pytest.approx(db(21.5e-3 / vnoise), abs=0.01)
+    assert values["dr_db"] == pytest.approx(db(130e-3 / vnoise), abs=0.05)
 
 
-def test_dr_band_not_covered(spice):
-    check_refused(run_post("dr", spice("rc_noise", fstart=300)))
+def test_dr_level_between_other_rungs(spice):
+    values = figures(run_post("dr", spice("dr_ladder", level2pct=62)).stdout)
+    assert values["vin_2pct_mv"] == pytest.approx(62, rel=5e-3)
+
+
+@pytest.mark.parametrize("level2pct", [20, 500], ids=["above_at_first", "never_reached"])
+def test_dr_level_outside_the_ladder(spice, level2pct):
+    check_refused(run_post("dr", spice("dr_ladder", level2pct=level2pct)))
+
+
+def test_dr_missing_rung(spice):
+    folder = spice("dr_ladder")
+    (folder / "dr_4.raw").unlink()
+    check_refused(run_post("dr", folder))
 
 
 @pytest.mark.parametrize(

@@ -3,7 +3,7 @@ import pytest
 
 from measure import MeasureError
 from measure.raw import read_traces
-from measure.thd import thd_percent, tone_amplitude
+from measure.thd import level_at, thd_percent, tone_amplitude
 
 
 def jittered_time(stop, points_per_period, f0, seed=7):
@@ -82,3 +82,35 @@ def test_tone_must_fit_the_window():
     t = jittered_time(10e-3, 100, 1000)
     with pytest.raises(MeasureError, match="whole number of cycles"):
         tone_amplitude(t, np.sin(2 * np.pi * 1000 * t), 1000 / 3, 8e-3)
+
+
+LADDER = [25, 35, 50, 71, 100, 141, 200, 283, 400]
+
+
+@pytest.mark.parametrize("level, slope", [(130.0, 2.0), (62.0, 1.0), (333.0, 3.0)])
+def test_level_of_a_power_law(level, slope):
+    thd = [2.0 * (rung / level) ** slope for rung in LADDER]
+    assert level_at(LADDER, thd) == pytest.approx(level, rel=1e-9)
+
+
+def test_level_is_the_first_crossing():
+    thd = [0.5, 0.8, 1.2, 2.5, 1.5, 3.0, 4.0, 5.0, 6.0]
+    expected = 50 * (2 / 1.2) ** (np.log(71 / 50) / np.log(2.5 / 1.2))
+    assert level_at(LADDER, thd) == pytest.approx(expected, rel=1e-9)
+    assert level_at(LADDER, [1.5, 1.6, 1.7, 1.8, 1.9, 1.95, 1.99, 2.0, 9.0]) == pytest.approx(283)
+
+
+@pytest.mark.parametrize(
+    "levels, thd, message",
+    [
+        (LADDER, [2.5] * 9, "lowest level"),
+        (LADDER, [1.0] * 9, "stays below"),
+        (LADDER[::-1], [0.5, 0.8, 1.2, 1.5, 2.5, 3.0, 4.0, 5.0, 6.0], "increasing"),
+        (LADDER, [0.5, 0.8, float("nan"), 1.5, 2.5, 3.0, 4.0, 5.0, 6.0], "NaN"),
+        (LADDER, [0.5, 0.8, 1.2], "shape"),
+        (LADDER, [0.5, 0.0, 1.2, 1.5, 2.5, 3.0, 4.0, 5.0, 6.0], "not positive"),
+    ],
+)
+def test_level_refuses_bad_ladders(levels, thd, message):
+    with pytest.raises(MeasureError, match=message):
+        level_at(levels, thd)

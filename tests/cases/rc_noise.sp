@@ -9,6 +9,5 @@ noise v(out) vin dec 50 @FSTART@ @FSTOP@
 * noise leaves the integrated plot noise2 current, and the spectra are in noise1
 setplot noise1
 write noise.raw onoise_spectrum
-echo "vin_2pct_mv = @VIN_MV@" > dr.txt
 .endc
 .end
