@@ -1,21 +1,36 @@
 CONFIG = signoff/guavox.toml
+CROSSINGS = crossings/guavox.toml
 CORNER ?= tt
+PYTHON ?= python3
 BENCHES = ac drift thd dr power op startup stability chan
 
-.PHONY: $(BENCHES) channel test check
+.PHONY: $(BENCHES) setup channel test check crossings
+
+# tools and packages; pip leaves installed pins alone, so this is quick after the first time
+setup:
+	@command -v patch >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y patch; }
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check --root-user-action=ignore -q -r requirements.txt
+	@for tool in ngspice signoff; do \
+	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed" >&2; exit 1; }; \
+	done
+	@[ -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "error: no ihp-sg13g2 kit under PDK_ROOT" >&2; exit 1; }
 
 # one bench at one corner, nominal devices: make thd CORNER=slow
-$(BENCHES):
+$(BENCHES): setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
-channel:
+channel: setup
 	signoff sim $(CONFIG) chan --corner tt --samples 0
 
-test:
-	python3 -m pytest -q -p no:cacheprovider tests
+test: setup
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # the whole sign-off; SIGNOFF OPEN leaves the pending rows to read, FAIL and ERROR stop here
 check: test
 	signoff run $(CONFIG); status=$$?; \
 	echo "pending rows (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.md
+crossings: setup
+	$(PYTHON) crossings/run.py $(CROSSINGS) doc/crossings.md

@@ -79,4 +79,8 @@ Run the tests and the whole sign-off (this is the test command that CI runs):
 
     make check
 
-`make BENCH CORNER=slow` runs one bench at one corner with nominal devices. The Python measurement code in `measure/` uses numpy, scipy and spicelib (a maintained reader of ngspice raw files); `pip install -r requirements.txt` installs them.
+Both commands first run `make setup`, which installs `patch` if it is missing and the Python packages pinned in `requirements.txt` (numpy, scipy, spicelib and pytest), and stops with an error if ngspice, `signoff` or the kit is missing. spicelib is a maintained reader of ngspice raw files, used by the measurement code in `measure/`.
+
+`make BENCH CORNER=slow` runs one bench at one corner with nominal devices.
+
+`make crossings` runs the shortest bench of each block (`startup`, `op` and `ac`) at the corners where the specification's ranges cross, which `crossings/guavox.toml` adds to the sign-off configuration, and writes `doc/crossings.md`. CI does not run it, because CI runs only the configurations in `signoff/`. It takes about 15 minutes on two cores.

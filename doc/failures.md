@@ -37,3 +37,19 @@ The first start-up pulled `kick` up through a stack of three diode-connected PMO
 ## 2% THD search that did not converge
 
 The dynamic-range bench first stepped its input as if THD grew with the square of the amplitude, and took the last two trials for its next guess. At typical THD flattens near 2% and the steps crept, and at slow they swung across the target; both ran out of trials with no figure. The search now overshoots by 5% until 2% is bracketed and then interpolates in log-log between the bracket ends, which takes three to five transients at every corner.
+
+## Fitted Q3 and peak gain below the response's own
+
+On the first cut the `ac` bench printed a Q3 of 2.542 at typical and 2.249 at fast, while the -3 dB points of the same sweeps (refined on a 400-point-per-decade rerun) give 2.609 and 2.358, and it printed the fit's gain (-0.362 and -1.352 dB) where the largest response is -0.193 and -1.040 dB. The fit matched the complex response, phase included, with every point weighted by 1/|h| out to 20 dB below the peak, so 42 of its 49 points lay on the skirts. There the finite OTA gain and the mirror poles bend the phase by 8 deg at 100 Hz at typical and 16 deg at fast, and the least-squares answer broadened the curve to follow them. The fit now matches the log magnitude within 6 dB of the peak (wider only where a coarse sweep leaves fewer than five points), takes the sign and a constant phase offset of up to 20 deg from the complex response, and `peak_db` is the largest |bp/vin| refined by a parabola between sweep points. On the same first-cut sweeps it gives Q3 of 2.609 and 2.358 and gains of -0.192 and -1.039 dB.
+
+## Lowpass fit refused on the current-mirror OTA
+
+With the current-mirror OTA the `ac` bench stopped at fast on a lowpass fit residual of 0.052 against 0.05, for the same reason as the bandpass: 9 deg of extra lag at 10 kHz in a fit that followed the phase out to 20 dB down. The lowpass fit now matches the magnitude down to 6 dB below the start of the sweep.
+
+## Headroom blind to added devices
+
+The `op` bench named its devices by hand, one finger for each group, so a device added to a cell never reached the headroom figure, and the current-mirror OTA added eight to each transconductor. The margins are now computed in `measure/headroom.py` from the simulated netlist itself, against a table of needs in `benches/op.sp`, and a device without a row or a row without a device stops the bench.
+
+## Tests that needed a manual install
+
+`make check` failed on a fresh machine until `pip install -r requirements.txt` had been run by hand. `make setup` now installs the pinned packages, and every target that runs Python depends on it.
