@@ -11,16 +11,17 @@ icheck 0 rcheck dc 1n ac 1
 
 * centre at the corner
 .include $ROOT/benches/centre.ctl
+* 6 cycles to settle and 4 to measure, the record starting a cycle early
 let period = 1 / $centre
-let settle = 7 * period
-let stop = 12 * period
-let step = period / 200
+let settle = 5 * period
+let stop = 10 * period
+let step = period / 100
 set settle = "$&settle"
 set stop = "$&stop"
 set step = "$&step"
 
 * fixed ladder of input levels in mv rms, each transient written for measure.post, which finds the 2% thd level
-set levels = ( 25 35 50 71 100 141 200 283 400 )
+set levels = ( 50 71 100 141 200 283 400 )
 echo "f0 = $centre" > dr.txt
 echo "cycles = 4" >> dr.txt
 set index = 0
