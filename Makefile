@@ -1,27 +1,44 @@
 CONFIG = signoff/guavox.toml
+CROSSINGS = crossings/guavox.toml
 CORNER ?= tt
+PYTHON ?= python3
 BENCHES = ac drift thd dr power op startup stability chan
 
 PYTHON_EXE ?= python3
 
-.PHONY: $(BENCHES) channel test check layout
+.PHONY: $(BENCHES) setup channel test layout check crossings
+
+# tools and packages; pip leaves installed pins alone, so this is quick after the first time
+setup:
+	@command -v patch >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y patch; }
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check --root-user-action=ignore -q -r requirements.txt
+	@for tool in ngspice signoff; do \
+	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed" >&2; exit 1; }; \
+	done
+	@[ -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "error: no ihp-sg13g2 kit under PDK_ROOT" >&2; exit 1; }
 
 # one bench at one corner, nominal devices: make thd CORNER=slow
-$(BENCHES):
+$(BENCHES): setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
-channel:
+channel: setup
 	signoff sim $(CONFIG) chan --corner tt --samples 0
 
+test: setup
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# drawn filter core, build/gds/bp_core.gds
 layout:
 	$(PYTHON_EXE) layout/bp_core.py
 
-test:
-	python3 -m pytest -q -p no:cacheprovider tests
-
 # the whole sign-off; SIGNOFF OPEN leaves the pending rows to read, FAIL and ERROR stop here
+# the drawn core first, then the channel; both always run
 check: test layout
-	signoff run signoff/bp_core.toml
-	signoff run $(CONFIG); status=$$?; \
+	signoff run signoff/bp_core.toml; core=$$?; \
+	signoff run $(CONFIG); channel=$$?; \
 	echo "pending rows (signoff/pending):"; cat signoff/pending; \
-	exit $$status
+	[ $$core -eq 0 ] && [ $$channel -eq 0 ]
+
+# each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.md
+crossings: setup
+	$(PYTHON) crossings/run.py $(CROSSINGS) doc/crossings.md
