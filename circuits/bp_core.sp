@@ -2,17 +2,18 @@
 
 * damping follower and gyrator
 * fb is g1's inverting input, tied to bp by the channel, so that a bench can open the loop here
-* q3 = g2/g1 = 13/5 with c1 = c2, and the peak gain is one whatever the ratio
+* q3 = g2/g1 with c1 = c2, and the peak gain is one whatever the ratio
 xg1 vdd vss vin fb bp vtn ota_g1
 xg2 vdd vss vcm bp x vtn ota
 xg3 vdd vss x vcm bp vtn ota
 
 * lead for the mirrors' lag: g r at the centre cancels the phase of g2 and g3
-xrl1 x rl vss rppd w=0.5u l=582u
-xrl2 rl xc vss rppd w=0.5u l=582u
+* about 180 kohm, since the short pairs and loads leave each ota only 2 to 5 mrad of lag at 1 khz
+xrl1 x rl vss rppd w=0.5u l=170u
+xrl2 rl xc vss rppd w=0.5u l=170u
 
 * c1 and c2, 12 units of 1 pf each
-* 12 pf rather than 23 pf: long pairs and degeneration diodes give about half the gm of the weak-inversion estimate
+* 12 pf puts the 1 khz code at 27 at typical, 33 at slow and 23 at fast, drawn core included
 xc1_1 bp vss cap_cmim w=25.8u l=25.8u
 xc1_2 bp vss cap_cmim w=25.8u l=25.8u
 xc1_3 bp vss cap_cmim w=25.8u l=25.8u
@@ -25,6 +26,7 @@ xc1_9 bp vss cap_cmim w=25.8u l=25.8u
 xc1_10 bp vss cap_cmim w=25.8u l=25.8u
 xc1_11 bp vss cap_cmim w=25.8u l=25.8u
 xc1_12 bp vss cap_cmim w=25.8u l=25.8u
+
 xc2_1 xc vss cap_cmim w=25.8u l=25.8u
 xc2_2 xc vss cap_cmim w=25.8u l=25.8u
 xc2_3 xc vss cap_cmim w=25.8u l=25.8u

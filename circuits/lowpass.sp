@@ -16,4 +16,5 @@ xc3_9 lp vss cap_cmim w=25.8u l=25.8u
 xc3_10 lp vss cap_cmim w=25.8u l=25.8u
 xc3_11 lp vss cap_cmim w=25.8u l=25.8u
 xc3_12 lp vss cap_cmim w=25.8u l=25.8u
+
 .ends lowpass

@@ -1,86 +1,79 @@
 .subckt ota vdd vss inp inn out vtn
 
 * pmos diode loads on the pair drains, copied 1:1 to the output and to the flip mirror
-* long, for an early voltage near 60 v at 0.28 v of vsd
-xl1 d1 d1 vdd vdd sg13_lv_pmos w=2.6u l=20u
-xl2 d2 d2 vdd vdd sg13_lv_pmos w=2.6u l=20u
-xp1 out d1 vdd vdd sg13_lv_pmos w=2.6u l=20u
-xp2 f d2 vdd vdd sg13_lv_pmos w=2.6u l=20u
+* wide, so that vsg stays low enough for the pair to keep 5 ut of vds at 1.08 v and vcm 0.82 v
+xl1 d1 d1 vdd vdd sg13_lv_pmos w=12u l=20u
+xl2 d2 d2 vdd vdd sg13_lv_pmos w=12u l=20u
+xp1 out d1 vdd vdd sg13_lv_pmos w=12u l=20u
+xp2 f d2 vdd vdd sg13_lv_pmos w=12u l=20u
 
 * cascoded flip mirror on stacked diodes, sinking the inn side's current at the output
-xfd1 f f g vss sg13_lv_nmos w=0.15u l=100u
-xfd2 g g vss vss sg13_lv_nmos w=0.15u l=100u
-xfc out f h vss sg13_lv_nmos w=0.15u l=100u
-xfm h g vss vss sg13_lv_nmos w=0.15u l=100u
+* l=40u: gate current grows as l squared, and 100 um fingers lost 1% of the current to it at ff and 70 c
+xfd1 f f g vss sg13_lv_nmos w=0.15u l=40u
+xfd2 g g vss vss sg13_lv_nmos w=0.15u l=40u
+xfc out f h vss sg13_lv_nmos w=0.15u l=40u
+xfm h g vss vss sg13_lv_nmos w=0.15u l=40u
 
 * input pair, diode degeneration and tail, one finger a line
-* narrow fingers: a wide nmos has an early voltage of 1 to 2 v here, a 0.15 um one 5 v or more
-* l=150u keeps vgs of the pair at 5 ut at ff and 70 c, since in a follower the output-side device has vds = vgs
-* l=200u does the same for the degeneration diodes
+* pair fingers short: gate tunnelling grows as l squared at a given current, and at ff and 70 c
+* 150 um fingers put about 650 mohm on the gyrator node x
+* fewer degeneration fingers than tails, so that the denser current holds vds = vgs at 5 ut at ff and 70 c
 * 13 tail fingers against 26 in the bias diode of dac6
-xm1_1 d1 inp s1 vss sg13_lv_nmos w=0.15u l=150u
-xm2_1 d2 inn s2 vss sg13_lv_nmos w=0.15u l=150u
+xm1_1 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
+xm2_1 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
+xm1_2 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
+xm2_2 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
+xm1_3 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
+xm2_3 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
+xm1_4 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
+xm2_4 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
+xm1_5 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
+xm2_5 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
+xm1_6 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
+xm2_6 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
+xm1_7 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
+xm2_7 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
+xm1_8 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
+xm2_8 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
+xm1_9 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
+xm2_9 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
+xm1_10 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
+xm2_10 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
+xm1_11 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
+xm2_11 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
+xm1_12 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
+xm2_12 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
+xm1_13 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
+xm2_13 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
 xd1_1 s1 s1 tail vss sg13_lv_nmos w=0.15u l=200u
 xd2_1 s2 s2 tail vss sg13_lv_nmos w=0.15u l=200u
-xt_1 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xm1_2 d1 inp s1 vss sg13_lv_nmos w=0.15u l=150u
-xm2_2 d2 inn s2 vss sg13_lv_nmos w=0.15u l=150u
 xd1_2 s1 s1 tail vss sg13_lv_nmos w=0.15u l=200u
 xd2_2 s2 s2 tail vss sg13_lv_nmos w=0.15u l=200u
-xt_2 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xm1_3 d1 inp s1 vss sg13_lv_nmos w=0.15u l=150u
-xm2_3 d2 inn s2 vss sg13_lv_nmos w=0.15u l=150u
 xd1_3 s1 s1 tail vss sg13_lv_nmos w=0.15u l=200u
 xd2_3 s2 s2 tail vss sg13_lv_nmos w=0.15u l=200u
-xt_3 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xm1_4 d1 inp s1 vss sg13_lv_nmos w=0.15u l=150u
-xm2_4 d2 inn s2 vss sg13_lv_nmos w=0.15u l=150u
 xd1_4 s1 s1 tail vss sg13_lv_nmos w=0.15u l=200u
 xd2_4 s2 s2 tail vss sg13_lv_nmos w=0.15u l=200u
-xt_4 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xm1_5 d1 inp s1 vss sg13_lv_nmos w=0.15u l=150u
-xm2_5 d2 inn s2 vss sg13_lv_nmos w=0.15u l=150u
 xd1_5 s1 s1 tail vss sg13_lv_nmos w=0.15u l=200u
 xd2_5 s2 s2 tail vss sg13_lv_nmos w=0.15u l=200u
-xt_5 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xm1_6 d1 inp s1 vss sg13_lv_nmos w=0.15u l=150u
-xm2_6 d2 inn s2 vss sg13_lv_nmos w=0.15u l=150u
 xd1_6 s1 s1 tail vss sg13_lv_nmos w=0.15u l=200u
 xd2_6 s2 s2 tail vss sg13_lv_nmos w=0.15u l=200u
-xt_6 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xm1_7 d1 inp s1 vss sg13_lv_nmos w=0.15u l=150u
-xm2_7 d2 inn s2 vss sg13_lv_nmos w=0.15u l=150u
 xd1_7 s1 s1 tail vss sg13_lv_nmos w=0.15u l=200u
 xd2_7 s2 s2 tail vss sg13_lv_nmos w=0.15u l=200u
-xt_7 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xm1_8 d1 inp s1 vss sg13_lv_nmos w=0.15u l=150u
-xm2_8 d2 inn s2 vss sg13_lv_nmos w=0.15u l=150u
 xd1_8 s1 s1 tail vss sg13_lv_nmos w=0.15u l=200u
 xd2_8 s2 s2 tail vss sg13_lv_nmos w=0.15u l=200u
-xt_8 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xm1_9 d1 inp s1 vss sg13_lv_nmos w=0.15u l=150u
-xm2_9 d2 inn s2 vss sg13_lv_nmos w=0.15u l=150u
 xd1_9 s1 s1 tail vss sg13_lv_nmos w=0.15u l=200u
 xd2_9 s2 s2 tail vss sg13_lv_nmos w=0.15u l=200u
+xt_1 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
+xt_2 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
+xt_3 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
+xt_4 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
+xt_5 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
+xt_6 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
+xt_7 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
+xt_8 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
 xt_9 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xm1_10 d1 inp s1 vss sg13_lv_nmos w=0.15u l=150u
-xm2_10 d2 inn s2 vss sg13_lv_nmos w=0.15u l=150u
-xd1_10 s1 s1 tail vss sg13_lv_nmos w=0.15u l=200u
-xd2_10 s2 s2 tail vss sg13_lv_nmos w=0.15u l=200u
 xt_10 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xm1_11 d1 inp s1 vss sg13_lv_nmos w=0.15u l=150u
-xm2_11 d2 inn s2 vss sg13_lv_nmos w=0.15u l=150u
-xd1_11 s1 s1 tail vss sg13_lv_nmos w=0.15u l=200u
-xd2_11 s2 s2 tail vss sg13_lv_nmos w=0.15u l=200u
 xt_11 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xm1_12 d1 inp s1 vss sg13_lv_nmos w=0.15u l=150u
-xm2_12 d2 inn s2 vss sg13_lv_nmos w=0.15u l=150u
-xd1_12 s1 s1 tail vss sg13_lv_nmos w=0.15u l=200u
-xd2_12 s2 s2 tail vss sg13_lv_nmos w=0.15u l=200u
 xt_12 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xm1_13 d1 inp s1 vss sg13_lv_nmos w=0.15u l=150u
-xm2_13 d2 inn s2 vss sg13_lv_nmos w=0.15u l=150u
-xd1_13 s1 s1 tail vss sg13_lv_nmos w=0.15u l=200u
-xd2_13 s2 s2 tail vss sg13_lv_nmos w=0.15u l=200u
 xt_13 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
 .ends ota

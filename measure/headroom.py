@@ -14,10 +14,12 @@ class Device:
     drain: str
     source: str
     pmos: bool
+    drawn: str = ""
 
     @property
     def name(self) -> str:
-        return ".".join(instance for instance, _ in self.path)
+        name = ".".join(instance for instance, _ in self.path)
+        return f"{name} (drawn {self.drawn})" if self.drawn else name
 
 
 @dataclass(frozen=True)
@@ -94,28 +96,48 @@ def _joined_lines(text):
     return lines
 
 
-def mos_devices(subcircuits: dict, top: list, root: str) -> list[Device]:
-    """Every MOS device under the top-level instance root, with its nets named from the top."""
+def read_schematics(paths) -> dict:
+    """Subcircuits of the project's own cell files, to name the devices of a drawn cell."""
+    subcircuits: dict = {}
+    for path in paths:
+        found, _ = read_netlist(path)
+        subcircuits.update(found)
+    if not subcircuits:
+        raise MeasureError("no schematic cells")
+    return subcircuits
+
+
+def mos_devices(subcircuits: dict, top: list, root: str, schematics: dict | None = None) -> list[Device]:
+    """Every MOS device under the top-level instance root, with its nets named from the top.
+
+    A drawn cell arrives extracted and flat: its devices are numbered afresh, and an inner net
+    of its instance x1 is named x1_net. Each such device takes the name of the schematic device
+    with the same drain, gate and source, so that it meets the same headroom row."""
     for instance, nets, cell in top:
         if instance == root.lower():
             break
     else:
         raise MeasureError(f"no top-level instance {root}")
     devices: list[Device] = []
-    _expand(subcircuits, instance, nets, cell, (), {}, devices)
+    _expand(subcircuits, instance, nets, cell, (), {}, devices, schematics or {})
     if not devices:
         raise MeasureError(f"no MOS device under {root}")
     return devices
 
 
-def _expand(subcircuits, instance, nets, cell, path, parent_nets, devices):
+def _resolver(path, parent_nets, joiner="."):
     def resolve(net):
         if net in GROUND:
             return "0"
         if net in parent_nets:
             return parent_nets[net]
-        return ".".join([name for name, _ in path] + [net]) if path else net
+        return joiner.join([name for name, _ in path] + [net]) if path else net
 
+    return resolve
+
+
+def _expand(subcircuits, instance, nets, cell, path, parent_nets, devices, schematics):
+    resolve = _resolver(path, parent_nets)
     if cell in MOS_MODELS:
         drain, _, source = (resolve(net) for net in nets[:3])
         devices.append(Device(path + ((instance, cell),), drain, source, "pmos" in cell))
@@ -126,8 +148,69 @@ def _expand(subcircuits, instance, nets, cell, path, parent_nets, devices):
     if len(ports) != len(nets):
         raise MeasureError(f"{instance}: {len(nets)} nets for the {len(ports)} ports of {cell}")
     mapping = dict(zip(ports, (resolve(net) for net in nets)))
+    here = path + ((instance, cell),)
+    if _drawn(body, schematics.get(cell)):
+        _name_drawn(body, here, mapping, devices, schematics, cell)
+        return
     for child, child_nets, child_cell in body:
-        _expand(subcircuits, child, child_nets, child_cell, path + ((instance, cell),), mapping, devices)
+        _expand(subcircuits, child, child_nets, child_cell, here, mapping, devices, schematics)
+
+
+def _drawn(body, schematic):
+    if schematic is None:
+        return False
+    names = {child for child, _, _ in schematic[1]}
+    return any(cell in MOS_MODELS and child not in names for child, _, cell in body)
+
+
+def _name_drawn(body, here, mapping, devices, schematics, cell):
+    ports, _ = schematics[cell]
+    if set(ports) != set(mapping):
+        raise MeasureError(f"the drawn {cell} and its schematic differ in their ports")
+    prefix = ".".join(name for name, _ in here)
+
+    # schematic devices by type and terminal nets, inner nets named as the extraction names them
+    reference: dict = {}
+    for path, nets, pmos in _flat_devices(schematics, cell, (), mapping, prefix):
+        # source and drain of a drawn device come in either order
+        drain, gate, source = nets
+        reference.setdefault((drain, gate, source, pmos), (path, drain, source))
+        reference.setdefault((source, gate, drain, pmos), (path, drain, source))
+
+    resolve = _resolver(here, mapping)
+    for child, child_nets, child_cell in body:
+        if child_cell not in MOS_MODELS:
+            continue
+        drain, gate, source = (resolve(net) for net in child_nets[:3])
+        key = (drain, gate, source, "pmos" in child_cell)
+        if key not in reference:
+            raise MeasureError(
+                f"drawn device {prefix}.{child} on {drain}, {gate}, {source} matches no device of the {cell} schematic"
+            )
+        path, drain, source = reference[key]
+        devices.append(Device(here + path, drain, source, key[3], child))
+
+
+def _flat_devices(schematics, cell, path, mapping, prefix):
+    ports, body = schematics[cell]
+    inner = "_".join(name for name, _ in path)
+
+    def resolve(net):
+        if net in GROUND:
+            return "0"
+        if net in mapping:
+            return mapping[net]
+        return f"{prefix}.{inner}_{net}" if inner else f"{prefix}.{net}"
+
+    for child, child_nets, child_cell in body:
+        if child_cell in MOS_MODELS:
+            yield path + ((child, child_cell),), tuple(resolve(net) for net in child_nets[:3]), "pmos" in child_cell
+        elif child_cell in schematics:
+            child_ports = schematics[child_cell][0]
+            if len(child_ports) != len(child_nets):
+                raise MeasureError(f"{child}: {len(child_nets)} nets for the {len(child_ports)} ports of {child_cell}")
+            child_mapping = dict(zip(child_ports, (resolve(net) for net in child_nets)))
+            yield from _flat_devices(schematics, child_cell, path + ((child, child_cell),), child_mapping, prefix)
 
 
 def read_needs(path: str | Path) -> list[Need]:

@@ -7,7 +7,7 @@ import numpy as np
 
 from measure.errors import MeasureError
 from measure.fit import fit_bandpass, fit_lowpass, response_peak
-from measure.headroom import assign_needs, margins, mos_devices, read_needs, read_netlist
+from measure.headroom import assign_needs, margins, mos_devices, read_needs, read_netlist, read_schematics
 from measure.noise import integrated_noise
 from measure.raw import read_plots, read_traces
 from measure.thd import level_at, thd_percent, tone_amplitude
@@ -120,7 +120,8 @@ def measure_op(folder: Path, needs_path: Path = ROOT / "benches" / "op.sp") -> d
     cases, points = _count(settings["cases"], "cases"), _count(settings["gain_points"], "gain points")
 
     subcircuits, top = read_netlist(folder / "run.sp")
-    assigned = assign_needs(mos_devices(subcircuits, top, "xdut"), read_needs(needs_path))
+    schematics = read_schematics(sorted((ROOT / "circuits").glob("*.sp")))
+    assigned = assign_needs(mos_devices(subcircuits, top, "xdut", schematics), read_needs(needs_path))
 
     ut = settings["ut"]
     keys = [f"{kind}_{index}" for index in range(cases) for kind in ("code", "vdd", "vcm", "offset")]

@@ -5,10 +5,11 @@ from conftest import CASES, run_post
 
 from measure import MeasureError
 from measure.checks import paired
-from measure.headroom import assign_needs, margins, mos_devices, read_needs, read_netlist
+from measure.headroom import assign_needs, margins, mos_devices, read_needs, read_netlist, read_schematics
 from measure.post import measure_op
 
 CELLS = CASES / "headroom_cells.sp"
+DRAWN = CASES / "headroom_drawn.sp"
 VOLTAGES = {
     "v(vdd)": 1.2,
     "v(in)": 0.8,
@@ -77,6 +78,36 @@ def test_bad_needs_row_is_refused(tmp_path, row, message):
     path.write_text(CELLS.read_text().replace(".subckt amp", row + "\n.subckt amp"))
     with pytest.raises(MeasureError, match=message):
         assigned_from(CELLS, path)
+
+
+def drawn_from(path=DRAWN):
+    subcircuits, top = read_netlist(path)
+    devices = mos_devices(subcircuits, top, "xdut", read_schematics([CELLS]))
+    return assign_needs(devices, read_needs(CELLS))
+
+
+def test_drawn_core_meets_the_schematic_rows():
+    # an extraction names the inner net d1 of xa as xa_d1, and numbers the devices afresh
+    voltages = {name.replace("xdut.xa.", "xdut.xa_").replace("xdut.xb.", "xdut.xb_"): value for name, value in VOLTAGES.items()}
+    schematic = sorted(m.margin_ut for m in margins(assigned_from(), VOLTAGES, 0.025, 33))
+    drawn = margins(drawn_from(), voltages, 0.025, 33)
+    assert sorted(m.margin_ut for m in drawn) == pytest.approx(schematic, abs=1e-9)
+    names = {m.device: m.margin_ut for m in drawn}
+    assert names["xdut.xa.xm2_1 (drawn x3)"] == pytest.approx(15, abs=1e-9)
+    assert names["xdut.xb.xm2_1 (drawn x11)"] == pytest.approx(16, abs=1e-9)
+
+
+def test_drawn_device_with_drain_and_source_swapped_keeps_its_sign():
+    voltages = {name.replace("xdut.xa.", "xdut.xa_").replace("xdut.xb.", "xdut.xb_"): value for name, value in VOLTAGES.items()}
+    names = {m.device: m.margin_ut for m in margins(drawn_from(), voltages, 0.025, 33)}
+    assert names["xdut.xa.xm1_1 (drawn x1)"] == pytest.approx(20, abs=1e-9)
+
+
+def test_drawn_device_on_a_wrong_net_is_refused(tmp_path):
+    path = tmp_path / "drawn.sp"
+    path.write_text(DRAWN.read_text().replace("X9 xb_d1 out xb_s", "X9 xb_d1 in xb_s"))
+    with pytest.raises(MeasureError, match="x9"):
+        drawn_from(path)
 
 
 def test_missing_netlist_and_voltage_are_refused(tmp_path):

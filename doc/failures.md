@@ -8,7 +8,7 @@ With pair fingers of 0.15 x 10 um (near 0.05 of the specific current), the pair'
 
 ## Low OTA gain from wide input devices
 
-With one 1.95 um wide device per pair side, every OTA had 35 dB of DC gain. A wide NMOS here has an Early voltage of 1 to 2 V in weak inversion, against 5 V or more for a 0.15 um wide one. The pair and the degeneration are now built from 0.15 um fingers, one instance a finger, which gave 44 dB at typical. The gain is still short of 46 dB at the fast corner (see the pending list).
+With one 1.95 um wide device per pair side, every OTA had 35 dB of DC gain. A wide NMOS here has an Early voltage of 1 to 2 V in weak inversion, against 5 V or more for a 0.15 um wide one. The pair and the degeneration are now built from 0.15 um fingers, one instance a finger, which gave 44 dB at typical. The gain was still short of 46 dB at the fast corner, and the current-mirror OTA replaced this OTA (49 dB at the fast corner, signoff sim on the extracted core).
 
 ## Tail bias diode near zero volts when hot
 
@@ -38,6 +38,26 @@ The first start-up pulled `kick` up through a stack of three diode-connected PMO
 
 The dynamic-range bench first stepped its input as if THD grew with the square of the amplitude, and took the last two trials for its next guess. At typical THD flattens near 2% and the steps crept, and at slow they swung across the target; both ran out of trials with no figure. The search now overshoots by 5% until 2% is bracketed and then interpolates in log-log between the bracket ends, which takes three to five transients at every corner.
 
+## Gyrator node loaded by gate tunnelling at ff and 70 C
+
+With the current-mirror OTA at its first sizes, the bandpass phase at 100 Hz was 76 deg at the fast corner where a second-order response gives 88 deg, and the `ac` fit failed (residual 0.062). The gyrator node x behaved as if loaded by about 650 Mohm, although one OTA alone gave 58 dB of DC gain. The load was the gate current of G3's input pair: the 13 pair fingers of 0.15 x 150 um drew 25 pA each at ff and 70 C, and the input conductance of G3 measured in place by AC was 1.46 nS. The OTA gain bench drives each input from a source, so it never sees this conductance. Gate current grows with the square of the channel length at a given current, so the pair fingers were shortened to 30 um (their drains now sit on the PMOS loads, not at `vcm`). The phase at 100 Hz rose to 86 to 87 deg at every corner. The same effect took 10% of each tail current and about 1% of the flip-mirror current at fast, so the flip mirror of `ota` was shortened from 100 to 40 um.
+
+## Lead resistor over-correcting after the shorter flip mirror
+
+Once the flip mirror was shortened to 40 um its lag fell, and the degeneration diodes' gate capacitance left each OTA leading by about 22 mrad at 1 kHz. With the 0.6 Mohm lead resistor the peak gain at fast was -1.75 dB and Q3 2.12. The resistor was cut to about 180 kohm (two 0.5 x 170 um segments) once the loads were resized, which puts the peak gain within -0.20 and +0.08 dB at the three corners.
+
+## Pair drain room at 1.08 V and vcm 0.82 V
+
+Loads of 2.6 x 40 um had a source-gate voltage near 0.28 V at ff and 70 C, which left the lowpass input device with 2.6 UT of drain-source voltage at 1.08 V and vcm 0.82 V, against 5 UT. Loads of 20 x 20 um fixed the room but lagged 13 to 22 mrad at 1 kHz depending on the corner, and with the larger lead resistor the bandpass fit residual reached 0.07 to 0.09. Loads of 12 x 20 um in `ota` give 5.9 UT with 7 to 12 mrad of lag. In `ota_g1`, loads of 5 x 20 um lagged about 40 mrad, which pushed the fit residual over 0.05 at typical and slow, so they are 1.2 x 6 um.
+
+## Degeneration diodes short of 5 UT at fast
+
+With one degeneration finger per tail finger, the diodes kept only 5.2 to 5.4 UT at ff and 70 C, and the starved diode of G1 fell to -0.63 UT of margin with the input 70 mV below `vcm` (the gyrator holds `bp` at `vcm` at DC, so G1 sees the whole offset). Lengthening G1's diodes to 400 um fixed the margin but raised Q3 to 2.95, and their gate capacitance gave G1 enough lead to fail the fit (residual 0.116, peak -0.69 dB). The diodes now use fewer fingers than the tails (9 a side against 13 in `ota`, 2 a side against 6 in `ota_g1`), which raises their current density and needs no extra gate area. G1 got a sixth tail to bring Q3 back to 2.6, and C1, C2 and C3 went to 13 pF to keep the slow-corner code below 45. The drawn array takes an even number of units for each capacitor, and the drawn core adds about 0.5 pF on `bp`, so the capacitors are now 12 pF, which trims to code 27 at typical, 33 at slow and 23 at fast with the extracted core.
+
+## Power bench stops in its transient
+
+After the last resizing, `signoff sim signoff/guavox.toml power --corner tt` stops with "Timestep too small" at 213 us, with ngspice naming the node `cmdiv`. An earlier build of the same OTA (12 x 20 um loads, 15 pF) gave 214 nA on the same bench. The same bench ran through at all three corners on the final sizes with the extracted core (190 nA at typical). The stop was not seen again, and its cause was not found.
+
 ## nBuLay width at the last ntap1 of the PMOS column
 
 The first drawn core failed NBL.a twice at the ntap1 above the last PMOS device. The column's own NWell ended flush with the top of that tap, inside the nBuLay that the ntap1 cell draws around itself. The NWell now runs 1 um past the last tap, and DRC is clean (signoff run signoff/bp_core.toml --only drc,lvs).
@@ -48,7 +68,7 @@ With `bmref` and `dac6` listed in `signoff/bp_core.toml` and no layout, the spec
 
 ## Lowpass fit residual with the extracted core
 
-Once `signoff/guavox.toml` simulates the extracted core, the `ac` bench's post stops at typical with a lowpass fit residual of 0.0505 against its limit of 0.05 (0.0485 on the schematic). The extracted `bp` carries 477 fF against the former 60 fF estimate, so the trim lands on code 35 instead of 33, and the lowpass, whose C3 is unchanged, moves from 997 Hz to 1038 Hz, where its single-pole fit is poorer. At the fast corner the bandpass fit already fails on the schematic (residual 0.0631), and 0.0551 with the extracted core. The fit limit and the lowpass's estimated load are not changed here, and the case stays on the pending list.
+Once `signoff/guavox.toml` simulates the extracted core, the `ac` bench's post stops at typical with a lowpass fit residual of 0.0505 against its limit of 0.05 (0.0485 on the schematic). The extracted `bp` carries 477 fF against the former 60 fF estimate, so the trim lands on code 35 instead of 33, and the lowpass, whose C3 is unchanged, moves from 997 Hz to 1038 Hz, where its single-pole fit is poorer. At the fast corner the bandpass fit already fails on the schematic (residual 0.0631), and 0.0551 with the extracted core. The fit limit was kept. The lowpass fit now matches the magnitude (see 'Lowpass fit refused on the current-mirror OTA'), and the extracted core passes at every corner.
 
 ## Fitted Q3 and peak gain below the response's own
 
@@ -65,3 +85,8 @@ The `op` bench named its devices by hand, one finger for each group, so a device
 ## Tests that needed a manual install
 
 `make check` failed on a fresh machine until `pip install -r requirements.txt` had been run by hand. `make setup` now installs the pinned packages, and every target that runs Python depends on it.
+
+## Headroom blind to the drawn core
+
+Once `bp_core` was drawn, the `op` bench simulated its extraction, whose devices are numbered afresh (`x0`, `x4`) and whose inner nets are flattened (`xg2_d1` for `d1` of `xg2`). The needs table names schematic devices, so the bench stopped with 160 devices that had no row. Each drawn device now takes the name of the schematic device with the same type and the same drain, gate and source nets, in either order of drain and source, and a drawn device that matches none stops the bench. With the extracted core the least margin is 1.71 UT at typical, 0.94 UT at slow and 0.02 UT at fast (the lower flip-mirror diode of G3 at 1.08 V).
+
