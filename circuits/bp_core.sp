@@ -2,13 +2,13 @@
 
 * damping follower and gyrator
 * fb is g1's inverting input, tied to bp by the channel, so that a bench can open the loop here
-* q3 = g2/g1 with c1 = c2, and the peak gain is one whatever the ratio
+* q3 = g2/g1, near 2.6 with c1 = c2, and the peak gain is one whatever the ratio
 xg1 vdd vss vin fb bp vtn ota_g1
 xg2 vdd vss vcm bp x vtn ota
 xg3 vdd vss x vcm bp vtn ota
 
 * lead for the mirrors' lag: g r at the centre cancels the phase of g2 and g3
-* about 180 kohm, since the short pairs and loads leave each ota only 2 to 5 mrad of lag at 1 khz
+* about 180 kohm, since the short pairs and loads leave each ota only 7 to 12 mrad of lag at 1 khz
 xrl1 x rl vss rppd w=0.5u l=170u
 xrl2 rl xc vss rppd w=0.5u l=170u
 
@@ -26,7 +26,6 @@ xc1_9 bp vss cap_cmim w=25.8u l=25.8u
 xc1_10 bp vss cap_cmim w=25.8u l=25.8u
 xc1_11 bp vss cap_cmim w=25.8u l=25.8u
 xc1_12 bp vss cap_cmim w=25.8u l=25.8u
-
 xc2_1 xc vss cap_cmim w=25.8u l=25.8u
 xc2_2 xc vss cap_cmim w=25.8u l=25.8u
 xc2_3 xc vss cap_cmim w=25.8u l=25.8u

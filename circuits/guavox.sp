@@ -6,6 +6,7 @@ xbp vdd vss vin vcm vtn bp bp bp_core
 xlp vdd vss vin vtn lp lp lowpass
 
 * estimated wiring of the two bias nets across the channel
+* vtn runs along the lowpass's 13 tails of 400 um, as in the drawn core, where it extracts at 1.3 pf
 xwvbp vbp vss cparasitic c=40f
-xwvtn vtn vss cparasitic c=80f
+xwvtn vtn vss cparasitic c=500f
 .ends guavox

@@ -1,7 +1,8 @@
 .subckt lowpass vdd vss vin vtn lp fb
 
 xg vdd vss vin fb lp vtn ota
-xwlp lp vss cparasitic c=60f
+* estimated wiring: the drawn core's bp, on three transconductors, extracts at 0.48 pf
+xwlp lp vss cparasitic c=200f
 
 * c3 equals c1, so the corner sits at the bandpass centre
 xc3_1 lp vss cap_cmim w=25.8u l=25.8u
@@ -16,5 +17,4 @@ xc3_9 lp vss cap_cmim w=25.8u l=25.8u
 xc3_10 lp vss cap_cmim w=25.8u l=25.8u
 xc3_11 lp vss cap_cmim w=25.8u l=25.8u
 xc3_12 lp vss cap_cmim w=25.8u l=25.8u
-
 .ends lowpass
