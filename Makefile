@@ -6,7 +6,7 @@ BENCHES = ac drift thd dr power op startup stability chan
 
 PYTHON_EXE ?= python3
 
-.PHONY: $(BENCHES) setup channel test layout check crossings
+.PHONY: $(BENCHES) setup channel test layout picture check crossings
 
 # tools and packages; pip leaves installed pins alone, so this is quick after the first time
 setup:
@@ -30,6 +30,10 @@ test: setup
 # drawn filter core, build/gds/bp_core.gds
 layout:
 	$(PYTHON_EXE) layout/bp_core.py
+
+# doc/bp_core_layout.png, committed with its generator
+picture: layout
+	$(PYTHON_EXE) layout/picture.py
 
 # the whole sign-off; SIGNOFF OPEN leaves the pending rows to read, FAIL and ERROR stop here
 # the drawn core first, then the channel; both always run

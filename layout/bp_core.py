@@ -354,9 +354,10 @@ x += len(segments) * pitch + 3.0
 
 # transistors, the outputs' columns nearest the array
 
-# a tap every 10 nmos rows keeps each device within the 20 um of LU.b
+# a tap every 10 nmos rows keeps each device within the 20 um of LU.b, and a tap between pmos rows
+# does the same for LU.a, since four of the 12 um wide loads span more than 20 um
 for role in ("pmos", "flip", "pair", "diode", "tail"):
-    x, height = column(x, groups[role], 4 if role == "pmos" else 10)
+    x, height = column(x, groups[role], 1 if role == "pmos" else 10)
 
 
 # routing channel below everything

@@ -90,3 +90,7 @@ The `op` bench named its devices by hand, one finger for each group, so a device
 
 Once `bp_core` was drawn, the `op` bench simulated its extraction, whose devices are numbered afresh (`x0`, `x4`) and whose inner nets are flattened (`xg2_d1` for `d1` of `xg2`). The needs table names schematic devices, so the bench stopped with 160 devices that had no row. Each drawn device now takes the name of the schematic device with the same type and the same drain, gate and source nets, in either order of drain and source, and a drawn device that matches none stops the bench. With the extracted core the least margin is 1.71 UT at typical, 0.94 UT at slow and 0.02 UT at fast (the lower flip-mirror diode of G3 at 1.08 V).
 
+
+## Latch-up spacing in the PMOS column
+
+The drawn core passed DRC with the provisional 2.6 um wide loads, which the script tapped every four rows. With the 12 um wide loads of the final `ota`, four rows span over 20 um, and LU.a failed at four places (P+ diffusion in the NWell more than 20 um from an NWell tie). The PMOS column now has a tap between every row, and DRC is clean (signoff run signoff/bp_core.toml).
