@@ -11,6 +11,7 @@ PYTHON_EXE ?= python3
 # tools and packages; pip leaves installed pins alone, so this is quick after the first time
 setup:
 	@command -v patch >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y patch; }
+	@$(PYTHON) -m pip --version >/dev/null 2>&1 || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y python3-pip; }
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check --root-user-action=ignore -q -r requirements.txt
 	@for tool in ngspice signoff; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed" >&2; exit 1; }; \

@@ -69,8 +69,9 @@ def write(record: Path, config: Path, found: list[dict], results: list[dict]) ->
         "",
         "The typical, slow and fast corners of the sign-off move process, supply, temperature and passives together. "
         "The ranges of the specification also allow them to cross, so each block's shortest bench is run once, "
-        "outside CI, at the corners below. Every figure comes from the schematic with estimated wire loads, "
-        f"from `signoff sim` on `{config.relative_to(ROOT)}`, one nominal sample.",
+        "outside CI, at the corners below. Every figure comes from `signoff sim` "
+        f"on `{config}`, one nominal sample, with the drawn filter core extracted and the other blocks as "
+        "schematics with estimated wire loads.",
         "",
         "| Corner | Process, temperature, supply, passives |",
         "|---|---|",
@@ -109,8 +110,8 @@ def main(argv: list[str]) -> int:
     if len(argv) != 2:
         print("usage: crossings/run.py CONFIG RECORD", file=sys.stderr)
         return 2
-    config, record = (ROOT / argv[0]).resolve(), ROOT / argv[1]
-    found = corners(config)
+    config, record = (ROOT / argv[0]).resolve().relative_to(ROOT), ROOT / argv[1]
+    found = corners(ROOT / config)
     jobs = [(bench, corner["name"]) for corner in found for bench in BENCHES]
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(lambda job: run(config, *job), jobs))

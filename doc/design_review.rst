@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the first circuit, and reviewed again later. Each finding below is a case worked through the plan that would have broken a requirement. The table keeps the case, its severity, the fix or the reason for none, and the bench or test that covers it. Figures quoted here come from the schematic.
+The plan was reviewed before the first circuit, and reviewed again later. Each finding below is a case worked through the plan that would have broken a requirement. The table keeps the case, its severity, the fix or the reason for none, and the bench or test that covers it. Figures for R1 to R9 and S1 to S3 come from the schematic, and those for R10 to R16 from the sign-off run of the channel with the filter core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan was reviewed before the first circuit, and reviewed again later. Each f
    * - R2
      - The output-side input device of a follower has VDS = VGS, so at ff and 70 C it leaves saturation, and gain, peak gain and Q3 fall.
      - serious
-     - ``vcm`` at 0.8 V, pair fingers of 0.15 x 150 um so that VGS holds 5 UT at ff and 70 C, narrow fingers for an Early voltage of 5 V or more. The DC gain is still short of 46 dB at the fast corner, and so is the peak gain, which the pending list holds.
+     - ``vcm`` at 0.8 V and narrow fingers for a high Early voltage. The simple OTA still fell short of 46 dB at the fast corner, and the current-mirror OTA of R10 replaced it.
      - ``op`` (own rows ``headroom`` and ``ota_gain``), ``ac`` at the fast corner
    * - R3
      - A model that reads C from the netlist misses the kit's 10% cap_cmim corners and the node parasitics.
@@ -72,3 +72,39 @@ The plan was reviewed before the first circuit, and reviewed again later. Each f
      - serious
      - ``supply_pct`` is 100 times the highest minus the lowest centre over 1.08, 1.2 and 1.32 V at 27 C, over the centre at 1.2 V.
      - ``drift`` (``fc_supply``), and the measurement test of a 985, 1000 and 1015 Hz sweep
+   * - R10
+     - In a simple OTA with every node at ``vcm`` the output-side input device has VDS = VGS, about 0.16 V at ff and 70 C, so the OTA tops out at 37 dB and the peak gain at fast was -1.35 dB.
+     - serious
+     - Current-mirror OTA: the pair drains sit on PMOS diode loads, copied to the output and through a cascoded NMOS flip mirror. Least open-loop gain 48.9 dB at fast and 49.3 dB at slow, including 1.08 V.
+     - ``op`` (own row ``ota_gain``), ``ac`` at every corner
+   * - R11
+     - The mirrors' lag acts as negative damping in the gyrator. Uncompensated, the first current-mirror OTA gave +1.42 dB and Q3 of 3.15 at typical.
+     - serious
+     - An rppd lead resistor of about 180 kohm in series with C2. Short pair fingers, short ``ota_g1`` loads and the 12 x 20 um loads of ``ota`` hold each OTA's lag at 7 to 12 mrad, so a smaller resistor than the plan's 0.6 Mohm serves. Peak gain -0.30 to +0.02 dB and Q3 2.51 to 2.60 over the corners on the extracted core, and -0.19 to -0.07 dB over 20 mismatch samples.
+     - ``ac`` (``peak_gain``, ``q3``) at every corner, ``peak_gain_mismatch``
+   * - R12
+     - Both pair drains follow ``vdd`` through the diode loads, so the centre moves twice as much with the supply as with the simple OTA.
+     - serious
+     - The cascoded reference mirror and 20 um loads keep the sum under the limit. The move from 1.08 to 1.32 V is 0.85% at typical and 1.28% at fast.
+     - ``drift`` (``fc_supply``) at every corner
+   * - R13
+     - The added devices raise the output noise.
+     - minor
+     - None needed. The noise is 175 to 216 uV rms at ``bp``, and the 2%-THD input is 244 to 312 mV rms, so the dynamic range is 62.9 dB or more, above the 46 dB stretch.
+     - ``dr`` at every corner
+   * - R14
+     - The flip mirror's stacked diodes run out of room at high codes when cold.
+     - minor
+     - ``op`` searches the code for 1386.3 Hz at its corner and checks headroom and gain at that code as well as at the 1 kHz code. The least margin is 0.94 UT at slow, set at code 51 by G1's tail.
+     - ``op`` (own row ``headroom``) at every corner
+   * - R15
+     - The printed peak gain was the fit's gain, 0.17 to 0.31 dB below the response's largest value, and the fit's Q3 was 2.6 to 4.6% below that of the -3 dB points. The fit followed the complex response out to 20 dB below the peak, where finite OTA gain and mirror poles bend the phase, and widened the curve to follow them.
+     - minor
+     - ``peak_db`` is the largest abs(bp/vin), refined between sweep points. The fit matches the log magnitude within 6 dB of the peak and takes only the sign and a constant phase offset from the complex response. On the first cut's sweeps it gives Q3 of 2.609 and 2.358 against 2.609 and 2.358 from the -3 dB points.
+     - measurement tests of biquads with an extra pole, a leaky integrator and a lag (peak within 0.01 dB)
+   * - R16
+     - The stability bench held a copy of the bandpass and lowpass netlists, which a drawn core would never reach.
+     - minor
+     - ``fb`` pins on ``bp_core`` and ``lowpass``, tied to ``bp`` and ``lp`` in the channel. The bench opens each follower loop at its pin in the cell itself, and no bench holds a copy of a cell's devices.
+     - ``stability`` on the extracted core
+
