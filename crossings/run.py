@@ -19,7 +19,7 @@ WORKERS = 2
 
 
 def corners(config: Path) -> list[dict]:
-    table = tomllib.loads(config.read_text())
+    table = tomllib.loads((ROOT / config).read_text())
     found = table.get("corner", [])
     if not found:
         raise SystemExit(f"{config}: no [[corner]] of its own")
@@ -70,7 +70,7 @@ def write(record: Path, config: Path, found: list[dict], results: list[dict]) ->
         "The typical, slow and fast corners of the sign-off move process, supply, temperature and passives together. "
         "The ranges of the specification also allow them to cross, so each block's shortest bench is run once, "
         "outside CI, at the corners below. Every figure comes from the schematic with estimated wire loads, "
-        f"from `signoff sim` on `{config.relative_to(ROOT)}`, one nominal sample.",
+        f"from `signoff sim` on `{config}`, one nominal sample.",
         "",
         "| Corner | Process, temperature, supply, passives |",
         "|---|---|",
@@ -109,14 +109,16 @@ def main(argv: list[str]) -> int:
     if len(argv) != 2:
         print("usage: crossings/run.py CONFIG RECORD", file=sys.stderr)
         return 2
-    config, record = (ROOT / argv[0]).resolve(), ROOT / argv[1]
+    config, record = Path(argv[0]), ROOT / argv[1]
+    if config.is_absolute():
+        config = config.relative_to(ROOT)
     found = corners(config)
     jobs = [(bench, corner["name"]) for corner in found for bench in BENCHES]
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(lambda job: run(config, *job), jobs))
     write(record, config, found, results)
-    missed = sum(row["status"] != "met on the schematic" for result in results for row in result["rows"])
-    print(f"{record.relative_to(ROOT)}: {len(results)} runs, {missed} rows not met")
+    unmet = sum(not row["status"].startswith("met") for result in results for row in result["rows"])
+    print(f"{record.relative_to(ROOT)}: {len(results)} runs, {unmet} rows missed or not measured")
     return 0
 
 

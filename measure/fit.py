@@ -64,8 +64,8 @@ def fit_bandpass(freq_hz, h_complex, max_residual=MAX_RESIDUAL) -> BandpassFit:
         fc_start, q_start = freq[peak], 1.0
 
     # fit window
-    # the magnitude is fitted around the -3 dB points, where Q3 is defined; the skirts and the
-    # phase of a real channel carry lossy integrators and mirror poles that a second-order model
+    # only the magnitude around the -3 dB points, where Q3 is defined, is fitted. The skirts and
+    # the phase of the channel carry lossy integrators and mirror poles that a second-order model
     # does not hold, and fitting them pulled Q3 and the gain low
     span = _band(magnitude, magnitude[peak], peak)
     freq, h = freq[span], h[span]
