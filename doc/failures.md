@@ -53,3 +53,7 @@ The `op` bench named its devices by hand, one finger for each group, so a device
 ## Tests that needed a manual install
 
 `make check` failed on a fresh machine until `pip install -r requirements.txt` had been run by hand. `make setup` now installs the pinned packages, and every target that runs Python depends on it.
+
+## Start-up bench stopped at a crossing corner
+
+At ss MOS with bcs resistors and capacitors, 27 C and 1.2 V, the `startup` bench stopped in its second start (the 10 ms supply ramp) at 5.59 ms on a timestep too small at node `cmdiv`, so neither start-up row got a figure there (`make crossings`, schematic). The other three crossing corners started within 137 us. The cause has not been found yet, and the case stays listed in `doc/crossings.md` as not measured.
