@@ -83,4 +83,4 @@ Both commands first run `make setup`, which installs `patch` if it is missing an
 
 `make BENCH CORNER=slow` runs one bench at one corner with nominal devices.
 
-`make crossings` runs the shortest bench of each block (`startup`, `op` and `ac`) at the corners where the specification's ranges cross, which `crossings/guavox.toml` adds to the sign-off configuration, and writes `doc/crossings.md`. CI does not run it, because CI runs only the configurations in `signoff/`. It takes about 15 minutes on two cores.
+`make crossings` runs the shortest bench of each block (`startup`, `op` and `ac`) at the corners where the specification's ranges cross, which `crossings/guavox.toml` adds to the sign-off configuration, and writes `doc/crossings.md`. CI does not run it, because CI runs only the configurations in `signoff/`. It took under 6 minutes on two cores on the provisional circuit.
