@@ -86,10 +86,13 @@ The `op` bench named its devices by hand, one finger for each group, so a device
 
 `make check` failed on a fresh machine until `pip install -r requirements.txt` had been run by hand. `make setup` now installs the pinned packages, and every target that runs Python depends on it.
 
+## Start-up bench stopped at a crossing corner
+
+At ss MOS with bcs resistors and capacitors, 27 C and 1.2 V, the `startup` bench stopped in its second start (the 10 ms supply ramp) at 5.59 ms on a timestep too small at node `cmdiv`, so neither start-up row got a figure there (`make crossings`, schematic). The other three crossing corners started within 137 us. The cause was not found. On the final sizes, with the drawn core extracted, the same corner started in 166 us and every crossing row was met (`make crossings`).
+
 ## Headroom blind to the drawn core
 
 Once `bp_core` was drawn, the `op` bench simulated its extraction, whose devices are numbered afresh (`x0`, `x4`) and whose inner nets are flattened (`xg2_d1` for `d1` of `xg2`). The needs table names schematic devices, so the bench stopped with 160 devices that had no row. Each drawn device now takes the name of the schematic device with the same type and the same drain, gate and source nets, in either order of drain and source, and a drawn device that matches none stops the bench. With the extracted core the least margin is 1.71 UT at typical, 0.94 UT at slow and 0.02 UT at fast (the lower flip-mirror diode of G3 at 1.08 V).
-
 
 ## Latch-up spacing in the PMOS column
 
