@@ -80,17 +80,17 @@ The plan was reviewed before the first circuit, and reviewed again later. Each f
    * - R11
      - The mirrors' lag acts as negative damping in the gyrator. Uncompensated, the first current-mirror OTA gave +1.42 dB and Q3 of 3.15 at typical.
      - serious
-     - An rppd lead resistor of about 180 kohm in series with C2. Short pair fingers, short ``ota_g1`` loads and the 12 x 20 um loads of ``ota`` hold each OTA's lag at 7 to 12 mrad, so a smaller resistor than the plan's 0.6 Mohm serves. Peak gain -0.30 to +0.02 dB and Q3 2.51 to 2.60 over the corners on the extracted core, and -0.19 to -0.07 dB over 20 mismatch samples.
+     - An rppd lead resistor of about 180 kohm in series with C2. Short pair fingers, short ``ota_g1`` loads and the 12 x 20 um loads of ``ota`` hold each OTA's lag at 7 to 12 mrad, so a smaller resistor than the plan's 0.6 Mohm serves. Peak gain -0.29 to +0.04 dB and Q3 2.52 to 2.60 over the corners on the extracted core, and -0.17 to -0.06 dB over 20 mismatch samples.
      - ``ac`` (``peak_gain``, ``q3``) at every corner, ``peak_gain_mismatch``
    * - R12
      - Both pair drains follow ``vdd`` through the diode loads, so the centre moves twice as much with the supply as with the simple OTA.
      - serious
-     - The cascoded reference mirror and 20 um loads keep the sum under the limit. The move from 1.08 to 1.32 V is 0.85% at typical and 1.28% at fast.
+     - The cascoded reference mirror and 20 um loads keep the sum under the limit. The move from 1.08 to 1.32 V is 0.87% at typical, 0.75% at slow and 1.27% at fast.
      - ``drift`` (``fc_supply``) at every corner
    * - R13
      - The added devices raise the output noise.
      - minor
-     - None needed. The noise is 175 to 216 uV rms at ``bp``, and the 2%-THD input is 244 to 312 mV rms, so the dynamic range is 62.9 dB or more, above the 46 dB stretch.
+     - None needed. The noise is 175 to 217 uV rms at ``bp``, and the 2%-THD input is 244 to 312 mV rms, so the dynamic range is 62.9 dB or more, above the 46 dB stretch.
      - ``dr`` at every corner
    * - R14
      - The flip mirror's stacked diodes run out of room at high codes when cold.

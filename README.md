@@ -44,28 +44,31 @@ Every transconductor tail is a copy of one weak-inversion beta-multiplier curren
 
 ## Results
 
-Figures from the schematic (no layout yet), from `signoff run signoff/guavox.toml` on this tree (its table, build/signoff/guavox/spec/table.md), worst over the typical, slow and fast corners.
+The filter core `bp_core` is drawn by `layout/bp_core.py` (see the filter core layout document, `doc/bp_core_layout.md`), and every bench of the channel simulates its extracted netlist. The reference, the DAC, the transconductor cells outside the core and the lowpass stay schematics with estimated wire loads. The figures below come from `signoff run signoff/guavox.toml` in a run of `.ci/run` (`make check`) on a clean clone of commit 58dfeed, worst over the typical, slow and fast corners (the run's table is `build/signoff/guavox/spec/table.md`). The sign-off prints "met on the schematic" for them because the other blocks are schematics.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Centre-frequency drift over -20 to 70 C and 1.08 to 1.32 V | at most 8% | 4.77% | fast | met |
-| Centre-frequency move across 1.08 to 1.32 V at 27 C | at most 2% | 1.19% | fast | met |
-| Peak gain | 0 +/- 1 dB | -1.35 dB | fast | missed (pending) |
-| Peak gain over 20 mismatch samples | 0 +/- 1 dB | -0.38 dB | typical | met |
-| Q3 | 2.21 to 2.99 | 2.25 | fast | met |
-| THD, 15 mV rms at the centre | at most 2% | 0.15% | fast | met |
-| Dynamic range | at least 40 dB | 59.0 dB | fast | met |
-| Total current | at most 330 nA | 152 nA | typical | met |
-| Whole channel from power-up, gain at 1 kHz | 0 +/- 1 dB | -0.13 dB | typical | met |
-| Whole channel, rejection two octaves away | at least 15 dB | 18.8 dB | fast | met |
-| Phase margin of the followers | at least 60 deg | 88.8 deg | slow | met |
-| Start-up, three starts | at most 1000 us | 222 us | slow | met |
-| Headroom (own row) | at least 0 UT | -0.61 UT | fast | missed (pending) |
-| OTA DC gain (own row) | at least 46 dB | 37.4 dB | fast | missed (pending) |
-| Start-up leakage (own row) | at most 0.1 nA | 0.004 nA | fast | met |
-| Model agreement, bank placement, logic rows | | | | not built (pending) |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| Centre-frequency drift over -20 to 70 C and 1.08 to 1.32 V | at most 8% | 4.22% | fast | extracted core | met |
+| Centre-frequency move across 1.08 to 1.32 V at 27 C | at most 2% | 1.27% | fast | extracted core | met |
+| Peak gain | 0 +/- 1 dB | -0.29 dB | slow | extracted core | met |
+| Peak gain over 20 mismatch samples | 0 +/- 1 dB | -0.17 dB | typical, sample 7 | extracted core | met |
+| Q3 | 2.21 to 2.99 | 2.52 | slow | extracted core | met |
+| THD, 15 mV rms at the centre | at most 2% | 0.044% | slow | extracted core | met |
+| Dynamic range | at least 40 dB | 62.9 dB | slow | extracted core | met |
+| Total current | at most 330 nA | 190 nA | typical | extracted core | met |
+| Whole channel from power-up, gain at 1 kHz | 0 +/- 1 dB | -0.30 dB | typical | extracted core | met |
+| Whole channel, rejection two octaves away | at least 15 dB | 18.1 dB | fast | extracted core | met |
+| Phase margin of the followers | at least 60 deg | 89.0 deg | fast | extracted core | met |
+| Start-up, three starts | at most 1000 us | 230 us | slow | extracted core | met |
+| Headroom (own row) | at least 0 UT | 0.02 UT | fast | extracted core | met |
+| OTA DC gain (own row) | at least 46 dB | 48.9 dB | fast | schematic OTA copies | met |
+| Start-up leakage (own row) | at most 0.1 nA | 0.004 nA | fast | schematic | met |
+| Drift, stretch | at most 3% | 4.22% | fast | extracted core | missed (stretch, gates nothing) |
+| Dynamic range, stretch | at least 46 dB | 62.9 dB | slow | extracted core | met |
+| Core area (reported) | | 205,013 um2 | | drawn core | reported |
+| Model agreement, bank placement, logic rows | | | | | not built (pending) |
 
-The trimmed 1 kHz code is 32 at typical, 39 at slow and 28 at fast.
+The trimmed 1 kHz code is 27 at typical, 33 at slow and 23 at fast, and the code for 1386.3 Hz is 43, 51 and 38. The headroom figure at fast is set by the lower flip-mirror diode of G3 at 1.08 V with the input 70 mV below `vcm`, and at slow by G1's tail at code 51. The drawn core's own configuration, `signoff/bp_core.toml`, passes in the same run (SIGNOFF PASS: DRC clean, LVS match, core peak gain -0.22 to -0.28 dB at code 32). The crossing corners of the specification's ranges are recorded in `doc/crossings.md` (`make crossings`, every row met), and the design review table in `doc/design_review.rst`.
 
 ## Use
 
@@ -81,6 +84,6 @@ Run the tests and the whole sign-off (this is the test command that CI runs):
 
 Both commands first run `make setup`, which installs `patch` if it is missing and the Python packages pinned in `requirements.txt` (numpy, scipy, spicelib and pytest), and stops with an error if ngspice, `signoff` or the kit is missing. spicelib is a maintained reader of ngspice raw files, used by the measurement code in `measure/`.
 
-`make BENCH CORNER=slow` runs one bench at one corner with nominal devices.
+`make BENCH CORNER=slow` runs one bench at one corner with nominal devices. `make layout` draws the filter core into `build/gds/bp_core.gds`, which every bench then simulates extracted, and `make picture` renders `doc/bp_core_layout.png` from it. `make check` draws the core before the sign-off.
 
-`make crossings` runs the shortest bench of each block (`startup`, `op` and `ac`) at the corners where the specification's ranges cross, which `crossings/guavox.toml` adds to the sign-off configuration, and writes `doc/crossings.md`. CI does not run it, because CI runs only the configurations in `signoff/`. It took under 6 minutes on two cores on the provisional circuit.
+`make crossings` runs the shortest bench of each block (`startup`, `op` and `ac`) at the corners where the specification's ranges cross, which `crossings/guavox.toml` adds to the sign-off configuration, and writes `doc/crossings.md`. CI does not run it, because CI runs only the configurations in `signoff/`. It takes about 7 minutes on two cores.
