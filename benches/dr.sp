@@ -44,7 +44,7 @@ noise v(bp) vsig dec 20 50 40k
 setplot previous
 write noise.raw onoise_spectrum
 
-* rppd noise present: a lone segment against 4kTR
+* rppd noise present: a lone segment against 4kTR, judged by measure.post
 op
 let resistance = v(rcheck) / 1n
 set resistance = "$&resistance"
@@ -52,10 +52,6 @@ noise v(rcheck) icheck dec 5 100 20k
 setplot previous
 let expected = sqrt(4 * 1.380649e-23 * ($temp_corner + 273.15) * $resistance)
 let ratio = mean(onoise_spectrum) / expected
-set ratio = "$&ratio"
-echo "rppd noise is $ratio of 4kTR"
-if ratio < 0.9
-  echo "Error: rppd is quieter than 4kTR, so the noise figure is not trusted"
-end
+echo "rppd_noise_ratio = $&ratio" >> dr.txt
 .endc
 .end

@@ -98,7 +98,7 @@ xc13_10 gout13 0 cap_cmim w=25.8u l=25.8u
 xc13_11 gout13 0 cap_cmim w=25.8u l=25.8u
 xc13_12 gout13 0 cap_cmim w=25.8u l=25.8u
 
-* 5-finger copy
+* damping transconductor copy
 vg5 gin5 vcm dc 0 ac 0
 xg5 vdd 0 gin5 gfb5 gout5 gvtn ota_g1
 lfb5 gout5 gfb5 1e15

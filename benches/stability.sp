@@ -5,13 +5,13 @@ stability: phase margin of the bandpass and lowpass followers, loops opened at t
 vsig sig cmdiv dc 0 ac 1
 
 * the channel's blocks, placed and wired as in guavox, with each follower's fb pin fed
-* from its output through an injection source
+* from its output through an injection source; the wire estimates must follow guavox's
 xref vdd 0 vbp bmref
 xdac vdd 0 vbp b0 b1 b2 b3 b4 b5 vtn dac6
 xbp vdd 0 vin vcm vtn bp fbbp bp_core
 xlp vdd 0 vin vtn lp fblp lowpass
 xwvbp vbp 0 cparasitic c=40f
-xwvtn vtn 0 cparasitic c=80f
+xwvtn vtn 0 cparasitic c=500f
 vinjbp bp fbbp dc 0 ac 0
 vinjlp lp fblp dc 0 ac 0
 .nodeset v(vbp)={vdd-0.28} v(xref.vbn)=0.27 v(xref.cascode)=0.52 v(vtn)=0.27

@@ -13,6 +13,7 @@ from measure.raw import read_plots, read_traces
 from measure.thd import level_at, thd_percent, tone_amplitude
 
 ROOT = Path(__file__).resolve().parents[1]
+MIN_RPPD_NOISE_RATIO = 0.9
 
 
 def measure_ac(folder: Path) -> dict[str, float]:
@@ -91,7 +92,10 @@ def measure_chan(folder: Path) -> dict[str, float]:
 
 
 def measure_dr(folder: Path) -> dict[str, float]:
-    settings = read_settings(folder / "dr.txt", ["f0", "cycles", "levels"])
+    settings = read_settings(folder / "dr.txt", ["f0", "cycles", "levels", "rppd_noise_ratio"])
+    # a kit whose rppd is silent in .noise would read the noise low and the range high
+    if not settings["rppd_noise_ratio"] >= MIN_RPPD_NOISE_RATIO:
+        raise MeasureError(f"rppd noise is {settings['rppd_noise_ratio']:.3g} of 4kTR, so the noise figure is not trusted")
     count = _count(settings["levels"], "levels")
     levels = read_settings(folder / "dr.txt", [f"level_{index}" for index in range(count)])
     thd = []

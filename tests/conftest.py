@@ -53,6 +53,7 @@ DEFAULTS = {
         "f0": 1000,
         "level2pct": 130,
         "levels": "25 35 50 71 100 141 200 283 400",
+        "rppd": 1.0,
     },
     "two_plots": {"filetype": "binary"},
     "headroom_op": {

@@ -160,6 +160,11 @@ def test_dr_level_outside_the_ladder(spice, level2pct):
     check_refused(run_post("dr", spice("dr_ladder", level2pct=level2pct)))
 
 
+@pytest.mark.parametrize("ratio", [0.0, 0.5, 0.89])
+def test_dr_refuses_silent_rppd(spice, ratio):
+    check_refused(run_post("dr", spice("dr_ladder", rppd=ratio)))
+
+
 def test_dr_missing_rung(spice):
     folder = spice("dr_ladder")
     (folder / "dr_4.raw").unlink()

@@ -16,6 +16,7 @@ write noise.raw onoise_spectrum
 
 echo "f0 = @F0@" > dr.txt
 echo "cycles = 4" >> dr.txt
+echo "rppd_noise_ratio = @RPPD@" >> dr.txt
 let second_freq = 2 * @F0@
 set second_freq = "$&second_freq"
 set index = 0
