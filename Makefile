@@ -47,3 +47,11 @@ check: test layout
 # each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.md
 crossings: setup
 	$(PYTHON) crossings/run.py $(CROSSINGS) doc/crossings.md
+
+# datasheet curves in doc/ from a finished sign-off run, committed with doc/curves.py
+# the bank placement plot needs the model bench's centres.txt, and the target fails without it
+.PHONY: datasheet
+datasheet: RUN ?= build/signoff/guavox
+datasheet: setup
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check --root-user-action=ignore -q -r requirements-doc.txt
+	$(PYTHON) doc/curves.py $(RUN)

@@ -36,6 +36,11 @@ def measure_ac(folder: Path) -> dict[str, float]:
 
 
 def measure_drift(folder: Path) -> dict[str, float]:
+    return drift_figures(drift_points(folder))
+
+
+def drift_points(folder: Path) -> list[tuple[float, float, float]]:
+    """Temperature, supply and fitted centre of each drift run, in the order of drift.txt."""
     count = read_settings(folder / "drift.txt", ["points"])["points"]
     if count < 1 or count != int(count):
         raise MeasureError(f"drift.txt: {count} points")
@@ -49,7 +54,7 @@ def measure_drift(folder: Path) -> dict[str, float]:
         if fit.gain < 0:
             raise MeasureError(f"drift_{index}.raw: inverted response")
         points.append((settings[f"temp_{index}"], settings[f"vdd_{index}"], fit.fc_hz))
-    return drift_figures(points)
+    return points
 
 
 def drift_figures(points: list[tuple[float, float, float]]) -> dict[str, float]:
@@ -92,22 +97,13 @@ def measure_chan(folder: Path) -> dict[str, float]:
 
 
 def measure_dr(folder: Path) -> dict[str, float]:
-    settings = read_settings(folder / "dr.txt", ["f0", "cycles", "levels", "rppd_noise_ratio"])
-    # a kit whose rppd is silent in .noise would read the noise low and the range high
-    if not settings["rppd_noise_ratio"] >= MIN_RPPD_NOISE_RATIO:
-        raise MeasureError(f"rppd noise is {settings['rppd_noise_ratio']:.3g} of 4kTR, so the noise figure is not trusted")
-    count = _count(settings["levels"], "levels")
-    levels = read_settings(folder / "dr.txt", [f"level_{index}" for index in range(count)])
-    thd = []
-    for index in range(count):
-        traces = read_traces(folder / f"dr_{index}.raw", ["time", "v(bp)"])
-        thd.append(thd_percent(traces["time"], traces["v(bp)"], settings["f0"], settings["cycles"]))
-    for index in range(count):
-        print(f"dr: {levels[f'level_{index}']:g} mV rms gives {thd[index]:.4g}% THD", file=sys.stderr)
-    vin_mv = level_at([levels[f"level_{index}"] for index in range(count)], thd)
+    freq, density = noise_density(folder)
+    levels, thd = thd_ladder(folder)
+    for level, percent in zip(levels, thd):
+        print(f"dr: {level:g} mV rms gives {percent:.4g}% THD", file=sys.stderr)
+    vin_mv = level_at(levels, thd)
 
-    traces = read_traces(folder / "noise.raw", ["frequency", "onoise_spectrum"])
-    vnoise = integrated_noise(traces["frequency"], traces["onoise_spectrum"])
+    vnoise = integrated_noise(freq, density)
     if vnoise <= 0:
         raise MeasureError("output noise is not positive")
     return {
@@ -115,6 +111,28 @@ def measure_dr(folder: Path) -> dict[str, float]:
         "vnoise_uv": vnoise * 1e6,
         "dr_db": 20 * math.log10(vin_mv * 1e-3 / vnoise),
     }
+
+
+def thd_ladder(folder: Path) -> tuple[list[float], list[float]]:
+    """Input levels in mV rms of the dr runs and the THD in % at each."""
+    settings = read_settings(folder / "dr.txt", ["f0", "cycles", "levels"])
+    count = _count(settings["levels"], "levels")
+    levels = read_settings(folder / "dr.txt", [f"level_{index}" for index in range(count)])
+    thd = []
+    for index in range(count):
+        traces = read_traces(folder / f"dr_{index}.raw", ["time", "v(bp)"])
+        thd.append(thd_percent(traces["time"], traces["v(bp)"], settings["f0"], settings["cycles"]))
+    return [levels[f"level_{index}"] for index in range(count)], thd
+
+
+def noise_density(folder: Path) -> tuple[np.ndarray, np.ndarray]:
+    """Frequency and output noise density in V/rtHz of the dr run's .noise."""
+    ratio = read_settings(folder / "dr.txt", ["rppd_noise_ratio"])["rppd_noise_ratio"]
+    # a kit whose rppd is silent in .noise would read the noise low and the range high
+    if not ratio >= MIN_RPPD_NOISE_RATIO:
+        raise MeasureError(f"rppd noise is {ratio:.3g} of 4kTR, so the noise figure is not trusted")
+    traces = read_traces(folder / "noise.raw", ["frequency", "onoise_spectrum"])
+    return traces["frequency"], traces["onoise_spectrum"]
 
 
 def measure_op(folder: Path, needs_path: Path = ROOT / "benches" / "op.sp") -> dict[str, float]:
