@@ -1,0 +1,146 @@
+# Guavox datasheet
+
+Guavox is one channel of a cochlear filter bank, designed on IHP SG13G2 for hearing aids and always-on speech chips. It contains a second-order subthreshold gm-C bandpass with its tap at `bp` and a first-order lowpass at `lp`, which drives the next channel of the bank. A 6-bit code sets the centre frequency near 1 kHz. Once the code is trimmed at 27 C and 1.2 V, it is held, and the centre stays within the specification's drift limit over 1.08 to 1.32 V and -20 to 70 C.
+
+Every transconductor tail is a copy of one weak-inversion beta-multiplier current, Iref = UT ln(8) / R, scaled by the code. The transconductance of a degenerated pair in weak inversion is proportional to I/UT, so UT cancels and the centre frequency is set by an rppd resistor and the cap_cmim capacitors.
+
+## Block diagram
+
+```
+               +-------+   vbp   +-------+   vtn
+ vdd, vss ---->| bmref |-------->| dac6  |---------+------------------+
+               +-------+         +-------+         |                  |
+                                     ^             v                  v
+ b5..b0 -----------------------------+       +-----------+      +-----------+
+                                             |  bp_core  |      |  lowpass  |
+ vin --------------------------+------------>| G1 G2 G3  |      |  G, C3    |
+                               |             | C1 C2, RL |      |           |
+ vcm --------------------------|------------>|           |      |           |
+                               |             +-----------+      +-----------+
+                               |                   |              ^     |
+                               |                   +--> bp        |     +--> lp
+                               +----------------------------------+
+```
+
+`bmref` is the beta-multiplier reference with its start-up, and `dac6` makes the tail bias `vtn` from 63 unit copies of the reference, switched by the code bits. In `bp_core`, G1 is a follower that sets the damping, and G2 and G3 form a gyrator that turns C2 into an inductor. C1 and C2 are 12 units of 1 pF each, and the lead resistor RL (about 180 kohm of rppd) in series with C2 cancels the phase lag of the OTA mirrors. Q3 is the ratio of the gyrator transconductance to G1's, 2.6 with C1 equal to C2, so the peak gain is unity whatever the transconductance mismatch. The lowpass is one follower OTA on C3 (12 pF) and takes the channel input, not the bandpass output.
+
+The response at `bp` is (wc/Q3)s / (s^2 + (wc/Q3)s + wc^2), and the response at `lp` is 1 / (1 + s/wlp), with both corners set by the same code.
+
+The filter core `bp_core` is drawn and extracted. The reference, the DAC and the lowpass are schematics with estimated wire loads.
+
+## Pins
+
+| Pin | Type | Level | Description |
+|---|---|---|---|
+| `vdd` | supply | 1.08 to 1.32 V | |
+| `vss` | ground | 0 V | |
+| `vin` | input | DC at `vcm` | channel input, from the front end or the previous channel's `lp` |
+| `vcm` | input | 0.8 V | signal reference, drives gates only and does not track `vdd` |
+| `b5` to `b0` | input | CMOS, static | centre-frequency code, `b5` the most significant bit |
+| `bp` | output | DC at `vcm` | bandpass tap |
+| `lp` | output | DC at `vcm` | lowpass output to the next channel |
+
+## Operating conditions
+
+| Parameter | Range |
+|---|---|
+| Supply `vdd` | 1.08 to 1.32 V |
+| Temperature | -20 to 70 C |
+| `vcm` | 0.8 V +/- 20 mV |
+| Input level at `vin` | up to the 2%-THD level, 244 mV rms at the slow corner |
+| Source impedance in the testbenches | 10 kohm |
+| Load on `bp` and `lp` | the input stage of the next channel |
+
+Code 0 turns every transconductor off and leaves the reference running.
+
+## Trim
+
+The code is trimmed once, at 27 C and 1.2 V, to the code whose centre lies nearest 1 kHz, and it is then held over supply and temperature. Every testbench repeats this trim at 27 C and 1.2 V on its own process and passives, and then returns to the corner's temperature and supply. A binary search finds the highest code whose phase-zero frequency of `bp` over `vin` is at or below 1 kHz, and the code above is taken instead if it lies nearer in log frequency. The centre is proportional to the code, so one step moves it by 1/code, and the trimmed centre lies within half a step of 1 kHz (2.2% at code 23, 1.5% at code 33). The trimmed codes are 27 at the typical corner, 33 at slow and 23 at fast.
+
+In a bank, each channel's code comes from a 6-bit serial trim register with a load strobe. The registers of the 16 channels are chained, so the codes of the whole bank are shifted in along one chain and take effect when the strobe is asserted. Reset loads code 32. The register's port table follows from `rtl/trim_reg.sv`. The register is not built yet, and its rows stand pending in the table below.
+
+## Specification
+
+The figures below come from the sign-off run of commit cd726df (`signoff run signoff/guavox.toml`, every bench at the typical, slow and fast corners). The corners move process, supply, temperature and the passives together.
+
+| Corner | Process | Temperature | Supply | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 27 C | 1.2 V | typical |
+| slow | ss | -20 C | 1.08 V | wcs |
+| fast | ff | 70 C | 1.32 V | bcs |
+
+The Source column gives the netlist that the figure was taken on. "Extracted core" means the channel testbench with `bp_core` from its extracted netlist and every other block as a schematic with estimated wire loads. The sign-off prints these rows as "met on the schematic" because those other blocks are schematics. "Schematic" means copies of the schematic cells outside the channel. Margin is the distance from the worst figure to the nearer limit. The filter rows are taken at `bp` on the trimmed code.
+
+| Row | Limit | Worst | Corner | Margin | Source | Status |
+|---|---|---|---|---|---|---|
+| `fc_drift`, centre drift from 27 C over -20 to 70 C and 1.08 to 1.32 V | at most 8% | 4.22% | fast | 3.78% | extracted core | met |
+| `fc_supply`, centre move across 1.08 to 1.32 V at 27 C | at most 2% | 1.27% | fast | 0.73% | extracted core | met |
+| `peak_gain` | -1 to 1 dB | -0.29 dB | slow | 0.71 dB | extracted core | met |
+| `peak_gain_mismatch`, 20 fixed-seed samples | -1 to 1 dB | -0.17 dB | tt, sample 7 | 0.83 dB | extracted core | met |
+| `q3` | 2.21 to 2.99 | 2.52 | slow | 0.31 | extracted core | met |
+| `thd`, 15 mV rms at the centre | at most 2% | 0.044% | slow | 1.96% | extracted core | met |
+| `dynamic_range`, 2%-THD level over the noise from 100 Hz to 20 kHz | at least 40 dB | 62.9 dB | slow | 22.9 dB | extracted core | met |
+| `supply_current`, reference included, at 27 C | at most 330 nA | 190 nA | tt | 140 nA | extracted core | met |
+| `function_tt`, whole channel from power-up, gain at 1 kHz | -1 to 1 dB | -0.30 dB | tt | 0.70 dB | extracted core | met |
+| `function`, whole channel, centre over tones two octaves away | at least 15 dB | 18.1 dB | fast | 3.1 dB | extracted core | met |
+| `stability`, phase margin of the followers | at least 60 deg | 89.0 deg | fast | 29.0 deg | extracted core | met |
+| `startup`, reference settling after three starts | at most 1000 us | 230 us | slow | 770 us | extracted core | met |
+| `headroom`, least drain-source margin | at least 0 UT | 0.025 UT | fast | 0.025 UT | extracted core | met |
+| `ota_gain`, least OTA DC gain | at least 46 dB | 48.9 dB | fast | 2.9 dB | schematic | met |
+| `startup_leak`, start-up current into the running reference | at most 0.1 nA | 0.0035 nA | fast | 0.096 nA | extracted core | met |
+| `model_agreement`, model against transistors at the 1 kHz code | at most 3% | | | | model | pending |
+| `bank_placement`, best code for each bank centre from 700 Hz to 1.4 kHz | at most 4% | | | | model | pending |
+| `logic_bench`, trim register bench and reset test failures | 0 | | | | RTL | pending |
+| `logic_slack`, routed trim register at slow and fast | at least 0 ns | | | | routed logic | pending |
+| `logic_violations`, routed trim register | 0 | | | | routed logic | pending |
+| `fc_drift_stretch` (stretch) | at most 3% | 4.22% | fast | -1.22% | extracted core | missed |
+| `dynamic_range_stretch` (stretch) | at least 46 dB | 62.9 dB | slow | 16.9 dB | extracted core | met |
+| `core_area` (reported) | | 205,013 um2 | | | drawn core | reported |
+
+The headroom, OTA gain and start-up leakage rows are the project's own. Stretch rows are printed and gate nothing. The area is the bounding box of the drawn `bp_core`. The reference in the `startup` and `startup_leak` rows is a schematic in every run, because only the filter core is drawn.
+
+### Open items
+
+The following rows are not met today.
+
+- `model_agreement` and `bank_placement` are pending because the real-number SystemVerilog model of the channel and its testbench are not built yet.
+- `logic_bench`, `logic_slack` and `logic_violations` are pending because the trim register, its self-checking testbench and reset test, and its run through the kit's stock OpenROAD flow are not built yet.
+- `fc_drift_stretch` is missed at 4.22% at the fast corner against 3%. The centre falls with temperature at every corner. At the fast corner it lies 4.2% above its 27 C value at -20 C and 1.32 V, and 3.6% below it at 70 C and 1.08 V. The binding drift row is met with 3.78% to spare.
+
+## Curves
+
+The curves are generated by `doc/curves.py` (`make datasheet`) from the sign-off run of commit cd726df. Every curve except the bank placement comes from the channel's testbenches, which simulate the extracted filter core with the other blocks as schematics, at the typical, slow and fast corners on the code trimmed at each.
+
+### AC response
+
+![AC response of the bandpass and the lowpass](ac_response.png)
+
+Gain from `vin` to `bp` (solid) and to `lp` (dashed), from the `ac` testbench. The legend gives the trimmed code, the fitted centre and Q3 of the bandpass, and the fitted corner of the lowpass at each corner.
+
+### Centre frequency over temperature and supply
+
+![Centre frequency over temperature at three supplies](fc_drift.png)
+
+Centre frequency from the fit of each `drift` run, relative to its value at 27 C and 1.2 V, on the code held from the trim. The solid grey lines are the specification's drift limit and the dotted lines the stretch goal.
+
+### Distortion
+
+![THD against input level](thd_level.png)
+
+THD at `bp` for a tone at the centre against the input level, from the ladder of the `dr` testbench, with the `thd` testbench's 15 mV rms point as an open square. The grey line is the 2% level that sets the dynamic range.
+
+### Output noise
+
+![Output noise density at bp](noise_density.png)
+
+Output noise density at `bp` from the `.noise` analysis of the `dr` testbench, with the 100 Hz to 20 kHz band shaded. The same testbench checks that a lone rppd segment shows its thermal noise before the figure is used.
+
+### Bank placement
+
+The bank centres are 100 * 80^(k/15) Hz for k = 0 to 15, and the specification asks for placement from 700 Hz to 1.4 kHz (772.9, 1035.1 and 1386.3 Hz). The curve shows, at each corner, the model's centre for every code, the nearest code for each of those three centres, and its error. It is drawn from the centres that the model's testbench writes. That testbench is not built yet, so the curve is not drawn, and `make datasheet` stops with an error for it until the run holds them.
+
+### Filter core layout
+
+![Drawn filter core](bp_core_layout.png)
+
+The drawn `bp_core`, rendered by `make picture` from the layout that `make layout` draws. The filter core layout document describes its floorplan and its own sign-off.
