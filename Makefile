@@ -47,3 +47,11 @@ check: test layout
 # each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.md
 crossings: setup
 	$(PYTHON) crossings/run.py $(CROSSINGS) doc/crossings.md
+
+# model bench at one corner: make model CORNER=slow; model/nominal.params from its generator
+.PHONY: model nominal
+model: setup
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+
+nominal:
+	$(PYTHON) model/nominal.py

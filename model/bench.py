@@ -1,0 +1,343 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from measure.bank import bank_centres, error_pct, placement, read_centres  # noqa: E402
+from measure.errors import MeasureError  # noqa: E402
+from measure.post import measure_ac, read_settings  # noqa: E402
+from model.params import CODES, write_params  # noqa: E402
+
+CAPACITANCE_RANGE = (6e-12, 30e-12)
+GM_RANGE = (1e-11, 1e-6)
+MAX_GM_PHASE = 0.2
+SOURCES = ["model/guavox_model.sv", "model/centre_meter.sv", "model/centres_tb.sv"]
+SPICE_ERROR = re.compile(
+    r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|failed!|no such vector|unknown subckt|"
+    r"could not find|unable to open|undefined parameter",
+    re.IGNORECASE,
+)
+
+# transconductance of one ota and one ota_g1 at every code, on a reference and dac of their own
+# the output is held at vcm by a source, so the current in that source is gm times the input tone
+# each code is measured near its own centre, the trimmed centre scaled by the code, because the
+# mirror poles follow the current: at 1 khz the lag at code 1 is 0.47 rad against 0.01 at the trimmed code
+GM_DECK = """gm: transconductance of ota and ota_g1 at every code, inputs and outputs at vcm
+.include {header}
+.include {netlist}
+
+vdd vdd 0 dc {{vdd}}
+vcm vcm 0 dc 0.8
+
+xref vdd 0 vbp bmref
+xdac vdd 0 vbp b0 b1 b2 b3 b4 b5 vtn dac6
+vb0 b0 0 dc 0
+vb1 b1 0 dc 0
+vb2 b2 0 dc 0
+vb3 b3 0 dc 0
+vb4 b4 0 dc 0
+vb5 b5 0 dc 0
+.nodeset v(vbp)={{vdd-0.28}} v(xref.vbn)=0.27 v(xref.cascode)=0.52 v(vtn)=0.27
+
+* the channel's four transconductors on vtn, g2 and g1 measured, g3 and the lowpass quiet
+* the tail fingers draw about 50 pa of gate current each from vtn at typical, so a copy carrying
+* fewer transconductors than the channel ran 2.7% more gm
+vtone tone vcm dc 0 ac 1
+xg2 vdd 0 tone vcm out2 vtn ota
+vhold2 out2 vcm dc 0
+xg1 vdd 0 tone vcm out1 vtn ota_g1
+vhold1 out1 vcm dc 0
+xg3 vdd 0 vcm vcm out3 vtn ota
+vhold3 out3 vcm dc 0
+xglp vdd 0 vcm vcm outlp vtn ota
+vholdlp outlp vcm dc 0
+
+.control
+set num_threads=1
+op
+let supply = v(vdd)
+set supply = "$&supply"
+echo "hz_per_code = {hz_per_code}" > gm.txt
+set code = 1
+while $code le 63
+  foreach bit 0 1 2 3 4 5
+    let bit_level = $supply * (floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1)))
+    alter vb$bit dc = $&bit_level
+  end
+  let frequency = {hz_per_code} * $code
+  set frequency = "$&frequency"
+  ac lin 1 $frequency $frequency
+  let iref = @n.xref.xn3.nsg13_lv_nmos[ids]
+  let gm_real = real(i(vhold2))
+  let gm_imag = imag(i(vhold2))
+  let g1_real = real(i(vhold1))
+  let g1_imag = imag(i(vhold1))
+  echo "iref_$code = $&iref" >> gm.txt
+  echo "gm_real_$code = $&gm_real" >> gm.txt
+  echo "gm_imag_$code = $&gm_imag" >> gm.txt
+  echo "g1_real_$code = $&g1_real" >> gm.txt
+  echo "g1_imag_$code = $&g1_imag" >> gm.txt
+  let next_code = $code + 1
+  set code = "$&next_code"
+end
+.endc
+.end
+"""
+
+# the channel as in the ac bench, with probes for the node capacitances
+# each probe couples a source to its node, or ties a node to ground, through a capacitor that
+# idles at 1e-18 F and is raised to 1 uF only for its own measurement
+CHANNEL_DECK = """channel: trimmed response and node capacitances at the corner
+.include {header}
+.include {netlist}
+{levels}
+xdut vdd 0 vin vcm b0 b1 b2 b3 b4 b5 bp lp guavox
+.nodeset v(xdut.vbp)={{vdd-0.28}} v(xdut.xref.vbn)=0.27 v(xdut.xref.cascode)=0.52 v(xdut.vtn)=0.27
+vsig sig cmdiv dc 0 ac 1
+
+vprobebp probebp 0 dc 0 ac 0
+cprobebp probebp bp 1e-18
+vprobex probex 0 dc 0 ac 0
+cprobex probex xdut.xbp.x 1e-18
+vprobelp probelp 0 dc 0 ac 0
+cprobelp probelp lp 1e-18
+ctiex xdut.xbp.x 0 1e-18
+ctiebp bp 0 1e-18
+
+.control
+set num_threads=1
+{trim}
+{centre}
+echo "code = $code" > channel.txt
+echo "centre_zero_hz = $centre" >> channel.txt
+ac dec 100 100 10k
+write ac.raw v(bp) v(lp) v(vin)
+
+* c1: vin and bp driven together, so that g1 sees no input; x tied down
+alter cprobebp = 1e-6
+alter ctiex = 1e-6
+alter @vprobebp[acmag] = 1
+ac lin 1 $centre $centre
+let admittance = -i(vprobebp) / v(bp)
+let c1 = imag(admittance) / (2 * pi * $centre)
+let g_bp = real(admittance)
+echo "c1 = $&c1" >> channel.txt
+echo "g_bp = $&g_bp" >> channel.txt
+alter cprobebp = 1e-18
+alter ctiex = 1e-18
+alter @vprobebp[acmag] = 0
+
+* c2: x driven with vin quiet and bp tied down; the lead resistor and c2 hang on x
+alter @vsig[acmag] = 0
+alter cprobex = 1e-6
+alter ctiebp = 1e-6
+alter @vprobex[acmag] = 1
+ac lin 1 $centre $centre
+let admittance = -i(vprobex) / v(xdut.xbp.x)
+let c2 = imag(admittance) / (2 * pi * $centre)
+let g_x = real(admittance)
+echo "c2 = $&c2" >> channel.txt
+echo "g_x = $&g_x" >> channel.txt
+alter cprobex = 1e-18
+alter ctiebp = 1e-18
+alter @vprobex[acmag] = 0
+
+* c3: vin and lp driven together
+alter @vsig[acmag] = 1
+alter cprobelp = 1e-6
+alter @vprobelp[acmag] = 1
+ac lin 1 $centre $centre
+let admittance = -i(vprobelp) / v(lp)
+let c3 = imag(admittance) / (2 * pi * $centre)
+let g_lp = real(admittance)
+echo "c3 = $&c3" >> channel.txt
+echo "g_lp = $&g_lp" >> channel.txt
+.endc
+.end
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def inline(path: Path) -> str:
+    """A deck fragment with its $ROOT includes read in, as the sign-off does for a deck."""
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*\.include\s+\$ROOT/(\S+)\s*$", line, re.IGNORECASE)
+        if match:
+            lines.append(inline(ROOT / match.group(1)))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines)
+
+
+def run_spice(folder: Path, name: str, text: str) -> None:
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    with log.open("w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice stopped on {deck.name} with exit code {result.returncode}; see {log}")
+    errors = [line for line in log.read_text(errors="replace").splitlines() if SPICE_ERROR.search(line)]
+    if errors:
+        raise BenchError(f"ngspice reported errors on {deck.name}: {errors[0].strip()}; see {log}")
+
+
+def transconductance(folder: Path) -> tuple[list[float], list[float]]:
+    """Size of the gm of ota and ota_g1 at every code; code 0 turns the transconductors off."""
+    codes = range(1, CODES)
+    keys = [f"{kind}_{code}" for code in codes for kind in ("iref", "gm_real", "gm_imag", "g1_real", "g1_imag")]
+    values = read_settings(folder / "gm.txt", keys)
+    gm, g1 = [0.0], [0.0]
+    for code in codes:
+        iref = values[f"iref_{code}"]
+        if not 10e-9 <= iref <= 40e-9:
+            raise BenchError(f"reference off at code {code} ({iref:.3g} A)")
+        for kind, store in (("gm", gm), ("g1", g1)):
+            real, imag = values[f"{kind}_real_{code}"], values[f"{kind}_imag_{code}"]
+            size = math.hypot(real, imag)
+            if real <= 0 or abs(math.atan2(imag, real)) > MAX_GM_PHASE or not GM_RANGE[0] <= size <= GM_RANGE[1]:
+                raise BenchError(f"{kind} at code {code} is {real:.4g} {imag:+.4g}j S, negative or out of range")
+            store.append(size)
+    return gm, g1
+
+
+def capacitances(values: dict[str, float]) -> dict[str, float]:
+    low, high = CAPACITANCE_RANGE
+    for name in ("c1", "c2", "c3"):
+        if not low <= values[name] <= high:
+            raise BenchError(f"{name} measured at {values[name] * 1e12:.4g} pF, outside {low * 1e12:g} to {high * 1e12:g} pF")
+    return {name: values[name] for name in ("c1", "c2", "c3")}
+
+
+def run_model(folder: Path, params: Path, centres: Path, sources=SOURCES) -> None:
+    log = folder / "icarus.log"
+    program = folder / "centres.vvp"
+    with log.open("w") as handle:
+        compiled = subprocess.run(
+            ["iverilog", "-g2012", "-o", str(program), *[str(ROOT / source) for source in sources]],
+            stdout=handle,
+            stderr=subprocess.STDOUT,
+        )
+    if compiled.returncode != 0:
+        raise BenchError(f"the model does not compile; see {log}")
+    with log.open("a") as handle:
+        ran = subprocess.run(
+            ["vvp", "-n", str(program), f"+params={params}", f"+centres={centres}"],
+            cwd=folder,
+            stdout=handle,
+            stderr=subprocess.STDOUT,
+        )
+    text = log.read_text(errors="replace")
+    if ran.returncode != 0 or "FATAL" in text or "$finish called" not in text:
+        raise BenchError(f"the model run stopped (exit code {ran.returncode}); see {log}")
+
+
+def main() -> int:
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print(f"model: {', '.join(missing)} not set", file=sys.stderr)
+        return 1
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    corner = os.environ["SIGNOFF_CORNER"]
+
+    try:
+        for path in (header, netlist):
+            if not path.is_file():
+                raise BenchError(f"{path}: no such file")
+
+        # transistors
+        levels = "\n".join(inline(ROOT / path) for path in ("circuits/lowpass.sp", "circuits/guavox.sp", "benches/sources.sp"))
+        run_spice(
+            folder,
+            "channel",
+            CHANNEL_DECK.format(
+                header=header,
+                netlist=netlist,
+                levels=levels,
+                trim=inline(ROOT / "benches/trim.ctl"),
+                centre=inline(ROOT / "benches/centre.ctl"),
+            ),
+        )
+        channel = read_settings(folder / "channel.txt", ["code", "centre_zero_hz", "c1", "c2", "c3", "g_bp", "g_x", "g_lp"])
+        code = int(channel["code"])
+        if code != channel["code"] or code not in range(1, CODES):
+            raise BenchError(f"trimmed code {channel['code']} is not a code from 1 to 63")
+        response = measure_ac(folder)
+        hz_per_code = response["fc_hz"] / code
+        run_spice(folder, "gm", GM_DECK.format(header=header, netlist=netlist, hz_per_code=f"{hz_per_code:.9g}"))
+        gm, g1 = transconductance(folder)
+        caps = capacitances(channel)
+
+        # model
+        params = folder / "model.params"
+        write_params(
+            params,
+            {**caps, "q3": response["q3"], "gain": 10 ** (response["peak_db"] / 20)},
+            gm,
+            {
+                "c1": f"c1 in F: AC admittance at bp, vin driven with it and x tied down, at {channel['centre_zero_hz']:.6g} Hz",
+                "c2": f"c2 in F: AC admittance at x, lead resistor and c2 included, bp tied down, at {channel['centre_zero_hz']:.6g} Hz",
+                "c3": f"c3 in F: AC admittance at lp, vin driven with it, at {channel['centre_zero_hz']:.6g} Hz",
+                "q3": f"q3: fit of the channel's AC response at code {code}",
+                "gain": f"gain: largest bp over vin of the channel's AC response at code {code}",
+                "gm": f"gm in S: size of the ota's output current per volt at {hz_per_code:.4g} Hz times the code, output held at vcm",
+            },
+            [f"parameters of guavox_model at corner {corner}", "generated by the model bench, model/bench.py"],
+        )
+        centres_path = folder / "centres.txt"
+        run_model(folder, params, centres_path)
+        centres = read_centres(centres_path)
+
+        # figures
+        fc_error = error_pct(centres[code], response["fc_hz"])
+        placed = placement(centres, bank_centres())
+        bank_error = max(error for _, _, error in placed)
+    except (BenchError, MeasureError, OSError) as err:
+        print(f"model: {err}", file=sys.stderr)
+        return 1
+
+    with (folder / "model.log").open("w") as log:
+        log.write(f"corner {corner}, trimmed code {code}\n")
+        log.write(f"transistors: fit centre {response['fc_hz']:.6g} Hz, zero phase {channel['centre_zero_hz']:.6g} Hz\n")
+        log.write(f"model: centre {centres[code]:.6g} Hz at code {code}\n")
+        log.write(f"ota over ota_g1 at code {code}: {gm[code] / g1[code]:.4g}, fitted q3 {response['q3']:.4g}\n")
+        log.write(f"conductance at bp {channel['g_bp']:.4g} S, x {channel['g_x']:.4g} S, lp {channel['g_lp']:.4g} S\n")
+        for target, best, error in placed:
+            log.write(f"bank centre {target:.2f} Hz: code {best} at {centres[best]:.2f} Hz, {error:.3f}%\n")
+
+    figures = {
+        "code": code,
+        "fc_hz": response["fc_hz"],
+        "model_fc_hz": centres[code],
+        "q3": response["q3"],
+        "peak_db": response["peak_db"],
+        "c1_pf": caps["c1"] * 1e12,
+        "c2_pf": caps["c2"] * 1e12,
+        "c3_pf": caps["c3"] * 1e12,
+        "gm_ns": gm[code] * 1e9,
+        "fc_error_pct": fc_error,
+        "bank_error_pct": bank_error,
+    }
+    bad = [name for name, value in figures.items() if not math.isfinite(value)]
+    if bad:
+        print(f"model: {', '.join(bad)} not finite", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,124 @@
+import math
+
+import pytest
+
+from conftest import ROOT
+from measure.errors import MeasureError
+from model.bench import BenchError, capacitances, inline, run_model, transconductance
+from model.params import write_params
+
+pytestmark = pytest.mark.filterwarnings("error")
+
+
+def gm_file(folder, gm=lambda code: 3e-9 * code, g1=lambda code: 1.2e-9 * code, iref=20e-9, skip=None, extra=None):
+    lines = ["hz_per_code = 37"]
+    for code in range(1, 64):
+        values = {
+            "iref": iref,
+            "gm_real": gm(code),
+            "gm_imag": -0.01 * gm(code),
+            "g1_real": g1(code),
+            "g1_imag": -0.01 * g1(code),
+        }
+        for name, value in values.items():
+            if f"{name}_{code}" != skip:
+                lines.append(f"{name}_{code} = {value}")
+    lines += extra or []
+    (folder / "gm.txt").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_transconductance_known_answer(tmp_path):
+    gm, g1 = transconductance(gm_file(tmp_path))
+    assert len(gm) == len(g1) == 64
+    assert gm[0] == g1[0] == 0
+    assert gm[27] == pytest.approx(3e-9 * 27 * math.hypot(1, 0.01))
+    assert g1[10] == pytest.approx(1.2e-9 * 10 * math.hypot(1, 0.01))
+
+
+@pytest.mark.parametrize(
+    "options",
+    [
+        {"gm": lambda code: -3e-9 * code},
+        {"g1": lambda code: -1.2e-9 * code if code == 40 else 1.2e-9 * code},
+        {"gm": lambda code: 3e-6 * code},
+        {"iref": 2e-9},
+    ],
+    ids=["inverted gm", "inverted g1 at one code", "gm far too large", "reference off"],
+)
+def test_transconductance_refuses_bad_values(tmp_path, options):
+    with pytest.raises(BenchError):
+        transconductance(gm_file(tmp_path, **options))
+
+
+def test_transconductance_refuses_missing_or_garbled_lines(tmp_path):
+    with pytest.raises(MeasureError):
+        transconductance(gm_file(tmp_path, skip="gm_real_33"))
+    with pytest.raises(MeasureError):
+        transconductance(gm_file(tmp_path, extra=["gm_real_5 = nan"]))
+    with pytest.raises(MeasureError):
+        transconductance(gm_file(tmp_path, extra=["gm_real_5 = 3e-9 S"]))
+    (tmp_path / "gm.txt").unlink()
+    with pytest.raises(MeasureError):
+        transconductance(tmp_path)
+
+
+def test_capacitances_in_range():
+    assert capacitances({"c1": 12.6e-12, "c2": 12.4e-12, "c3": 12.5e-12}) == {"c1": 12.6e-12, "c2": 12.4e-12, "c3": 12.5e-12}
+    for wrong in ({"c1": 1e-18}, {"c2": 12.4}, {"c3": -12.5e-12}):
+        with pytest.raises(BenchError):
+            capacitances({"c1": 12.6e-12, "c2": 12.4e-12, "c3": 12.5e-12} | wrong)
+
+
+def test_inline_reads_nested_includes():
+    text = inline(ROOT / "benches" / "trim.ctl")
+    assert "$ROOT" not in text
+    assert ".include" not in text
+    assert "meas ac f_zero when phase=0" in text
+    assert "alter vb$bit dc = $&bit_level" in text
+
+
+def nominal_params(path):
+    notes = {name: name for name in ("c1", "c2", "c3", "q3", "gain", "gm")}
+    unit = 2 * math.pi * 1000 * 12e-12 / 27
+    write_params(path, {"c1": 12e-12, "c2": 12e-12, "c3": 12e-12, "q3": 2.6, "gain": 1.0}, [unit * code for code in range(64)], notes, ["test"])
+    return path
+
+
+def test_run_model_gives_every_centre(tmp_path):
+    centres = tmp_path / "centres.txt"
+    run_model(tmp_path, nominal_params(tmp_path / "model.params"), centres)
+    rows = [line.split() for line in centres.read_text().splitlines()]
+    assert [int(code) for code, _ in rows] == list(range(1, 64))
+    assert float(rows[26][1]) == pytest.approx(1000, rel=1e-4)
+
+
+def test_run_model_stops_when_the_model_does_not_compile(tmp_path):
+    broken = tmp_path / "broken.sv"
+    broken.write_text((ROOT / "model" / "guavox_model.sv").read_text().replace("endmodule", "", 1))
+    sources = [str(broken), "model/centre_meter.sv", "model/centres_tb.sv"]
+    with pytest.raises(BenchError, match="does not compile"):
+        run_model(tmp_path, nominal_params(tmp_path / "model.params"), tmp_path / "centres.txt", sources)
+
+
+def test_run_model_stops_on_a_bad_parameter_file(tmp_path):
+    params = nominal_params(tmp_path / "model.params")
+    params.write_text(params.read_text().replace("q3 2.6", "q3 two"))
+    with pytest.raises(BenchError, match="stopped"):
+        run_model(tmp_path, params, tmp_path / "centres.txt")
+
+
+@pytest.mark.parametrize("values", [{"c1": 0.0}, {"q3": math.nan}], ids=["zero c1", "nan q3"])
+def test_write_params_refuses_bad_values(tmp_path, values):
+    notes = {name: name for name in ("c1", "c2", "c3", "q3", "gain", "gm")}
+    good = {"c1": 12e-12, "c2": 12e-12, "c3": 12e-12, "q3": 2.6, "gain": 1.0}
+    with pytest.raises(MeasureError):
+        write_params(tmp_path / "p.params", good | values, [1e-9 * code for code in range(64)], notes, ["test"])
+
+
+def test_write_params_refuses_bad_gm(tmp_path):
+    notes = {name: name for name in ("c1", "c2", "c3", "q3", "gain", "gm")}
+    good = {"c1": 12e-12, "c2": 12e-12, "c3": 12e-12, "q3": 2.6, "gain": 1.0}
+    for gm in ([1e-9 * code for code in range(63)], [0.0] * 64, [1e-9 * code for code in range(63)] + [-1e-9]):
+        with pytest.raises(MeasureError):
+            write_params(tmp_path / "p.params", good, gm, notes, ["test"])

@@ -97,3 +97,11 @@ Once `bp_core` was drawn, the `op` bench simulated its extraction, whose devices
 ## Latch-up spacing in the PMOS column
 
 The drawn core passed DRC with the provisional 2.6 um wide loads, which the script tapped every four rows. With the 12 um wide loads of the final `ota`, four rows span over 20 um, and LU.a failed at four places (P+ diffusion in the NWell more than 20 um from an NWell tie). The PMOS column now has a tap between every row, and DRC is clean (signoff run signoff/bp_core.toml).
+
+## Model transconductance read at 1 kHz for every code
+
+The first cut of the `model` bench read each code's gm at 1 kHz, and stopped at typical on its own phase check. At code 1 the output current of `ota` lagged the input by 0.47 rad, against 0.01 rad at the trimmed code 27 (`gm` deck of the bench, schematic OTA copies). The mirror poles move with the tail current, so a low code is slow at 1 kHz although its own centre is near 40 Hz. Each code is now measured at the trimmed centre scaled by the code, where the lag stays near 0.01 rad, and the bench keeps its check that the phase is under 0.2 rad.
+
+## Model centre 2.7% above the transistors at typical
+
+With the transconductance taken from one `ota` and one `ota_g1` on their own `bmref` and `dac6`, the model's centre at the trimmed code was 1019.6 Hz against 992.6 Hz from the fit of the channel (fc_error_pct 2.71 at tt, extracted core). The node capacitances were not the cause. Read in place, from the current into a 1 uF tie on `x` with `bp` driven, G2 gave 78.2 nS against 80.3 nS for the copy. The DC levels of `bp`, `x` and `vtn` agreed within 0.3 mV. At code 27 the DAC passed 34.3 nA, but its diode carried only 30.8 nA, because each 0.15 x 400 um tail finger on `vtn` draws about 50 pA of gate current. Each transconductor on `vtn` therefore lowers the tail current of the others, by about 0.8% in gm for each `ota` at typical. The channel hangs `ota_g1` and three `ota` on `vtn`, and the copy carried only two cells. The gm deck now carries the same four cells, with G3's and the lowpass's inputs and outputs at `vcm`. This gave 78.9 nS and an error of 0.82% at typical and 0.14% at slow (`signoff sim signoff/guavox.toml model`). The same bench on the schematic core gave 0.89% at typical, so the remaining 0.8% does not come from the extraction. It is not explained yet.
