@@ -55,3 +55,11 @@ datasheet: RUN ?= build/signoff/guavox
 datasheet: setup
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check --root-user-action=ignore -q -r requirements-doc.txt
 	$(PYTHON) doc/curves.py $(RUN)
+
+# model bench at one corner: make model CORNER=slow; model/nominal.params from its generator
+.PHONY: model nominal
+model: setup
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+
+nominal:
+	$(PYTHON) model/nominal.py

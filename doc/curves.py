@@ -5,10 +5,12 @@ doc/bank_placement.png; edit this script, not the pictures.
 """
 import argparse
 import io
+import math
 import os
 import re
 import sys
 import tomllib
+from collections import namedtuple
 from pathlib import Path
 
 import matplotlib
@@ -23,9 +25,9 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from measure.bank import PLACED_HIGH_HZ, PLACED_LOW_HZ, bank_centres, placement, read_centres
 from measure.errors import MeasureError
 from measure.noise import integrated_noise
-from measure.placement import PLACED_HIGH_HZ, PLACED_LOW_HZ, bank_centres, placements, read_centres
 from measure.post import drift_figures, drift_points, measure_ac, measure_thd, noise_density, thd_ladder
 from measure.raw import read_traces
 from measure.thd import level_at
@@ -218,6 +220,14 @@ def noise(run: Path, corners: list[Corner], rows: dict, path: Path) -> None:
 
 # bank placement from the model
 
+Placement = namedtuple("Placement", "centre_hz code fc_hz error_pct")
+
+
+def placements(centres: dict[int, float]) -> list[Placement]:
+    placed = placement(centres, bank_centres())
+    return [Placement(centre, code, centres[code], 100 * (centres[code] / centre - 1)) for centre, code, _ in placed]
+
+
 def bank(run: Path, corners: list[Corner], rows: dict, path: Path) -> None:
     found = []
     for corner in corners:
@@ -229,7 +239,7 @@ def bank(run: Path, corners: list[Corner], rows: dict, path: Path) -> None:
 
     limit = rows["bank_placement"]["max"]
     fig, (left, right) = figure(3.2, 2, width_ratios=[3, 2])
-    for centre in bank_centres():
+    for centre in bank_centres(0, math.inf):
         inside = PLACED_LOW_HZ <= centre <= PLACED_HIGH_HZ
         left.axvline(centre, color="gray", linewidth=0.8 if inside else 0.5, linestyle="-" if inside else ":")
     left.axvspan(PLACED_LOW_HZ, PLACED_HIGH_HZ, color="gray", alpha=0.1, linewidth=0)
