@@ -1,23 +1,58 @@
-chan: whole channel from power-up with tones at fc/4, fc and 4 fc
+chan: whole channel from power-up, its code loaded through the trim register, tones at fc/4, fc and 4 fc
 .include $ROOT/benches/fixture.sp
 vtone1 sig tone1 dc 0 ac 1 sin(0 10m 250)
 vtone2 tone1 tone2 sin(0 10m 1k)
 vtone3 tone2 cmdiv sin(0 10m 4k)
 
+* trim register, the gate-level netlist of the routed block as the kit's standard cells (make flow)
+.include $ROOT/build/flow/trim_reg.sp
+vclk clks 0 dc 0 pwl(0 0 1 0)
+vreset resets 0 dc 0 pwl(0 0 1 0)
+vload loads 0 dc 0 pwl(0 0 1 0)
+vdata datas 0 dc 0 pwl(0 0 1 0)
+rclk clks clk 1k
+rreset resets reset_n 1k
+rload loads load 1k
+rdata datas serial_in 1k
+xtrim vdd 0 clk reset_n serial_in load serial_out q5 q4 q3 q2 q1 q0 trim_reg
+
+* next channel's register on the chain output
+xnextin serial_next serial_out vdd 0 sg13g2_inv_1
+
+* register outputs to the code pins, open during the code search
+rq0 q0 b0 1e12
+rq1 q1 b1 1e12
+rq2 q2 b2 1e12
+rq3 q3 b3 1e12
+rq4 q4 b4 1e12
+rq5 q5 b5 1e12
+
 .control
 .include $ROOT/benches/trim.ctl
 
-* power-up from 0 v in 100 us with the reset code 32, trimmed code loaded at 1 ms
-set rise = 100u
-set start_code = 32
+* the search drove the pins from the bench sources; from here on the register drives them
+foreach bit 0 1 2 3 4 5
+  alter rb$bit = 1e12
+  alter rq$bit = 10
+end
+
+* power-up from 0 v in 100 us, reset released at 200 us, code 32 until the trimmed code loads at 1 ms
+alter @vdd[pwl] = [ 0 0 100u $vdd_corner 1 $vdd_corner ]
+set release = 200u
+set clock_period = 2u
 set load_time = 1m
-.include $ROOT/benches/powerup.ctl
+.include $ROOT/benches/shiftin.ctl
+
+* charge tolerance down from 1e-14 c, since the register's nodes hold femtocoulombs and coarser steps
+* let a flop sample its neighbour's new value, which loaded code 3 in place of 27
+option chgtol=1e-17
 
 * 6 ms to settle, the last 4 ms hold whole cycles of all three tones
-save v(bp) v(vin)
+save v(bp) v(vin) v(vdd) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5)
 tran 5u 10m 0 5u
-write chan.raw v(bp) v(vin)
+write chan.raw v(bp) v(vin) v(vdd) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5)
 echo "f0 = 1000" > chan.txt
 echo "cycles = 4" >> chan.txt
+echo "code = $code" >> chan.txt
 .endc
 .end

@@ -76,10 +76,17 @@ def measure_thd(folder: Path) -> dict[str, float]:
     return {"thd_pct": thd_percent(traces["time"], traces["v(bp)"], settings["f0"], settings["cycles"])}
 
 
+CODE_PINS = [f"v(b{bit})" for bit in range(6)]
+
+
 def measure_chan(folder: Path) -> dict[str, float]:
-    settings = read_settings(folder / "chan.txt", ["f0", "cycles"])
-    traces = read_traces(folder / "chan.raw", ["time", "v(bp)", "v(vin)"])
+    settings = read_settings(folder / "chan.txt", ["f0", "cycles", "code"])
+    traces = read_traces(folder / "chan.raw", ["time", "v(bp)", "v(vin)", "v(vdd)", *CODE_PINS])
     f0, cycles = settings["f0"], settings["cycles"]
+
+    loaded = code_at_end(traces)
+    if loaded != settings["code"]:
+        raise MeasureError(f"the register holds code {loaded} at the end of the run, not the trimmed {settings['code']:g}")
     window_s = cycles / f0
 
     gains = {}
@@ -94,6 +101,21 @@ def measure_chan(folder: Path) -> dict[str, float]:
         "bp_gain_db": gains[f0],
         "reject_db": worst_rejection(gains[f0], gains[f0 / 4], gains[4 * f0]),
     }
+
+
+def code_at_end(traces: dict[str, np.ndarray]) -> int:
+    """Code on the pins b5 to b0 at the last sample; each pin must sit within 10% of a rail."""
+    supply = traces["v(vdd)"][-1]
+    if not supply > 0:
+        raise MeasureError(f"supply of {supply:g} V at the end of the run")
+    code = 0
+    for bit, pin in enumerate(CODE_PINS):
+        level = traces[pin][-1]
+        high = level > supply / 2
+        if abs(level - supply * high) > 0.1 * supply:
+            raise MeasureError(f"{pin} ends at {level:.3g} V, not within 10% of a rail")
+        code += int(high) << bit
+    return code
 
 
 def measure_dr(folder: Path) -> dict[str, float]:

@@ -45,6 +45,9 @@ DEFAULTS = {
         "cycles": 8,
         "tstop": 10e-3,
         "maxstep": 2e-6,
+        "code": 27,
+        "loaded": 27,
+        "sag": 0,
     },
     "rc_noise": {"r": 100e3, "c": 1.5915494309189535e-9, "fstart": 10, "fstop": 100e3},
     "dr_ladder": {

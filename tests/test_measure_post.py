@@ -134,6 +134,21 @@ def test_chan_cycles_must_hold_the_low_tone(spice):
     check_refused(run_post("chan", spice("tones_tran", cycles=6)))
 
 
+@pytest.mark.parametrize("code, loaded", [(27, 26), (26, 27), (27, 59), (32, 0)])
+def test_chan_refuses_a_code_other_than_the_trimmed_one(spice, code, loaded):
+    check_refused(run_post("chan", spice("tones_tran", code=code, loaded=loaded)))
+
+
+@pytest.mark.parametrize("code", [0, 1, 32, 63])
+def test_chan_reads_the_loaded_code(spice, code):
+    result = run_post("chan", spice("tones_tran", code=code, loaded=code))
+    assert result.returncode == 0, result.stderr
+
+
+def test_chan_refuses_a_pin_between_the_rails(spice):
+    check_refused(run_post("chan", spice("tones_tran", code=27, loaded=27, sag=0.3)))
+
+
 def test_dr(spice):
     resistance, capacitance = 100e3, 1.5915494309189535e-9
     folder = spice("dr_ladder", r=resistance, c=capacitance, level2pct=130)

@@ -105,3 +105,7 @@ The first cut of the `model` bench read each code's gm at 1 kHz, and stopped at 
 ## Model centre 2.7% above the transistors at typical
 
 With the transconductance taken from one `ota` and one `ota_g1` on their own `bmref` and `dac6`, the model's centre at the trimmed code was 1019.6 Hz against 992.6 Hz from the fit of the channel (fc_error_pct 2.71 at tt, extracted core). The node capacitances were not the cause. Read in place, from the current into a 1 uF tie on `x` with `bp` driven, G2 gave 78.2 nS against 80.3 nS for the copy. The DC levels of `bp`, `x` and `vtn` agreed within 0.3 mV. At code 27 the DAC passed 34.3 nA, but its diode carried only 30.8 nA, because each 0.15 x 400 um tail finger on `vtn` draws about 50 pA of gate current. Each transconductor on `vtn` therefore lowers the tail current of the others, by about 0.8% in gm for each `ota` at typical. The channel hangs `ota_g1` and three `ota` on `vtn`, and the copy carried only two cells. The gm deck now carries the same four cells, with G3's and the lowpass's inputs and outputs at `vcm`. This gave 78.9 nS and an error of 0.82% at typical and 0.14% at slow (`signoff sim signoff/guavox.toml model`). The same bench on the schematic core gave 0.89% at typical, so the remaining 0.8% does not come from the extraction. It is not explained yet.
+
+## Trim register loaded the wrong code in the channel run
+
+The first `chan` run with the trim register in place (the flow's gate-level netlist as the kit's standard cells, the code shifted in at a 2 us clock period) ended with code 3 on the pins in place of the trimmed 27, and the bench's post refused it (`signoff sim signoff/guavox.toml chan --corner tt`). The reset code 32 and the load edge were right. Two bits of the shift chain took their neighbour's new value at a clock edge, because ngspice's default charge tolerance of 1e-14 C is ten times the charge on a register node, so the step control let one step span both the clock edge and the flop's output change. The run now sets the charge tolerance to 1e-17 C before its transient, and the same deck alone loads 27.
