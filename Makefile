@@ -47,3 +47,12 @@ check: test layout
 # each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.md
 crossings: setup
 	$(PYTHON) crossings/run.py $(CROSSINGS) doc/crossings.md
+
+# trim register through the stock flow into build/flow, with its spice view build/flow/trim_reg.sp
+.PHONY: flow trim-spice
+flow: setup
+	bash flow/run.sh
+
+# the spice view shifted, loaded and reset at tt; about 10 minutes on one core
+trim-spice: flow
+	bash flow/spice_check.sh

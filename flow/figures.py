@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+"""Figures of the routed trim register from what `make flow` built: slack_ns and violations.
+
+usage: figures.py FLOW_DIR
+"""
+
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+CORNERS = ("slow", "fast")
+TIMING_NAMES = ("setup_ns", "hold_ns", "slew", "capacitance", "fanout")
+
+# global density and coverage rules are judged on the whole chip after its fill, never on a block
+DENSITY_RULE = re.compile(r"^(?:[A-Za-z0-9]+Fil\.|M\d\.j/k$|TM\d\.c/d$)")
+
+SOURCES = ("rtl/trim_reg.sv", "flow/config.mk", "flow/trim_reg.sdc", "flow/make_tracks.tcl",
+           "flow/fastroute.tcl", "flow/sta.tcl", "flow/run.sh")
+
+
+class ReportError(Exception):
+    pass
+
+
+def read_timing(path):
+    """One corner's timing file as a dict; every name must be there once, as a number."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip():
+            continue
+        found = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not found or found.group(1) not in TIMING_NAMES or found.group(1) in values:
+            raise ReportError(f"{path}: line not understood: {line!r}")
+        try:
+            values[found.group(1)] = float(found.group(2))
+        except ValueError:
+            raise ReportError(f"{path}: not a number: {line!r}") from None
+    missing = set(TIMING_NAMES) - set(values)
+    if missing:
+        raise ReportError(f"{path}: missing {sorted(missing)}")
+    return values
+
+
+def read_drc(path):
+    """Items of the KLayout DRC report, by rule, split into geometric and density rules."""
+    text = Path(path).read_text()
+    if "<report-database>" not in text or "</report-database>" not in text:
+        raise ReportError(f"{path}: not a complete KLayout report")
+    rules = {}
+    items = text.split("<items>", 1)[1] if "<items>" in text else ""
+    for item in re.findall(r"<item>(.*?)</item>", items, flags=re.S):
+        category = re.search(r"<category>'?([^<']*)'?</category>", item)
+        if not category:
+            raise ReportError(f"{path}: an item without a rule")
+        multiplicity = re.search(r"<multiplicity>(\d+)</multiplicity>", item)
+        count = int(multiplicity.group(1)) if multiplicity else 1
+        rules[category.group(1)] = rules.get(category.group(1), 0) + count
+    geometric = {rule: count for rule, count in rules.items() if not DENSITY_RULE.match(rule)}
+    density = {rule: count for rule, count in rules.items() if DENSITY_RULE.match(rule)}
+    return geometric, density
+
+
+def read_route(path):
+    """Violations left by the detailed router and its antenna check."""
+    metrics = json.loads(Path(path).read_text())
+    names = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
+    missing = [name for name in names if name not in metrics]
+    if missing:
+        raise ReportError(f"{path}: missing {missing}")
+    return {name: int(metrics[name]) for name in names}
+
+
+def figures(flow_dir, root=Path(".")):
+    flow_dir = Path(flow_dir)
+    base = "ihp-sg13g2/trim_reg/base"
+    timing_files = {corner: flow_dir / f"trim_reg_{corner}.timing" for corner in CORNERS}
+    drc_file = flow_dir / "reports" / base / "6_drc.lyrdb"
+    route_file = flow_dir / "logs" / base / "5_2_route.json"
+
+    # reports older than their sources are from another design
+    for path in [*timing_files.values(), drc_file, route_file]:
+        if not path.is_file():
+            raise ReportError(f"missing {path}; run make flow")
+        for source in SOURCES:
+            if (root / source).stat().st_mtime > path.stat().st_mtime:
+                raise ReportError(f"{path} is older than {source}; run make flow")
+
+    timing = {corner: read_timing(path) for corner, path in timing_files.items()}
+    geometric, density = read_drc(drc_file)
+    route = read_route(route_file)
+
+    slack = min(min(values["setup_ns"], values["hold_ns"]) for values in timing.values())
+    electrical = sum(values[name] for values in timing.values()
+                     for name in ("slew", "capacitance", "fanout"))
+    violations = sum(route.values()) + sum(geometric.values()) + int(electrical)
+    detail = {"timing": timing, "route": route, "drc": geometric, "density_not_judged": density}
+    return slack, violations, detail
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit(__doc__.strip())
+    try:
+        slack, violations, detail = figures(argv[1])
+    except (OSError, ValueError, ReportError) as error:
+        sys.exit(f"error: {error}")
+    # the breakdown goes beside the figures, never onto stdout
+    detail_file = Path(os.environ.get("SIGNOFF_DIR", argv[1])) / "flow_figures.json"
+    detail_file.write_text(json.dumps(detail, indent=1) + "\n")
+    print(f"slack_ns = {slack:.4f}")
+    print(f"violations = {violations}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,80 @@
+`timescale 1ns/1ps
+
+module trim_reg_reset_tb;
+
+  localparam real PERIOD = 1000.0;
+
+  logic clk = 1'bx;
+  logic reset_n = 1'bx;
+  logic serial_in = 1'bx;
+  logic load = 1'bx;
+  logic serial_out;
+  logic b5, b4, b3, b2, b1, b0;
+
+  int checks = 0;
+  int failures = 0;
+  bit reset_seen = 0;
+
+  trim_reg dut (.clk, .reset_n, .serial_in, .load, .serial_out, .b5, .b4, .b3, .b2, .b1, .b0);
+
+  wire [6:0] outputs = {serial_out, b5, b4, b3, b2, b1, b0};
+
+  task automatic check(input bit pass, input string what);
+    checks++;
+    if (!pass) begin
+      failures++;
+      $display("FAIL at %t: %s", $realtime, what);
+    end
+  endtask
+
+  task automatic clock_edge();
+    #(PERIOD / 2) clk = 1;
+    #(PERIOD / 2) clk = 0;
+  endtask
+
+  // any unknown output once reset has been asserted is a failure
+  always @(outputs)
+    if (reset_seen)
+      check(!$isunknown(outputs), $sformatf("output %b", outputs));
+
+  initial begin
+    $timeformat(-6, 1, " us", 0);
+
+    // reset asserted while every other input is unknown and the clock runs
+    #(PERIOD) reset_n = 0;
+    #1 reset_seen = 1;
+    check(!$isunknown(outputs), $sformatf("output %b just after reset", outputs));
+    for (int i = 0; i < 3; i++) begin
+      #(PERIOD / 2) clk = 1;
+      #(PERIOD / 2) clk = 0;
+    end
+    check(outputs === {1'b1, 6'd32}, $sformatf("output %b under reset", outputs));
+
+    // released, then a load without shifting keeps 32
+    load = 0;
+    serial_in = 0;
+    #(PERIOD) reset_n = 1;
+    load = 1;
+    clock_edge();
+    load = 0;
+    check(outputs === {1'b1, 6'd32}, $sformatf("output %b after an empty load", outputs));
+
+    // code 21, then reset without a clock returns 32
+    for (int i = 5; i >= 0; i--) begin
+      serial_in = 6'd21 >> i;
+      clock_edge();
+    end
+    load = 1;
+    clock_edge();
+    load = 0;
+    check({b5, b4, b3, b2, b1, b0} === 6'd21, $sformatf("code %b after loading 21", outputs[5:0]));
+    #(PERIOD / 4) reset_n = 0;
+    #1 check(outputs === {1'b1, 6'd32}, $sformatf("output %b after a reset without clock", outputs));
+    #(PERIOD) reset_n = 1;
+    #(PERIOD);
+
+    $display("result checks=%0d failures=%0d", checks, failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,160 @@
+`timescale 1ns/1ps
+
+module trim_reg_tb;
+
+  localparam real PERIOD = 1000.0;
+
+  // the design scales every tail with the code, so fc / code is flat
+  localparam int LINEAR_FROM = 8;
+  localparam real LINEAR_TOLERANCE = 0.05;
+
+  logic clk = 0;
+  logic reset_n;
+  logic serial_in = 0;
+  logic load = 0;
+  logic serial_out_first;
+  logic serial_out_second;
+  logic [5:0] code_first;
+  logic [5:0] code_second;
+
+  real vin;
+  real bp;
+  real lp;
+  real fc [1:63];
+  bit measured [1:63];
+
+  int checks = 0;
+  int failures = 0;
+
+  // two channels of a bank, chained
+  trim_reg first (
+    .clk, .reset_n, .serial_in, .load,
+    .serial_out(serial_out_first),
+    .b5(code_first[5]), .b4(code_first[4]), .b3(code_first[3]),
+    .b2(code_first[2]), .b1(code_first[1]), .b0(code_first[0])
+  );
+
+  trim_reg second (
+    .clk, .reset_n, .serial_in(serial_out_first), .load,
+    .serial_out(serial_out_second),
+    .b5(code_second[5]), .b4(code_second[4]), .b3(code_second[3]),
+    .b2(code_second[2]), .b1(code_second[1]), .b0(code_second[0])
+  );
+
+  guavox_model model (.code(code_second), .vin, .bp, .lp);
+  centre_meter meter (.vin, .bp);
+
+  task automatic check(input bit pass, input string what);
+    checks++;
+    if (!pass) begin
+      failures++;
+      $display("FAIL at %t: %s", $realtime, what);
+    end
+  endtask
+
+  task automatic clock_edge();
+    #(PERIOD / 2) clk = 1;
+    #(PERIOD / 2) clk = 0;
+  endtask
+
+  // far code first, each MSB first; the codes on the pins must hold throughout
+  task automatic shift_pair(input logic [5:0] far, input logic [5:0] near,
+                            output logic [11:0] shifted_out);
+    logic [11:0] pattern;
+    logic [5:0] held_first;
+    logic [5:0] held_second;
+    pattern = {far, near};
+    held_first = code_first;
+    held_second = code_second;
+    for (int i = 11; i >= 0; i--) begin
+      serial_in = pattern[i];
+      shifted_out[i] = serial_out_second;
+      clock_edge();
+      check(code_first === held_first && code_second === held_second,
+            $sformatf("codes moved while shifting: %0d %0d, held %0d %0d",
+                      code_second, code_first, held_second, held_first));
+    end
+  endtask
+
+  task automatic load_pair();
+    load = 1;
+    clock_edge();
+    load = 0;
+  endtask
+
+  logic [5:0] far;
+  logic [5:0] near;
+  logic [5:0] last_far;
+  logic [5:0] last_near;
+  logic [11:0] shifted_out;
+  real fc_hz;
+  real slope;
+  string params;
+
+  initial begin
+    // from unknown to low, an edge the flops see at power-up
+    reset_n = 0;
+    $timeformat(-6, 1, " us", 0);
+    if (!$value$plusargs("params=%s", params))
+      params = "model/nominal.params";
+    model.load_params(params);
+
+    #(PERIOD) reset_n = 1;
+    #(PERIOD);
+    check(code_first === 6'd32 && code_second === 6'd32,
+          $sformatf("reset codes %0d %0d", code_second, code_first));
+    last_far = 6'd32;
+    last_near = 6'd32;
+
+    // every code on the far channel, a different one on the near channel
+    for (int code = 0; code < 64; code++) begin
+      far = code;
+      near = code ^ 6'b101101;
+      shift_pair(far, near, shifted_out);
+      check(shifted_out === {last_far, last_near},
+            $sformatf("chain shifted out %b, expected %b", shifted_out, {last_far, last_near}));
+      check(serial_out_second === far[5] && serial_out_first === near[5],
+            $sformatf("serial outputs %b %b before load", serial_out_second, serial_out_first));
+
+      load_pair();
+      check(code_second === far && code_first === near,
+            $sformatf("loaded %0d %0d, expected %0d %0d", code_second, code_first, far, near));
+      check(serial_out_second === far[5] && serial_out_first === near[5],
+            $sformatf("serial outputs %b %b after load", serial_out_second, serial_out_first));
+      last_far = far;
+      last_near = near;
+
+      // a wrong code would send the meter after another centre
+      if (code > 0 && code_second === far) begin
+        meter.measure(fc_hz);
+        fc[code] = fc_hz;
+        measured[code] = 1;
+        $display("code %0d fc %.2f Hz", code, fc_hz);
+      end
+    end
+
+    // centre frequency against the code
+    for (int code = 1; code < 64; code++)
+      check(measured[code], $sformatf("no centre at code %0d", code));
+    for (int code = 2; code < 64; code++)
+      if (measured[code] && measured[code - 1])
+        check(fc[code] > fc[code - 1],
+              $sformatf("fc %.2f Hz at code %0d not above %.2f Hz at code %0d",
+                        fc[code], code, fc[code - 1], code - 1));
+    slope = fc[32] / 32.0;
+    for (int code = LINEAR_FROM; code < 64; code++)
+      if (measured[code] && measured[32])
+        check(fc[code] / (slope * code) > 1.0 - LINEAR_TOLERANCE
+              && fc[code] / (slope * code) < 1.0 + LINEAR_TOLERANCE,
+              $sformatf("fc %.2f Hz at code %0d is %.3f of code x fc(32)/32",
+                        fc[code], code, fc[code] / (slope * code)));
+    check(fc[20] < 1000.0 && fc[45] > 1000.0,
+          $sformatf("1 kHz outside codes 20 to 45: %.2f and %.2f Hz", fc[20], fc[45]));
+    check(fc[1] < 772.9 && fc[63] > 1386.3,
+          $sformatf("bank centres out of range: %.2f to %.2f Hz", fc[1], fc[63]));
+
+    $display("result checks=%0d failures=%0d", checks, failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,131 @@
+import importlib.util
+import json
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+REPORTS = Path(__file__).resolve().parent / "cases" / "flow_reports"
+
+spec = importlib.util.spec_from_file_location("figures", ROOT / "flow" / "figures.py")
+figures = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(figures)
+
+BASE = "ihp-sg13g2/trim_reg/base"
+
+
+@pytest.fixture
+def flow(tmp_path):
+    """A project with its sources, then a flow folder written after them."""
+    root = tmp_path / "project"
+    for source in figures.SOURCES:
+        (root / source).parent.mkdir(parents=True, exist_ok=True)
+        (root / source).write_text("source\n")
+        os.utime(root / source, (1_000_000, 1_000_000))
+
+    work = tmp_path / "flow"
+    (work / "reports" / BASE).mkdir(parents=True)
+    (work / "logs" / BASE).mkdir(parents=True)
+    shutil.copy(REPORTS / "slow.timing", work / "trim_reg_slow.timing")
+    shutil.copy(REPORTS / "fast.timing", work / "trim_reg_fast.timing")
+    shutil.copy(REPORTS / "drc.lyrdb", work / "reports" / BASE / "6_drc.lyrdb")
+    shutil.copy(REPORTS / "route.json", work / "logs" / BASE / "5_2_route.json")
+    return root, work
+
+
+def test_known_reports(flow):
+    root, work = flow
+    slack, violations, detail = figures.figures(work, root)
+
+    # fast hold is the least of the four slacks
+    assert slack == pytest.approx(0.2320)
+
+    # route 4 + antenna 1 + M1.b twice + V1.a + capacitance 2 + slew 1; density rules left out
+    assert violations == 11
+    assert detail["density_not_judged"] == {"M1Fil.h/k": 1, "M2.j/k": 1}
+
+
+@pytest.mark.parametrize("corner, other", [("slow", "fast"), ("fast", "slow")])
+def test_worst_slack_at_either_corner(flow, corner, other):
+    root, work = flow
+    (work / f"trim_reg_{corner}.timing").write_text(
+        "setup_ns = -0.5\nhold_ns = 3.0\nslew = 0\ncapacitance = 0\nfanout = 0\n")
+    (work / f"trim_reg_{other}.timing").write_text(
+        "setup_ns = 2.0\nhold_ns = -0.25\nslew = 0\ncapacitance = 0\nfanout = 0\n")
+    slack, _, _ = figures.figures(work, root)
+    assert slack == pytest.approx(-0.5)
+
+
+def test_clean_block_counts_zero(flow):
+    root, work = flow
+    for corner in ("slow", "fast"):
+        (work / f"trim_reg_{corner}.timing").write_text(
+            "setup_ns = 1.0\nhold_ns = 0.1\nslew = 0\ncapacitance = 0\nfanout = 0\n")
+    drc = (REPORTS / "drc.lyrdb").read_text()
+    drc = drc.replace("'M1.b'", "'M3Fil.h/k'").replace("'V1.a'", "'TM1.c/d'")
+    (work / "reports" / BASE / "6_drc.lyrdb").write_text(drc)
+    (work / "logs" / BASE / "5_2_route.json").write_text(json.dumps(
+        {"detailedroute__route__drc_errors": 0, "detailedroute__antenna__violating__nets": 0}))
+    _, violations, _ = figures.figures(work, root)
+    assert violations == 0
+
+
+@pytest.mark.parametrize("path", [
+    "trim_reg_slow.timing",
+    "trim_reg_fast.timing",
+    f"reports/{BASE}/6_drc.lyrdb",
+    f"logs/{BASE}/5_2_route.json",
+])
+def test_missing_report_fails(flow, path):
+    root, work = flow
+    (work / path).unlink()
+    with pytest.raises(figures.ReportError):
+        figures.figures(work, root)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "setup_ns = 1.0\nhold_ns = 0.1\nslew = 0\ncapacitance = 0\n",
+    "setup_ns = 1.0\nhold_ns = nothing\nslew = 0\ncapacitance = 0\nfanout = 0\n",
+    "setup_ns = 1.0\nhold_ns = 0.1\nhold_ns = 0.2\nslew = 0\ncapacitance = 0\nfanout = 0\n",
+    "setup 1.0\nhold_ns = 0.1\nslew = 0\ncapacitance = 0\nfanout = 0\n",
+])
+def test_garbled_timing_fails(flow, text):
+    root, work = flow
+    (work / "trim_reg_fast.timing").write_text(text)
+    with pytest.raises((figures.ReportError, ValueError)):
+        figures.figures(work, root)
+
+
+def test_cut_drc_report_fails(flow):
+    root, work = flow
+    path = work / "reports" / BASE / "6_drc.lyrdb"
+    path.write_text(path.read_text().replace("</report-database>", ""))
+    with pytest.raises(figures.ReportError):
+        figures.figures(work, root)
+
+
+def test_route_metrics_without_count_fail(flow):
+    root, work = flow
+    (work / "logs" / BASE / "5_2_route.json").write_text('{"detailedroute__antenna__violating__nets": 0}')
+    with pytest.raises(figures.ReportError):
+        figures.figures(work, root)
+
+
+def test_report_older_than_the_rtl_fails(flow):
+    root, work = flow
+    os.utime(root / "rtl" / "trim_reg.sv", None)
+    os.utime(work / "trim_reg_slow.timing", (1_000, 1_000))
+    with pytest.raises(figures.ReportError):
+        figures.figures(work, root)
+
+
+def test_command_prints_two_figures(flow, capsys, monkeypatch):
+    root, work = flow
+    monkeypatch.chdir(root)
+    monkeypatch.setenv("SIGNOFF_DIR", str(work))
+    figures.main(["figures.py", str(work)])
+    assert capsys.readouterr().out.splitlines() == ["slack_ns = 0.2320", "violations = 11"]
+    assert json.loads((work / "flow_figures.json").read_text())["route"]

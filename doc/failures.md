@@ -97,3 +97,15 @@ Once `bp_core` was drawn, the `op` bench simulated its extraction, whose devices
 ## Latch-up spacing in the PMOS column
 
 The drawn core passed DRC with the provisional 2.6 um wide loads, which the script tapped every four rows. With the 12 um wide loads of the final `ota`, four rows span over 20 um, and LU.a failed at four places (P+ diffusion in the NWell more than 20 um from an NWell tie). The PMOS column now has a tap between every row, and DRC is clean (signoff run signoff/bp_core.toml).
+
+## Trim register power grid on a small core
+
+The first floorplan of `trim_reg` sized the core from a 30% utilisation, about 53 um wide, and the platform's power grid stopped with PDN-0185 (no room for the TopMetal1 straps at their 13.6 um offset). The block now has a fixed 135 x 135 um die with a 100 x 100 um core (`flow/config.mk`), and the grid is the platform's own.
+
+## Density rules on the routed trim register
+
+KLayout's minimal deck reported 15 items on the routed `trim_reg`, every one a global density or coverage rule (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2). A 135 um block is far smaller than the rules' 800 um window, and the flow's metal fill (USE_FILL) only cleared the two TopMetal rules. These rules are judged on the whole chip after its fill, so `flow/figures.py` counts every other rule of the deck and lists the density items apart in `flow_figures.json`.
+
+## Latches flipping in the trim register's spice view
+
+The first transistor-level runs of two chained `trim_reg` views (`tests/cases/trim_reg_spice.sp`) either stopped with 'timestep too small' on an input node within 4 ns of an input edge, or ran through and loaded 13 and 6 where 45 and 22 were shifted in. The waveforms showed a flop's slave latch changing state in one 0.2 ns step while its clock was low. ngspice's default chgtol of 1e-14 C is larger than the charge on the cells' femtofarad nodes, so the truncation-error control never saw those nodes. With `.option reltol=1e-4 chgtol=1e-17` and the extracted net capacitance in the view, the deck loads both codes and resets to 32 (about 10 minutes on one core). Tighter abstol and vntol, a larger itl4, rshunt and bypass=0 did not help on their own, and chgtol=1e-16 stopped at 10 us with the default reltol but passed with reltol=1e-4 (7.5 minutes).
