@@ -11,8 +11,8 @@ reports=$work/reports/ihp-sg13g2/trim_reg/base
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 mkdir -p "$work"
 
-# stock flow, two threads
-# run from build/flow, because the flow drops scratch files into its working folder
+# stock flow on two threads
+# make runs in build/flow, because the flow writes scratch files into its working folder
 (cd "$work" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
   PROJECT_ROOT="$root" NUM_CORES=2 finish drc) > "$work/flow.log" 2>&1 \
   || { echo "error: flow failed, see $work/flow.log" >&2; exit 1; }
@@ -29,6 +29,16 @@ for corner in slow fast; do
     openroad -no_init -exit -threads 2 "$root/flow/sta.tcl" > "$work/sta_$corner.log" 2>&1 \
     || { echo "error: timing failed at $corner, see $work/sta_$corner.log" >&2; exit 1; }
 done
+
+# reset test on the routed netlist, with the kit's cell models
+cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+iverilog -g2012 -s trim_reg_reset_tb -o "$work/reset_gates.vvp" "$results/6_final.v" \
+  "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v" "$root/tb/trim_reg_reset_tb.sv" > "$work/reset_gates.log" 2>&1 \
+  || { echo "error: routed netlist does not compile, see $work/reset_gates.log" >&2; exit 1; }
+(cd "$work" && vvp -n reset_gates.vvp >> reset_gates.log 2>&1) \
+  || { echo "error: reset test stopped, see $work/reset_gates.log" >&2; exit 1; }
+grep -qE '^result checks=[1-9][0-9]* failures=0$' "$work/reset_gates.log" \
+  || { echo "error: reset test of the routed netlist failed, see $work/reset_gates.log" >&2; exit 1; }
 
 # spice view of the routed netlist with its extracted net capacitance
 "${PYTHON:-python3}" "$root/flow/spice_view.py" "$results/6_final.v" \
