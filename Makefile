@@ -13,9 +13,11 @@ setup:
 	@command -v patch >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y patch; }
 	@$(PYTHON) -m pip --version >/dev/null 2>&1 || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y python3-pip; }
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check --root-user-action=ignore -q -r requirements.txt
-	@for tool in ngspice signoff; do \
+	@command -v iverilog >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y iverilog; }
+	@for tool in ngspice signoff iverilog vvp yosys openroad; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed" >&2; exit 1; }; \
 	done
+	@[ -f "$${FLOW_HOME}/Makefile" ] || { echo "error: FLOW_HOME does not hold the stock OpenROAD flow" >&2; exit 1; }
 	@[ -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "error: no ihp-sg13g2 kit under PDK_ROOT" >&2; exit 1; }
 
 # one bench at one corner, nominal devices: make thd CORNER=slow
@@ -38,7 +40,8 @@ picture: layout
 
 # the whole sign-off; SIGNOFF OPEN leaves the pending rows to read, FAIL and ERROR stop here
 # the drawn core first, then the channel; both always run
-check: test layout
+# the flow comes first because the flow bench reads its reports and the channel run its netlist
+check: test layout flow
 	signoff run signoff/bp_core.toml; core=$$?; \
 	signoff run $(CONFIG); channel=$$?; \
 	echo "pending rows (signoff/pending):"; cat signoff/pending; \
@@ -63,3 +66,12 @@ model: setup
 
 nominal:
 	$(PYTHON) model/nominal.py
+
+# trim register through the stock flow into build/flow, with its spice view build/flow/trim_reg.sp
+.PHONY: flow trim-spice
+flow: setup
+	bash flow/run.sh
+
+# the spice view shifted, loaded and reset at tt; about 10 minutes on one core
+trim-spice: flow
+	bash flow/spice_check.sh

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the first circuit, and reviewed again later. Each finding below is a case worked through the plan that would have broken a requirement. The table keeps the case, its severity, the fix or the reason for none, and the bench or test that covers it. Figures for R1 to R9 and S1 to S3 come from the schematic, and those for R10 to R16 from the sign-off run of the channel with the filter core extracted.
+The plan was reviewed before the first circuit, and reviewed again later. Each finding below is a case worked through the plan that would have broken a requirement. The table keeps the case, its severity, the fix or the reason for none, and the bench or test that covers it. Figures for R1, R2, R4 to R6, R8, R9 and S1 to S3 come from the schematic, and those for R3 and R10 to R16 from the sign-off run of the channel with the filter core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ The plan was reviewed before the first circuit, and reviewed again later. Each f
    * - R3
      - A model that reads C from the netlist misses the kit's 10% cap_cmim corners and the node parasitics.
      - serious
-     - The ``model`` bench is to measure each node's capacitance by AC admittance at its corner. The model is not built yet, so this case stays on the pending list.
-     - ``model_agreement`` at the slow and fast corners, once the model exists
+     - The ``model`` bench measures the capacitance of ``bp``, of ``x`` behind the lead resistor and of ``lp`` by AC admittance at the corner, on the extracted core. It reads 12.64, 13.84 and 11.44 pF for C1 at typical, slow and fast, and the model's centre agrees with the transistors within 0.82% at every corner.
+     - ``model_agreement`` at every corner
    * - R4
      - The supply budget left out the OTA load mirrors, whose Early voltage adds 1 to 2% from 1.08 to 1.32 V.
      - serious
@@ -45,8 +45,8 @@ The plan was reviewed before the first circuit, and reviewed again later. Each f
    * - R7
      - The bank centres were typed 0.4% high.
      - minor
-     - The model bench is to compute them as 100 * 80^(k/15) Hz. Not built yet.
-     - ``bank_placement``, once the model exists
+     - The model bench computes them as 100 * 80^(k/15) Hz (``measure/bank.py``), and a test checks 772.87, 1035.10 and 1386.29 Hz.
+     - ``bank_placement`` at every corner, ``tests/test_measure_bank.py``
    * - R8
      - The start-up time had no origin, and a 10 ms ramp stays below 1.08 V until 9 ms.
      - minor

@@ -109,3 +109,15 @@ With the transconductance taken from one `ota` and one `ota_g1` on their own `bm
 ## Trim register loaded the wrong code in the channel run
 
 The first `chan` run with the trim register in place (the flow's gate-level netlist as the kit's standard cells, the code shifted in at a 2 us clock period) ended with code 3 on the pins in place of the trimmed 27, and the bench's post refused it (`signoff sim signoff/guavox.toml chan --corner tt`). The reset code 32 and the load edge were right. Two bits of the shift chain took their neighbour's new value at a clock edge, because ngspice's default charge tolerance of 1e-14 C is ten times the charge on a register node, so the step control let one step span both the clock edge and the flop's output change. The run now sets the charge tolerance to 1e-17 C before its transient, and the same deck alone loads 27.
+
+## Trim register power grid on a small core
+
+The first floorplan of `trim_reg` sized the core from a 30% utilisation, about 53 um wide, and the platform's power grid stopped with PDN-0185 (no room for the TopMetal1 straps at their 13.6 um offset). The block now has a fixed 135 x 135 um die with a 100 x 100 um core (`flow/config.mk`), and the grid is the platform's own.
+
+## Density rules on the routed trim register
+
+KLayout's minimal deck reported 15 items on the routed `trim_reg`, every one a global density or coverage rule (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2). A 135 um block is far smaller than the rules' 800 um window, and the flow's metal fill (USE_FILL) only cleared the two TopMetal rules. These rules are judged on the whole chip after its fill, so `flow/figures.py` counts every other rule of the deck and lists the density items apart in `flow_figures.json`.
+
+## Latches flipping in the trim register's spice view
+
+The first transistor-level runs of two chained `trim_reg` views (`tests/cases/trim_reg_spice.sp`) either stopped with 'timestep too small' on an input node within 4 ns of an input edge, or ran through and loaded 13 and 6 where 45 and 22 were shifted in. The waveforms showed a flop's slave latch changing state in one 0.2 ns step while its clock was low. ngspice's default chgtol of 1e-14 C is larger than the charge on the cells' femtofarad nodes, so the truncation-error control never saw those nodes. With `.option reltol=1e-4 chgtol=1e-17` and the extracted net capacitance in the view, the deck loads both codes and resets to 32 (about 10 minutes on one core). Tighter abstol and vntol, a larger itl4, rshunt and bypass=0 did not help on their own, and chgtol=1e-16 stopped at 10 us with the default reltol but passed with reltol=1e-4 (7.5 minutes).
