@@ -21,10 +21,13 @@ setup:
 	@[ -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "error: no ihp-sg13g2 kit under PDK_ROOT" >&2; exit 1; }
 
 # one bench at one corner, nominal devices: make thd CORNER=slow
-$(BENCHES): setup
+# every bench simulates the drawn core, and the channel run loads its code through the routed register
+$(BENCHES): setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
-channel: setup
+chan channel: flow
+
+channel: setup layout
 	signoff sim $(CONFIG) chan --corner tt --samples 0
 
 test: setup
@@ -61,7 +64,7 @@ datasheet: setup
 
 # model bench at one corner: make model CORNER=slow; model/nominal.params from its generator
 .PHONY: model nominal
-model: setup
+model: setup layout
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
 
 nominal:

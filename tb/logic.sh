@@ -14,7 +14,7 @@ fail() { echo "error: $1, see $log" >&2; exit 1; }
 
 run() {
   local top=$1; shift
-  iverilog -g2012 -Wall -s "$top" -o "$dir/$top.vvp" "$@" >> "$log" 2>&1 || fail "$top does not compile"
+  iverilog -g2012 -Wall -I "$root/tb" -s "$top" -o "$dir/$top.vvp" "$@" >> "$log" 2>&1 || fail "$top does not compile"
 
   # vvp exits 0 at $finish, so a bench that never finishes is caught by its missing result line
   (cd "$dir" && vvp -n "$top.vvp" "+params=$params" > "$top.out" 2>&1) || { cat "$dir/$top.out" >> "$log"; fail "$top stopped"; }

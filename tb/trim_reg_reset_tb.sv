@@ -19,18 +19,7 @@ module trim_reg_reset_tb;
 
   wire [6:0] outputs = {serial_out, b5, b4, b3, b2, b1, b0};
 
-  task automatic check(input bit pass, input string what);
-    checks++;
-    if (!pass) begin
-      failures++;
-      $display("FAIL at %t: %s", $realtime, what);
-    end
-  endtask
-
-  task automatic clock_edge();
-    #(PERIOD / 2) clk = 1;
-    #(PERIOD / 2) clk = 0;
-  endtask
+  `include "bench_tasks.svh"
 
   // any unknown output once reset has been asserted is a failure
   always @(outputs)

@@ -44,18 +44,7 @@ module trim_reg_tb;
   guavox_model model (.code(code_second), .vin, .bp, .lp);
   centre_meter meter (.vin, .bp);
 
-  task automatic check(input bit pass, input string what);
-    checks++;
-    if (!pass) begin
-      failures++;
-      $display("FAIL at %t: %s", $realtime, what);
-    end
-  endtask
-
-  task automatic clock_edge();
-    #(PERIOD / 2) clk = 1;
-    #(PERIOD / 2) clk = 0;
-  endtask
+  `include "bench_tasks.svh"
 
   // far code first, each MSB first; the codes on the pins must hold throughout
   task automatic shift_pair(input logic [5:0] far, input logic [5:0] near,

@@ -29,6 +29,25 @@ Every transconductor tail is a copy of one weak-inversion beta-multiplier curren
 | `bp_core` | `circuits/bp_core.sp`, drawn by `layout/bp_core.py` | G1 follower, G2-G3 gyrator, C1 and C2 of 12 x 1 pF, a 180 kohm rppd lead resistor in series with C2, and `fb`, G1's inverting input |
 | `lowpass` | `circuits/lowpass.sp` | one `ota` follower with its inverting input on `fb`, and C3 of 12 x 1 pF |
 | `guavox` | `circuits/guavox.sp` | the channel |
+| `trim_reg` | `rtl/trim_reg.sv`, routed by `flow/run.sh` | 6-bit serial trim register with a load strobe, reset to code 32 |
+| `guavox_model` | `model/guavox_model.sv` | real-number model of the channel's state equations, for Icarus (the model reference document, `doc/model.md`) |
+
+## Trim register
+
+The code is shifted into `trim_reg` serially, MSB first, and copied to `b5` to `b0` on a load strobe, so a channel keeps its code while a bank's codes shift through. The 16 channels of a bank chain their registers from `serial_out` to `serial_in`, and the code of the last channel in the chain is shifted first. Reset is asynchronous and active low, and sets both the shift register and the code to 32.
+
+| Port | Direction | Function |
+|---|---|---|
+| `clk` | input | serial clock, rising edge, 1 MHz |
+| `reset_n` | input | asynchronous reset, active low; shift register and code to 32 |
+| `serial_in` | input | serial data, MSB (b5) first, taken on each rising edge of `clk` while `load` is low |
+| `load` | input | load strobe; while it is high, the next rising edge copies the shift register to `b5` to `b0`, and the shift register holds |
+| `serial_out` | output | bit 5 of the shift register, to the next channel's `serial_in` |
+| `b5` to `b0` | output | code to the DAC; changes only on a load edge or on reset |
+
+A bank's 96 bits and the load edge take 97 us at 1 MHz, which is ample for a code written once at power-up, so only hold timing is close. `make flow` takes the register through the stock OpenROAD flow for ihp-sg13g2 into `build/flow`, times the routed block at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, runs the reset test on the routed netlist, and writes its SPICE view `build/flow/trim_reg.sp`, the kit's standard-cell transistors with the extracted net capacitance.
+
+The whole-channel bench `chan` runs that SPICE view. Its trim search drives the code pins from the bench's sources, and the transient run then resets the register at power-up (code 32), shifts the trimmed code in through 1 kohm with 10 ns edges, and loads it at 1 ms, so the channel runs with the logic that acts in it. The bench's post refuses a run whose pins do not end on the trimmed code.
 
 ## Ports
 
@@ -72,7 +91,7 @@ The trimmed 1 kHz code is 27 at typical, 33 at slow and 23 at fast, and the code
 
 ## Use
 
-The simulator (ngspice 45), the kit under `$PDK_ROOT/ihp-sg13g2` and the sign-off command `signoff` must be installed. `signoff` is a required tool: it runs the benches at the typical, slow and fast corners and judges each figure, and only its last line `SIGNOFF PASS` means signed off (`SIGNOFF OPEN` lists the rows still pending in `signoff/pending`).
+The simulator (ngspice 45), Icarus Verilog, Yosys, OpenROAD with the stock flow under `$FLOW_HOME`, the kit under `$PDK_ROOT/ihp-sg13g2` and the sign-off command `signoff` must be installed. `signoff` is a required tool: it runs the benches at the typical, slow and fast corners and judges each figure, and only its last line `SIGNOFF PASS` means signed off (`SIGNOFF OPEN` lists the rows still pending in `signoff/pending`).
 
 Run the whole channel from power-up at typical:
 
@@ -82,8 +101,8 @@ Run the tests and the whole sign-off (this is the test command that CI runs):
 
     make check
 
-Both commands first run `make setup`, which installs `patch` if it is missing and the Python packages pinned in `requirements.txt` (numpy, scipy, spicelib and pytest), and stops with an error if ngspice, `signoff` or the kit is missing. spicelib is a maintained reader of ngspice raw files, used by the measurement code in `measure/`.
+Both commands first run `make setup`, which installs `patch` and Icarus Verilog if they are missing and the Python packages pinned in `requirements.txt` (numpy, scipy, spicelib and pytest), and stops with an error if ngspice, Yosys, OpenROAD, the stock flow, `signoff` or the kit is missing. spicelib is a maintained reader of ngspice raw files, used by the measurement code in `measure/`.
 
-`make BENCH CORNER=slow` runs one bench at one corner with nominal devices. `make layout` draws the filter core into `build/gds/bp_core.gds`, which every bench then simulates extracted, and `make picture` renders `doc/bp_core_layout.png` from it. `make check` draws the core before the sign-off.
+`make BENCH CORNER=slow` runs one bench at one corner with nominal devices, and `make model CORNER=slow` the model bench. `make layout` draws the filter core into `build/gds/bp_core.gds`, which every bench then simulates extracted, and `make picture` renders `doc/bp_core_layout.png` from it. `make flow` builds the routed trim register (about a minute), and `make trim-spice` shifts, loads and resets two chained copies of its SPICE view at typical (about 10 minutes). `make check` draws the core and runs the flow before the sign-off. `make datasheet RUN=build/signoff/guavox` redraws the datasheet's curves from a finished sign-off run, with matplotlib from `requirements-doc.txt`.
 
 `make crossings` runs the shortest bench of each block (`startup`, `op` and `ac`) at the corners where the specification's ranges cross, which `crossings/guavox.toml` adds to the sign-off configuration, and writes `doc/crossings.md`. CI does not run it, because CI runs only the configurations in `signoff/`. It takes about 7 minutes on two cores.

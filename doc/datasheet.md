@@ -57,7 +57,18 @@ Code 0 turns every transconductor off and leaves the reference running.
 
 The code is trimmed once, at 27 C and 1.2 V, to the code whose centre lies nearest 1 kHz, and it is then held over supply and temperature. Every testbench repeats this trim at 27 C and 1.2 V on its own process and passives, and then returns to the corner's temperature and supply. A binary search finds the highest code whose phase-zero frequency of `bp` over `vin` is at or below 1 kHz, and the code above is taken instead if it lies nearer in log frequency. The centre is proportional to the code, so one step moves it by 1/code, and the trimmed centre lies within half a step of 1 kHz (2.2% at code 23, 1.5% at code 33). The trimmed codes are 27 at the typical corner, 33 at slow and 23 at fast.
 
-In a bank, each channel's code comes from a 6-bit serial trim register with a load strobe. The registers of the 16 channels are chained, so the codes of the whole bank are shifted in along one chain and take effect when the strobe is asserted. Reset loads code 32. The register's port table follows from `rtl/trim_reg.sv`. The register is not built yet, and its rows stand pending in the table below.
+In a bank, each channel's code comes from the 6-bit serial trim register `trim_reg`. The registers of the 16 channels are chained from `serial_out` to `serial_in`, so the codes of the whole bank are shifted in along one chain, the last channel's code first and each code MSB first, and they take effect on the next rising clock edge with `load` high. The code pins change only on that edge or on reset, which is asynchronous and loads code 32.
+
+| Port | Direction | Function |
+|---|---|---|
+| `clk` | input | serial clock, rising edge, 1 MHz |
+| `reset_n` | input | asynchronous reset, active low; shift register and code to 32 |
+| `serial_in` | input | serial data, MSB first, taken on each rising edge while `load` is low |
+| `load` | input | while high, the next rising edge copies the shift register to the code, and the shift register holds |
+| `serial_out` | output | bit 5 of the shift register, to the next channel |
+| `b5` to `b0` | output | code to the channel's code pins |
+
+A bank's 96 bits and the load edge take 97 us. The whole-channel testbench runs the register's routed gate-level netlist as the kit's standard-cell transistors: it resets the register during power-up, shifts the trimmed code in through 1 kohm with 10 ns edges, and loads it at 1 ms.
 
 ## Specification
 
