@@ -45,7 +45,8 @@ set load_time = 1m
 
 * charge tolerance down from 1e-14 c, since the register's nodes hold femtocoulombs and coarser steps
 * let a flop sample its neighbour's new value, which loaded code 3 in place of 27
-option chgtol=1e-17
+* trtol 1 in place of 7, or the slow corner stops on a timestep too small as the register wakes up
+option chgtol=1e-17 trtol=1
 
 * 6 ms to settle, the last 4 ms hold whole cycles of all three tones
 save v(bp) v(vin) v(vdd) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5)

@@ -110,6 +110,8 @@ With the transconductance taken from one `ota` and one `ota_g1` on their own `bm
 
 The first `chan` run with the trim register in place (the flow's gate-level netlist as the kit's standard cells, the code shifted in at a 2 us clock period) ended with code 3 on the pins in place of the trimmed 27, and the bench's post refused it (`signoff sim signoff/guavox.toml chan --corner tt`). The reset code 32 and the load edge were right. Two bits of the shift chain took their neighbour's new value at a clock edge, because ngspice's default charge tolerance of 1e-14 C is ten times the charge on a register node, so the step control let one step span both the clock edge and the flop's output change. The run now sets the charge tolerance to 1e-17 C before its transient, and the same deck alone loads 27.
 
+With that setting the run met both function rows at typical and fast but stopped at slow on a timestep too small at a code pin, 27 us into the supply ramp (0.29 V, where the register's cells start to switch at ss and -20 C), in the sign-off run of the merged channel. A 1 kohm or a 20 fF load on the pins, itl4 of 100 and gmin of 1e-10 each still stopped there. A 1 us step limit passed the ramp but stopped at the reset release. The truncation-error factor trtol of 1 in place of 7, with the 5 us step limit, ran through at slow (-0.22 dB at 1 kHz, 19.6 dB rejection) and at typical (-0.29 dB, 18.9 dB), in 534 s and 501 s on one core against 317 s before.
+
 ## Trim register power grid on a small core
 
 The first floorplan of `trim_reg` sized the core from a 30% utilisation, about 53 um wide, and the platform's power grid stopped with PDN-0185 (no room for the TopMetal1 straps at their 13.6 um offset). The block now has a fixed 135 x 135 um die with a 100 x 100 um core (`flow/config.mk`), and the grid is the platform's own.
