@@ -32,7 +32,7 @@ done
 
 # reset test on the routed netlist, with the kit's cell models
 cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-iverilog -g2012 -s trim_reg_reset_tb -o "$work/reset_gates.vvp" "$results/6_final.v" \
+iverilog -g2012 -I "$root/tb" -s trim_reg_reset_tb -o "$work/reset_gates.vvp" "$results/6_final.v" \
   "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v" "$root/tb/trim_reg_reset_tb.sv" > "$work/reset_gates.log" 2>&1 \
   || { echo "error: routed netlist does not compile, see $work/reset_gates.log" >&2; exit 1; }
 (cd "$work" && vvp -n reset_gates.vvp >> reset_gates.log 2>&1) \

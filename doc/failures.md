@@ -123,3 +123,7 @@ KLayout's minimal deck reported 15 items on the routed `trim_reg`, every one a g
 ## Latches flipping in the trim register's spice view
 
 The first transistor-level runs of two chained `trim_reg` views (`tests/cases/trim_reg_spice.sp`) either stopped with 'timestep too small' on an input node within 4 ns of an input edge, or ran through and loaded 13 and 6 where 45 and 22 were shifted in. The waveforms showed a flop's slave latch changing state in one 0.2 ns step while its clock was low. ngspice's default chgtol of 1e-14 C is larger than the charge on the cells' femtofarad nodes, so the truncation-error control never saw those nodes. With `.option reltol=1e-4 chgtol=1e-17` and the extracted net capacitance in the view, the deck loads both codes and resets to 32 (about 10 minutes on one core). Tighter abstol and vntol, a larger itl4, rshunt and bypass=0 did not help on their own, and chgtol=1e-16 stopped at 10 us with the default reltol but passed with reltol=1e-4 (7.5 minutes).
+
+## Routed reset test without its include path
+
+Once the two testbenches of the trim register took their check tasks from one include file, `make flow` stopped in CI, because the flow script compiles the reset test against the routed netlist without the testbench folder on Icarus's include path ("Include file bench_tasks.svh not found"). `tb/logic.sh` had been given the path and passed. The flow script now passes `-I tb` as well.
