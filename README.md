@@ -63,7 +63,7 @@ The whole-channel bench `chan` runs that SPICE view. Its trim search drives the 
 
 ## Results
 
-The filter core `bp_core` is drawn by `layout/bp_core.py` (see the filter core layout document, `doc/bp_core_layout.md`), and every bench of the channel simulates its extracted netlist. The reference, the DAC, the transconductor cells outside the core and the lowpass stay schematics with estimated wire loads. The figures below come from `signoff run signoff/guavox.toml` in a run of `.ci/run` (`make check`) on a clean clone of commit 58dfeed, worst over the typical, slow and fast corners (the run's table is `build/signoff/guavox/spec/table.md`). The sign-off prints "met on the schematic" for them because the other blocks are schematics.
+The filter core `bp_core` is drawn by `layout/bp_core.py` (see the filter core layout document, `doc/bp_core_layout.md`), and every bench of the channel simulates its extracted netlist. The reference, the DAC, the transconductor cells outside the core and the lowpass stay schematics with estimated wire loads, and the whole-channel bench runs the trim register's routed gate-level netlist as the kit's standard-cell transistors. The figures below come from `signoff run signoff/guavox.toml` in a run of `.ci/run` (`make check`) on a clean clone of commit 00ca7b9, worst over the typical, slow and fast corners (the run's table is `build/signoff/guavox/spec/table.md`). The sign-off prints "met on the schematic" for the channel's rows because the other blocks are schematics. The datasheet (`doc/datasheet.md`) gives every row with its margin and the main curves.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -75,19 +75,23 @@ The filter core `bp_core` is drawn by `layout/bp_core.py` (see the filter core l
 | THD, 15 mV rms at the centre | at most 2% | 0.044% | slow | extracted core | met |
 | Dynamic range | at least 40 dB | 62.9 dB | slow | extracted core | met |
 | Total current | at most 330 nA | 190 nA | typical | extracted core | met |
-| Whole channel from power-up, gain at 1 kHz | 0 +/- 1 dB | -0.30 dB | typical | extracted core | met |
-| Whole channel, rejection two octaves away | at least 15 dB | 18.1 dB | fast | extracted core | met |
+| Whole channel from power-up, gain at 1 kHz | 0 +/- 1 dB | -0.29 dB | typical | extracted core, gate-level register | met |
+| Whole channel, rejection two octaves away | at least 15 dB | 18.1 dB | fast | extracted core, gate-level register | met |
 | Phase margin of the followers | at least 60 deg | 89.0 deg | fast | extracted core | met |
 | Start-up, three starts | at most 1000 us | 230 us | slow | extracted core | met |
+| Model against transistors, centre at the 1 kHz code | at most 3% | 0.82% | typical | model against the extracted core | met |
+| Bank placement, best code for each centre from 700 Hz to 1.4 kHz | at most 4% | 1.01% | typical | model | met |
+| Trim register bench and reset test failures | 0 | 0 | | SystemVerilog and the model | met |
+| Worst slack of the routed register, slow and fast with a 5% derate | at least 0 ns | 0.232 ns | hold, fast | routed block | met |
+| Routing and design-rule violations of the routed register | 0 | 0 | | routed block | met |
 | Headroom (own row) | at least 0 UT | 0.02 UT | fast | extracted core | met |
 | OTA DC gain (own row) | at least 46 dB | 48.9 dB | fast | schematic OTA copies | met |
-| Start-up leakage (own row) | at most 0.1 nA | 0.004 nA | fast | schematic | met |
+| Start-up leakage (own row) | at most 0.1 nA | 0.004 nA | fast | extracted core | met |
 | Drift, stretch | at most 3% | 4.22% | fast | extracted core | missed (stretch, gates nothing) |
 | Dynamic range, stretch | at least 46 dB | 62.9 dB | slow | extracted core | met |
 | Core area (reported) | | 205,013 um2 | | drawn core | reported |
-| Model agreement, bank placement, logic rows | | | | | not built (pending) |
 
-The trimmed 1 kHz code is 27 at typical, 33 at slow and 23 at fast, and the code for 1386.3 Hz is 43, 51 and 38. The headroom figure at fast is set by the lower flip-mirror diode of G3 at 1.08 V with the input 70 mV below `vcm`, and at slow by G1's tail at code 51. The drawn core's own configuration, `signoff/bp_core.toml`, passes in the same run (SIGNOFF PASS: DRC clean, LVS match, core peak gain -0.22 to -0.28 dB at code 32). The crossing corners of the specification's ranges are recorded in `doc/crossings.md` (`make crossings`, every row met), and the design review table in `doc/design_review.rst`.
+The trimmed 1 kHz code is 27 at typical, 33 at slow and 23 at fast, and the code for 1386.3 Hz is 43, 51 and 38. The headroom figure at fast is set by the lower flip-mirror diode of G3 at 1.08 V with the input 70 mV below `vcm`, and at slow by G1's tail at code 51. The violation count of the routed register leaves out the deck's 15 global density and coverage rules, which are judged on the whole chip after its fill (the design failure notes, `doc/failures.md`, give the reason). The three planted faults (start-up injector gate, DAC bit switch, reversed shift) are each caught by their row in the same run, and the drawn core's own configuration, `signoff/bp_core.toml`, passes with its layout fault caught by LVS (SIGNOFF PASS: DRC clean, LVS match, core peak gain -0.22 to -0.28 dB at code 32). The crossing corners of the specification's ranges are recorded in `doc/crossings.md` (`make crossings`, every row met), and the design review table in `doc/design_review.rst`. Nothing stands in `signoff/pending`, and both configurations end in SIGNOFF PASS in that run, which took 23 minutes on 8 cores with a second run of CI (in a clone with nothing beside it, also SIGNOFF PASS) sharing the machine.
 
 ## Use
 

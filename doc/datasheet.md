@@ -72,7 +72,7 @@ A bank's 96 bits and the load edge take 97 us. The whole-channel testbench runs 
 
 ## Specification
 
-The figures below come from the sign-off run of commit cd726df (`signoff run signoff/guavox.toml`, every bench at the typical, slow and fast corners). The corners move process, supply, temperature and the passives together.
+The figures below come from the sign-off run of commit 00ca7b9 (`signoff run signoff/guavox.toml` in a run of `.ci/run` on a clean clone, every bench at the typical, slow and fast corners). The corners move process, supply, temperature and the passives together.
 
 | Corner | Process | Temperature | Supply | Resistors and capacitors |
 |---|---|---|---|---|
@@ -92,18 +92,18 @@ The Source column gives the netlist that the figure was taken on. "Extracted cor
 | `thd`, 15 mV rms at the centre | at most 2% | 0.044% | slow | 1.96% | extracted core | met |
 | `dynamic_range`, 2%-THD level over the noise from 100 Hz to 20 kHz | at least 40 dB | 62.9 dB | slow | 22.9 dB | extracted core | met |
 | `supply_current`, reference included, at 27 C | at most 330 nA | 190 nA | tt | 140 nA | extracted core | met |
-| `function_tt`, whole channel from power-up, gain at 1 kHz | -1 to 1 dB | -0.30 dB | tt | 0.70 dB | extracted core | met |
-| `function`, whole channel, centre over tones two octaves away | at least 15 dB | 18.1 dB | fast | 3.1 dB | extracted core | met |
+| `function_tt`, whole channel from power-up, gain at 1 kHz | -1 to 1 dB | -0.29 dB | tt | 0.71 dB | extracted core, gate-level register | met |
+| `function`, whole channel, centre over tones two octaves away | at least 15 dB | 18.1 dB | fast | 3.1 dB | extracted core, gate-level register | met |
 | `stability`, phase margin of the followers | at least 60 deg | 89.0 deg | fast | 29.0 deg | extracted core | met |
 | `startup`, reference settling after three starts | at most 1000 us | 230 us | slow | 770 us | extracted core | met |
 | `headroom`, least drain-source margin | at least 0 UT | 0.025 UT | fast | 0.025 UT | extracted core | met |
 | `ota_gain`, least OTA DC gain | at least 46 dB | 48.9 dB | fast | 2.9 dB | schematic | met |
 | `startup_leak`, start-up current into the running reference | at most 0.1 nA | 0.0035 nA | fast | 0.096 nA | extracted core | met |
-| `model_agreement`, model against transistors at the 1 kHz code | at most 3% | | | | model | pending |
-| `bank_placement`, best code for each bank centre from 700 Hz to 1.4 kHz | at most 4% | | | | model | pending |
-| `logic_bench`, trim register bench and reset test failures | 0 | | | | RTL | pending |
-| `logic_slack`, routed trim register at slow and fast | at least 0 ns | | | | routed logic | pending |
-| `logic_violations`, routed trim register | 0 | | | | routed logic | pending |
+| `model_agreement`, model against transistors at the 1 kHz code | at most 3% | 0.82% | tt | 2.18% | model against the extracted core | met |
+| `bank_placement`, best code for each bank centre from 700 Hz to 1.4 kHz | at most 4% | 1.01% | tt | 2.99% | model | met |
+| `logic_bench`, trim register bench and reset test failures | 0 | 0 | | | SystemVerilog and the model | met |
+| `logic_slack`, routed trim register at slow and fast with a 5% derate | at least 0 ns | 0.232 ns | hold, fast | 0.232 ns | routed block | met |
+| `logic_violations`, routed trim register | 0 | 0 | | | routed block | met |
 | `fc_drift_stretch` (stretch) | at most 3% | 4.22% | fast | -1.22% | extracted core | missed |
 | `dynamic_range_stretch` (stretch) | at least 46 dB | 62.9 dB | slow | 16.9 dB | extracted core | met |
 | `core_area` (reported) | | 205,013 um2 | | | drawn core | reported |
@@ -112,15 +112,15 @@ The headroom, OTA gain and start-up leakage rows are the project's own. Stretch 
 
 ### Open items
 
-The following rows are not met today.
+Every binding row and every row of the project's own is met, and nothing is pending. Three items are left open or left out.
 
-- `model_agreement` and `bank_placement` are pending because the real-number SystemVerilog model of the channel and its testbench are not built yet.
-- `logic_bench`, `logic_slack` and `logic_violations` are pending because the trim register, its self-checking testbench and reset test, and its run through the kit's stock OpenROAD flow are not built yet.
+- `logic_violations` counts every rule of the kit's DRC deck but its 15 global density and coverage rules, which the 135 x 135 um register breaks on its own and which are judged on the whole chip after its fill.
+- The model's centre lies 0.8% above the transistors' at typical, and the cause is not known. The same offset is seen on the schematic core, so it does not come from the extraction.
 - `fc_drift_stretch` is missed at 4.22% at the fast corner against 3%. The centre falls with temperature at every corner. At the fast corner it lies 4.2% above its 27 C value at -20 C and 1.32 V, and 3.6% below it at 70 C and 1.08 V. The binding drift row is met with 3.78% to spare.
 
 ## Curves
 
-The curves are generated by `doc/curves.py` (`make datasheet`) from the sign-off run of commit cd726df. Every curve except the bank placement comes from the channel's testbenches, which simulate the extracted filter core with the other blocks as schematics, at the typical, slow and fast corners on the code trimmed at each.
+The curves are generated by `doc/curves.py` (`make datasheet`) from the sign-off run of commit 00ca7b9. Every curve except the bank placement comes from the channel's testbenches, which simulate the extracted filter core with the other blocks as schematics, at the typical, slow and fast corners on the code trimmed at each.
 
 ### AC response
 
@@ -148,7 +148,9 @@ Output noise density at `bp` from the `.noise` analysis of the `dr` testbench, w
 
 ### Bank placement
 
-The bank centres are 100 * 80^(k/15) Hz for k = 0 to 15, and the specification asks for placement from 700 Hz to 1.4 kHz (772.9, 1035.1 and 1386.3 Hz). The curve shows, at each corner, the model's centre for every code, the nearest code for each of those three centres, and its error. It is drawn from the centres that the model's testbench writes. That testbench is not built yet, so the curve is not drawn, and `make datasheet` stops with an error for it until the run holds them.
+The bank centres are 100 * 80^(k/15) Hz for k = 0 to 15, and the specification asks for placement from 700 Hz to 1.4 kHz (772.9, 1035.1 and 1386.3 Hz). The curve shows, at each corner, the model's centre for every code, the nearest code for each of those three centres, and its error. It is drawn from the centres that the `model` testbench writes, with the model's parameters measured on the transistors at that corner.
+
+![Bank placement from the model](bank_placement.png)
 
 ### Filter core layout
 
