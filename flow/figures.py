@@ -5,6 +5,7 @@ usage: figures.py FLOW_DIR
 """
 
 import json
+import math
 import os
 import re
 import sys
@@ -37,6 +38,9 @@ def read_timing(path):
             values[found.group(1)] = float(found.group(2))
         except ValueError:
             raise ReportError(f"{path}: not a number: {line!r}") from None
+        # an unconstrained block reports infinite slack, which must not read as met
+        if not math.isfinite(values[found.group(1)]):
+            raise ReportError(f"{path}: not a finite number: {line!r}")
     missing = set(TIMING_NAMES) - set(values)
     if missing:
         raise ReportError(f"{path}: missing {sorted(missing)}")

@@ -9,6 +9,8 @@ reports=$work/reports/ihp-sg13g2/trim_reg/base
 
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 : "${PDK_ROOT:?PDK_ROOT is not set}"
+# from scratch every time, because the stock flow's make does not see this script or the sdc change
+rm -rf "$work"
 mkdir -p "$work"
 
 # stock flow on two threads

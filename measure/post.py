@@ -249,13 +249,18 @@ def main(argv: list[str]) -> int:
 
     try:
         figures = KINDS[kind](Path(folder))
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} is {value}")
     except MeasureError as err:
         print(f"{kind}: {err}", file=sys.stderr)
         return 1
+    return print_figures(kind, figures)
 
+
+def print_figures(kind: str, figures: dict[str, float]) -> int:
+    """Print `name = value` lines for the sign-off; none at all if any figure is not finite."""
+    bad = [name for name, value in figures.items() if not math.isfinite(value)]
+    if bad:
+        print(f"{kind}: {', '.join(bad)} not finite", file=sys.stderr)
+        return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

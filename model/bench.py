@@ -11,7 +11,7 @@ if str(ROOT) not in sys.path:
 
 from measure.bank import bank_centres, error_pct, placement, read_centres  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
-from measure.post import measure_ac, read_settings  # noqa: E402
+from measure.post import measure_ac, print_figures, read_settings  # noqa: E402
 from model.params import CODES, write_params  # noqa: E402
 
 CAPACITANCE_RANGE = (6e-12, 30e-12)
@@ -37,12 +37,12 @@ vcm vcm 0 dc 0.8
 
 xref vdd 0 vbp bmref
 xdac vdd 0 vbp b0 b1 b2 b3 b4 b5 vtn dac6
-vb0 b0 0 dc 0
-vb1 b1 0 dc 0
-vb2 b2 0 dc 0
-vb3 b3 0 dc 0
-vb4 b4 0 dc 0
-vb5 b5 0 dc 0
+vb0 b0 0 dc 0 pwl(0 0 1 0)
+vb1 b1 0 dc 0 pwl(0 0 1 0)
+vb2 b2 0 dc 0 pwl(0 0 1 0)
+vb3 b3 0 dc 0 pwl(0 0 1 0)
+vb4 b4 0 dc 0 pwl(0 0 1 0)
+vb5 b5 0 dc 0 pwl(0 0 1 0)
 .nodeset v(vbp)={{vdd-0.28}} v(xref.vbn)=0.27 v(xref.cascode)=0.52 v(vtn)=0.27
 
 * the channel's four transconductors on vtn, g2 and g1 measured, g3 and the lowpass quiet
@@ -62,14 +62,12 @@ vholdlp outlp vcm dc 0
 set num_threads=1
 op
 let supply = v(vdd)
-set supply = "$&supply"
+set level = "$&supply"
 echo "hz_per_code = {hz_per_code}" > gm.txt
 set code = 1
 while $code le 63
-  foreach bit 0 1 2 3 4 5
-    let bit_level = $supply * (floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1)))
-    alter vb$bit dc = $&bit_level
-  end
+  set apply = $code
+{setcode}
   let frequency = {hz_per_code} * $code
   set frequency = "$&frequency"
   ac lin 1 $frequency $frequency
@@ -276,7 +274,16 @@ def main() -> int:
             raise BenchError(f"trimmed code {channel['code']} is not a code from 1 to 63")
         response = measure_ac(folder)
         hz_per_code = response["fc_hz"] / code
-        run_spice(folder, "gm", GM_DECK.format(header=header, netlist=netlist, hz_per_code=f"{hz_per_code:.9g}"))
+        run_spice(
+            folder,
+            "gm",
+            GM_DECK.format(
+                header=header,
+                netlist=netlist,
+                hz_per_code=f"{hz_per_code:.9g}",
+                setcode=inline(ROOT / "benches/setcode.ctl"),
+            ),
+        )
         gm, g1 = transconductance(folder)
         caps = capacitances(channel)
 
@@ -330,13 +337,7 @@ def main() -> int:
         "fc_error_pct": fc_error,
         "bank_error_pct": bank_error,
     }
-    bad = [name for name, value in figures.items() if not math.isfinite(value)]
-    if bad:
-        print(f"model: {', '.join(bad)} not finite", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("model", figures)
 
 
 if __name__ == "__main__":

@@ -91,6 +91,8 @@ def test_missing_report_fails(flow, path):
     "setup_ns = 1.0\nhold_ns = nothing\nslew = 0\ncapacitance = 0\nfanout = 0\n",
     "setup_ns = 1.0\nhold_ns = 0.1\nhold_ns = 0.2\nslew = 0\ncapacitance = 0\nfanout = 0\n",
     "setup 1.0\nhold_ns = 0.1\nslew = 0\ncapacitance = 0\nfanout = 0\n",
+    "setup_ns = INF\nhold_ns = INF\nslew = 0\ncapacitance = 0\nfanout = 0\n",
+    "setup_ns = 1.0\nhold_ns = nan\nslew = 0\ncapacitance = 0\nfanout = 0\n",
 ])
 def test_garbled_timing_fails(flow, text):
     root, work = flow

@@ -6,6 +6,42 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 
+# net capacitance in the form the flow writes it, written by hand for four nets of trim_reg_gates.v
+NET_CAPACITANCE = r"""*SPEF "ieee 1481-1999"
+*DESIGN "trim_reg"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 _00_
+*2 shift\[0\]
+*3 clk
+*4 net1
+
+*D_NET *1 0.0012
+
+*CONN
+*I _10_:Y O
+
+*END
+
+*D_NET *2 0.0025
+
+*END
+
+*D_NET *3 0.004
+
+*END
+
+*D_NET *4 0.0005
+
+*END
+"""
+
 spec = importlib.util.spec_from_file_location("spice_view", ROOT / "flow" / "spice_view.py")
 spice_view = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(spice_view)
@@ -51,7 +87,7 @@ def test_only_used_cells_are_copied():
 
 
 def test_spef_capacitance_in_farads():
-    result = convert(spef=(CASES / "trim_reg_gates.spef").read_text())
+    result = convert(spef=NET_CAPACITANCE)
     caps = {line.split()[1]: float(line.split()[3]) for line in result.splitlines() if line.startswith("cw_")}
     assert caps["_00_"] == pytest.approx(1.2e-15, rel=1e-3)
     assert caps["shift_0_"] == pytest.approx(2.5e-15, rel=1e-3)
@@ -60,7 +96,7 @@ def test_spef_capacitance_in_farads():
 
 
 def test_spef_in_femtofarads_scales():
-    text = (CASES / "trim_reg_gates.spef").read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    text = NET_CAPACITANCE.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
     caps = {line.split()[1]: float(line.split()[3])
             for line in convert(spef=text).splitlines() if line.startswith("cw_")}
     assert caps["clk"] == pytest.approx(4.0e-18, rel=1e-3)
@@ -89,13 +125,13 @@ def test_missing_port_fails():
 
 
 def test_spef_net_outside_the_netlist_fails():
-    text = (CASES / "trim_reg_gates.spef").read_text().replace("*4 net1", "*4 net99")
+    text = NET_CAPACITANCE.replace("*4 net1", "*4 net99")
     with pytest.raises(spice_view.NetlistError):
         convert(spef=text)
 
 
 def test_spef_without_unit_fails():
-    text = (CASES / "trim_reg_gates.spef").read_text().replace("*C_UNIT 1 PF\n", "")
+    text = NET_CAPACITANCE.replace("*C_UNIT 1 PF\n", "")
     with pytest.raises(spice_view.NetlistError):
         convert(spef=text)
 
@@ -109,8 +145,10 @@ def test_empty_library_fails(tmp_path):
 
 def test_command_line_writes_the_view(tmp_path):
     out = tmp_path / "trim_reg.sp"
+    spef = tmp_path / "trim_reg.spef"
+    spef.write_text(NET_CAPACITANCE)
     spice_view.main(["spice_view.py", str(CASES / "trim_reg_gates.v"),
-                     str(CASES / "trim_reg_cells.spice"), str(out), str(CASES / "trim_reg_gates.spef")])
+                     str(CASES / "trim_reg_cells.spice"), str(out), str(spef)])
     assert ".ends trim_reg" in out.read_text()
     with pytest.raises(SystemExit):
         spice_view.main(["spice_view.py", str(tmp_path / "missing.v"),

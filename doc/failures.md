@@ -127,3 +127,7 @@ The first transistor-level runs of two chained `trim_reg` views (`tests/cases/tr
 ## Routed reset test without its include path
 
 Once the two testbenches of the trim register took their check tasks from one include file, `make flow` stopped in CI, because the flow script compiles the reset test against the routed netlist without the testbench folder on Icarus's include path ("Include file bench_tasks.svh not found"). `tb/logic.sh` had been given the path and passed. The flow script now passes `-I tb` as well.
+
+## Flow results older than the flow script
+
+After the include path was added to `flow/run.sh`, a second `make flow` in the same checkout left the routed block of the first run in place, because the stock flow's make tracks its own inputs and not this script, and the flow bench then refused its reports as older than the script (`signoff sim signoff/guavox.toml flow`). The script now clears `build/flow` and runs the flow from scratch every time, which takes about a minute.
