@@ -15,6 +15,39 @@ spec.loader.exec_module(figures)
 
 BASE = "ihp-sg13g2/trim_reg/base"
 
+# a DRC report in the form KLayout writes it, written by hand: two density items and three others
+DRC_REPORT = """<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <description>design rules: sg13g2_minimal | layout cell: trim_reg</description>
+ <categories>
+ </categories>
+ <cells>
+ </cells>
+ <items>
+  <item>
+   <category>'M1Fil.h/k'</category>
+   <cell>trim_reg</cell>
+   <multiplicity>1</multiplicity>
+  </item>
+  <item>
+   <category>'M2.j/k'</category>
+   <cell>trim_reg</cell>
+   <multiplicity>1</multiplicity>
+  </item>
+  <item>
+   <category>'M1.b'</category>
+   <cell>trim_reg</cell>
+   <multiplicity>2</multiplicity>
+  </item>
+  <item>
+   <category>'V1.a'</category>
+   <cell>trim_reg</cell>
+   <multiplicity>1</multiplicity>
+  </item>
+ </items>
+</report-database>
+"""
+
 
 @pytest.fixture
 def flow(tmp_path):
@@ -30,7 +63,7 @@ def flow(tmp_path):
     (work / "logs" / BASE).mkdir(parents=True)
     shutil.copy(REPORTS / "slow.timing", work / "trim_reg_slow.timing")
     shutil.copy(REPORTS / "fast.timing", work / "trim_reg_fast.timing")
-    shutil.copy(REPORTS / "drc.lyrdb", work / "reports" / BASE / "6_drc.lyrdb")
+    (work / "reports" / BASE / "6_drc.lyrdb").write_text(DRC_REPORT)
     shutil.copy(REPORTS / "route.json", work / "logs" / BASE / "5_2_route.json")
     return root, work
 
@@ -63,7 +96,7 @@ def test_clean_block_counts_zero(flow):
     for corner in ("slow", "fast"):
         (work / f"trim_reg_{corner}.timing").write_text(
             "setup_ns = 1.0\nhold_ns = 0.1\nslew = 0\ncapacitance = 0\nfanout = 0\n")
-    drc = (REPORTS / "drc.lyrdb").read_text()
+    drc = DRC_REPORT
     drc = drc.replace("'M1.b'", "'M3Fil.h/k'").replace("'V1.a'", "'TM1.c/d'")
     (work / "reports" / BASE / "6_drc.lyrdb").write_text(drc)
     (work / "logs" / BASE / "5_2_route.json").write_text(json.dumps(
