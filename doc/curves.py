@@ -231,7 +231,7 @@ def placements(centres: dict[int, float]) -> list[Placement]:
 def bank(run: Path, corners: list[Corner], rows: dict, path: Path) -> None:
     found = []
     for corner in corners:
-        source = run / "spec" / "model" / corner.name / "centres.txt"
+        source = run_folder(run, "model", corner) / "centres.txt"
         if not source.is_file():
             raise MeasureError(f"{source}: no such file; the model bench writes it, and this run has none")
         centres = read_centres(source)

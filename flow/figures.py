@@ -52,9 +52,12 @@ def read_drc(path):
     text = Path(path).read_text()
     if "<report-database>" not in text or "</report-database>" not in text:
         raise ReportError(f"{path}: not a complete KLayout report")
+    # a report without its items section says nothing about the layout, so it is no pass
+    found = re.search(r"<items\s*/>|<items>(.*?)</items>", text, flags=re.S)
+    if not found:
+        raise ReportError(f"{path}: no items section")
     rules = {}
-    items = text.split("<items>", 1)[1] if "<items>" in text else ""
-    for item in re.findall(r"<item>(.*?)</item>", items, flags=re.S):
+    for item in re.findall(r"<item>(.*?)</item>", found.group(1) or "", flags=re.S):
         category = re.search(r"<category>'?([^<']*)'?</category>", item)
         if not category:
             raise ReportError(f"{path}: an item without a rule")

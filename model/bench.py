@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from measure.bank import bank_centres, error_pct, placement, read_centres  # noqa: E402
+from measure.bank import bank_centres, bank_error_pct, error_pct, placement, read_centres  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 from measure.post import measure_ac, print_figures, read_settings  # noqa: E402
 from model.params import CODES, write_params  # noqa: E402
@@ -18,6 +18,8 @@ CAPACITANCE_RANGE = (6e-12, 30e-12)
 GM_RANGE = (1e-11, 1e-6)
 MAX_GM_PHASE = 0.2
 SOURCES = ["model/guavox_model.sv", "model/centre_meter.sv", "model/centres_tb.sv"]
+# files that the simulations and the model write into the run folder
+OUTPUTS = ["channel.txt", "ac.raw", "gm.txt", "model.params", "centres.txt", "centres.vvp"]
 SPICE_ERROR = re.compile(
     r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|failed!|no such vector|unknown subckt|"
     r"could not find|unable to open|undefined parameter",
@@ -88,15 +90,13 @@ end
 .end
 """
 
-# the channel as in the ac bench, with probes for the node capacitances
+# the channel in the ac bench's fixture, with probes for the node capacitances
 # each probe couples a source to its node, or ties a node to ground, through a capacitor that
 # idles at 1e-18 F and is raised to 1 uF only for its own measurement
 CHANNEL_DECK = """channel: trimmed response and node capacitances at the corner
 .include {header}
 .include {netlist}
-{levels}
-xdut vdd 0 vin vcm b0 b1 b2 b3 b4 b5 bp lp guavox
-.nodeset v(xdut.vbp)={{vdd-0.28}} v(xdut.xref.vbn)=0.27 v(xdut.xref.cascode)=0.52 v(xdut.vtn)=0.27
+{fixture}
 vsig sig cmdiv dc 0 ac 1
 
 vprobebp probebp 0 dc 0 ac 0
@@ -165,16 +165,32 @@ class BenchError(Exception):
     pass
 
 
-def inline(path: Path) -> str:
-    """A deck fragment with its $ROOT includes read in, as the sign-off does for a deck."""
+def inline(path: Path, supplied: frozenset[str] = frozenset()) -> str:
+    """A deck fragment with its $ROOT includes read in, as the sign-off does for a deck.
+
+    The include of circuits/NAME.sp is left out for each cell NAME in supplied, the cells that
+    $SIGNOFF_NETLIST defines, so that those come from the sign-off's netlist alone.
+    """
     lines = []
     for line in path.read_text().splitlines():
         match = re.match(r"\s*\.include\s+\$ROOT/(\S+)\s*$", line, re.IGNORECASE)
-        if match:
-            lines.append(inline(ROOT / match.group(1)))
-        else:
+        if not match:
             lines.append(line.replace("$ROOT", str(ROOT)))
+            continue
+        cell = re.fullmatch(r"circuits/(\w+)\.sp", match.group(1))
+        if cell and cell.group(1) in supplied:
+            lines.append(f"* {match.group(1)} comes from the sign-off netlist")
+        else:
+            lines.append(inline(ROOT / match.group(1), supplied))
     return "\n".join(lines)
+
+
+def defined_cells(netlist: Path) -> frozenset[str]:
+    """Names of the subcircuits that a netlist defines."""
+    names = re.findall(r"^\s*\.subckt\s+(\S+)", netlist.read_text(errors="replace"), re.IGNORECASE | re.MULTILINE)
+    if not names:
+        raise BenchError(f"{netlist}: no subcircuit")
+    return frozenset(names)
 
 
 def run_spice(folder: Path, name: str, text: str) -> None:
@@ -255,15 +271,18 @@ def main() -> int:
             if not path.is_file():
                 raise BenchError(f"{path}: no such file")
 
+        # a figure never comes from an earlier run's files
+        for name in OUTPUTS:
+            (folder / name).unlink(missing_ok=True)
+
         # transistors
-        levels = "\n".join(inline(ROOT / path) for path in ("circuits/lowpass.sp", "circuits/guavox.sp", "benches/sources.sp"))
         run_spice(
             folder,
             "channel",
             CHANNEL_DECK.format(
                 header=header,
                 netlist=netlist,
-                levels=levels,
+                fixture=inline(ROOT / "benches/fixture.sp", defined_cells(netlist)),
                 trim=inline(ROOT / "benches/trim.ctl"),
                 centre=inline(ROOT / "benches/centre.ctl"),
             ),
@@ -310,7 +329,7 @@ def main() -> int:
         # figures
         fc_error = error_pct(centres[code], response["fc_hz"])
         placed = placement(centres, bank_centres())
-        bank_error = max(error for _, _, error in placed)
+        bank_error = bank_error_pct(centres, bank_centres())
     except (BenchError, MeasureError, OSError) as err:
         print(f"model: {err}", file=sys.stderr)
         return 1

@@ -33,10 +33,7 @@ module trim_reg_reset_tb;
     #(PERIOD) reset_n = 0;
     #1 reset_seen = 1;
     check(!$isunknown(outputs), $sformatf("output %b just after reset", outputs));
-    for (int i = 0; i < 3; i++) begin
-      #(PERIOD / 2) clk = 1;
-      #(PERIOD / 2) clk = 0;
-    end
+    for (int i = 0; i < 3; i++) clock_edge();
     check(outputs === {1'b1, 6'd32}, $sformatf("output %b under reset", outputs));
 
     // released, then a load without shifting keeps 32

@@ -142,6 +142,26 @@ def test_cut_drc_report_fails(flow):
         figures.figures(work, root)
 
 
+def test_drc_report_without_items_fails(flow):
+    root, work = flow
+    path = work / "reports" / BASE / "6_drc.lyrdb"
+    text = path.read_text()
+    path.write_text(text[:text.index(" <items>")] + text[text.index(" </items>") + len(" </items>\n"):])
+    with pytest.raises(figures.ReportError):
+        figures.figures(work, root)
+
+
+def test_empty_drc_report_counts_no_violation(flow):
+    root, work = flow
+    path = work / "reports" / BASE / "6_drc.lyrdb"
+    text = path.read_text()
+    path.write_text(text[:text.index(" <items>")] + " <items/>\n" + text[text.index(" </items>") + len(" </items>\n"):])
+    slack, violations, detail = figures.figures(work, root)
+    # route 4 + antenna 1 + capacitance 2 + slew 1
+    assert violations == 8
+    assert detail["drc"] == {} and detail["density_not_judged"] == {}
+
+
 def test_route_metrics_without_count_fail(flow):
     root, work = flow
     (work / "logs" / BASE / "5_2_route.json").write_text('{"detailedroute__antenna__violating__nets": 0}')

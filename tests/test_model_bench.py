@@ -4,7 +4,7 @@ import pytest
 
 from conftest import ROOT
 from measure.errors import MeasureError
-from model.bench import BenchError, capacitances, inline, run_model, transconductance
+from model.bench import BenchError, capacitances, defined_cells, inline, run_model, transconductance
 from model.params import write_params
 
 pytestmark = pytest.mark.filterwarnings("error")
@@ -76,6 +76,28 @@ def test_inline_reads_nested_includes():
     assert ".include" not in text
     assert "meas ac f_zero when phase=0" in text
     assert "alter vb$bit dc = $&bit_level" in text
+
+
+def test_inline_leaves_out_the_cells_that_the_netlist_supplies(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt bp_core vdd vss vin vcm vtn bp fb\n.ends bp_core\n.SUBCKT ota a b\n.ends\n")
+    supplied = defined_cells(netlist)
+    assert supplied == {"bp_core", "ota"}
+
+    text = inline(ROOT / "benches" / "fixture.sp", supplied)
+    assert ".subckt bp_core" not in text
+    assert ".subckt lowpass" in text and ".subckt guavox" in text
+    assert "xdut vdd 0 vin vcm b0 b1 b2 b3 b4 b5 bp lp guavox" in text
+
+    # without a supplied cell, the drawn core's schematic is read in
+    assert ".subckt bp_core" in inline(ROOT / "benches" / "fixture.sp")
+
+
+def test_netlist_without_a_cell_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* nothing here\n")
+    with pytest.raises(BenchError):
+        defined_cells(netlist)
 
 
 def nominal_params(path):
