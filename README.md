@@ -63,7 +63,7 @@ The whole-channel bench `chan` runs that SPICE view. Its trim search drives the 
 
 ## Results
 
-The filter core `bp_core` is drawn by `layout/bp_core.py` (see the filter core layout document, `doc/bp_core_layout.md`), and every bench of the channel simulates its extracted netlist. The reference, the DAC, the transconductor cells outside the core and the lowpass stay schematics with estimated wire loads, and the whole-channel bench runs the trim register's routed gate-level netlist as the kit's standard-cell transistors. The figures below come from `signoff run signoff/guavox.toml` in a run of `.ci/run` (`make check`) on a clean clone of commit 1c21021, worst over the typical, slow and fast corners (the run's table is `build/signoff/guavox/spec/table.md`). The sign-off prints "met on the schematic" for the channel's rows because the other blocks are schematics. The datasheet (`doc/datasheet.md`) gives every row with its margin and the main curves.
+The filter core `bp_core` is drawn by `layout/bp_core.py` (see the filter core layout document, `doc/bp_core_layout.md`), and every bench of the channel simulates its extracted netlist. The reference, the DAC, the transconductor cells outside the core and the lowpass stay schematics with estimated wire loads, and the whole-channel bench runs the trim register's routed gate-level netlist as the kit's standard-cell transistors. The figures below come from `signoff run signoff/guavox.toml` in a run of `.ci/run` (`make check`) on a clean clone of commit c81945c, worst over the typical, slow and fast corners (the run's table is `build/signoff/guavox/spec/table.md`). The sign-off prints "met on the schematic" for the channel's rows because the other blocks are schematics. The datasheet (`doc/datasheet.md`) gives every row with its margin and the main curves.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -91,7 +91,7 @@ The filter core `bp_core` is drawn by `layout/bp_core.py` (see the filter core l
 | Dynamic range, stretch | at least 46 dB | 62.9 dB | slow | extracted core | met |
 | Core area (reported) | | 205,013 um2 | | drawn core | reported |
 
-The trimmed 1 kHz code is 27 at typical, 33 at slow and 23 at fast, and the code for 1386.3 Hz is 43, 51 and 38. The headroom figure at fast is set by the lower flip-mirror diode of G3 at 1.08 V with the input 70 mV below `vcm`, and at slow by G1's tail at code 51. The violation count of the routed register leaves out the deck's 15 global density and coverage rules, which are judged on the whole chip after its fill (the design failure notes, `doc/failures.md`, give the reason). The three planted faults (start-up injector gate, DAC bit switch, reversed shift) are each caught by their row in the same run, and the drawn core's own configuration, `signoff/bp_core.toml`, passes with its layout fault caught by LVS (SIGNOFF PASS: DRC clean, LVS match, core peak gain -0.22 to -0.28 dB at code 32). The crossing corners of the specification's ranges are recorded in `doc/crossings.md` (`make crossings`, every row met), and the design review table in `doc/design_review.rst`. Nothing stands in `signoff/pending`, and both configurations end in SIGNOFF PASS in that run, which took 22 minutes on 8 cores with a second run of CI (in a clone with nothing beside it, also SIGNOFF PASS) sharing the machine.
+The trimmed 1 kHz code is 27 at typical, 33 at slow and 23 at fast, and the code for 1386.3 Hz is 43, 51 and 38. The headroom figure at fast is set by the lower flip-mirror diode of G3 at 1.08 V with the input 70 mV below `vcm`, and at slow by G1's tail at code 51. The violation count of the routed register leaves out the deck's 15 global density and coverage rules, which are judged on the whole chip after its fill (the design failure notes, `doc/failures.md`, give the reason). The three planted faults (start-up injector gate, DAC bit switch, reversed shift) are each caught by their row in the same run, and the drawn core's own configuration, `signoff/bp_core.toml`, passes with its layout fault caught by LVS (SIGNOFF PASS: DRC clean, LVS match, core peak gain -0.22 to -0.28 dB at code 32). The crossing corners of the specification's ranges are recorded in `doc/crossings.md` (`make crossings`, every row met), and the design review table in `doc/design_review.rst`. Nothing stands in `signoff/pending`, and both configurations end in SIGNOFF PASS in that run, which took 20 minutes on 8 cores with a second run of CI (in a clone with nothing beside it, also SIGNOFF PASS) sharing the machine.
 
 ## Use
 

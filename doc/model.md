@@ -55,7 +55,7 @@ The bench writes `model.params` and runs `model/centres_tb.sv` for codes 1 to 63
 
 ## Results
 
-From `signoff sim signoff/guavox.toml model --corner CORNER`, with the filter core extracted and the other cells as schematics:
+From the `model` bench in the sign-off run of commit c81945c (`signoff run signoff/guavox.toml` in a run of `.ci/run` on a clean clone; `signoff sim signoff/guavox.toml model --corner CORNER` runs one corner), with the filter core extracted and the other cells as schematics:
 
 | Corner | Code | Transistors | Model | fc_error_pct | bank_error_pct | C1 | C2 | C3 | Q3 |
 |---|---|---|---|---|---|---|---|---|---|
