@@ -20,18 +20,23 @@ set settle = "$&settle"
 set stop = "$&stop"
 set step = "$&step"
 
+* small-signal gain at the tone, the reference for the compression point
+ac lin 1 $centre $centre
+let small_gain = abs(v(bp) / v(vin))
+
 * fixed ladder of input levels in mv rms, each transient written for measure.post, which finds the 2% thd level
 set levels = ( 50 71 100 141 200 283 400 )
 echo "f0 = $centre" > dr.txt
 echo "cycles = 4" >> dr.txt
+echo "small_signal_gain = $&small_gain" >> dr.txt
 set index = 0
-save v(bp)
+save v(bp) v(vin)
 foreach level $levels
   let peak = $level * 1.4142e-3
   set peak = "$&peak"
   alter @vsig[sin] = [ 0 $peak $centre ]
   tran $step $stop $settle $step
-  write dr_{$index}.raw v(bp)
+  write dr_{$index}.raw v(bp) v(vin)
   echo "level_$index = $level" >> dr.txt
   let next_index = $index + 1
   set index = "$&next_index"

@@ -28,7 +28,7 @@ if str(ROOT) not in sys.path:
 from measure.bank import PLACED_HIGH_HZ, PLACED_LOW_HZ, bank_centres, placement, read_centres
 from measure.errors import MeasureError
 from measure.noise import integrated_noise
-from measure.post import drift_figures, drift_points, measure_ac, measure_thd, noise_density, thd_ladder
+from measure.post import drift_figures, drift_points, measure_ac, measure_thd, noise_density, read_ladder
 from measure.raw import read_traces
 from measure.thd import level_at
 
@@ -179,7 +179,7 @@ def fc_drift(run: Path, corners: list[Corner], rows: dict, path: Path) -> None:
 def thd_level(run: Path, corners: list[Corner], rows: dict, path: Path) -> None:
     ladders = []
     for corner in corners:
-        levels, thd = thd_ladder(run_folder(run, "dr", corner))
+        levels, thd, _, _ = read_ladder(run_folder(run, "dr", corner))
         single = measure_thd(run_folder(run, "thd", corner))["thd_pct"]
         ladders.append((corner, levels, thd, level_at(levels, thd), single))
 

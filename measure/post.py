@@ -10,7 +10,7 @@ from measure.fit import fit_bandpass, fit_lowpass, response_peak
 from measure.headroom import assign_needs, margins, mos_devices, read_needs, read_netlist, read_schematics
 from measure.noise import integrated_noise
 from measure.raw import read_plots, read_traces
-from measure.thd import level_at, thd_percent, tone_amplitude
+from measure.thd import compression_level, level_at, thd_percent, tone_amplitude, value_at
 
 ROOT = Path(__file__).resolve().parents[1]
 MIN_RPPD_NOISE_RATIO = 0.9
@@ -120,10 +120,17 @@ def code_at_end(traces: dict[str, np.ndarray]) -> int:
 
 def measure_dr(folder: Path) -> dict[str, float]:
     freq, density = noise_density(folder)
-    levels, thd = thd_ladder(folder)
-    for level, percent in zip(levels, thd):
-        print(f"dr: {level:g} mV rms gives {percent:.4g}% THD", file=sys.stderr)
+    ladder = read_ladder(folder)
+    for level, percent, output, gain in zip(*ladder):
+        print(f"dr: {level:g} mV rms gives {percent:.4g}% THD, {output:.4g} mV rms at bp, gain {gain:.3f} dB", file=sys.stderr)
+    levels, thd, outputs, gains = ladder
     vin_mv = level_at(levels, thd)
+    vout_mv = value_at(levels, outputs, vin_mv)
+
+    small_signal = read_settings(folder / "dr.txt", ["small_signal_gain"])["small_signal_gain"]
+    if not small_signal > 0:
+        raise MeasureError(f"small-signal gain of {small_signal:g}")
+    vin_1db_mv = compression_level(levels, gains, 20 * math.log10(small_signal))
 
     vnoise = integrated_noise(freq, density)
     if vnoise <= 0:
@@ -132,19 +139,29 @@ def measure_dr(folder: Path) -> dict[str, float]:
         "vin_2pct_mv": vin_mv,
         "vnoise_uv": vnoise * 1e6,
         "dr_db": 20 * math.log10(vin_mv * 1e-3 / vnoise),
+        "vin_1db_mv": vin_1db_mv,
+        "vout_2pct_mv": vout_mv,
+        "dr_out_db": 20 * math.log10(vout_mv * 1e-3 / vnoise),
     }
 
 
-def thd_ladder(folder: Path) -> tuple[list[float], list[float]]:
-    """Input levels in mV rms of the dr runs and the THD in % at each."""
+def read_ladder(folder: Path) -> tuple[list[float], list[float], list[float], list[float]]:
+    """Input level in mV rms of each dr run, its THD in %, the tone at bp in mV rms and the gain in dB."""
     settings = read_settings(folder / "dr.txt", ["f0", "cycles", "levels"])
     count = _count(settings["levels"], "levels")
     levels = read_settings(folder / "dr.txt", [f"level_{index}" for index in range(count)])
-    thd = []
+    f0, cycles = settings["f0"], settings["cycles"]
+    thd, outputs, gains = [], [], []
     for index in range(count):
-        traces = read_traces(folder / f"dr_{index}.raw", ["time", "v(bp)"])
-        thd.append(thd_percent(traces["time"], traces["v(bp)"], settings["f0"], settings["cycles"]))
-    return [levels[f"level_{index}"] for index in range(count)], thd
+        traces = read_traces(folder / f"dr_{index}.raw", ["time", "v(bp)", "v(vin)"])
+        thd.append(thd_percent(traces["time"], traces["v(bp)"], f0, cycles))
+        output = tone_amplitude(traces["time"], traces["v(bp)"], f0, cycles / f0)
+        source = tone_amplitude(traces["time"], traces["v(vin)"], f0, cycles / f0)
+        if not (output > 0 and source > 0):
+            raise MeasureError(f"dr_{index}.raw: no tone at {f0:.6g} Hz at bp or vin")
+        outputs.append(1e3 * output / math.sqrt(2))
+        gains.append(20 * math.log10(output / source))
+    return [levels[f"level_{index}"] for index in range(count)], thd, outputs, gains
 
 
 def noise_density(folder: Path) -> tuple[np.ndarray, np.ndarray]:

@@ -92,3 +92,36 @@ def level_at(levels, thd_pct, target=2.0) -> float:
     low = high - 1
     slope = np.log(thd_pct[high] / thd_pct[low]) / np.log(levels[high] / levels[low])
     return float(levels[low] * (target / thd_pct[low]) ** (1 / slope))
+
+
+def compression_level(levels, gain_db, small_signal_db, drop_db=1.0) -> float:
+    """Input level at which the gain first falls drop_db below its small-signal value.
+
+    Interpolated in dB against log level between the two rungs that bracket the drop."""
+    levels, gain_db = paired(levels, gain_db, "levels and gains")
+    gain_db = gain_db.astype(float)
+    if levels[0] <= 0 or np.any(np.diff(levels) <= 0):
+        raise MeasureError("levels are not positive and increasing")
+    if not (np.isfinite(small_signal_db) and drop_db > 0):
+        raise MeasureError(f"small-signal gain of {small_signal_db} dB or a drop of {drop_db} dB")
+    drop = gain_db - small_signal_db
+    if drop[0] <= -drop_db:
+        raise MeasureError(f"the gain is {-drop[0]:.3g} dB compressed at the lowest level, {levels[0]:.6g}")
+    below = np.nonzero(drop <= -drop_db)[0]
+    if not len(below):
+        raise MeasureError(f"the gain falls only {-drop.min():.3g} dB up to {levels[-1]:.6g}")
+    high = int(below[0])
+    low = high - 1
+    fraction = (-drop_db - drop[low]) / (drop[high] - drop[low])
+    return float(levels[low] * (levels[high] / levels[low]) ** fraction)
+
+
+def value_at(levels, values, level) -> float:
+    """A positive quantity of a ladder at one level inside it, by log-log interpolation."""
+    levels, values = paired(levels, values, "levels and values")
+    values = values.astype(float)
+    if levels[0] <= 0 or np.any(np.diff(levels) <= 0) or np.any(values <= 0):
+        raise MeasureError("levels or values are not positive, or levels not increasing")
+    if not levels[0] <= level <= levels[-1]:
+        raise MeasureError(f"level {level:.6g} lies outside the ladder {levels[0]:.6g} to {levels[-1]:.6g}")
+    return float(np.exp(np.interp(np.log(level), np.log(levels), np.log(values))))

@@ -57,6 +57,8 @@ DEFAULTS = {
         "level2pct": 130,
         "levels": "25 35 50 71 100 141 200 283 400",
         "rppd": 1.0,
+        "gain": 1.0,
+        "corner": 150,
     },
     "two_plots": {"filetype": "binary"},
     "headroom_op": {

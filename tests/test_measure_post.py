@@ -151,11 +151,11 @@ def test_chan_refuses_a_pin_between_the_rails(spice):
 
 def test_dr(spice):
     resistance, capacitance = 100e3, 1.5915494309189535e-9
-    folder = spice("dr_ladder", r=resistance, c=capacitance, level2pct=130)
+    folder = spice("dr_ladder", r=resistance, c=capacitance, level2pct=130, gain=0.8, corner=150)
     result = run_post("dr", folder)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert list(values) == ["vin_2pct_mv", "vnoise_uv", "dr_db"]
+    assert list(values) == ["vin_2pct_mv", "vnoise_uv", "dr_db", "vin_1db_mv", "vout_2pct_mv", "dr_out_db"]
 
     corner = 1 / (2 * math.pi * resistance * capacitance)
     band = corner * (math.atan(20000 / corner) - math.atan(100 / corner))
@@ -163,6 +163,38 @@ def test_dr(spice):
     assert values["vin_2pct_mv"] == pytest.approx(130, rel=5e-3)
     assert values["vnoise_uv"] == pytest.approx(vnoise * 1e6, rel=1e-3)
     assert values["dr_db"] == pytest.approx(db(130e-3 / vnoise), abs=0.05)
+
+    # the deck's gain falls as 1 / sqrt(1 + (level / 150)^2), 1 dB down at 0.5088 of 150 mV;
+    # interpolation between rungs a factor of 1.41 apart costs up to 3% on the curve
+    vout = 0.8 * 130 / math.sqrt(1 + (130 / 150) ** 2)
+    assert values["vin_1db_mv"] == pytest.approx(150 * math.sqrt(10**0.1 - 1), rel=0.03)
+    assert values["vout_2pct_mv"] == pytest.approx(vout, rel=0.01)
+    assert values["dr_out_db"] == pytest.approx(db(vout * 1e-3 / vnoise), abs=0.05)
+
+
+@pytest.mark.parametrize("corner", [60, 300])
+def test_dr_compression_moves_with_the_gain(spice, corner):
+    values = figures(run_post("dr", spice("dr_ladder", corner=corner)).stdout)
+    assert values["vin_1db_mv"] == pytest.approx(corner * math.sqrt(10**0.1 - 1), rel=0.03)
+    assert values["vin_2pct_mv"] == pytest.approx(130, rel=5e-3)
+
+
+@pytest.mark.parametrize("corner", [20, 5000], ids=["compressed_at_first", "never_compressed"])
+def test_dr_compression_outside_the_ladder(spice, corner):
+    check_refused(run_post("dr", spice("dr_ladder", corner=corner)))
+
+
+def test_dr_small_signal_gain_of_twice_the_tone(spice):
+    # a reference gain twice the tone's puts every rung 6 dB down, so the lowest is already compressed
+    folder = spice("dr_ladder", corner=5000)
+    settings = folder / "dr.txt"
+    settings.write_text(settings.read_text().replace("small_signal_gain = 1.0", "small_signal_gain = 2.0"))
+    check_refused(run_post("dr", folder))
+
+
+@pytest.mark.parametrize("gain", ["0", "-1.0"])
+def test_dr_refuses_a_gain_that_is_not_positive(spice, gain):
+    check_refused(run_post("dr", spice("dr_ladder", gain=gain)))
 
 
 def test_dr_level_between_other_rungs(spice):

@@ -6,7 +6,7 @@ import pytest
 from conftest import run_deck
 
 from measure import MeasureError
-from measure.post import drift_points, noise_density, thd_ladder
+from measure.post import drift_points, noise_density, read_ladder
 
 DRIFT = [(27, 1.2, 1000.0), (27, 1.08, 990.0), (27, 1.32, 1012.0), (-20, 1.2, 1031.0), (70, 1.2, 968.0)]
 
@@ -52,18 +52,21 @@ def test_drift_points_need_every_setting(tmp_path):
         drift_points(folder)
 
 
-def test_thd_ladder(spice):
-    # the ladder deck's second harmonic gives 2% at 130 mV rms and grows with the square of the level
-    levels, thd = thd_ladder(spice("dr_ladder", level2pct=130))
+def test_ladder(spice):
+    # the ladder deck's second harmonic gives 2% at 130 mV rms and grows with the square of the level,
+    # and its gain of 0.8 falls as 1 / sqrt(1 + (level / 180)^2)
+    levels, thd, outputs, gains = read_ladder(spice("dr_ladder", level2pct=130, gain=0.8, corner=180))
     assert levels == [25, 35, 50, 71, 100, 141, 200, 283, 400]
     assert thd == pytest.approx([2 * (level / 130) ** 2 for level in levels], rel=1e-2)
+    assert outputs == pytest.approx([0.8 * level / math.sqrt(1 + (level / 180) ** 2) for level in levels], rel=1e-3)
+    assert gains == pytest.approx([20 * math.log10(0.8 / math.sqrt(1 + (level / 180) ** 2)) for level in levels], abs=0.01)
 
 
-def test_thd_ladder_missing_rung(spice):
+def test_ladder_missing_rung(spice):
     folder = spice("dr_ladder")
     (folder / "dr_2.raw").unlink()
     with pytest.raises(MeasureError, match="dr_2.raw"):
-        thd_ladder(folder)
+        read_ladder(folder)
 
 
 def test_noise_density(spice):

@@ -3,7 +3,7 @@ import pytest
 
 from measure import MeasureError
 from measure.raw import read_traces
-from measure.thd import level_at, thd_percent, tone_amplitude
+from measure.thd import compression_level, level_at, thd_percent, tone_amplitude, value_at
 
 
 def jittered_time(stop, points_per_period, f0, seed=7):
@@ -114,3 +114,51 @@ def test_level_is_the_first_crossing():
 def test_level_refuses_bad_ladders(levels, thd, message):
     with pytest.raises(MeasureError, match=message):
         level_at(levels, thd)
+
+
+@pytest.mark.parametrize("corner", [80.0, 150.0, 390.0])
+def test_compression_of_a_straight_drop(corner):
+    # a gain that falls linearly in dB against log level, 1 dB at exactly corner
+    gain = [-np.log(rung / corner) / np.log(2) - 1 for rung in LADDER]
+    assert compression_level(LADDER, gain, 0.0) == pytest.approx(corner, rel=1e-9)
+    assert compression_level(LADDER, [value + 6.0 for value in gain], 6.0) == pytest.approx(corner, rel=1e-9)
+
+
+def test_compression_is_the_first_drop():
+    gain = [0.0, -0.2, -0.5, -1.5, -0.5, -2.0, -3.0, -4.0, -5.0]
+    assert compression_level(LADDER, gain, 0.0) == pytest.approx(50 * (71 / 50) ** 0.5, rel=1e-9)
+    assert compression_level(LADDER, gain, 0.0, drop_db=2.0) == pytest.approx(141, rel=1e-9)
+
+
+def test_compression_of_a_soft_limiter():
+    # gain 1 / sqrt(1 + (v / corner)^2) falls 1 dB at 0.5088 of corner
+    levels = np.geomspace(10, 1000, 41)
+    gain = -10 * np.log10(1 + (levels / 200) ** 2)
+    assert compression_level(levels, gain, 0.0) == pytest.approx(200 * np.sqrt(10**0.1 - 1), rel=2e-3)
+
+
+@pytest.mark.parametrize(
+    "gain, small, message",
+    [
+        ([-1.5] * 9, 0.0, "lowest level"),
+        ([-0.5] * 9, 0.0, "falls only"),
+        ([0.0, -0.2, float("nan"), -1.5, -2, -3, -4, -5, -6], 0.0, "NaN"),
+        ([0.0, -0.2, -0.5], 0.0, "shape"),
+        ([0.0] * 9, float("nan"), "small-signal"),
+    ],
+)
+def test_compression_refuses_bad_ladders(gain, small, message):
+    with pytest.raises(MeasureError, match=message):
+        compression_level(LADDER, gain, small)
+
+
+def test_value_between_rungs():
+    values = [0.3 * rung**0.8 for rung in LADDER]
+    assert value_at(LADDER, values, 130.0) == pytest.approx(0.3 * 130.0**0.8, rel=1e-9)
+    assert value_at(LADDER, values, 25.0) == pytest.approx(0.3 * 25.0**0.8, rel=1e-9)
+
+
+@pytest.mark.parametrize("level", [20.0, 401.0])
+def test_value_outside_the_ladder(level):
+    with pytest.raises(MeasureError, match="outside"):
+        value_at(LADDER, [1.0] * 9, level)
