@@ -1,20 +1,15 @@
 stability: phase margin of the bandpass and lowpass followers, loops opened at their fb pins
 .include $ROOT/circuits/bp_core.sp
 .include $ROOT/circuits/lowpass.sp
+.include $ROOT/circuits/guavox.sp
 .include $ROOT/benches/sources.sp
 vsig sig cmdiv dc 0 ac 1
 
-* the channel's blocks, placed and wired as in guavox, with each follower's fb pin fed
-* from its output through an injection source; the wire estimates must follow guavox's
-xref vdd 0 vbp bmref
-xdac vdd 0 vbp b0 b1 b2 b3 b4 b5 vtn dac6
-xbp vdd 0 vin vcm vtn bp fbbp bp_core
-xlp vdd 0 vin vtn lp fblp lowpass
-xwvbp vbp 0 cparasitic c=40f
-xwvtn vtn 0 cparasitic c=500f
+* the channel, each follower's fb pin fed from its output through an injection source
+xdut vdd 0 vin vcm b0 b1 b2 b3 b4 b5 bp lp fbbp fblp guavox_open
 vinjbp bp fbbp dc 0 ac 0
 vinjlp lp fblp dc 0 ac 0
-.nodeset v(vbp)={vdd-0.28} v(xref.vbn)=0.27 v(xref.cascode)=0.52 v(vtn)=0.27
+.nodeset v(xdut.vbp)={vdd-0.28} v(xdut.xref.vbn)=0.27 v(xdut.xref.cascode)=0.52 v(xdut.vtn)=0.27
 
 .control
 set num_threads=1
@@ -41,7 +36,7 @@ foreach index 1 2
   alter @{$injection}[acmag] = 1
   ac dec 50 1 10meg
   alter @{$injection}[acmag] = 0
-  let iref = @n.xref.xn3.nsg13_lv_nmos[ids]
+  let iref = @n.xdut.xref.xn3.nsg13_lv_nmos[ids]
   if iref lt 10e-9 or iref gt 40e-9
     echo "Error: reference off in the $loop loop"
     let failures = $loop_failures + 1

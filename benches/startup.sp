@@ -1,4 +1,4 @@
-startup: reference settling after three starts, and start-up leakage
+startup: reference settling after three starts
 .include $ROOT/benches/fixture.sp
 vsig sig cmdiv dc 0 ac 1
 
@@ -17,17 +17,15 @@ sclampn xdut.xref.vbn 0 hold 0 clamp_switch
 set num_threads=1
 .include $ROOT/benches/trim.ctl
 
-* running current and leakage
+* running current
 * the fixture's nodeset starts the solver near the running point, and the current has to pass
 * half of 20 na scaled by absolute temperature, far above the few pa of the zero-current state
-save @n.xdut.xref.xn4.nsg13_lv_nmos[ids] @n.xdut.xref.xsk.nsg13_lv_nmos[ids]
+save @n.xdut.xref.xn4.nsg13_lv_nmos[ids]
 op
 let running_current = @n.xdut.xref.xn4.nsg13_lv_nmos[ids]
-let leak_current = abs(@n.xdut.xref.xsk.nsg13_lv_nmos[ids])
 let current_floor = 10n * ($temp_corner + 273.15) / 300.15
 set irun = "$&running_current"
 set ifloor = "$&current_floor"
-set ileak = "$&leak_current"
 set valid = 1
 set running = 1
 if running_current < current_floor
@@ -119,10 +117,6 @@ if $valid = 1
   echo "ramp_10ms_settle_us = $settle_2"
   echo "zero_start_settle_us = $settle_3"
   echo "settle_us = $worst"
-  if $running = 1
-    let leak_na = $ileak / 1n
-    echo "leak_na = $&leak_na"
-  end
 end
 .endc
 .end

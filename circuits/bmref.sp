@@ -172,9 +172,11 @@ xnc vbp cascode mirror vss sg13_lv_nmos w=0.5u l=20u
 * a single device: a chain of shorter ones left its inner nodes floating, and a fast supply ramp
 * drove them to -4 v in simulation
 * a diode stack there gave only picoamps at ss and -20 c, and the loop stalled after one short injection
-* xsd is 0.7 of xn3, so kick stays up until xn3 carries about half of its running current
+* xsd is 1.4 of xn3, so kick falls once xn3 carries a third of its running current at typical
+* the pull-up reaches 15 na at ff, -20 c and 1.32 v; at 0.7 of xn3, xsd sank only 14 na there,
+* kick rested near 100 mv and a 17% weaker xsd let xsk leak 0.26 na
 * xsk then sits at vgs = -vbn, so it leaks far below 0.1 na into the reference
 xsu1 kick vss vdd vdd sg13_lv_pmos w=0.15u l=600u
-xsd kick vbn vss vss sg13_lv_nmos w=0.5u l=70u
+xsd kick vbn vss vss sg13_lv_nmos w=1u l=70u
 xsk vbp kick vbn vss sg13_lv_nmos w=0.3u l=2u
 .ends bmref

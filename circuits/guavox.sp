@@ -1,12 +1,19 @@
 .subckt guavox vdd vss vin vcm b0 b1 b2 b3 b4 b5 bp lp
+xch vdd vss vin vcm b0 b1 b2 b3 b4 b5 bp lp bp lp guavox_open
+.ends guavox
+
+* the channel with each follower's inverting input brought out, as fbbp and fblp
+* the benches instantiate this cell and tie fbbp to bp and fblp to lp themselves, so that their
+* probe paths stay one level deep (xdut.xref), and the op and stability benches open the loops there
+.subckt guavox_open vdd vss vin vcm b0 b1 b2 b3 b4 b5 bp lp fbbp fblp
 
 xref vdd vss vbp bmref
 xdac vdd vss vbp b0 b1 b2 b3 b4 b5 vtn dac6
-xbp vdd vss vin vcm vtn bp bp bp_core
-xlp vdd vss vin vtn lp lp lowpass
+xbp vdd vss vin vcm vtn bp fbbp bp_core
+xlp vdd vss vin vtn lp fblp lowpass
 
 * estimated wiring of the two bias nets across the channel
 * vtn runs along the lowpass's 13 tails of 400 um, as in the drawn core, where it extracts at 1.3 pf
 xwvbp vbp vss cparasitic c=40f
 xwvtn vtn vss cparasitic c=500f
-.ends guavox
+.ends guavox_open

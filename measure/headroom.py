@@ -1,4 +1,6 @@
+import math
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -6,6 +8,10 @@ from measure.errors import MeasureError
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 GROUND = {"0", "gnd"}
+
+# a vdss row needs its own saturation voltage plus this, and never less than the flat floor
+VDSS_EXTRA_UT = 1.0
+VDSS_FLOOR_UT = 4.0
 
 
 @dataclass(frozen=True)
@@ -15,11 +21,23 @@ class Device:
     source: str
     pmos: bool
     drawn: str = ""
+    depth: int = 0
 
     @property
     def name(self) -> str:
         name = ".".join(instance for instance, _ in self.path)
         return f"{name} (drawn {self.drawn})" if self.drawn else name
+
+    @property
+    def instance(self) -> str:
+        """The simulator's name of the device; a drawn device keeps its extracted name."""
+        if not self.drawn:
+            return ".".join(instance for instance, _ in self.path)
+        return ".".join([instance for instance, _ in self.path[: self.depth]] + [self.drawn])
+
+    @property
+    def model(self) -> str:
+        return self.path[-1][1]
 
 
 @dataclass(frozen=True)
@@ -29,12 +47,23 @@ class Need:
     ut: float | None
     bit: int | None
     reason: str
+    vdss: bool = False
 
 
 @dataclass(frozen=True)
 class Margin:
     device: str
     margin_ut: float
+    vds_ut: float = 0.0
+    need_ut: float = 0.0
+    vdss_ut: float | None = None
+    reason: str = ""
+
+    def describe(self) -> str:
+        rule = f"{self.need_ut:.2f} UT"
+        if self.vdss_ut is not None:
+            rule += f" (vdss {self.vdss_ut:.2f} UT + {VDSS_EXTRA_UT:g})"
+        return f"{self.device}, {self.reason}: VDS {self.vds_ut:.2f} UT against {rule}"
 
 
 def read_netlist(path: str | Path) -> tuple[dict, list]:
@@ -188,7 +217,7 @@ def _name_drawn(body, here, mapping, devices, schematics, cell):
                 f"drawn device {prefix}.{child} on {drain}, {gate}, {source} matches no device of the {cell} schematic"
             )
         path, drain, source = reference[key]
-        devices.append(Device(here + path, drain, source, key[3], child))
+        devices.append(Device(here + path, drain, source, key[3], child, len(here)))
 
 
 def _flat_devices(schematics, cell, path, mapping, prefix):
@@ -214,7 +243,10 @@ def _flat_devices(schematics, cell, path, mapping, prefix):
 
 
 def read_needs(path: str | Path) -> list[Need]:
-    """Rows `*@ cell device need [while bN] reason` of a deck; the first row is the heading."""
+    """Rows `*@ cell device need [while bN] reason` of a deck; the first row is the heading.
+
+    need is a flat drain-source voltage in UT, `vdss` for the device's own saturation voltage
+    from the model plus VDSS_EXTRA_UT (never under VDSS_FLOOR_UT), or `exempt`."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such deck")
@@ -230,10 +262,11 @@ def read_needs(path: str | Path) -> list[Need]:
                 raise MeasureError(f"{path}: exempt {cell} {device} gives no reason")
             needs.append(Need(cell, device, None, None, " ".join(rest)))
             continue
+        vdss = need == "vdss"
         try:
-            ut = float(need)
+            ut = VDSS_FLOOR_UT if vdss else float(need)
         except ValueError:
-            raise MeasureError(f"{path}: need of {cell} {device} is not a number: {need}") from None
+            raise MeasureError(f"{path}: need of {cell} {device} is neither a number nor vdss: {need}") from None
         bit = None
         if len(rest) >= 2 and rest[0].lower() == "while":
             match = re.fullmatch(r"b([0-5])", rest[1].lower())
@@ -241,7 +274,7 @@ def read_needs(path: str | Path) -> list[Need]:
                 raise MeasureError(f"{path}: {cell} {device} counts while an unknown bit: {rest[1]}")
             bit = int(match.group(1))
             rest = rest[2:]
-        needs.append(Need(cell, device, ut, bit, " ".join(rest)))
+        needs.append(Need(cell, device, ut, bit, " ".join(rest), vdss))
     if not needs:
         raise MeasureError(f"{path}: no needs rows")
     return needs
@@ -290,8 +323,12 @@ def _keys(device):
             yield cell, f"{inner}.{name}" if inner else name
 
 
-def margins(assigned: dict[Device, Need], voltages: dict[str, float], ut: float, code: int) -> list[Margin]:
-    """Drain-source voltage in ut less the need, for each device that must stay saturated."""
+def margins(
+    assigned: dict[Device, Need], voltages: dict[str, float], ut: float, code: int, vdss: dict[str, float] | None = None
+) -> list[Margin]:
+    """Drain-source voltage in ut less the need, for each device that must stay saturated.
+
+    vdss holds each device's saturation voltage in V from the operating point, by its instance name."""
     if not ut > 0:
         raise MeasureError(f"thermal voltage of {ut} V")
     if not 0 <= code <= 63 or code != int(code):
@@ -303,11 +340,28 @@ def margins(assigned: dict[Device, Need], voltages: dict[str, float], ut: float,
         if need.bit is not None and not (int(code) >> need.bit) & 1:
             continue
         drain, source = _voltage(voltages, device.drain), _voltage(voltages, device.source)
-        vds = source - drain if device.pmos else drain - source
-        result.append(Margin(device.name, vds / ut - need.ut))
+        vds_ut = (source - drain if device.pmos else drain - source) / ut
+        need_ut, vdss_ut = need.ut, None
+        if need.vdss:
+            saturation = (vdss or {}).get(device.instance)
+            if saturation is None or not math.isfinite(saturation) or saturation <= 0:
+                raise MeasureError(f"no saturation voltage of {device.name} in the operating point")
+            vdss_ut = saturation / ut
+            need_ut = max(vdss_ut + VDSS_EXTRA_UT, need.ut)
+        result.append(Margin(device.name, vds_ut - need_ut, vds_ut, need_ut, vdss_ut, need.reason))
     if not result:
         raise MeasureError("no device must stay saturated")
     return result
+
+
+def vdss_script(assigned: dict[Device, Need]) -> str:
+    """ngspice script that appends `instance = vdss` of every vdss row's device to vdss_$case.txt."""
+    lines = ["*ng_script"]
+    for instance, model in sorted({(d.instance, d.model) for d, need in assigned.items() if need.vdss}):
+        lines.append(f'echo "{instance} = $&@n.{instance}.n{model}[vdss]" >> vdss_{{$case}}.txt')
+    if len(lines) == 1:
+        raise MeasureError("no device is judged by its saturation voltage")
+    return "\n".join(lines) + "\n"
 
 
 def _voltage(voltages, net):
@@ -317,3 +371,25 @@ def _voltage(voltages, net):
         if name in voltages:
             return float(voltages[name])
     raise MeasureError(f"no voltage of net {net} in the operating point")
+
+
+def main(argv: list[str]) -> int:
+    """python3 -m measure.headroom NETLIST NEEDS SCRIPT: write the vdss script for a run's netlist."""
+    if len(argv) != 3:
+        print("usage: python3 -m measure.headroom NETLIST NEEDS SCRIPT", file=sys.stderr)
+        return 2
+    netlist, needs, script = (Path(arg) for arg in argv)
+    root = Path(__file__).resolve().parents[1]
+    try:
+        subcircuits, top = read_netlist(netlist)
+        schematics = read_schematics(sorted((root / "circuits").glob("*.sp")))
+        assigned = assign_needs(mos_devices(subcircuits, top, "xdut", schematics), read_needs(needs))
+        script.write_text(vdss_script(assigned))
+    except MeasureError as err:
+        print(f"headroom: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

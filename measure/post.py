@@ -157,10 +157,14 @@ def noise_density(folder: Path) -> tuple[np.ndarray, np.ndarray]:
     return traces["frequency"], traces["onoise_spectrum"]
 
 
+# g1 in place only bounds its own gain from below, since its output shares bp with g3's
+GAINS = ("g1copy", "g2", "g3", "lp")
+
+
 def measure_op(folder: Path, needs_path: Path = ROOT / "benches" / "op.sp") -> dict[str, float]:
     settings = read_settings(folder / "op.txt", ["ut", "cases", "gain_points", "failures"])
     if settings["failures"] != 0:
-        raise MeasureError(f"{settings['failures']:g} operating points without a running reference")
+        raise MeasureError(f"{settings['failures']:g} failed operating points or gain runs")
     cases, points = _count(settings["cases"], "cases"), _count(settings["gain_points"], "gain points")
 
     subcircuits, top = read_netlist(folder / "run.sp")
@@ -169,21 +173,28 @@ def measure_op(folder: Path, needs_path: Path = ROOT / "benches" / "op.sp") -> d
 
     ut = settings["ut"]
     keys = [f"{kind}_{index}" for index in range(cases) for kind in ("code", "vdd", "vcm", "offset")]
-    keys += [f"{kind}_{index}" for index in range(points) for kind in ("gain_code", "gain_ota_db", "gain_ota_g1_db")]
+    keys += [f"gain_{kind}_{index}" for index in range(points) for kind in ("code", "vdd", "offset")]
+    keys += [f"gain_{name}_db_{index}" for index in range(points) for name in GAINS + ("g1",)]
     settings = read_settings(folder / "op.txt", keys)
 
     worst = None
     for index in range(cases):
         voltages = {name: float(np.real(values[0])) for name, values in _op_traces(folder / f"op_{index}.raw").items()}
-        for margin in margins(assigned, voltages, ut, settings[f"code_{index}"]):
+        vdss = read_settings(folder / f"vdss_{index}.txt")
+        for margin in margins(assigned, voltages, ut, settings[f"code_{index}"], vdss):
             if worst is None or margin.margin_ut < worst[0].margin_ut:
                 worst = (margin, index)
 
     margin, index = worst
     case = ", ".join(f"{kind} {settings[f'{kind}_{index}']:g}" for kind in ("code", "vdd", "vcm", "offset"))
-    print(f"op: least margin at {margin.device}, {case}", file=sys.stderr)
-    gains = [settings[f"{kind}_{index}"] for index in range(points) for kind in ("gain_ota_db", "gain_ota_g1_db")]
-    return {"sat_margin_ut": margin.margin_ut, "dc_gain_db": min(gains)}
+    print(f"op: least margin {margin.margin_ut:.3g} UT at {margin.describe()}, {case}", file=sys.stderr)
+
+    gains = [(settings[f"gain_{name}_db_{index}"], name, index) for index in range(points) for name in GAINS]
+    gain, name, index = min(gains)
+    case = ", ".join(f"{kind} {settings[f'gain_{kind}_{index}']:g}" for kind in ("code", "vdd", "offset"))
+    print(f"op: least gain {gain:.3g} dB of {name}, {case}", file=sys.stderr)
+    loaded = min(settings[f"gain_g1_db_{index}"] for index in range(points))
+    return {"sat_margin_ut": margin.margin_ut, "dc_gain_db": gain, "g1_loaded_db": loaded}
 
 
 def _count(value: float, what: str) -> int:
@@ -204,8 +215,8 @@ def worst_rejection(center_db: float, low_db: float, high_db: float) -> float:
     return min(center_db - low_db, center_db - high_db)
 
 
-def read_settings(path: Path, keys: list[str]) -> dict[str, float]:
-    """Numbers from the `name = value` lines a deck writes beside its raw files."""
+def read_settings(path: Path, keys: list[str] | None = None) -> dict[str, float]:
+    """Numbers from the `name = value` lines a deck writes beside its raw files; every one without keys."""
     if not path.is_file():
         raise MeasureError(f"{path}: no such settings file")
     values = {}
@@ -221,6 +232,10 @@ def read_settings(path: Path, keys: list[str]) -> dict[str, float]:
         if not equals or not math.isfinite(value):
             raise MeasureError(f"{path}:{number}: not a `name = number` line: {line}")
         values[name.strip().lower()] = value
+    if keys is None:
+        if not values:
+            raise MeasureError(f"{path}: no values")
+        return values
     missing = [key for key in keys if key not in values]
     if missing:
         raise MeasureError(f"{path}: no {', '.join(missing)}")

@@ -65,6 +65,8 @@ DEFAULTS = {
         "code": 33,
         "first_gain": 50,
         "second_gain": 50,
+        "first_vdss": 0.1,
+        "second_vdss": 0.1,
         "failures": 0,
     },
 }

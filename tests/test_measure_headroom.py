@@ -5,7 +5,16 @@ from conftest import CASES, run_post
 
 from measure import MeasureError
 from measure.checks import paired
-from measure.headroom import assign_needs, margins, mos_devices, read_needs, read_netlist, read_schematics
+from measure.headroom import (
+    assign_needs,
+    main,
+    margins,
+    mos_devices,
+    read_needs,
+    read_netlist,
+    read_schematics,
+    vdss_script,
+)
 from measure.post import measure_op
 
 CELLS = CASES / "headroom_cells.sp"
@@ -22,6 +31,8 @@ VOLTAGES = {
     "v(xdut.xb.u0)": 0.5,
     "v(xdut.mid)": 0.8,
 }
+# 4 and 8 ut of saturation voltage at 25 mv
+VDSS = {"xdut.xa.xt": 0.1, "xdut.xb.xt": 0.2, "xdut.xa.xu0_1": 0.1, "xdut.xb.xu0_1": 0.1}
 
 
 def assigned_from(path=CELLS, needs=CELLS):
@@ -30,28 +41,50 @@ def assigned_from(path=CELLS, needs=CELLS):
 
 
 def test_margins_of_known_voltages():
-    found = {m.device: m.margin_ut for m in margins(assigned_from(), VOLTAGES, 0.025, 33)}
+    found = {m.device: m.margin_ut for m in margins(assigned_from(), VOLTAGES, 0.025, 33, VDSS)}
     expected = {
         "xdut.xa.xl1": 7,
         "xdut.xa.xm1_1": 20,
         "xdut.xa.xm1_2": 20,
         "xdut.xa.xm2_1": 15,
-        "xdut.xa.xt": 8,
-        "xdut.xa.xu0_1": 24,
+        "xdut.xa.xt": 7,
+        "xdut.xa.xu0_1": 23,
         "xdut.xb.xl1": 7,
         "xdut.xb.xm1_1": 20,
         "xdut.xb.xm1_2": 20,
         "xdut.xb.xm2_1": 16,
-        "xdut.xb.xt": 8,
-        "xdut.xb.xu0_1": 24,
+        "xdut.xb.xt": 3,
+        "xdut.xb.xu0_1": 23,
     }
     assert found.keys() == expected.keys()
     for name, value in expected.items():
         assert found[name] == pytest.approx(value, abs=1e-9), name
 
 
+def test_saturation_rule_is_never_looser_than_4_ut():
+    # 2 ut of vdss would ask only 3 ut, so the flat 4 ut stands
+    low = dict(VDSS, **{"xdut.xa.xt": 0.05})
+    found = {m.device: m for m in margins(assigned_from(), VOLTAGES, 0.025, 33, low)}
+    assert found["xdut.xa.xt"].margin_ut == pytest.approx(8, abs=1e-9)
+    assert found["xdut.xa.xt"].need_ut == pytest.approx(4, abs=1e-9)
+    assert found["xdut.xb.xt"].need_ut == pytest.approx(9, abs=1e-9)
+
+
+def test_missing_or_garbled_saturation_voltage_is_refused():
+    for bad in ({k: v for k, v in VDSS.items() if k != "xdut.xb.xt"}, dict(VDSS, **{"xdut.xb.xt": float("nan")}), None):
+        with pytest.raises(MeasureError, match="xdut.xb.xt|saturation"):
+            margins(assigned_from(), VOLTAGES, 0.025, 33, bad)
+
+
+def test_vdss_row_is_parsed_with_its_bit(tmp_path):
+    needs = {(n.cell, n.device): n for n in read_needs(CELLS)}
+    assert needs[("amp", "xt")].vdss and needs[("amp", "xt")].bit is None
+    assert needs[("amp", "xu0")].vdss and needs[("amp", "xu0")].bit == 0
+    assert not needs[("amp", "xl1")].vdss and needs[("amp", "xl1")].ut == 5
+
+
 def test_unit_counts_only_while_its_bit_is_on():
-    names = {m.device for m in margins(assigned_from(), VOLTAGES, 0.025, 32)}
+    names = {m.device for m in margins(assigned_from(), VOLTAGES, 0.025, 32, VDSS)}
     assert "xdut.xa.xu0_1" not in names
     assert "xdut.xa.xt" in names
 
@@ -69,7 +102,7 @@ def test_device_without_a_row_is_refused(tmp_path):
         ("*@ amp   xold    4  renamed", "match no device"),
         ("*@ amp   xt      5  tail", "two rows"),
         ("*@ amp   xt2     exempt", "no reason"),
-        ("*@ amp   xt3     four", "not a number"),
+        ("*@ amp   xt3     four", "neither a number nor vdss"),
         ("*@ amp   xt4     4 while b7", "unknown bit"),
     ],
 )
@@ -86,11 +119,15 @@ def drawn_from(path=DRAWN):
     return assign_needs(devices, read_needs(CELLS))
 
 
+# the drawn tails are x4 and x12, and the drawn units x5 and x13
+DRAWN_VDSS = {"xdut.x4": 0.1, "xdut.x12": 0.2, "xdut.x5": 0.1, "xdut.x13": 0.1}
+
+
 def test_drawn_core_meets_the_schematic_rows():
     # an extraction names the inner net d1 of xa as xa_d1, and numbers the devices afresh
     voltages = {name.replace("xdut.xa.", "xdut.xa_").replace("xdut.xb.", "xdut.xb_"): value for name, value in VOLTAGES.items()}
-    schematic = sorted(m.margin_ut for m in margins(assigned_from(), VOLTAGES, 0.025, 33))
-    drawn = margins(drawn_from(), voltages, 0.025, 33)
+    schematic = sorted(m.margin_ut for m in margins(assigned_from(), VOLTAGES, 0.025, 33, VDSS))
+    drawn = margins(drawn_from(), voltages, 0.025, 33, DRAWN_VDSS)
     assert sorted(m.margin_ut for m in drawn) == pytest.approx(schematic, abs=1e-9)
     names = {m.device: m.margin_ut for m in drawn}
     assert names["xdut.xa.xm2_1 (drawn x3)"] == pytest.approx(15, abs=1e-9)
@@ -99,7 +136,7 @@ def test_drawn_core_meets_the_schematic_rows():
 
 def test_drawn_device_with_drain_and_source_swapped_keeps_its_sign():
     voltages = {name.replace("xdut.xa.", "xdut.xa_").replace("xdut.xb.", "xdut.xb_"): value for name, value in VOLTAGES.items()}
-    names = {m.device: m.margin_ut for m in margins(drawn_from(), voltages, 0.025, 33)}
+    names = {m.device: m.margin_ut for m in margins(drawn_from(), voltages, 0.025, 33, DRAWN_VDSS)}
     assert names["xdut.xa.xm1_1 (drawn x1)"] == pytest.approx(20, abs=1e-9)
 
 
@@ -116,7 +153,26 @@ def test_missing_netlist_and_voltage_are_refused(tmp_path):
     voltages = dict(VOLTAGES)
     del voltages["v(xdut.xa.s)"]
     with pytest.raises(MeasureError, match="xdut.xa.s"):
-        margins(assigned_from(), voltages, 0.025, 33)
+        margins(assigned_from(), voltages, 0.025, 33, VDSS)
+
+
+def test_vdss_script_names_schematic_and_drawn_devices():
+    schematic = vdss_script(assigned_from()).splitlines()
+    assert schematic[0] == "*ng_script"
+    assert 'echo "xdut.xb.xt = $&@n.xdut.xb.xt.nsg13_lv_nmos[vdss]" >> vdss_{$case}.txt' in schematic
+    assert 'echo "xdut.xa.xu0_1 = $&@n.xdut.xa.xu0_1.nsg13_lv_pmos[vdss]" >> vdss_{$case}.txt' in schematic
+    assert len(schematic) == 5
+    drawn = vdss_script(drawn_from()).splitlines()
+    assert 'echo "xdut.x12 = $&@n.xdut.x12.nsg13_lv_nmos[vdss]" >> vdss_{$case}.txt' in drawn
+    assert len(drawn) == 5
+
+
+def test_vdss_script_in_a_run(tmp_path):
+    script = tmp_path / "vdss.ctl"
+    assert main([str(CELLS), str(CELLS), str(script)]) == 0
+    assert "xdut.xa.xt" in script.read_text()
+    assert main([str(tmp_path / "run.sp"), str(CELLS), str(tmp_path / "other.ctl")]) == 1
+    assert not (tmp_path / "other.ctl").exists()
 
 
 def op_folder(spice, **fields):
@@ -132,11 +188,26 @@ def test_least_margin_and_gain_in_both_orders(spice, first, second):
     values = measure_op(folder, CELLS)
     assert values["sat_margin_ut"] == pytest.approx(-1.0, abs=1e-6)
     assert values["dc_gain_db"] == pytest.approx(44.0)
+    assert values["g1_loaded_db"] == pytest.approx(40.0)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.25), (0.25, 0.3)])
+def test_least_saturation_margin_in_both_orders(spice, first, second):
+    # 12 ut of vds against 12 ut of vdss plus 1
+    folder = op_folder(spice, first_vdss=first, second_vdss=second)
+    assert measure_op(folder, CELLS)["sat_margin_ut"] == pytest.approx(-1.0, abs=1e-4)
+
+
+def test_op_post_refuses_a_missing_saturation_voltage(spice):
+    folder = op_folder(spice)
+    (folder / "vdss_1.txt").unlink()
+    with pytest.raises(MeasureError, match="vdss_1.txt"):
+        measure_op(folder, CELLS)
 
 
 def test_op_post_refuses_a_failed_reference(spice):
     folder = op_folder(spice, failures=1)
-    with pytest.raises(MeasureError, match="reference"):
+    with pytest.raises(MeasureError, match="failed operating points"):
         measure_op(folder, CELLS)
 
 

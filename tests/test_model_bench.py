@@ -87,7 +87,7 @@ def test_inline_leaves_out_the_cells_that_the_netlist_supplies(tmp_path):
     text = inline(ROOT / "benches" / "fixture.sp", supplied)
     assert ".subckt bp_core" not in text
     assert ".subckt lowpass" in text and ".subckt guavox" in text
-    assert "xdut vdd 0 vin vcm b0 b1 b2 b3 b4 b5 bp lp guavox" in text
+    assert "xdut vdd 0 vin vcm b0 b1 b2 b3 b4 b5 bp lp bp lp guavox_open" in text
 
     # without a supplied cell, the drawn core's schematic is read in
     assert ".subckt bp_core" in inline(ROOT / "benches" / "fixture.sp")

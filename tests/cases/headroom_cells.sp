@@ -3,8 +3,8 @@ two-level netlist for the headroom measure
 *@ amp   xl1     5           load diode
 *@ amp   xm1     4           input
 *@ amp   xm2     4           input
-*@ amp   xt      4           tail
-*@ amp   xu0     4 while b0  unit copy
+*@ amp   xt      vdss        tail
+*@ amp   xu0     vdss while b0 unit copy
 *@ amp   xsw     exempt      switch, in triode when on
 *@ core  xa.xm2  5           follower input
 .subckt amp vdd vss inp inn out
