@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # shortest bench of each block
 BENCHES = {
     "startup": "bmref",
+    "leak": "bmref",
     "op": "dac6, ota, ota_g1",
     "ac": "bp_core, lowpass",
 }

@@ -22,13 +22,13 @@ Every transconductor tail is a copy of one weak-inversion beta-multiplier curren
 
 | Cell | File | Contents |
 |---|---|---|
-| `bmref` | `circuits/bmref.sp` | PMOS beta-multiplier in weak inversion, K = 8, 2.8 Mohm of rppd, cascoded NMOS mirror, start-up whose injector is off once the reference runs (its pull-up draws 6 to 8 nA) |
+| `bmref` | `circuits/bmref.sp` | PMOS beta-multiplier in weak inversion, K = 8, 2.8 Mohm of rppd, cascoded NMOS mirror, start-up whose injector is off once the reference runs (its pull-up draws 5 to 15 nA over the corners and -20 to 70 C) |
 | `dac6` | `circuits/dac6.sp` | 63 PMOS unit copies of the reference device (1.25 nA each), a switch and an inverter per bit, the 26-finger tail bias diode |
 | `ota` | `circuits/ota.sp` | current-mirror OTA: NMOS pair of 13 fingers a side (0.15 x 30 um) with 9 diode fingers a side as degeneration and 13 tail fingers, PMOS diode loads copied to the output and to a cascoded NMOS flip mirror |
 | `ota_g1` | `circuits/ota_g1.sp` | the damping transconductor: the same OTA with 6 pair and tail fingers, 2 diode fingers a side and short loads |
 | `bp_core` | `circuits/bp_core.sp`, drawn by `layout/bp_core.py` | G1 follower, G2-G3 gyrator, C1 and C2 of 12 x 1 pF, a 180 kohm rppd lead resistor in series with C2, and `fb`, G1's inverting input |
 | `lowpass` | `circuits/lowpass.sp` | one `ota` follower with its inverting input on `fb`, and C3 of 12 x 1 pF |
-| `guavox` | `circuits/guavox.sp` | the channel |
+| `guavox` | `circuits/guavox.sp` | the channel, which ties `fb` of `bp_core` to `bp` and that of `lowpass` to `lp`; the testbenches instantiate `guavox_open`, the same channel with both follower inputs brought out, and make these ties or open the loops themselves |
 | `trim_reg` | `rtl/trim_reg.sv`, routed by `flow/run.sh` | 6-bit serial trim register with a load strobe, reset to code 32 |
 | `guavox_model` | `model/guavox_model.sv` | real-number model of the channel's state equations, for Icarus (the model reference document, `doc/model.md`) |
 
@@ -109,4 +109,4 @@ Both commands first run `make setup`, which installs `patch` and Icarus Verilog 
 
 `make BENCH CORNER=slow` runs one bench at one corner with nominal devices, and `make model CORNER=slow` the model bench. `make layout` draws the filter core into `build/gds/bp_core.gds`, which every bench then simulates extracted, and `make picture` renders `doc/bp_core_layout.png` from it. `make flow` builds the routed trim register (about a minute), and `make trim-spice` shifts, loads and resets two chained copies of its SPICE view at typical (about 10 minutes). `make check` draws the core and runs the flow before the sign-off. `make datasheet RUN=build/signoff/guavox` redraws the datasheet's curves from a finished sign-off run, with matplotlib from `requirements-doc.txt`.
 
-`make crossings` runs the shortest bench of each block (`startup`, `op` and `ac`) at the corners where the specification's ranges cross, which `crossings/guavox.toml` adds to the sign-off configuration, and writes `doc/crossings.md`. CI does not run it, because CI runs only the configurations in `signoff/`. It takes about 7 minutes on two cores.
+`make crossings` runs the shortest bench of each block (`startup`, `leak`, `op` and `ac`) at the corners where the specification's ranges cross, which `crossings/guavox.toml` adds to the sign-off configuration, and writes `doc/crossings.md`. CI does not run it, because CI runs only the configurations in `signoff/`. It takes about 7 minutes on two cores.

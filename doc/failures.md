@@ -131,3 +131,15 @@ Once the two testbenches of the trim register took their check tasks from one in
 ## Flow results older than the flow script
 
 After the include path was added to `flow/run.sh`, a second `make flow` in the same checkout left the routed block of the first run in place, because the stock flow's make tracks its own inputs and not this script, and the flow bench then refused its reports as older than the script (`signoff sim signoff/guavox.toml flow`). The script now clears `build/flow` and runs the flow from scratch every time, which takes about a minute.
+
+## Tails and flip mirrors short of their own saturation voltage
+
+The headroom row first held tails, mirror outputs, copies and cascodes to a flat 4 UT, which holds in weak inversion only. The `op` bench now reads each device's saturation voltage (`vdss` of the PSP model) at every operating point in place, the extracted core included, and needs VDS of at least vdss + 1 UT, never less than 4 UT. With that rule the row is met at typical (0.91 UT, G1's tail at code 43, 1.08 V, `vcm` at 0.78 V and the input 70 mV below) but missed at slow and fast (`signoff sim signoff/guavox.toml op`, extracted core). At slow, every tail is short at code 51, 1.08 V and `vcm` at 0.78 V: G1's by 3.87 UT (VDS 4.94 UT against a vdss of 7.81 UT, with the input 70 mV below `vcm`), the lowpass's by 3.48 UT and those of G2 and G3 by 1.2 UT. At fast, the copy `xfm` of every flip mirror is short by 1.2 to 1.5 UT at 1.08 V (G1's has VDS 5.25 UT against 5.71 UT), because the cascode holds its drain at the VGS of the lower diode. The fix belongs to `ota` and `ota_g1` (a lower vdss for the tails and a lifted drain for `xfm`) and is not made yet.
+
+## Start-up pull-down too weak when cold and fast
+
+At ff, -20 C and 1.32 V the start-up pull-up `xsu1` gives 15.3 nA, while `xsd` at 0.7 of `xn3` could sink only about 14 nA of it in saturation, so `kick` rested at 98 mV. In the `leak` bench at that corner, `xsd` made 10% and 17% weaker (0.45 and 0.415 um in place of 0.5 um) took `kick` to 219 and 332 mV, and the injector `xsk` leaked 0.0036 and 0.26 nA into the reference. Twenty mismatch samples of the kit gave at most 162 mV and 0.0005 nA, which left no margin to speak of. `xsd` is now 1 x 70 um, 1.4 times `xn3`. `kick` rests at 33 mV at ff and -20 C, and 42 mV and 54 mV with `xsd` 17% and 30% weaker, with a leak under 0.00001 nA. The worst leak is now 0.0027 nA (fast, 70 C, 20 mismatch samples), and the three starts settle within 203, 397 and 118 us at typical, slow and fast (schematic reference, extracted core), against 230 us at slow before.
+
+## G1's gain cannot be read alone in place
+
+G1 and G3 both drive `bp`, so the gain of either one read in place is its transconductance over the output conductance of both. For G3, the larger one, that bounds its own gain from below (46.2 dB at fast, 49.1 dB at typical). For G1 it is set by G3's output conductance and gives only 37.6 to 40.9 dB, which is no measure of G1 itself, so the `ota_gain` row takes G1's gain from its separately biased copy (48.6 dB at fast) and the bench prints the loaded figure as `g1_loaded_db`. That loaded figure is the one that sets the follower's error at `bp`, about 1% at 40 dB.
