@@ -35,6 +35,37 @@ def measure_ac(folder: Path) -> dict[str, float]:
     }
 
 
+# codes.txt runs in order: the peak-gain codes 8 and 63, then the codes for 772.9 and 1386.3 Hz
+PEAK_RUNS = (0, 1)
+Q3_RUNS = (2, 3)
+
+
+def measure_codes(folder: Path) -> list[tuple[str, float]]:
+    """Peak gain at codes 8 and 63 and Q3 at the bank's end codes, each under one name twice."""
+    runs = _count(read_settings(folder / "codes.txt", ["runs"])["runs"], "runs")
+    if runs != len(PEAK_RUNS) + len(Q3_RUNS):
+        raise MeasureError(f"codes.txt: {runs} runs, not {len(PEAK_RUNS) + len(Q3_RUNS)}")
+    codes = read_settings(folder / "codes.txt", [f"code_{index}" for index in range(runs)])
+    codes = [codes[f"code_{index}"] for index in range(runs)]
+    if [codes[index] for index in PEAK_RUNS] != [8, 63]:
+        raise MeasureError(f"codes.txt: peak-gain runs at codes {codes[0]:g} and {codes[1]:g}, not 8 and 63")
+
+    figures = []
+    for index in range(runs):
+        traces = read_traces(folder / f"codes_{index}.raw", ["frequency", "v(bp)", "v(vin)"])
+        if np.any(traces["v(vin)"] == 0):
+            raise MeasureError(f"codes_{index}.raw: v(vin) is zero at some frequency")
+        response = traces["v(bp)"] / traces["v(vin)"]
+        fit = fit_bandpass(traces["frequency"], response)
+        if fit.gain < 0:
+            raise MeasureError(f"codes_{index}.raw: inverted response")
+        if index in PEAK_RUNS:
+            figures.append(("peak_db", response_peak(traces["frequency"], response)[1]))
+        else:
+            figures += [("code", codes[index]), ("fc_hz", fit.fc_hz), ("q3", fit.q3)]
+    return figures
+
+
 def measure_drift(folder: Path) -> dict[str, float]:
     return drift_figures(drift_points(folder))
 
@@ -234,6 +265,7 @@ KINDS = {
     "thd": measure_thd,
     "chan": measure_chan,
     "dr": measure_dr,
+    "codes": measure_codes,
 }
 
 
@@ -255,13 +287,14 @@ def main(argv: list[str]) -> int:
     return print_figures(kind, figures)
 
 
-def print_figures(kind: str, figures: dict[str, float]) -> int:
+def print_figures(kind: str, figures: dict[str, float] | list[tuple[str, float]]) -> int:
     """Print `name = value` lines for the sign-off; none at all if any figure is not finite."""
-    bad = [name for name, value in figures.items() if not math.isfinite(value)]
+    pairs = list(figures.items()) if isinstance(figures, dict) else list(figures)
+    bad = [name for name, value in pairs if not math.isfinite(value)]
     if bad:
         print(f"{kind}: {', '.join(bad)} not finite", file=sys.stderr)
         return 1
-    for name, value in figures.items():
+    for name, value in pairs:
         print(f"{name} = {value:.6g}")
     return 0
 
