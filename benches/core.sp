@@ -1,4 +1,4 @@
-core: peak gain of the drawn bandpass core at code 32
+core: q3 of the drawn bandpass core at code 32
 .include $ROOT/circuits/bp_core.sp
 .include $ROOT/circuits/ota.sp
 .include $ROOT/circuits/ota_g1.sp
@@ -39,12 +39,7 @@ inext vddnext nextvtn 40n
 .nodeset v(vbp)={vdd-0.28} v(xref.vbn)=0.27 v(xref.cascode)=0.52 v(vtn)=0.27
 
 .control
-ac dec 40 100 10k
-let gain = db(v(bp)/v(vin))
-let peak = vecmax(gain)
-let phase = ph(v(bp)/v(vin))
-meas ac centre_hz when phase=0
-echo "peak_db = $&peak"
-print centre_hz
+ac dec 100 100 10k
+write core.raw v(bp) v(vin)
 .endc
 .end

@@ -7,10 +7,31 @@ xg1 vdd vss vin fb bp vtn ota_g1
 xg2 vdd vss vcm bp x vtn ota
 xg3 vdd vss x vcm bp vtn ota
 
-* lead for the mirrors' lag: g r at the centre cancels the phase of g2 and g3
-* about 180 kohm, since the short pairs and loads leave each ota only 7 to 12 mrad of lag at 1 khz
-xrl1 x rl vss rppd w=0.5u l=170u
-xrl2 rl xc vss rppd w=0.5u l=170u
+* lead for the mirrors' lag, a subthreshold pmos resistor from x to xc
+* its conductance is its forward current over ut, a copy of the code current, so g r holds at every code
+* 55 times the w/l of the bias diode: about 180 kohm at code 27 at typical
+* the gate rides one vsg below x, and at vds = 0 the gate has no pull on the current
+xlr_1 x g xc vdd sg13_lv_pmos w=11u l=2u
+xlr_2 x g xc vdd sg13_lv_pmos w=11u l=2u
+xlr_3 x g xc vdd sg13_lv_pmos w=11u l=2u
+xlr_4 x g xc vdd sg13_lv_pmos w=11u l=2u
+xlr_5 x g xc vdd sg13_lv_pmos w=11u l=2u
+xlr_6 x g xc vdd sg13_lv_pmos w=11u l=2u
+xlr_7 x g xc vdd sg13_lv_pmos w=11u l=2u
+xlr_8 x g xc vdd sg13_lv_pmos w=11u l=2u
+xlr_9 x g xc vdd sg13_lv_pmos w=11u l=2u
+xlr_10 x g xc vdd sg13_lv_pmos w=11u l=2u
+
+* lead bias: a diode from x, sunk by 2 tail fingers' worth of the code current
+* the same current is put back into x by a long pmos copy, so x carries no net dc current
+* every device on x is long and runs near 2.6 na at code 27, because g2's output resistance is only a few gohm
+xlb g g x vdd sg13_lv_pmos w=2u l=2u
+xls_1 g vtn vss vss sg13_lv_nmos w=0.15u l=400u
+xls_2 g vtn vss vss sg13_lv_nmos w=0.15u l=400u
+xln_1 lr vtn vss vss sg13_lv_nmos w=0.15u l=400u
+xln_2 lr vtn vss vss sg13_lv_nmos w=0.15u l=400u
+xlp lr lr vdd vdd sg13_lv_pmos w=2.6u l=20u
+xlc x lr vdd vdd sg13_lv_pmos w=2.6u l=20u
 
 * c1 and c2, 12 units of 1 pf each
 * 12 pf puts the 1 khz code at 27 at typical, 33 at slow and 23 at fast, drawn core included

@@ -56,7 +56,7 @@ def microns(text):
 
 cells = read_cells(["bp_core", "ota", "ota_g1"])
 core = cells["bp_core"]
-mosfets, resistors, capacitors = [], [], []
+mosfets, capacitors = [], []
 for part in core["parts"]:
     if part["model"] in cells:
         block = cells[part["model"]]
@@ -75,9 +75,12 @@ for part in core["parts"]:
             mosfets.append({"block": part["name"], "name": device["name"], "pmos": device["model"].endswith("pmos"),
                             "w": w, "l": microns(device["params"]["l"]),
                             "d": d, "g": g, "s": s})
-    elif part["model"] == "rppd":
-        resistors.append({"nets": part["nets"][:2], "w": microns(part["params"]["w"]),
-                          "l": microns(part["params"]["l"])})
+    elif part["model"] in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        d, g, s, b = part["nets"]
+        if set(part["params"]) != {"w", "l"} or b != ("vdd" if part["model"].endswith("pmos") else "vss"):
+            raise SystemExit(f"bp_core.{part['name']}: only w and l, and the body on its rail, are drawn")
+        mosfets.append({"block": "bp_core", "name": part["name"], "pmos": part["model"].endswith("pmos"),
+                        "w": microns(part["params"]["w"]), "l": microns(part["params"]["l"]), "d": d, "g": g, "s": s})
     elif part["model"] == "cap_cmim":
         capacitors.append({"top": part["nets"][0], "bottom": part["nets"][1],
                            "w": microns(part["params"]["w"]), "l": microns(part["params"]["l"])})
@@ -138,6 +141,17 @@ def add_bus(net, x, y_high):
     buses.setdefault(net, []).append((x, y_high))
 
 
+max_tap_distance = 20.0
+taps = {"ptap1": [], "ntap1": []}
+diffusions = []
+
+
+def box_distance(box_of_tap, x, y):
+    dx = max(box_of_tap.left - x, 0.0, x - box_of_tap.right)
+    dy = max(box_of_tap.bottom - y, 0.0, y - box_of_tap.top)
+    return math.hypot(dx, dy)
+
+
 # one device a row, source buses on the left, drain buses on the right, gate pads above each gate
 def column(x0, rows, tap_every):
     placed = []
@@ -184,8 +198,11 @@ def column(x0, rows, tap_every):
         y = row["y"]
         if "tap" in row:
             net = "vdd" if is_pmos else "vss"
-            cell = pcell("ntap1", w="1u", l="1u") if is_pmos else pcell("ptap1", w="0.78u", l="0.78u")
+            strip = um(round(length, 2))
+            cell = pcell("ntap1", w=strip, l="1u") if is_pmos else pcell("ptap1", w=strip, l="0.78u")
             place(cell, offset, y)
+            for active in shapes_of(cell, "activ"):
+                taps["ntap1" if is_pmos else "ptap1"].append(active.moved(pya.DVector(offset, y)))
             pad = shapes_of(cell, "m1")[0]
             yc = y + pad.center().y
             box("m1", left_x[net] - 0.15, yc - 0.15, offset + pad.right, yc + 0.15)
@@ -194,6 +211,11 @@ def column(x0, rows, tap_every):
             continue
         device = row["device"]
         place(row["cell"], offset, y)
+        active = row["cell"].dbbox_per_layer(index["activ"]).moved(pya.DVector(offset, y))
+        gate = row["gate"].moved(pya.DVector(offset, y))
+        label = f"{device['block']}.{device['name']}"
+        diffusions.append((label + " source", device["pmos"], pya.DBox(active.left, active.bottom, gate.left, active.top)))
+        diffusions.append((label + " drain", device["pmos"], pya.DBox(gate.right, active.bottom, active.right, active.top)))
         for side, net, x in (("source", device["s"], left_x[device["s"]]), ("drain", device["d"], right_x[device["d"]])):
             contact = row[side]
             yc = y + contact.center().y
@@ -220,7 +242,8 @@ def column(x0, rows, tap_every):
 
 
 def kind(device):
-    for role, pattern in (("pmos", r"x[lp]\d"), ("flip", r"xf"), ("pair", r"xm[12]_"), ("diode", r"xd[12]_"), ("tail", r"xt_")):
+    for role, pattern in (("pmos", r"x[lp]\d"), ("flip", r"xf"), ("pair", r"xm[12]_"), ("diode", r"xd[12]_"), ("tail", r"xt_|xl[sn]_"),
+                          ("lead", r"xl[rb]"), ("return", r"xl[pc]$")):
         if re.match(pattern, device["name"]):
             return role
     raise SystemExit(f"no place for {device['block']}.{device['name']}")
@@ -231,8 +254,8 @@ def finger(device):
     return int(match.group(1)) if match else 0
 
 
-blocks = list(dict.fromkeys(device["block"] for device in mosfets))
-groups = {role: [] for role in ("pmos", "flip", "pair", "diode", "tail")}
+blocks = [block for block in dict.fromkeys(device["block"] for device in mosfets) if block != "bp_core"]
+groups = {role: [] for role in ("lead", "return", "pmos", "flip", "pair", "diode", "tail")}
 for block in blocks:
     own = [d for d in mosfets if d["block"] == block]
     by_name = {d["name"]: d for d in own}
@@ -242,6 +265,9 @@ for block in blocks:
         members = sorted((d for d in own if kind(d) == role), key=lambda d: (finger(d), d["name"]))
         groups[role] += members
     groups["tail"] += sorted((d for d in own if kind(d) == "tail"), key=finger)
+own = [d for d in mosfets if d["block"] == "bp_core"]
+for role in ("lead", "return", "tail"):
+    groups[role] += sorted((d for d in own if kind(d) == role), key=lambda d: (d["name"].rstrip("0123456789"), finger(d)))
 if sum(len(g) for g in groups.values()) != len(mosfets) or any(kind(d) != r for r, g in groups.items() for d in g):
     raise SystemExit("the OTA netlists no longer match the placement")
 
@@ -318,46 +344,26 @@ lines_a = [v[2] for (r, n), v in lines.items() if n == net_a]
 lines_b = [v[2] for (r, n), v in lines.items() if n == net_b]
 
 
-# lead resistor, straight segments joined in metal
-# a bent rppd extracts at least w long, so every segment is straight and LVS merges them in series
-
-chain_start, chain_end = resistors[0]["nets"][0], resistors[-1]["nets"][1]
-for before, after in zip(resistors, resistors[1:]):
-    if before["nets"][1] != after["nets"][0]:
-        raise SystemExit("the lead resistors are no series chain")
-segments = []
-for resistor in resistors:
-    count = math.ceil(resistor["l"] / 80.0)
-    while abs(resistor["l"] * 100 / count - round(resistor["l"] * 100 / count)) > 1e-6 and count < 40:
-        count += 1
-    segments += [(resistor["w"], resistor["l"] / count)] * count
-if len(segments) % 2:
-    raise SystemExit("an odd number of resistor segments leaves one end at the top")
-x = spine_a + 6.0
-pitch = 2.0
-heads = []
-for i, (w, length) in enumerate(segments):
-    cell = pcell("rppd", w=um(w), l=um(length), b=0)
-    place(cell, x + i * pitch, 1.0)
-    contacts = shapes_of(cell, "m1")
-    heads.append([(x + i * pitch + c.center().x, 1.0 + c.center().y) for c in sorted(contacts, key=lambda b: b.bottom)])
-for i in range(len(segments) - 1):
-    end = 1 if i % 2 == 0 else 0
-    (xa, ya), (xb, yb) = heads[i][end], heads[i + 1][end]
-    box("m1", xa - 0.23, ya - 0.15, xb + 0.23, yb + 0.15)
-for net, (xh, yh) in ((chain_end, heads[0][0]), (chain_start, heads[-1][0])):
-    box("m1", xh - 0.23, yh - 0.15, xh + 0.23, yh + 0.15)
-    square("via1", xh, yh, 0.19)
-    add_bus(net, xh, yh + 0.15)
-x += len(segments) * pitch + 3.0
-
-
 # transistors, the outputs' columns nearest the array
 
-# a tap every 10 nmos rows keeps each device within the 20 um of LU.b, and a tap between pmos rows
-# does the same for LU.a, since four of the 12 um wide loads span more than 20 um
-for role in ("pmos", "flip", "pair", "diode", "tail"):
-    x, height = column(x, groups[role], 1 if role == "pmos" else 10)
+# a tap strip every 10 nmos rows keeps each source and drain within the 20 um of LU.b, and a strip
+# between pmos rows does the same for LU.a, since four of the 12 um wide loads span more than 20 um
+x = spine_a + 6.0
+for role in ("lead", "return", "pmos", "flip", "pair", "diode", "tail"):
+    x, height = column(x, groups[role], 1 if groups[role][0]["pmos"] else 10)
+
+
+# latch-up distances, measured here because the kit's deck takes a tap's halo touching the active as enough
+worst = None
+for name, is_pmos, region in diffusions:
+    kind_of_tap = "ntap1" if is_pmos else "ptap1"
+    corners = [(region.left, region.bottom), (region.left, region.top), (region.right, region.bottom),
+               (region.right, region.top)]
+    reach = max(min(box_distance(tap, cx, cy) for tap in taps[kind_of_tap]) for cx, cy in corners)
+    if worst is None or reach > worst[0]:
+        worst = (reach, name, kind_of_tap)
+if worst is None or worst[0] > max_tap_distance:
+    raise SystemExit(f"{worst[1]} lies {worst[0]:.1f} um from the nearest {worst[2]}, over the {max_tap_distance:g} um of LU.a and LU.b")
 
 
 # routing channel below everything

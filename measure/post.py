@@ -66,6 +66,17 @@ def measure_codes(folder: Path) -> list[tuple[str, float]]:
     return figures
 
 
+def measure_core(folder: Path) -> dict[str, float]:
+    traces = read_traces(folder / "core.raw", ["frequency", "v(bp)", "v(vin)"])
+    if np.any(traces["v(vin)"] == 0):
+        raise MeasureError("v(vin) is zero at some frequency")
+    response = traces["v(bp)"] / traces["v(vin)"]
+    fit = fit_bandpass(traces["frequency"], response)
+    if fit.gain < 0:
+        raise MeasureError("inverted response: the core output is out of phase with its input")
+    return {"fc_hz": fit.fc_hz, "q3": fit.q3, "peak_db": response_peak(traces["frequency"], response)[1]}
+
+
 def measure_drift(folder: Path) -> dict[str, float]:
     return drift_figures(drift_points(folder))
 
@@ -266,6 +277,7 @@ KINDS = {
     "chan": measure_chan,
     "dr": measure_dr,
     "codes": measure_codes,
+    "core": measure_core,
 }
 
 

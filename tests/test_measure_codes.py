@@ -81,3 +81,26 @@ def test_codes_refuses_a_garbled_settings_file(tmp_path):
     folder = codes_folder(tmp_path)
     (folder / "codes.txt").write_text("runs = four\n")
     check_refused(run_post("codes", folder))
+
+
+def core_folder(tmp_path, **params):
+    run_deck("biquad_ac", tmp_path, traces="v(bp) v(vin)", **params)
+    shutil.move(tmp_path / "ac.raw", tmp_path / "core.raw")
+    return tmp_path
+
+
+def test_core(tmp_path):
+    result = run_post("core", core_folder(tmp_path, fc=1180, q=2.7, gain=0.97))
+    assert result.returncode == 0, result.stderr
+    values = dict(lines_of(result.stdout))
+    assert values["q3"] == pytest.approx(2.7, rel=1e-3)
+    assert values["fc_hz"] == pytest.approx(1180, rel=1e-3)
+    assert values["peak_db"] == pytest.approx(20 * math.log10(0.97), abs=0.01)
+
+
+def test_core_refuses_an_inverted_response(tmp_path):
+    check_refused(run_post("core", core_folder(tmp_path, gain=-1)))
+
+
+def test_core_refuses_a_missing_file(tmp_path):
+    check_refused(run_post("core", tmp_path))
