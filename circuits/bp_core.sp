@@ -9,23 +9,19 @@ xg3 vdd vss x vcm bp vtn ota
 
 * lead for the mirrors' lag, a subthreshold pmos resistor from x to xc
 * its conductance is its forward current over ut, a copy of the code current, so g r holds at every code
-* 55 times the w/l of the bias diode: about 180 kohm at code 27 at typical
+* 110 times the w/l of the bias diode, about 90 kohm at code 27 at typical
 * the gate rides one vsg below x, and at vds = 0 the gate has no pull on the current
-xlr_1 x g xc vdd sg13_lv_pmos w=11u l=2u
-xlr_2 x g xc vdd sg13_lv_pmos w=11u l=2u
-xlr_3 x g xc vdd sg13_lv_pmos w=11u l=2u
-xlr_4 x g xc vdd sg13_lv_pmos w=11u l=2u
-xlr_5 x g xc vdd sg13_lv_pmos w=11u l=2u
-xlr_6 x g xc vdd sg13_lv_pmos w=11u l=2u
-xlr_7 x g xc vdd sg13_lv_pmos w=11u l=2u
-xlr_8 x g xc vdd sg13_lv_pmos w=11u l=2u
-xlr_9 x g xc vdd sg13_lv_pmos w=11u l=2u
-xlr_10 x g xc vdd sg13_lv_pmos w=11u l=2u
+* l=1u: the gate's capacitance through the diode's 1/gm is a loss on x, and 2 pf of gate cost 0.1 in q3
+xlr_1 x g xc vdd sg13_lv_pmos w=11u l=1u
+xlr_2 x g xc vdd sg13_lv_pmos w=11u l=1u
+xlr_3 x g xc vdd sg13_lv_pmos w=11u l=1u
+xlr_4 x g xc vdd sg13_lv_pmos w=11u l=1u
+xlr_5 x g xc vdd sg13_lv_pmos w=11u l=1u
 
 * lead bias: a diode from x, sunk by 2 tail fingers' worth of the code current
 * the same current is put back into x by a long pmos copy, so x carries no net dc current
 * every device on x is long and runs near 2.6 na at code 27, because g2's output resistance is only a few gohm
-xlb g g x vdd sg13_lv_pmos w=2u l=2u
+xlb g g x vdd sg13_lv_pmos w=0.5u l=1u
 xls_1 g vtn vss vss sg13_lv_nmos w=0.15u l=400u
 xls_2 g vtn vss vss sg13_lv_nmos w=0.15u l=400u
 xln_1 lr vtn vss vss sg13_lv_nmos w=0.15u l=400u

@@ -8,7 +8,7 @@ xp1 out d1 vdd vdd sg13_lv_pmos w=1.2u l=6u
 xp2 f d2 vdd vdd sg13_lv_pmos w=1.2u l=6u
 
 * cascoded flip mirror on stacked diodes, sinking the inn side's current at the output
-* l=90u holds 5 ut on the stacked diodes at ff and 70 c with 6/13 of the current of ota
+* l=90u holds 5 ut on the stacked diodes at ff and 70 c with 5/13 of the current of ota
 xfd1 f f g vss sg13_lv_nmos w=0.15u l=90u
 xfd2 g g vss vss sg13_lv_nmos w=0.15u l=90u
 xfc out f h vss sg13_lv_nmos w=0.15u l=90u
@@ -17,10 +17,10 @@ xfm h g vss vss sg13_lv_nmos w=0.15u l=90u
 * input pair, diode degeneration and tail, one finger a line
 * pair fingers short: gate tunnelling grows as l squared at a given current, and at ff and 70 c
 * 150 um fingers put about 650 mohm on the gyrator node x
-* two degeneration fingers a side: with the input 70 mv below vcm the bandpass holds bp at vcm,
-* and the starved diode of g1 must still keep 5 ut at ff and 70 c
-* 6 tails rather than 5 because the denser diodes degenerate more
-* 6 tail fingers against 26 in the bias diode of dac6
+* three degeneration fingers a side of 220 um: with the input 70 mv below vcm the bandpass holds bp at vcm,
+* so the pair runs unbalanced, and the heavy side's diode sets the tail's vds at ss and -20 c while
+* the starved side's diode must keep 5 ut at ff and 70 c; two fingers left the tail 3 ut under its vdss
+* 5 tail fingers against 26 in the bias diode of dac6, for q3 near 2.6 with the lighter degeneration
 xm1_1 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
 xm2_1 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
 xm1_2 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
@@ -33,14 +33,15 @@ xm1_5 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
 xm2_5 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
 xm1_6 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
 xm2_6 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
-xd1_1 s1 s1 tail vss sg13_lv_nmos w=0.15u l=200u
-xd2_1 s2 s2 tail vss sg13_lv_nmos w=0.15u l=200u
-xd1_2 s1 s1 tail vss sg13_lv_nmos w=0.15u l=200u
-xd2_2 s2 s2 tail vss sg13_lv_nmos w=0.15u l=200u
+xd1_1 s1 s1 tail vss sg13_lv_nmos w=0.15u l=220u
+xd2_1 s2 s2 tail vss sg13_lv_nmos w=0.15u l=220u
+xd1_2 s1 s1 tail vss sg13_lv_nmos w=0.15u l=220u
+xd2_2 s2 s2 tail vss sg13_lv_nmos w=0.15u l=220u
+xd1_3 s1 s1 tail vss sg13_lv_nmos w=0.15u l=220u
+xd2_3 s2 s2 tail vss sg13_lv_nmos w=0.15u l=220u
 xt_1 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
 xt_2 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
 xt_3 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
 xt_4 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
 xt_5 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_6 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
 .ends ota_g1
