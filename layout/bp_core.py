@@ -189,8 +189,9 @@ def column(x0, rows, tap_every):
     offset = x0 + width_left
     left_x = {net: offset - 1.0 - bus_pitch * i for i, net in enumerate(left_nets)}
     right_x = {net: offset + length + 1.0 + bus_pitch * i for i, net in enumerate(right_nets)}
-    gate_x = {net: offset + gate_start + 1.0 + bus_pitch * i for i, net in enumerate(gate_nets)}
-    if gate_nets and max(gate_x.values()) > offset + gate_end - 0.5:
+    gate_inset = min(1.0, (gate_end - gate_start) / 2)
+    gate_x = {net: offset + gate_start + gate_inset + bus_pitch * i for i, net in enumerate(gate_nets)}
+    if gate_nets and max(gate_x.values()) > offset + gate_end - 0.5 + 1e-6:
         raise SystemExit("too many gate nets for the gate length of a column")
 
     tops = {}
