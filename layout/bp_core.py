@@ -153,11 +153,14 @@ def box_distance(box_of_tap, x, y):
 
 
 # one device a row, source buses on the left, drain buses on the right, gate pads above each gate
-def column(x0, rows, tap_every):
+# a mirrored column has its sources on the right, so that a net shared with the next column stays short,
+# and a diode column puts its gate pads at the drain end for the same reason
+def column(x0, rows, tap_every, mirrored=False, gate_near_drain=False):
     placed = []
     y = 0.0
     count = 0
     is_pmos = rows[0]["pmos"]
+    rail = "vdd" if is_pmos else "vss"
     for device in rows:
         if count and count % tap_every == 0:
             placed.append({"tap": True, "y": y})
@@ -172,33 +175,38 @@ def column(x0, rows, tap_every):
     placed.append({"tap": True, "y": y})
     height = y + 2.0
 
-    left_nets, right_nets, gate_nets = [], [], []
+    source_nets, drain_nets, gate_nets = [rail], [], []
     for row in placed:
         if "tap" in row:
-            net = "vdd" if is_pmos else "vss"
-            left_nets += [net] if net not in left_nets else []
             continue
         device = row["device"]
-        left_nets += [device["s"]] if device["s"] not in left_nets else []
-        right_nets += [device["d"]] if device["d"] not in right_nets else []
+        source_nets += [device["s"]] if device["s"] not in source_nets else []
+        drain_nets += [device["d"]] if device["d"] not in drain_nets else []
         gate_nets += [device["g"]] if device["g"] not in gate_nets else []
+    left_nets, right_nets = (drain_nets, source_nets) if mirrored else (source_nets, drain_nets)
     length = max(row["drain"].right for row in placed if "device" in row)
-    gate_start = min(row["gate"].left for row in placed if "device" in row)
+    gate_start = max(row["gate"].left for row in placed if "device" in row)
     gate_end = min(row["gate"].right for row in placed if "device" in row)
     width_left = 1.0 + bus_pitch * len(left_nets)
     offset = x0 + width_left
+
+    def world(x):
+        return offset + length - x if mirrored else offset + x
+
     left_x = {net: offset - 1.0 - bus_pitch * i for i, net in enumerate(left_nets)}
     right_x = {net: offset + length + 1.0 + bus_pitch * i for i, net in enumerate(right_nets)}
+    source_x, drain_x = (right_x, left_x) if mirrored else (left_x, right_x)
     gate_inset = min(1.0, (gate_end - gate_start) / 2)
-    gate_x = {net: offset + gate_start + gate_inset + bus_pitch * i for i, net in enumerate(gate_nets)}
-    if gate_nets and max(gate_x.values()) > offset + gate_end - 0.5 + 1e-6:
+    pads = [gate_end - gate_inset - bus_pitch * i if gate_near_drain else gate_start + gate_inset + bus_pitch * i
+            for i in range(len(gate_nets))]
+    if pads and (min(pads) < gate_start + 0.5 - 1e-6 or max(pads) > gate_end - 0.5 + 1e-6):
         raise SystemExit("too many gate nets for the gate length of a column")
+    gate_x = {net: world(pad) for net, pad in zip(gate_nets, pads)}
 
     tops = {}
     for row in placed:
         y = row["y"]
         if "tap" in row:
-            net = "vdd" if is_pmos else "vss"
             strip = um(round(length, 2))
             cell = pcell("ntap1", w=strip, l="1u") if is_pmos else pcell("ptap1", w=strip, l="0.78u")
             place(cell, offset, y)
@@ -206,21 +214,26 @@ def column(x0, rows, tap_every):
                 taps["ntap1" if is_pmos else "ptap1"].append(active.moved(pya.DVector(offset, y)))
             pad = shapes_of(cell, "m1")[0]
             yc = y + pad.center().y
-            box("m1", left_x[net] - 0.15, yc - 0.15, offset + pad.right, yc + 0.15)
-            square("via1", left_x[net], yc, 0.19)
-            tops[net] = max(tops.get(net, -1e9), yc + 0.15)
+            x = source_x[rail]
+            box("m1", x - 0.15 if x < offset else x + 0.15, yc - 0.15, offset + (pad.right if x < offset else pad.left), yc + 0.15)
+            square("via1", x, yc, 0.19)
+            tops[rail] = max(tops.get(rail, -1e9), yc + 0.15)
             continue
         device = row["device"]
-        place(row["cell"], offset, y)
-        active = row["cell"].dbbox_per_layer(index["activ"]).moved(pya.DVector(offset, y))
-        gate = row["gate"].moved(pya.DVector(offset, y))
+        if mirrored:
+            top.insert(pya.DCellInstArray(row["cell"].cell_index(), pya.DTrans(pya.DTrans.M90, pya.DVector(offset + length, y))))
+        else:
+            place(row["cell"], offset, y)
+        active = row["cell"].dbbox_per_layer(index["activ"])
+        gate = row["gate"]
         label = f"{device['block']}.{device['name']}"
-        diffusions.append((label + " source", device["pmos"], pya.DBox(active.left, active.bottom, gate.left, active.top)))
-        diffusions.append((label + " drain", device["pmos"], pya.DBox(gate.right, active.bottom, active.right, active.top)))
-        for side, net, x in (("source", device["s"], left_x[device["s"]]), ("drain", device["d"], right_x[device["d"]])):
+        for side, low, high in (("source", active.left, gate.left), ("drain", gate.right, active.right)):
+            x_low, x_high = sorted((world(low), world(high)))
+            diffusions.append((f"{label} {side}", device["pmos"], pya.DBox(x_low, y + active.bottom, x_high, y + active.top)))
+        for side, net, x in (("source", device["s"], source_x[device["s"]]), ("drain", device["d"], drain_x[device["d"]])):
             contact = row[side]
             yc = y + contact.center().y
-            box("m1", x, yc - 0.15, offset + contact.center().x, yc + 0.15)
+            box("m1", x, yc - 0.15, world(contact.center().x), yc + 0.15)
             box("m1", x - 0.15, yc - 0.15, x + 0.15, yc + 0.15)
             square("via1", x, yc, 0.19)
             tops[net] = max(tops.get(net, -1e9), yc + 0.15)
@@ -351,7 +364,8 @@ lines_b = [v[2] for (r, n), v in lines.items() if n == net_b]
 # between pmos rows does the same for LU.a, since four of the 12 um wide loads span more than 20 um
 x = spine_a + 6.0
 for role in ("lead", "return", "pmos", "flip", "pair", "diode", "tail"):
-    x, height = column(x, groups[role], 1 if groups[role][0]["pmos"] else 10)
+    x, height = column(x, groups[role], 1 if groups[role][0]["pmos"] else 10,
+                       mirrored=role in ("pair", "diode", "tail"), gate_near_drain=role == "diode")
 
 
 # latch-up distances, measured here because the kit's deck takes a tap's halo touching the active as enough
