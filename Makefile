@@ -2,7 +2,7 @@ CONFIG = signoff/guavox.toml
 CROSSINGS = crossings/guavox.toml
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES = ac drift thd dr power op startup stability chan
+BENCHES = ac codes drift thd dr power op startup stability chan
 
 PYTHON_EXE ?= python3
 

@@ -69,6 +69,12 @@ vsig sig cmdiv dc 0 ac 1
 *@ ota_g1   xd2       5         degeneration diode
 *@ ota_g1   xt        4         tail
 *@ bp_core  xg1.xm2   5         follower input on the output side
+*@ bp_core  xlr       exempt    lead resistor, at vds = 0 by design
+*@ bp_core  xlb       5         lead bias diode
+*@ bp_core  xls       4         lead bias sink
+*@ bp_core  xln       4         lead return copy
+*@ bp_core  xlp       5         lead return diode
+*@ bp_core  xlc       4         lead return to x
 *@ lowpass  xg.xm2    5         follower input on the output side
 
 * bias for the transconductor copies, on the channel's code pins

@@ -435,4 +435,5 @@ for net in ("vdd", "vss", "vin", "vcm", "vtn", "bp", "fb"):
 os.makedirs(os.path.dirname(output), exist_ok=True)
 layout.write(output)
 bounds = top.dbbox()
-print(f"bp_core: {bounds.width():.1f} x {bounds.height():.1f} um, {bounds.width() * bounds.height():.0f} um2")
+print(f"bp_core: {bounds.width():.1f} x {bounds.height():.1f} um, {bounds.width() * bounds.height():.0f} um2, "
+      f"farthest source or drain {worst[0]:.1f} um from its tap ({worst[1]})")

@@ -1,6 +1,6 @@
 # Filter core layout
 
-The filter core `bp_core` is drawn by `layout/bp_core.py`, a KLayout script that places the kit's device PCells (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd, ntap1 and ptap1) one at a time and wires them with hand-written rectangles. It reads every width, length, finger count, resistor and capacitor unit from `circuits/bp_core.sp`, `circuits/ota.sp` and `circuits/ota_g1.sp`, so a resized OTA needs no edit of the script. A change of topology (a new device role in the OTA, a third capacitor, a resistor that is no series chain) stops the script with a message.
+The filter core `bp_core` is drawn by `layout/bp_core.py`, a KLayout script that places the kit's device PCells (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, ntap1 and ptap1) one at a time and wires them with hand-written rectangles. It reads every width, length, finger count and capacitor unit from `circuits/bp_core.sp`, `circuits/ota.sp` and `circuits/ota_g1.sp`, so a resized OTA needs no edit of the script. A change of topology (a new device role in the OTA or the lead, a third capacitor, a device kind that the script does not place) stops the script with a message.
 
     make layout
 
@@ -10,45 +10,47 @@ writes `build/gds/bp_core.gds`, which is never committed. `make picture` writes 
 
 ## Floorplan
 
-From left to right the core contains the capacitor array, the lead resistor and five transistor columns. Every device lies along x with its source on the left and its drain on the right. Each net that a column needs has one vertical Metal2 bus on that side, and each gate net one bus over the gates, reached through a poly pad above every gate. All buses drop into one Metal3 routing channel below the core, where every net has a track of its own.
+From left to right the core contains the capacitor array and seven transistor columns. Every device lies along x. In the lead, return, PMOS and flip-mirror columns the source is on the left and the drain on the right. The pair, degeneration and tail columns are mirrored, with the source on the right, so that the pair's sources face the diodes' drains and the diodes' sources face the tails' drains. Each net that a column needs has one vertical Metal2 bus on that side, and each gate net one bus over the gates, reached through a poly pad above every gate. The pads of the degeneration column sit at the drain end, since gate and drain are one net there. All buses drop into one Metal3 routing channel below the core, where every net has a track of its own.
 
 | Column | Devices | Order |
 |---|---|---|
+| lead | `xlr_k` and `xlb` of the core | lead fingers, then the bias diode |
+| return | `xlp`, `xlc` of the core | the return diode beside its copy |
 | PMOS | `xl1`, `xl2`, `xp1`, `xp2` of each OTA | `xp1 xl1 xl2 xp2`, so each copy sits beside its diode |
 | flip mirror | `xfd1`, `xfd2`, `xfc`, `xfm` of each OTA | `xfc xfd1 xfd2 xfm` |
 | pair | `xm1_k`, `xm2_k` | interdigitated, `xm1` and `xm2` alternating |
 | degeneration | `xd1_k`, `xd2_k` | interdigitated alike |
-| tail | `xt_k` of all three OTAs | one common column on `vtn` |
+| tail | `xt_k` of all three OTAs, then `xls_k` and `xln_k` of the lead bias | one common column on `vtn` |
 
-A ptap1 follows every tenth NMOS row, so each device lies well within the 20 um of LU.b. The PMOS column has an ntap1 between every two rows in one NWell, because four of the 12 um wide loads of `ota` span more than the 20 um of LU.a.
+Every tenth NMOS row is followed by a ptap1 strip that runs the full length of its column, and the PMOS columns have an ntap1 strip between every two rows in their NWell, because four of the 12 um wide loads of `ota` span more than 20 um. The kit's deck implements LU.b as an active region that touches a tap's 20 um halo, so a 400 um finger tapped at one end passes it with its far end 400 um away. The script therefore measures, for every corner of every source and drain region, the distance to the nearest tap of the right kind (ptap1 for NMOS, ntap1 for PMOS), and stops without writing the layout if any exceeds 20 um, naming the device and the distance. The script prints the largest distance, 12.8 um in the drawn core (the drain of a flip-mirror cascode).
 
 C1 (`bp`) and C2 (`xc`) are 24 units in 4 rows of 6, surrounded by a ring of 24 dummy units. Units are paired by point symmetry about the array's centre and the pairs dealt to C1 and C2 in turn from the centre outwards, so both capacitors share one centroid. All bottom plates are one Metal5 sheet on `vss`. Each inner row carries three TopMetal2 lines (C1, `vss` and C2), and each unit's top plate reaches the line of its net through one TopVia2. The C1 lines join a spine on the right of the array and the C2 lines one on the left. The dummy rows carry the `vss` line alone, and every `vss` line drops to the Metal5 sheet beside the array, so each dummy is a shorted capacitor that LVS drops.
 
-Each 170 um rppd is drawn as 4 straight segments of 42.5 um, joined head to head in Metal1. No segment is bent, because a bent rppd extracts at least w longer.
+The lead's PMOS devices (`xlr_k`, `xlb`, `xlp`, `xlc`) are drawn in their own two columns between the array and the OTAs, and its NMOS sinks share the tail column, so their gate `vtn` and their density match the tails.
 
 The ports `vdd vss vin vcm vtn bp fb` are labelled on their Metal3 tracks in the top cell.
 
 ## Sign-off
 
-`signoff/bp_core.toml` (kind analog) judges the core at the typical, slow and fast corners of the channel. Its one row, `core_peak_gain`, runs `benches/core.sp`: the extracted core at code 32, biased by the schematic `bmref` and `dac6`, with `fb` tied to `bp`, the input through 10 kohm, `vcm` from the channel's divider and the next channel's input as the load. Only `bp_core` is listed there, with `ota.sp` and `ota_g1.sp` as its further schematic files. The bias cells and the load come from the bench's own includes.
+`signoff/bp_core.toml` (kind analog) judges the core at the typical, slow and fast corners of the channel. Its one row, `core_q3`, runs `benches/core.sp`: the extracted core at code 32, biased by the schematic `bmref` and `dac6`, with `fb` tied to `bp`, the input through 10 kohm, `vcm` from the channel's divider and the next channel's input as the load. Q3 comes from the same fit as the channel's `q3` row (`measure.post core`). Peak gain would be a poor row here, because the follower makes it unity by topology whatever the layout does, while Q3 moves with the OTAs' matching and the node capacitance. Only `bp_core` is listed there, with `ota.sp` and `ota_g1.sp` as its further schematic files. The bias cells and the load come from the bench's own includes.
 
-Figures from `signoff run signoff/bp_core.toml` in a run of `.ci/run` (`make check`) on a clean clone of commit 58dfeed (SIGNOFF PASS):
+Figures from `signoff run signoff/bp_core.toml` in this working tree (SIGNOFF PASS), not yet from a CI run:
 
 | Check | Result |
 |---|---|
 | DRC (kit's KLayout decks, one thread each) | no violation |
-| LVS (Magic and netgen) | match: 160 MOS devices, 24 capacitor units and 24 shorted dummies, 8 rppd segments, 7 ports |
-| Area (`bp_core.area_um2`) | 205,013 um2, 1080.4 x 189.8 um |
-| Extracted wiring (`bp_core.wiring_fF`) | 4,085 fF |
+| LVS (Magic and netgen) | match: 197 devices (173 MOS devices and 24 capacitor units, with 24 shorted dummies dropped), 7 ports |
+| Area (`bp_core.area_um2`) | 214,630 um2, 1121.7 x 191.3 um |
+| Extracted wiring (`bp_core.wiring_fF`) | 4,242 fF |
 | Planted fault `bp_core_c2_on_c1_line` | caught by LVS |
 
-| Corner | Peak gain (extracted) | Phase-zero frequency at code 32 (extracted) |
-|---|---|---|
-| tt | -0.255 dB | 1141 Hz |
-| slow | -0.276 dB | 994 Hz |
-| fast | -0.216 dB | 1270 Hz |
+| Corner | Q3 at code 32 (extracted) | Centre frequency at code 32 (extracted) | Peak gain (extracted) |
+|---|---|---|---|
+| tt | 2.669 | 1124 Hz | -0.17 dB |
+| slow | 2.668 | 983 Hz | -0.17 dB |
+| fast | 2.641 | 1245 Hz | -0.29 dB |
 
-The limit is 0 +/- 1 dB. Mismatch was not simulated in this configuration. The bias cells and the load of `benches/core.sp` are schematics, which the spec check notes as kit devices that are in no layout.
+The limit is 2.21 to 2.99. Mismatch was not simulated in this configuration. The bias cells and the load of `benches/core.sp` are schematics, which the spec check notes as kit devices that are in no layout.
 
 Most of the extracted capacitance is gate poly beyond the 0.15 um channels of the long fingers, not routing. With the provisional OTA (0.15 x 150 um pair fingers), `signoff extract signoff/bp_core.toml bp_core` gave, counting every coupling to the net, 477 fF on `bp`, 284 fF on `x`, 206 fF on `xc`, 522 fF on `vcm` and 1,261 fF on `vtn`, against the former estimate of 60 fF on `bp` and on `x`. The final OTA's shorter pair fingers bring the total wiring from 5,484 fF to 4,085 fF. The estimates that remain in the schematics (`lp` in `lowpass`, `vtn` and `vbp` in `guavox`) were raised after these figures.
 
