@@ -108,3 +108,18 @@ The plan was reviewed before the first circuit, and reviewed again later. Each f
      - ``fb`` pins on ``bp_core`` and ``lowpass``, tied to ``bp`` and ``lp`` in the channel. The bench opens each follower loop at its pin in the cell itself, and no bench holds a copy of a cell's devices.
      - ``stability`` on the extracted core
 
+   * - R17
+     - At slow, code 51 or 52 and the input 70 mV below ``vcm``, G1's tail holds 120 mV of VDS against its own vdss of 170 mV and runs short of its copy, while the headroom row judged it by a flat 4 UT.
+     - serious
+     - ``ota_g1`` has three 220 um degeneration diodes a side and 5 tails in place of two and 6, which gains 1.3 UT. The tail still keeps only -1.6 UT against its vdss there, because every change that lowers the heavy side's diode voltage at slow takes the starved side's diode under 5 UT at fast. The attempts are recorded in the design failure notes.
+     - ``op`` (own row ``headroom``), ``codes`` (``q3_codes``) at every corner
+   * - R18
+     - The fixed lead's phase G R grows with the code while the mirrors' lag does not, so the peak gain was +0.52 to +0.67 dB at code 8 and -0.61 to -0.71 dB at code 63 over the corners on the extracted core.
+     - serious
+     - The lead is a subthreshold PMOS resistor from ``x`` to ``xc`` whose gate follows ``x`` one VSG down, biased by a diode on a copy of the code current that a long PMOS copy returns to ``x``. Its conductance is that current over UT, so G R holds at every code and corner. Peak gain +0.20 to +0.44 dB at code 8 and -0.36 to -0.46 dB at code 63 on the extracted core.
+     - ``codes`` (own rows ``peak_gain_codes``, ``q3_codes``) at every corner, ``dr`` for the lead's linearity
+   * - R20
+     - The tail drains of ``bp_core`` lay 400 um from a ptap1, which the kit's deck passes because it tests LU.b as an active region touching a tap's halo.
+     - serious
+     - Tap strips along every column, and a distance check in ``layout/bp_core.py`` from every source and drain region to the nearest tap of the right kind, which refuses to write the layout over 20 um. The farthest is 12.8 um.
+     - the layout script's own check, run by ``make layout`` before every sign-off of the core

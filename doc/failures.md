@@ -131,3 +131,35 @@ Once the two testbenches of the trim register took their check tasks from one in
 ## Flow results older than the flow script
 
 After the include path was added to `flow/run.sh`, a second `make flow` in the same checkout left the routed block of the first run in place, because the stock flow's make tracks its own inputs and not this script, and the flow bench then refused its reports as older than the script (`signoff sim signoff/guavox.toml flow`). The script now clears `build/flow` and runs the flow from scratch every time, which takes about a minute.
+
+## Fixed lead resistor right near code 27 only
+
+The 180 kohm rppd lead in series with C2 adds a phase G R at the centre, which grows with the code, while the mirrors' lag does not. The `codes` bench on the extracted core (commit 3d9ae5e, `signoff sim signoff/guavox.toml codes`) gave a peak gain of +0.66 dB at code 8 and -0.65 dB at code 63 at typical, +0.52 and -0.71 dB at slow, and +0.67 and -0.61 dB at fast, against 0 +/- 0.5 dB. Q3 at the codes for 772.9 and 1386.3 Hz was 2.52 to 2.63. The lead is now a subthreshold PMOS resistor whose gate sits one VSG below `x`, set by a PMOS bias diode on a copy of the code current, so its conductance is a fixed multiple of that current over UT. On the schematic with the lead shorted, the peak gain was +0.83, +0.36 and +0.12 dB at codes 8, 27 and 63 (typical), so the lag that the lead must cancel falls faster with the code than 1/G, and a lead that tracks G leaves about 0.8 dB between the two ends. A lead whose conductance grows faster than the code current is not available from a MOS resistor and its own diode, because both share one gate-source voltage and so one inversion level.
+
+## Lead gate capacitance as a loss on x
+
+The first MOS lead had ten 11 x 2 um fingers on a 2 x 2 um bias diode. Its 2 pF or so of gate sits behind the diode's 1/gm (13 Mohm at 2.6 nA), which puts a loss of about w^2 C^2 / gm, 2 nS at 1 kHz, on `x`. Q3 fell from 2.61 to 2.51 at code 27 on the schematic (hand deck of the channel at typical), and the extracted `codes` bench gave +0.15 and -0.50 dB at typical, +0.06 and -0.53 dB at slow and -0.17 and -0.60 dB at fast. The lead fingers are now 1 um long (five of 11 um on a 0.5 x 1 um diode), which cuts the gate area to a quarter and the loss to about a sixteenth.
+
+## Wiring on the degeneration nodes
+
+With the 1 um lead, the extracted `codes` bench still gave -0.57 dB at code 63 at fast. In a hand deck of the extracted core, taking out the wiring capacitance of the pair sources and tails alone raised the peak gain by 0.49 dB at code 8 and 0.65 dB at code 63 (typical), so that capacitance acts as a lead which grows with the code. Most of it is the gate poly of the long degeneration fingers, which the script cannot shorten. The pair, degeneration and tail columns are now mirrored, so the pair's sources face the diodes' drains and the diodes' sources face the tails' drains, and the diodes' gate pads sit at their drain end. This raised both ends by about 0.09 dB, to +0.44 and -0.36 dB at typical, +0.37 and -0.36 dB at slow and +0.20 and -0.46 dB at fast (`signoff sim signoff/guavox.toml codes`, extracted core).
+
+## G1's tail below its saturation voltage at slow
+
+At ss, -20 C and 1.08 V, code 52 (the 1386.3 Hz code of the trim's search) and the input 70 mV below `vcm` = 0.78 V, G1's tail held 4.9 UT of VDS against its own vdss of 7.9 UT, so it ran in triode, and Q3 rose with the code at slow (2.47 at code 8 and 2.69 at code 63 on the schematic with the first 1 um lead). The pair runs unbalanced there, because the bandpass holds `bp` at `vcm`, and the heavy side's diode (3.1 nA a finger, VGS of 17 UT) leaves the tail little room. The margins below are VDS less vdss for the tail at slow, and the least VDS of G1's diodes and of the follower's output-side input at ff, 70 C, 1.32 and 1.08 V, codes 23 and 38, read from operating-point decks of the schematic channel. Each needs 1 UT at slow and 5 UT at fast.
+
+| Attempt | Tail at slow | Least diode at fast | Follower input at fast |
+|---|---|---|---|
+| two diodes of 200 um a side, 6 tails (before) | -2.97 UT | 5.79 UT | 5.76 UT |
+| four diodes of 100 um a side | -0.50 UT | 3.89 UT | 5.76 UT |
+| eight diodes of 100 um a side | +0.72 UT | 2.95 UT | 5.76 UT |
+| pair fingers 10 um long, three diodes a side | -1.78 UT | 5.40 UT | 4.78 UT |
+| tails on a local diode at a quarter of the density (PMOS copy of 6 tails), three diodes a side | +0.17 UT | 4.45 UT | 5.73 UT |
+| the same at half the density, 5 tails | -0.03 UT | 4.88 UT | 5.74 UT |
+| three diodes of 220 um a side, 5 tails (now) | -1.63 UT | 5.15 UT | 5.74 UT |
+
+Every change that lowers the heavy side's diode voltage at slow lowers the starved side's at fast by about as much, because the two corners differ mainly in threshold, and a local bias at a lower density is itself a diode that falls under 5 UT at fast. G1 keeps three 220 um diodes a side and 5 tails, which brings Q3 to 2.6 to 2.7 at every corner and improves the tail by 1.3 UT, but the tail still misses the 1 UT rule at slow at the top code. Meeting it needs a G1 whose tail does not sit under two stacked gate-source voltages. The lowpass follower (`ota`, input at `vcm` less 70 mV) shows the same fault in the same run: its tail held 5.3 UT against a vdss of 7.9 UT, and G2's 7.5 UT against 7.9 UT.
+
+## Tail drains 400 um from a substrate tap
+
+`layout/bp_core.py` placed one small ptap1 at the source end of every tenth NMOS row, so the drains of the 400 um tail fingers lay 400 um from a tap, which the kit's deck passes because it tests LU.b as an active region touching a tap's halo. The script now draws each tap as a strip along its column and measures the distance from every corner of every source and drain region to the nearest tap of the right kind. On the old placement the check stops the script with "xg1.xt_1 drain lies 400.2 um from the nearest ptap1". With the strips the farthest is 12.8 um.
