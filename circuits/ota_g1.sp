@@ -8,11 +8,11 @@ xp1 out d1 vdd vdd sg13_lv_pmos w=1.2u l=6u
 xp2 f d2 vdd vdd sg13_lv_pmos w=1.2u l=6u
 
 * cascoded flip mirror on stacked diodes, sinking the inn side's current at the output
-* l=90u holds 5 ut on the stacked diodes at ff and 70 c with 5/13 of the current of ota
-xfd1 f f g vss sg13_lv_nmos w=0.15u l=90u
-xfd2 g g vss vss sg13_lv_nmos w=0.15u l=90u
-xfc out f h vss sg13_lv_nmos w=0.15u l=90u
-xfm h g vss vss sg13_lv_nmos w=0.15u l=90u
+* l=110u holds 5 ut on the stacked diodes at ff and 70 c with 5/13 of the current of ota
+xfd1 f f g vss sg13_lv_nmos w=0.15u l=110u
+xfd2 g g vss vss sg13_lv_nmos w=0.15u l=110u
+xfc out f h vss sg13_lv_nmos w=0.15u l=110u
+xfm h g vss vss sg13_lv_nmos w=0.15u l=110u
 
 * input pair, diode degeneration and tail, one finger a line
 * pair fingers short: gate tunnelling grows as l squared at a given current, and at ff and 70 c
