@@ -160,6 +160,29 @@ At ss, -20 C and 1.08 V, code 52 (the 1386.3 Hz code of the trim's search) and t
 
 Every change that lowers the heavy side's diode voltage at slow lowers the starved side's at fast by about as much, because the two corners differ mainly in threshold, and a local bias at a lower density is itself a diode that falls under 5 UT at fast. G1 keeps three 220 um diodes a side and 5 tails, which brings Q3 to 2.6 to 2.7 at every corner and improves the tail by 1.3 UT, but the tail still misses the 1 UT rule at slow at the top code. Meeting it needs a G1 whose tail does not sit under two stacked gate-source voltages. The lowpass follower (`ota`, input at `vcm` less 70 mV) shows the same fault in the same run: its tail held 5.3 UT against a vdss of 7.9 UT, and G2's 7.5 UT against 7.9 UT.
 
+## G1's flip mirror under 5 UT with five tails
+
+With 5 tails in place of 6, the `op` bench on the extracted core gave a headroom of -0.20 UT at fast (`signoff sim signoff/guavox.toml op --corner fast`), set by G1's lower flip-mirror diode at code 24, 1.08 V, `vcm` 0.82 V and the input at `vcm`. The table above read the input 70 mV low only, where that diode carries the heavy side's current. The flip mirror of `ota_g1` is now 110 um long in place of 90 um, for 6/5 of the density, and the same bench gives +0.13 UT, set again by G3's lower flip-mirror diode as before.
+
+## Lead linearity on the dr ladder
+
+The lead's voltage is about G R times the signal, so its linearity was read on the `dr` ladder (extracted core, `signoff sim signoff/guavox.toml dr`) against the fixed rppd lead of commit f36b074.
+
+| Input (mV rms) | THD, rppd lead, tt | THD, MOS lead, tt | THD, rppd lead, slow | THD, MOS lead, slow |
+|---|---|---|---|---|
+| 50 | 0.205% | 0.206% | 0.237% | 0.240% |
+| 71 | 0.340% | 0.341% | 0.372% | 0.389% |
+| 100 | 0.521% | 0.528% | 0.525% | 0.566% |
+| 141 | 0.746% | 0.778% | 0.691% | 0.743% |
+| 200 | 1.06% | 1.21% | 1.38% | 1.44% |
+| 283 | 1.77% | 2.11% | 2.63% | 2.59% |
+| 400 | 3.26% | 3.40% | 3.53% | 3.32% |
+| 2%-THD input | 303 mV | 274 mV | 244 mV | 243 mV |
+| output noise | 196 uV | 204 uV | 175 uV | 182 uV |
+| dynamic range | 63.8 dB | 62.6 dB | 62.9 dB | 62.5 dB |
+
+The MOS lead columns are the present design, whose G1 also changed. Up to 141 mV rms the ladder stays within 8% of the rppd lead's, and the 2%-THD level falls by 10% at typical and by under 1% at slow, while the output noise rises by 4%. The range falls by 1.2 dB at typical and 0.4 dB at slow, and is 62.3 dB at fast.
+
 ## Tail drains 400 um from a substrate tap
 
 `layout/bp_core.py` placed one small ptap1 at the source end of every tenth NMOS row, so the drains of the 400 um tail fingers lay 400 um from a tap, which the kit's deck passes because it tests LU.b as an active region touching a tap's halo. The script now draws each tap as a strip along its column and measures the distance from every corner of every source and drain region to the nearest tap of the right kind. On the old placement the check stops the script with "xg1.xt_1 drain lies 400.2 um from the nearest ptap1". With the strips the farthest is 12.8 um.
