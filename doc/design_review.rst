@@ -116,7 +116,7 @@ The plan was reviewed before the first circuit, and reviewed again later. Each f
    * - R18
      - The fixed lead's phase G R grows with the code while the mirrors' lag does not, so the peak gain was +0.52 to +0.67 dB at code 8 and -0.61 to -0.71 dB at code 63 over the corners on the extracted core.
      - serious
-     - The lead is a subthreshold PMOS resistor from ``x`` to ``xc`` whose gate follows ``x`` one VSG down, biased by a diode on a copy of the code current that a long PMOS copy returns to ``x``. Its conductance is that current over UT, so G R holds at every code and corner. Peak gain +0.20 to +0.44 dB at code 8 and -0.36 to -0.46 dB at code 63 on the extracted core.
+     - The lead is a subthreshold PMOS resistor from ``x`` to ``xc`` whose gate follows ``x`` one VSG down, biased by a diode on a copy of the code current that a long PMOS copy returns to ``x``. Its conductance is that current over UT, so G R holds at every code and corner. Peak gain +0.22 to +0.46 dB at code 8 and -0.34 to -0.45 dB at code 63 on the extracted core, and Q3 2.65 to 2.73 at the codes for 772.9 and 1386.3 Hz.
      - ``codes`` (own rows ``peak_gain_codes``, ``q3_codes``) at every corner, ``dr`` for the lead's linearity
    * - R20
      - The tail drains of ``bp_core`` lay 400 um from a ptap1, which the kit's deck passes because it tests LU.b as an active region touching a tap's halo.

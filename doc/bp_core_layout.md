@@ -40,15 +40,15 @@ Figures from `signoff run signoff/bp_core.toml` in this working tree (SIGNOFF PA
 |---|---|
 | DRC (kit's KLayout decks, one thread each) | no violation |
 | LVS (Magic and netgen) | match: 197 devices (173 MOS devices and 24 capacitor units, with 24 shorted dummies dropped), 7 ports |
-| Area (`bp_core.area_um2`) | 214,630 um2, 1121.7 x 191.3 um |
-| Extracted wiring (`bp_core.wiring_fF`) | 4,242 fF |
+| Area (`bp_core.area_um2`) | 218,457 um2, 1141.7 x 191.3 um |
+| Extracted wiring (`bp_core.wiring_fF`) | 4,298 fF |
 | Planted fault `bp_core_c2_on_c1_line` | caught by LVS |
 
 | Corner | Q3 at code 32 (extracted) | Centre frequency at code 32 (extracted) | Peak gain (extracted) |
 |---|---|---|---|
-| tt | 2.669 | 1124 Hz | -0.17 dB |
-| slow | 2.668 | 983 Hz | -0.17 dB |
-| fast | 2.641 | 1245 Hz | -0.29 dB |
+| tt | 2.681 | 1126 Hz | -0.15 dB |
+| slow | 2.675 | 984 Hz | -0.15 dB |
+| fast | 2.664 | 1247 Hz | -0.27 dB |
 
 The limit is 2.21 to 2.99. Mismatch was not simulated in this configuration. The bias cells and the load of `benches/core.sp` are schematics, which the spec check notes as kit devices that are in no layout.
 
