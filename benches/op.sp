@@ -116,6 +116,12 @@ xc5_12 gout5 0 cap_cmim w=25.8u l=25.8u
 *@ ota_g1   xd2       5         degeneration diode
 *@ ota_g1   xt        vdss      tail
 *@ bp_core  xg1.xm2   5         follower input on the output side
+*@ bp_core  xlr       exempt    lead resistor, at vds = 0 by design
+*@ bp_core  xlb       5         lead bias diode
+*@ bp_core  xls       vdss      lead bias sink
+*@ bp_core  xln       vdss      lead return copy
+*@ bp_core  xlp       5         lead return diode
+*@ bp_core  xlc       vdss      lead return to x
 *@ lowpass  xg.xm2    5         follower input on the output side
 
 
