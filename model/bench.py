@@ -26,74 +26,10 @@ SPICE_ERROR = re.compile(
     re.IGNORECASE,
 )
 
-# transconductance of one ota and one ota_g1 at every code, on a reference and dac of their own
-# the output is held at vcm by a source, so the current in that source is gm times the input tone
-# each code is measured near its own centre, the trimmed centre scaled by the code, because the
-# mirror poles follow the current: at 1 khz the lag at code 1 is 0.47 rad against 0.01 at the trimmed code
-GM_DECK = """gm: transconductance of ota and ota_g1 at every code, inputs and outputs at vcm
-.include {header}
-.include {netlist}
-
-vdd vdd 0 dc {{vdd}}
-vcm vcm 0 dc 0.8
-
-xref vdd 0 vbp bmref
-xdac vdd 0 vbp b0 b1 b2 b3 b4 b5 vtn dac6
-vb0 b0 0 dc 0 pwl(0 0 1 0)
-vb1 b1 0 dc 0 pwl(0 0 1 0)
-vb2 b2 0 dc 0 pwl(0 0 1 0)
-vb3 b3 0 dc 0 pwl(0 0 1 0)
-vb4 b4 0 dc 0 pwl(0 0 1 0)
-vb5 b5 0 dc 0 pwl(0 0 1 0)
-.nodeset v(vbp)={{vdd-0.28}} v(xref.vbn)=0.27 v(xref.cascode)=0.52 v(vtn)=0.27
-
-* the channel's four transconductors on vtn, g2 and g1 measured, g3 and the lowpass quiet
-* the tail fingers draw about 50 pa of gate current each from vtn at typical, so a copy carrying
-* fewer transconductors than the channel ran 2.7% more gm
-vtone tone vcm dc 0 ac 1
-xg2 vdd 0 tone vcm out2 vtn ota
-vhold2 out2 vcm dc 0
-xg1 vdd 0 tone vcm out1 vtn ota_g1
-vhold1 out1 vcm dc 0
-xg3 vdd 0 vcm vcm out3 vtn ota
-vhold3 out3 vcm dc 0
-xglp vdd 0 vcm vcm outlp vtn ota
-vholdlp outlp vcm dc 0
-
-.control
-set num_threads=1
-op
-let supply = v(vdd)
-set level = "$&supply"
-echo "hz_per_code = {hz_per_code}" > gm.txt
-set code = 1
-while $code le 63
-  set apply = $code
-{setcode}
-  let frequency = {hz_per_code} * $code
-  set frequency = "$&frequency"
-  ac lin 1 $frequency $frequency
-  let iref = @n.xref.xn3.nsg13_lv_nmos[ids]
-  let gm_real = real(i(vhold2))
-  let gm_imag = imag(i(vhold2))
-  let g1_real = real(i(vhold1))
-  let g1_imag = imag(i(vhold1))
-  echo "iref_$code = $&iref" >> gm.txt
-  echo "gm_real_$code = $&gm_real" >> gm.txt
-  echo "gm_imag_$code = $&gm_imag" >> gm.txt
-  echo "g1_real_$code = $&g1_real" >> gm.txt
-  echo "g1_imag_$code = $&g1_imag" >> gm.txt
-  let next_code = $code + 1
-  set code = "$&next_code"
-end
-.endc
-.end
-"""
-
-# the channel in the ac bench's fixture, with probes for the node capacitances
+# the channel in the ac bench's fixture, with probes for the node capacitances and the gyrator's gm
 # each probe couples a source to its node, or ties a node to ground, through a capacitor that
 # idles at 1e-18 F and is raised to 1 uF only for its own measurement
-CHANNEL_DECK = """channel: trimmed response and node capacitances at the corner
+CHANNEL_DECK = """channel: trimmed response, node capacitances and gyrator gm in place at the corner
 .include {header}
 .include {netlist}
 {fixture}
@@ -113,7 +49,22 @@ set num_threads=1
 {trim}
 {centre}
 echo "code = $code" > channel.txt
+
+* phase zero again on a fine sweep, since the trim's own sweep has 40 points a decade
+let sweep_low = 0.96 * $centre
+let sweep_high = 1.04 * $centre
+set sweep_low = "$&sweep_low"
+set sweep_high = "$&sweep_high"
+ac lin 161 $sweep_low $sweep_high
+let phase = ph(v(bp)/v(vin))
+let zero_fine = -1
+meas ac zero_fine when phase=0
+if zero_fine < 0
+  echo "Error: no phase crossing of the bandpass between $sweep_low and $sweep_high hz"
+end
+set centre = "$&zero_fine"
 echo "centre_zero_hz = $centre" >> channel.txt
+
 ac dec 100 100 10k
 write ac.raw v(bp) v(lp) v(vin)
 
@@ -156,6 +107,43 @@ let c3 = imag(admittance) / (2 * pi * $centre)
 let g_lp = real(admittance)
 echo "c3 = $&c3" >> channel.txt
 echo "g_lp = $&g_lp" >> channel.txt
+alter cprobelp = 1e-18
+alter @vprobelp[acmag] = 0
+
+* g2 and g3 at every code, each near its own centre, the trimmed centre scaled by the code
+* g2: bp driven, x held, the current into the x probe; g3: x driven, bp held, the current into the bp probe
+alter @vsig[acmag] = 0
+alter cprobebp = 1e-6
+alter cprobex = 1e-6
+let hz_per_code = $centre / $code
+set hz_per_code = "$&hz_per_code"
+echo "hz_per_code = $hz_per_code" > gm.txt
+set probe_code = 1
+while $probe_code le 63
+  set apply = $probe_code
+{setcode}
+  let frequency = $hz_per_code * $probe_code
+  set frequency = "$&frequency"
+  alter @vprobex[acmag] = 0
+  alter @vprobebp[acmag] = 1
+  ac lin 1 $frequency $frequency
+  let g2 = -i(vprobex) / v(bp)
+  let g2_real = real(g2)
+  let g2_imag = imag(g2)
+  echo "g2_real_$probe_code = $&g2_real" >> gm.txt
+  echo "g2_imag_$probe_code = $&g2_imag" >> gm.txt
+  alter @vprobebp[acmag] = 0
+  alter @vprobex[acmag] = 1
+  ac lin 1 $frequency $frequency
+  let g3 = i(vprobebp) / v(xdut.xbp.x)
+  let g3_real = real(g3)
+  let g3_imag = imag(g3)
+  echo "g3_real_$probe_code = $&g3_real" >> gm.txt
+  echo "g3_imag_$probe_code = $&g3_imag" >> gm.txt
+  let next_code = $probe_code + 1
+  set probe_code = "$&next_code"
+  destroy all
+end
 .endc
 .end
 """
@@ -207,22 +195,19 @@ def run_spice(folder: Path, name: str, text: str) -> None:
 
 
 def transconductance(folder: Path) -> tuple[list[float], list[float]]:
-    """Size of the gm of ota and ota_g1 at every code; code 0 turns the transconductors off."""
+    """Size of the gm of G2 and G3 in place at every code; code 0 turns the transconductors off."""
     codes = range(1, CODES)
-    keys = [f"{kind}_{code}" for code in codes for kind in ("iref", "gm_real", "gm_imag", "g1_real", "g1_imag")]
+    keys = [f"{kind}_{part}_{code}" for code in codes for kind in ("g2", "g3") for part in ("real", "imag")]
     values = read_settings(folder / "gm.txt", keys)
-    gm, g1 = [0.0], [0.0]
+    g2, g3 = [0.0], [0.0]
     for code in codes:
-        iref = values[f"iref_{code}"]
-        if not 10e-9 <= iref <= 40e-9:
-            raise BenchError(f"reference off at code {code} ({iref:.3g} A)")
-        for kind, store in (("gm", gm), ("g1", g1)):
+        for kind, store in (("g2", g2), ("g3", g3)):
             real, imag = values[f"{kind}_real_{code}"], values[f"{kind}_imag_{code}"]
             size = math.hypot(real, imag)
             if real <= 0 or abs(math.atan2(imag, real)) > MAX_GM_PHASE or not GM_RANGE[0] <= size <= GM_RANGE[1]:
                 raise BenchError(f"{kind} at code {code} is {real:.4g} {imag:+.4g}j S, negative or out of range")
             store.append(size)
-    return gm, g1
+    return g2, g3
 
 
 def capacitances(values: dict[str, float]) -> dict[str, float]:
@@ -231,6 +216,15 @@ def capacitances(values: dict[str, float]) -> dict[str, float]:
         if not low <= values[name] <= high:
             raise BenchError(f"{name} measured at {values[name] * 1e12:.4g} pF, outside {low * 1e12:g} to {high * 1e12:g} pF")
     return {name: values[name] for name in ("c1", "c2", "c3")}
+
+
+def commit() -> str:
+    """The checkout's commit, marked dirty when its files differ from it."""
+    try:
+        found = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=12"], cwd=ROOT, capture_output=True, text=True)
+    except OSError:
+        return "unknown (no git)"
+    return found.stdout.strip() if found.returncode == 0 and found.stdout.strip() else "unknown (not a git checkout)"
 
 
 def run_model(folder: Path, params: Path, centres: Path, sources=SOURCES) -> None:
@@ -265,6 +259,7 @@ def main() -> int:
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
     corner = os.environ["SIGNOFF_CORNER"]
+    run = commit()
 
     try:
         for path in (header, netlist):
@@ -285,6 +280,7 @@ def main() -> int:
                 fixture=inline(ROOT / "benches/fixture.sp", defined_cells(netlist)),
                 trim=inline(ROOT / "benches/trim.ctl"),
                 centre=inline(ROOT / "benches/centre.ctl"),
+                setcode=inline(ROOT / "benches/setcode.ctl"),
             ),
         )
         channel = read_settings(folder / "channel.txt", ["code", "centre_zero_hz", "c1", "c2", "c3", "g_bp", "g_x", "g_lp"])
@@ -292,18 +288,8 @@ def main() -> int:
         if code != channel["code"] or code not in range(1, CODES):
             raise BenchError(f"trimmed code {channel['code']} is not a code from 1 to 63")
         response = measure_ac(folder)
-        hz_per_code = response["fc_hz"] / code
-        run_spice(
-            folder,
-            "gm",
-            GM_DECK.format(
-                header=header,
-                netlist=netlist,
-                hz_per_code=f"{hz_per_code:.9g}",
-                setcode=inline(ROOT / "benches/setcode.ctl"),
-            ),
-        )
-        gm, g1 = transconductance(folder)
+        g2, g3 = transconductance(folder)
+        gm = [math.sqrt(a * b) for a, b in zip(g2, g3)]
         caps = capacitances(channel)
 
         # model
@@ -318,16 +304,16 @@ def main() -> int:
                 "c3": f"c3 in F: AC admittance at lp, vin driven with it, at {channel['centre_zero_hz']:.6g} Hz",
                 "q3": f"q3: fit of the channel's AC response at code {code}",
                 "gain": f"gain: largest bp over vin of the channel's AC response at code {code}",
-                "gm": f"gm in S: size of the ota's output current per volt at {hz_per_code:.4g} Hz times the code, output held at vcm",
+                "gm": "gm in S: geometric mean of G2 and G3 in place in the channel, each code near its own centre",
             },
-            [f"parameters of guavox_model at corner {corner}", "generated by the model bench, model/bench.py"],
+            [f"parameters of guavox_model at corner {corner}", "generated by the model bench, model/bench.py", f"run of commit {run}"],
         )
         centres_path = folder / "centres.txt"
         run_model(folder, params, centres_path)
         centres = read_centres(centres_path)
 
-        # figures
-        fc_error = error_pct(centres[code], response["fc_hz"])
+        # figures; the trim's centre is the phase zero of bp over vin, on both sides
+        fc_error = error_pct(centres[code], channel["centre_zero_hz"])
         placed = placement(centres, bank_centres())
         bank_error = bank_error_pct(centres, bank_centres())
     except (BenchError, MeasureError, OSError) as err:
@@ -338,21 +324,23 @@ def main() -> int:
         log.write(f"corner {corner}, trimmed code {code}\n")
         log.write(f"transistors: fit centre {response['fc_hz']:.6g} Hz, zero phase {channel['centre_zero_hz']:.6g} Hz\n")
         log.write(f"model: centre {centres[code]:.6g} Hz at code {code}\n")
-        log.write(f"ota over ota_g1 at code {code}: {gm[code] / g1[code]:.4g}, fitted q3 {response['q3']:.4g}\n")
+        log.write(f"in place at code {code}: g2 {g2[code] * 1e9:.5g} nS, g3 {g3[code] * 1e9:.5g} nS, fitted q3 {response['q3']:.4g}\n")
         log.write(f"conductance at bp {channel['g_bp']:.4g} S, x {channel['g_x']:.4g} S, lp {channel['g_lp']:.4g} S\n")
         for target, best, error in placed:
             log.write(f"bank centre {target:.2f} Hz: code {best} at {centres[best]:.2f} Hz, {error:.3f}%\n")
 
     figures = {
         "code": code,
-        "fc_hz": response["fc_hz"],
+        "fc_hz": channel["centre_zero_hz"],
+        "fit_fc_hz": response["fc_hz"],
         "model_fc_hz": centres[code],
         "q3": response["q3"],
         "peak_db": response["peak_db"],
         "c1_pf": caps["c1"] * 1e12,
         "c2_pf": caps["c2"] * 1e12,
         "c3_pf": caps["c3"] * 1e12,
-        "gm_ns": gm[code] * 1e9,
+        "g2_ns": g2[code] * 1e9,
+        "g3_ns": g3[code] * 1e9,
         "fc_error_pct": fc_error,
         "bank_error_pct": bank_error,
     }

@@ -10,15 +10,14 @@ from model.params import write_params
 pytestmark = pytest.mark.filterwarnings("error")
 
 
-def gm_file(folder, gm=lambda code: 3e-9 * code, g1=lambda code: 1.2e-9 * code, iref=20e-9, skip=None, extra=None):
+def gm_file(folder, g2=lambda code: 3e-9 * code, g3=lambda code: 2.9e-9 * code, skip=None, extra=None):
     lines = ["hz_per_code = 37"]
     for code in range(1, 64):
         values = {
-            "iref": iref,
-            "gm_real": gm(code),
-            "gm_imag": -0.01 * gm(code),
-            "g1_real": g1(code),
-            "g1_imag": -0.01 * g1(code),
+            "g2_real": g2(code),
+            "g2_imag": -0.01 * g2(code),
+            "g3_real": g3(code),
+            "g3_imag": 0.01 * g3(code),
         }
         for name, value in values.items():
             if f"{name}_{code}" != skip:
@@ -29,22 +28,22 @@ def gm_file(folder, gm=lambda code: 3e-9 * code, g1=lambda code: 1.2e-9 * code, 
 
 
 def test_transconductance_known_answer(tmp_path):
-    gm, g1 = transconductance(gm_file(tmp_path))
-    assert len(gm) == len(g1) == 64
-    assert gm[0] == g1[0] == 0
-    assert gm[27] == pytest.approx(3e-9 * 27 * math.hypot(1, 0.01))
-    assert g1[10] == pytest.approx(1.2e-9 * 10 * math.hypot(1, 0.01))
+    g2, g3 = transconductance(gm_file(tmp_path))
+    assert len(g2) == len(g3) == 64
+    assert g2[0] == g3[0] == 0
+    assert g2[27] == pytest.approx(3e-9 * 27 * math.hypot(1, 0.01))
+    assert g3[10] == pytest.approx(2.9e-9 * 10 * math.hypot(1, 0.01))
 
 
 @pytest.mark.parametrize(
     "options",
     [
-        {"gm": lambda code: -3e-9 * code},
-        {"g1": lambda code: -1.2e-9 * code if code == 40 else 1.2e-9 * code},
-        {"gm": lambda code: 3e-6 * code},
-        {"iref": 2e-9},
+        {"g2": lambda code: -3e-9 * code},
+        {"g3": lambda code: -2.9e-9 * code if code == 40 else 2.9e-9 * code},
+        {"g2": lambda code: 3e-6 * code},
+        {"g3": lambda code: 1e-13 * code},
     ],
-    ids=["inverted gm", "inverted g1 at one code", "gm far too large", "reference off"],
+    ids=["inverted g2", "inverted g3 at one code", "g2 far too large", "g3 far too small"],
 )
 def test_transconductance_refuses_bad_values(tmp_path, options):
     with pytest.raises(BenchError):
@@ -53,11 +52,11 @@ def test_transconductance_refuses_bad_values(tmp_path, options):
 
 def test_transconductance_refuses_missing_or_garbled_lines(tmp_path):
     with pytest.raises(MeasureError):
-        transconductance(gm_file(tmp_path, skip="gm_real_33"))
+        transconductance(gm_file(tmp_path, skip="g3_real_33"))
     with pytest.raises(MeasureError):
-        transconductance(gm_file(tmp_path, extra=["gm_real_5 = nan"]))
+        transconductance(gm_file(tmp_path, extra=["g2_real_5 = nan"]))
     with pytest.raises(MeasureError):
-        transconductance(gm_file(tmp_path, extra=["gm_real_5 = 3e-9 S"]))
+        transconductance(gm_file(tmp_path, extra=["g2_real_5 = 3e-9 S"]))
     (tmp_path / "gm.txt").unlink()
     with pytest.raises(MeasureError):
         transconductance(tmp_path)
