@@ -62,13 +62,18 @@ datasheet: setup
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check --root-user-action=ignore -q -r requirements-doc.txt
 	$(PYTHON) doc/curves.py $(RUN)
 
-# model bench at one corner: make model CORNER=slow; model/nominal.params from its generator
-.PHONY: model nominal
+# model bench at one corner: make model CORNER=slow
+.PHONY: model model-params
 model: setup layout
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
 
-nominal:
-	$(PYTHON) model/nominal.py
+# model/tt.params, slow.params and fast.params for the logic bench, from the model bench at each corner
+# run it on a committed checkout, because each file names the commit of its run
+model-params: setup layout
+	for corner in tt slow fast; do \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 || exit 1; \
+	  $(PYTHON) model/run_params.py build/signoff/guavox.sim.model/spec/model/$$corner || exit 1; \
+	done
 
 # trim register through the stock flow into build/flow, with its spice view build/flow/trim_reg.sp
 .PHONY: flow trim-spice

@@ -132,6 +132,12 @@ module guavox_model #(
     ok = $sscanf(text, "%d%s", value, rest) == 1;
   endtask
 
+  // centre of a code from the parameters alone, the frequency that the meter must find
+  function real centre_hz(input integer value);
+    if (!loaded) $fatal(1, "guavox_model: centre_hz before load_params");
+    return gm[value] / (2.0 * 3.14159265358979323846 * $sqrt(c1 * c2));
+  endfunction
+
   // state equations
   //   c1 dbp/dt = g1 (gain vin - bp) + g3 (x - vcm)
   //   c2 dx/dt  = g2 (vcm - bp)

@@ -26,3 +26,34 @@ def write_params(path: Path, values: dict[str, float], gm: list[float], notes: d
     lines += ["", f"# {notes['gm']}"]
     lines += [f"gm {code} {value:.9g}" for code, value in enumerate(gm)]
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_params(path: Path) -> tuple[dict[str, float], list[float], dict[str, str], list[str]]:
+    """A parameter file as write_params writes it: values, gm by code, the note above each, the heading."""
+    lines = Path(path).read_text().splitlines()
+    heading = []
+    while lines and lines[0].startswith("# "):
+        heading.append(lines.pop(0)[2:])
+    values, gm, notes = {}, {}, {}
+    note = None
+    for number, line in enumerate(lines, len(heading) + 1):
+        if not line.strip():
+            continue
+        if line.startswith("# "):
+            note = line[2:]
+            continue
+        fields = line.split()
+        try:
+            if fields[0] == "gm" and len(fields) == 3 and int(fields[1]) not in gm:
+                gm[int(fields[1])] = float(fields[2])
+                notes.setdefault("gm", note)
+            elif fields[0] in NAMES and len(fields) == 2 and fields[0] not in values:
+                values[fields[0]] = float(fields[1])
+                notes[fields[0]] = note
+            else:
+                raise ValueError
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not understood: {line}") from None
+    if sorted(gm) != list(range(CODES)) or None in notes.values() or sorted(notes) != sorted([*NAMES, "gm"]):
+        raise MeasureError(f"{path}: not a complete parameter file")
+    return values, [gm[code] for code in range(CODES)], notes, heading

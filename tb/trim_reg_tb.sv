@@ -4,9 +4,15 @@ module trim_reg_tb;
 
   localparam real PERIOD = 1000.0;
 
-  // the design scales every tail with the code, so fc / code is flat
-  localparam int LINEAR_FROM = 8;
-  localparam real LINEAR_TOLERANCE = 0.05;
+  // lowest and highest bank centres to be placed, and the codes that must bracket 1 kHz
+  localparam real LOWEST_BANK_HZ = 772.9;
+  localparam real HIGHEST_BANK_HZ = 1386.3;
+  localparam real TRIM_HZ = 1000.0;
+  localparam int TRIM_LOWEST = 20;
+  localparam int TRIM_HIGHEST = 45;
+
+  // adjacent codes differ by 1% or more in centre, the meter by 1e-5
+  localparam real CODE_TOLERANCE = 1.0e-3;
 
   logic clk = 0;
   logic reset_n;
@@ -77,16 +83,23 @@ module trim_reg_tb;
   logic [5:0] last_near;
   logic [11:0] shifted_out;
   real fc_hz;
-  real slope;
+  real expected_hz;
   string params;
+
+  function automatic real relative_error(input real value, input real reference);
+    real error;
+    error = value / reference - 1.0;
+    return error < 0.0 ? -error : error;
+  endfunction
 
   initial begin
     // from unknown to low, an edge the flops see at power-up
     reset_n = 0;
     $timeformat(-6, 1, " us", 0);
     if (!$value$plusargs("params=%s", params))
-      params = "model/nominal.params";
+      $fatal(1, "trim_reg_tb: no +params=FILE");
     model.load_params(params);
+    $display("model parameters %s", params);
 
     #(PERIOD) reset_n = 1;
     #(PERIOD);
@@ -113,16 +126,20 @@ module trim_reg_tb;
       last_far = far;
       last_near = near;
 
-      // a wrong code would send the meter after another centre
-      if (code > 0 && code_second === far) begin
+      // the centre must be the loaded code's own, which a neighbour misses by 1% or more
+      // a wrong code 0 is left to the load check, because it leaves the model frozen, not ringing
+      if (code > 0 && !$isunknown(code_second) && code_second != 0) begin
         meter.measure(fc_hz);
+        expected_hz = model.centre_hz(far);
         fc[code] = fc_hz;
         measured[code] = 1;
+        check(fc_hz > 0.0 && relative_error(fc_hz, expected_hz) < CODE_TOLERANCE,
+              $sformatf("fc %.2f Hz after loading code %0d, whose centre is %.2f Hz", fc_hz, far, expected_hz));
         $display("code %0d fc %.2f Hz", code, fc_hz);
       end
     end
 
-    // centre frequency against the code
+    // centre rising with the code, over the bank's range
     for (int code = 1; code < 64; code++)
       check(measured[code], $sformatf("no centre at code %0d", code));
     for (int code = 2; code < 64; code++)
@@ -130,16 +147,10 @@ module trim_reg_tb;
         check(fc[code] > fc[code - 1],
               $sformatf("fc %.2f Hz at code %0d not above %.2f Hz at code %0d",
                         fc[code], code, fc[code - 1], code - 1));
-    slope = fc[32] / 32.0;
-    for (int code = LINEAR_FROM; code < 64; code++)
-      if (measured[code] && measured[32])
-        check(fc[code] / (slope * code) > 1.0 - LINEAR_TOLERANCE
-              && fc[code] / (slope * code) < 1.0 + LINEAR_TOLERANCE,
-              $sformatf("fc %.2f Hz at code %0d is %.3f of code x fc(32)/32",
-                        fc[code], code, fc[code] / (slope * code)));
-    check(fc[20] < 1000.0 && fc[45] > 1000.0,
-          $sformatf("1 kHz outside codes 20 to 45: %.2f and %.2f Hz", fc[20], fc[45]));
-    check(fc[1] < 772.9 && fc[63] > 1386.3,
+    check(fc[TRIM_LOWEST] < TRIM_HZ && fc[TRIM_HIGHEST] > TRIM_HZ,
+          $sformatf("1 kHz outside codes %0d to %0d: %.2f and %.2f Hz",
+                    TRIM_LOWEST, TRIM_HIGHEST, fc[TRIM_LOWEST], fc[TRIM_HIGHEST]));
+    check(fc[1] < LOWEST_BANK_HZ && fc[63] > HIGHEST_BANK_HZ,
           $sformatf("bank centres out of range: %.2f to %.2f Hz", fc[1], fc[63]));
 
     $display("result checks=%0d failures=%0d", checks, failures);

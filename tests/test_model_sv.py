@@ -7,7 +7,6 @@ from conftest import CASES, ROOT
 from model.params import write_params
 
 MODEL = [ROOT / "model" / "guavox_model.sv", ROOT / "model" / "centre_meter.sv"]
-NOMINAL = ROOT / "model" / "nominal.params"
 UNIT_GM = 2 * math.pi * 1000 * 12e-12 / 27
 
 
@@ -48,12 +47,18 @@ def params_file(path, c1=12e-12, c2=12e-12, c3=12e-12, q3=2.6, gain=1.0, unit=UN
     return path
 
 
+@pytest.fixture
+def ideal(tmp_path):
+    """12 pF everywhere, Q3 of 2.6 and gm proportional to the code with 1 kHz at code 27."""
+    return params_file(tmp_path / "ideal.params")
+
+
 def upper_band_edge(fc, q):
     return fc * (math.sqrt(1 + 1 / (4 * q * q)) + 1 / (2 * q))
 
 
-def test_nominal_centre_and_unity_gain_in_phase(program):
-    values = figures(program, NOMINAL)
+def test_ideal_centre_and_unity_gain_in_phase(program, ideal):
+    values = figures(program, ideal)
     assert values["fc_hz"] == pytest.approx(1000, rel=1e-4)
     assert values["bp_gain"] == pytest.approx(1, abs=2e-3)
     assert abs(values["bp_phase_deg"]) < 0.05
@@ -61,8 +66,8 @@ def test_nominal_centre_and_unity_gain_in_phase(program):
     assert values["lp_phase_deg"] == pytest.approx(-45, abs=0.05)
 
 
-def test_centre_follows_gm_and_capacitance(program, tmp_path):
-    assert figures(program, NOMINAL, code=54)["fc_hz"] == pytest.approx(2000, rel=1e-4)
+def test_centre_follows_gm_and_capacitance(program, tmp_path, ideal):
+    assert figures(program, ideal, code=54)["fc_hz"] == pytest.approx(2000, rel=1e-4)
     assert figures(program, params_file(tmp_path / "double.params", unit=2 * UNIT_GM))["fc_hz"] == pytest.approx(2000, rel=1e-4)
     unequal = params_file(tmp_path / "unequal.params", c1=6e-12, c2=24e-12)
     assert figures(program, unequal)["fc_hz"] == pytest.approx(1000, rel=1e-4)
@@ -84,14 +89,14 @@ def test_gain_scales_the_peak(program, tmp_path):
     assert values["bp_gain"] == pytest.approx(0.9, abs=2e-3)
 
 
-def test_code_zero_has_no_centre(program):
-    values = figures(program, NOMINAL, code=0, tone_hz=1000)
+def test_code_zero_has_no_centre(program, ideal):
+    values = figures(program, ideal, code=0, tone_hz=1000)
     assert values["fc_hz"] == 0
     assert values["bp_gain"] == 0
 
 
-def nominal_with(tmp_path, old, new):
-    text = NOMINAL.read_text()
+def ideal_with(tmp_path, old, new):
+    text = params_file(tmp_path / "ideal.params").read_text()
     assert old in text
     path = tmp_path / "broken.params"
     path.write_text(text.replace(old, new))
@@ -118,7 +123,7 @@ def nominal_with(tmp_path, old, new):
          "negative gm", "repeated code", "repeated name", "unknown name"],
 )
 def test_bad_parameter_file_stops(program, tmp_path, old, new):
-    result = run(program, nominal_with(tmp_path, old, new))
+    result = run(program, ideal_with(tmp_path, old, new))
     assert result.returncode != 0
     assert "FATAL" in result.stdout
 
@@ -127,9 +132,3 @@ def test_missing_parameter_file_stops(program, tmp_path):
     result = run(program, tmp_path / "absent.params")
     assert result.returncode != 0
     assert "can't open" in result.stdout
-
-
-def test_nominal_file_is_generated(tmp_path):
-    result = subprocess.run(["python3", str(ROOT / "model" / "nominal.py"), str(tmp_path / "nominal.params")], capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    assert (tmp_path / "nominal.params").read_text() == NOMINAL.read_text()
