@@ -14,6 +14,9 @@ from pathlib import Path
 CORNERS = ("slow", "fast")
 TIMING_NAMES = ("setup_ns", "hold_ns", "slew", "capacitance", "fanout")
 
+# the kit's full deck, which config.mk names; the platform's default is its minimal one
+DECK = "sg13g2_maximal"
+
 # global density and coverage rules are judged on the whole chip after its fill, never on a block
 DENSITY_RULE = re.compile(r"^(?:[A-Za-z0-9]+Fil\.|M\d\.j/k$|TM\d\.c/d$)")
 
@@ -52,6 +55,9 @@ def read_drc(path):
     text = Path(path).read_text()
     if "<report-database>" not in text or "</report-database>" not in text:
         raise ReportError(f"{path}: not a complete KLayout report")
+    deck = re.search(r"<description>design rules: (\S+)", text)
+    if not deck or deck.group(1) != DECK:
+        raise ReportError(f"{path}: not a report of the {DECK} deck")
     # a report without its items section says nothing about the layout, so it is no pass
     found = re.search(r"<items\s*/>|<items>(.*?)</items>", text, flags=re.S)
     if not found:
@@ -102,7 +108,7 @@ def figures(flow_dir, root=Path(".")):
     electrical = sum(values[name] for values in timing.values()
                      for name in ("slew", "capacitance", "fanout"))
     violations = sum(route.values()) + sum(geometric.values()) + int(electrical)
-    detail = {"timing": timing, "route": route, "drc": geometric, "density_not_judged": density}
+    detail = {"timing": timing, "route": route, "drc_deck": DECK, "drc": geometric, "density_not_judged": density}
     return slack, violations, detail
 
 

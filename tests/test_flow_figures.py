@@ -18,7 +18,7 @@ BASE = "ihp-sg13g2/trim_reg/base"
 # a DRC report in the form KLayout writes it, written by hand: two density items and three others
 DRC_REPORT = """<?xml version="1.0" encoding="utf-8"?>
 <report-database>
- <description>design rules: sg13g2_minimal | layout cell: trim_reg</description>
+ <description>design rules: sg13g2_maximal | layout cell: trim_reg</description>
  <categories>
  </categories>
  <cells>
@@ -184,3 +184,11 @@ def test_command_prints_two_figures(flow, capsys, monkeypatch):
     figures.main(["figures.py", str(work)])
     assert capsys.readouterr().out.splitlines() == ["slack_ns = 0.2320", "violations = 11"]
     assert json.loads((work / "flow_figures.json").read_text())["route"]
+
+
+def test_drc_report_of_another_deck_fails(flow):
+    root, work = flow
+    path = work / "reports" / BASE / "6_drc.lyrdb"
+    path.write_text(path.read_text().replace("sg13g2_maximal", "sg13g2_minimal"))
+    with pytest.raises(figures.ReportError):
+        figures.figures(work, root)
