@@ -70,8 +70,8 @@ model: setup layout
 # model/tt.params, slow.params and fast.params for the logic bench, from the model bench at each corner
 # run it on a committed checkout, because each file names the commit of its run
 model-params: setup layout
+	signoff sim $(CONFIG) model --corner tt,slow,fast --samples 0 -j 2
 	for corner in tt slow fast; do \
-	  signoff sim $(CONFIG) model --corner $$corner --samples 0 || exit 1; \
 	  $(PYTHON) model/run_params.py build/signoff/guavox.sim.model/spec/model/$$corner || exit 1; \
 	done
 
