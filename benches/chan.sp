@@ -43,6 +43,10 @@ set clock_period = 2u
 set load_time = 1m
 .include $ROOT/benches/shiftin.ctl
 
+* the reset code must still be on the pins half a period before the load edge, after the shift
+let held_at = $load_time - $clock_period / 2
+set held_at = "$&held_at"
+
 * charge tolerance down from 1e-14 c, since the register's nodes hold femtocoulombs and coarser steps
 * let a flop sample its neighbour's new value, which loaded code 3 in place of 27
 * trtol 1 in place of 7, or the slow corner stops on a timestep too small as the register wakes up
@@ -55,5 +59,6 @@ write chan.raw v(bp) v(vin) v(vdd) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5)
 echo "f0 = 1000" > chan.txt
 echo "cycles = 4" >> chan.txt
 echo "code = $code" >> chan.txt
+echo "held_at = $held_at" >> chan.txt
 .endc
 .end

@@ -78,13 +78,19 @@ def measure_thd(folder: Path) -> dict[str, float]:
 
 CODE_PINS = [f"v(b{bit})" for bit in range(6)]
 
+# the register's code from reset until the first load
+RESET_CODE = 32
+
 
 def measure_chan(folder: Path) -> dict[str, float]:
-    settings = read_settings(folder / "chan.txt", ["f0", "cycles", "code"])
+    settings = read_settings(folder / "chan.txt", ["f0", "cycles", "code", "held_at"])
     traces = read_traces(folder / "chan.raw", ["time", "v(bp)", "v(vin)", "v(vdd)", *CODE_PINS])
     f0, cycles = settings["f0"], settings["cycles"]
 
-    loaded = code_at_end(traces)
+    held = code_at(traces, settings["held_at"])
+    if held != RESET_CODE:
+        raise MeasureError(f"the register holds code {held} at {settings['held_at'] * 1e6:.6g} us, before the load, not the reset code {RESET_CODE}")
+    loaded = code_at(traces, traces["time"][-1])
     if loaded != settings["code"]:
         raise MeasureError(f"the register holds code {loaded} at the end of the run, not the trimmed {settings['code']:g}")
     window_s = cycles / f0
@@ -103,17 +109,21 @@ def measure_chan(folder: Path) -> dict[str, float]:
     }
 
 
-def code_at_end(traces: dict[str, np.ndarray]) -> int:
-    """Code on the pins b5 to b0 at the last sample; each pin must sit within 10% of a rail."""
-    supply = traces["v(vdd)"][-1]
+def code_at(traces: dict[str, np.ndarray], time: float) -> int:
+    """Code on the pins b5 to b0 at the last sample at or before time; each pin must sit within 10% of a rail."""
+    times = traces["time"]
+    if not times[0] <= time <= times[-1]:
+        raise MeasureError(f"no sample at {time:g} s, the run spans {times[0]:g} to {times[-1]:g} s")
+    index = int(np.searchsorted(times, time, side="right")) - 1
+    supply = traces["v(vdd)"][index]
     if not supply > 0:
-        raise MeasureError(f"supply of {supply:g} V at the end of the run")
+        raise MeasureError(f"supply of {supply:g} V at {times[index]:g} s")
     code = 0
     for bit, pin in enumerate(CODE_PINS):
-        level = traces[pin][-1]
+        level = traces[pin][index]
         high = level > supply / 2
         if abs(level - supply * high) > 0.1 * supply:
-            raise MeasureError(f"{pin} ends at {level:.3g} V, not within 10% of a rail")
+            raise MeasureError(f"{pin} is at {level:.3g} V at {times[index]:g} s, not within 10% of a rail")
         code += int(high) << bit
     return code
 

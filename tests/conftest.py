@@ -48,6 +48,9 @@ DEFAULTS = {
         "code": 27,
         "loaded": 27,
         "sag": 0,
+        "held": 32,
+        "switch": 1e-3,
+        "held_at": 0.999e-3,
     },
     "rc_noise": {"r": 100e3, "c": 1.5915494309189535e-9, "fstart": 10, "fstop": 100e3},
     "dr_ladder": {

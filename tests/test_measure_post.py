@@ -145,6 +145,23 @@ def test_chan_reads_the_loaded_code(spice, code):
     assert result.returncode == 0, result.stderr
 
 
+@pytest.mark.parametrize("held", [0, 31, 33, 27])
+def test_chan_refuses_a_code_other_than_32_before_the_load(spice, held):
+    check_refused(run_post("chan", spice("tones_tran", code=27, loaded=27, held=held)))
+
+
+def test_chan_reads_the_held_code_before_the_switch(spice):
+    # the pins switch to 32 only after held_at, so the held code read there is 27
+    check_refused(run_post("chan", spice("tones_tran", code=32, loaded=32, held=27, switch=1.5e-3, held_at=1.2e-3)))
+    result = run_post("chan", spice("tones_tran", code=27, loaded=27, held=32, switch=1.5e-3, held_at=1.2e-3))
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("held_at", [-1e-3, 11e-3], ids=["before the run", "after the run"])
+def test_chan_refuses_a_held_time_outside_the_run(spice, held_at):
+    check_refused(run_post("chan", spice("tones_tran", held_at=held_at)))
+
+
 def test_chan_refuses_a_pin_between_the_rails(spice):
     check_refused(run_post("chan", spice("tones_tran", code=27, loaded=27, sag=0.3)))
 
