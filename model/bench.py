@@ -19,7 +19,9 @@ GM_RANGE = (1e-11, 1e-6)
 MAX_GM_PHASE = 0.2
 SOURCES = ["model/guavox_model.sv", "model/centre_meter.sv", "model/centres_tb.sv"]
 # files that the simulations and the model write into the run folder
-OUTPUTS = ["channel.txt", "ac.raw", "gm.txt", "model.params", "centres.txt", "centres.vvp"]
+OUTPUTS = ["channel.txt", "ac.raw", "gm.txt", "tuning.txt", "model.params", "centres.txt", "centres.vvp"]
+# codes at which the channel's own centre is measured, for the tuning curve
+TUNING_CODES = [1, 2, 4, 8, 16, 24, 32, 40, 48, 56, 63]
 SPICE_ERROR = re.compile(
     r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|failed!|no such vector|unknown subckt|"
     r"could not find|unable to open|undefined parameter",
@@ -144,6 +146,38 @@ while $probe_code le 63
   set probe_code = "$&next_code"
   destroy all
 end
+
+* transistors' phase-zero centre at a spread of codes, a coarse sweep and then a fine one
+alter cprobebp = 1e-18
+alter cprobex = 1e-18
+alter @vprobebp[acmag] = 0
+alter @vprobex[acmag] = 0
+alter @vsig[acmag] = 1
+echo "* phase zero of bp over vin by code" > tuning.txt
+foreach probe_code {tuning_codes}
+  set apply = $probe_code
+{setcode}
+  ac dec 20 20 5k
+  let phase = ph(v(bp)/v(vin))
+  let coarse = -1
+  meas ac coarse when phase=0
+  if coarse < 0
+    echo "Error: no phase crossing of the bandpass between 20 hz and 5 khz at code $probe_code"
+  end
+  let sweep_low = 0.96 * coarse
+  let sweep_high = 1.04 * coarse
+  set sweep_low = "$&sweep_low"
+  set sweep_high = "$&sweep_high"
+  ac lin 81 $sweep_low $sweep_high
+  let phase = ph(v(bp)/v(vin))
+  let fine = -1
+  meas ac fine when phase=0
+  if fine < 0
+    echo "Error: no phase crossing of the bandpass between $sweep_low and $sweep_high hz at code $probe_code"
+  end
+  echo "zero_$probe_code = $&fine" >> tuning.txt
+  destroy all
+end
 .endc
 .end
 """
@@ -208,6 +242,16 @@ def transconductance(folder: Path) -> tuple[list[float], list[float]]:
                 raise BenchError(f"{kind} at code {code} is {real:.4g} {imag:+.4g}j S, negative or out of range")
             store.append(size)
     return g2, g3
+
+
+def tuning_curve(folder: Path) -> dict[int, float]:
+    """The channel's phase-zero centre at each of TUNING_CODES."""
+    values = read_settings(folder / "tuning.txt", [f"zero_{code}" for code in TUNING_CODES])
+    curve = {code: values[f"zero_{code}"] for code in TUNING_CODES}
+    for code, centre in curve.items():
+        if not 1.0 <= centre <= 20e3:
+            raise BenchError(f"phase zero at code {code} is {centre:.4g} Hz, outside 1 Hz to 20 kHz")
+    return curve
 
 
 def capacitances(values: dict[str, float]) -> dict[str, float]:
@@ -281,6 +325,7 @@ def main() -> int:
                 trim=inline(ROOT / "benches/trim.ctl"),
                 centre=inline(ROOT / "benches/centre.ctl"),
                 setcode=inline(ROOT / "benches/setcode.ctl"),
+                tuning_codes=" ".join(str(code) for code in TUNING_CODES),
             ),
         )
         channel = read_settings(folder / "channel.txt", ["code", "centre_zero_hz", "c1", "c2", "c3", "g_bp", "g_x", "g_lp"])
@@ -289,6 +334,7 @@ def main() -> int:
             raise BenchError(f"trimmed code {channel['code']} is not a code from 1 to 63")
         response = measure_ac(folder)
         g2, g3 = transconductance(folder)
+        tuning = tuning_curve(folder)
         gm = [math.sqrt(a * b) for a, b in zip(g2, g3)]
         caps = capacitances(channel)
 
@@ -316,6 +362,7 @@ def main() -> int:
         fc_error = error_pct(centres[code], channel["centre_zero_hz"])
         placed = placement(centres, bank_centres())
         bank_error = bank_error_pct(centres, bank_centres())
+        tuning_error = max(error_pct(centres[code], tuning[code]) for code in TUNING_CODES)
     except (BenchError, MeasureError, OSError) as err:
         print(f"model: {err}", file=sys.stderr)
         return 1
@@ -326,6 +373,9 @@ def main() -> int:
         log.write(f"model: centre {centres[code]:.6g} Hz at code {code}\n")
         log.write(f"in place at code {code}: g2 {g2[code] * 1e9:.5g} nS, g3 {g3[code] * 1e9:.5g} nS, fitted q3 {response['q3']:.4g}\n")
         log.write(f"conductance at bp {channel['g_bp']:.4g} S, x {channel['g_x']:.4g} S, lp {channel['g_lp']:.4g} S\n")
+        for tuning_code in TUNING_CODES:
+            log.write(f"code {tuning_code}: transistors {tuning[tuning_code]:.6g} Hz, model {centres[tuning_code]:.6g} Hz, "
+                      f"{error_pct(centres[tuning_code], tuning[tuning_code]):.3f}%\n")
         for target, best, error in placed:
             log.write(f"bank centre {target:.2f} Hz: code {best} at {centres[best]:.2f} Hz, {error:.3f}%\n")
 
@@ -342,6 +392,7 @@ def main() -> int:
         "g2_ns": g2[code] * 1e9,
         "g3_ns": g3[code] * 1e9,
         "fc_error_pct": fc_error,
+        "tuning_error_pct": tuning_error,
         "bank_error_pct": bank_error,
     }
     return print_figures("model", figures)
