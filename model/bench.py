@@ -235,12 +235,24 @@ def transconductance(folder: Path) -> tuple[list[float], list[float]]:
     values = read_settings(folder / "gm.txt", keys)
     g2, g3 = [0.0], [0.0]
     for code in codes:
-        for kind, store in (("g2", g2), ("g3", g3)):
+        sizes = {}
+        for kind in ("g2", "g3"):
             real, imag = values[f"{kind}_real_{code}"], values[f"{kind}_imag_{code}"]
-            size = math.hypot(real, imag)
-            if real <= 0 or abs(math.atan2(imag, real)) > MAX_GM_PHASE or not GM_RANGE[0] <= size <= GM_RANGE[1]:
-                raise BenchError(f"{kind} at code {code} is {real:.4g} {imag:+.4g}j S, negative or out of range")
-            store.append(size)
+            sizes[kind] = math.hypot(real, imag)
+            if real > 0 and abs(math.atan2(imag, real)) <= MAX_GM_PHASE and GM_RANGE[0] <= sizes[kind] <= GM_RANGE[1]:
+                continue
+
+            # at ss and -20 C bit 0 alone leaves the tails off, so code 1 alone may read as off
+            if code == 1 and sizes[kind] < GM_RANGE[0]:
+                sizes[kind] = 0.0
+                continue
+            raise BenchError(f"{kind} at code {code} is {real:.4g} {imag:+.4g}j S, negative or out of range")
+        if (sizes["g2"] == 0.0) != (sizes["g3"] == 0.0):
+            raise BenchError(f"at code {code} one of g2 and g3 is off and the other runs")
+        if sizes["g2"] == 0.0:
+            print(f"model: the transconductors are off at code {code} ({values[f'g2_real_{code}']:.3g} S)", file=sys.stderr)
+        g2.append(sizes["g2"])
+        g3.append(sizes["g3"])
     return g2, g3
 
 

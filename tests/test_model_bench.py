@@ -50,6 +50,26 @@ def test_transconductance_refuses_bad_values(tmp_path, options):
         transconductance(gm_file(tmp_path, **options))
 
 
+def test_transconductance_reads_code_1_off(tmp_path):
+    g2, g3 = transconductance(gm_file(tmp_path, g2=lambda code: 2e-12 if code == 1 else 3e-9 * code,
+                                      g3=lambda code: 5e-13 if code == 1 else 2.9e-9 * code))
+    assert g2[1] == g3[1] == 0
+    assert g2[2] == pytest.approx(6e-9 * math.hypot(1, 0.01))
+
+
+@pytest.mark.parametrize(
+    "options",
+    [
+        {"g2": lambda code: 2e-12 if code == 2 else 3e-9 * code},
+        {"g2": lambda code: 2e-12 if code == 1 else 3e-9 * code},
+    ],
+    ids=["off at code 2", "g2 off and g3 running"],
+)
+def test_transconductance_off_only_at_code_1_and_both(tmp_path, options):
+    with pytest.raises(BenchError):
+        transconductance(gm_file(tmp_path, **options))
+
+
 def test_transconductance_refuses_missing_or_garbled_lines(tmp_path):
     with pytest.raises(MeasureError):
         transconductance(gm_file(tmp_path, skip="g3_real_33"))
