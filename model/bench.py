@@ -114,14 +114,16 @@ alter @vprobelp[acmag] = 0
 
 * g2 and g3 at every code, each near its own centre, the trimmed centre scaled by the code
 * g2: bp driven, x held, the current into the x probe; g3: x driven, bp held, the current into the bp probe
+* codes run down from 63 one at a time, because a jump from the trimmed code to code 1 left g2 and g3
+* without gm in the operating point at slow
 alter @vsig[acmag] = 0
 alter cprobebp = 1e-6
 alter cprobex = 1e-6
 let hz_per_code = $centre / $code
 set hz_per_code = "$&hz_per_code"
 echo "hz_per_code = $hz_per_code" > gm.txt
-set probe_code = 1
-while $probe_code le 63
+set probe_code = 63
+while $probe_code ge 1
   set apply = $probe_code
 {setcode}
   let frequency = $hz_per_code * $probe_code
@@ -142,12 +144,12 @@ while $probe_code le 63
   let g3_imag = imag(g3)
   echo "g3_real_$probe_code = $&g3_real" >> gm.txt
   echo "g3_imag_$probe_code = $&g3_imag" >> gm.txt
-  let next_code = $probe_code + 1
+  let next_code = $probe_code - 1
   set probe_code = "$&next_code"
   destroy all
 end
 
-* transistors' phase-zero centre at a spread of codes, a coarse sweep and then a fine one
+* transistors' phase-zero centre at a spread of codes, upwards from code 1
 alter cprobebp = 1e-18
 alter cprobex = 1e-18
 alter @vprobebp[acmag] = 0
@@ -157,23 +159,12 @@ echo "* phase zero of bp over vin by code" > tuning.txt
 foreach probe_code {tuning_codes}
   set apply = $probe_code
 {setcode}
-  ac dec 20 20 5k
-  let phase = ph(v(bp)/v(vin))
-  let coarse = -1
-  meas ac coarse when phase=0
-  if coarse < 0
-    echo "Error: no phase crossing of the bandpass between 20 hz and 5 khz at code $probe_code"
-  end
-  let sweep_low = 0.96 * coarse
-  let sweep_high = 1.04 * coarse
-  set sweep_low = "$&sweep_low"
-  set sweep_high = "$&sweep_high"
-  ac lin 81 $sweep_low $sweep_high
+  ac dec 200 20 5k
   let phase = ph(v(bp)/v(vin))
   let fine = -1
   meas ac fine when phase=0
   if fine < 0
-    echo "Error: no phase crossing of the bandpass between $sweep_low and $sweep_high hz at code $probe_code"
+    echo "Error: no phase crossing of the bandpass between 20 hz and 5 khz at code $probe_code"
   end
   echo "zero_$probe_code = $&fine" >> tuning.txt
   destroy all
