@@ -45,9 +45,9 @@ The code is shifted into `trim_reg` serially, MSB first, and copied to `b5` to `
 | `serial_out` | output | bit 5 of the shift register, to the next channel's `serial_in` |
 | `b5` to `b0` | output | code to the DAC; changes only on a load edge or on reset |
 
-A bank's 96 bits and the load edge take 97 us at 1 MHz, which is ample for a code written once at power-up, so only hold timing is close. `make flow` takes the register through the stock OpenROAD flow for ihp-sg13g2 into `build/flow`, times the routed block at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, runs the reset test on the routed netlist, and writes its SPICE view `build/flow/trim_reg.sp`, the kit's standard-cell transistors with the extracted net capacitance.
+A bank's 96 bits and the load edge take 97 us at 1 MHz, which is ample for a code written once at power-up, so only hold timing is close. The chain's hold is constrained in `flow/trim_reg.sdc`. The bank clock must reach the `clk` pins of neighbouring channels within 0.5 ns of each other (the clock-skew budget), and `serial_out` must change no sooner than 0.35 ns after the clock at fast, so `serial_in` gets a -min input delay of -0.15 ns and `serial_out` a -min output delay of -0.35 ns. The routed block meets them with 0.38 ns and 0.27 ns of hold slack at fast, and its worst slack (0.232 ns) is the internal hold path from `shift[2]` to `code[2]`. `make flow` takes the register through the stock OpenROAD flow for ihp-sg13g2 into `build/flow`, times the routed block at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, runs the reset test on the routed netlist, runs the kit's maximal KLayout deck (`sg13g2_maximal`, one thread) on it, and writes its SPICE view `build/flow/trim_reg.sp`, the kit's standard-cell transistors with the extracted net capacitance.
 
-The whole-channel bench `chan` runs that SPICE view. Its trim search drives the code pins from the bench's sources, and the transient run then resets the register at power-up (code 32), shifts the trimmed code in through 1 kohm with 10 ns edges, and loads it at 1 ms, so the channel runs with the logic that acts in it. The bench's post refuses a run whose pins do not end on the trimmed code.
+The whole-channel bench `chan` runs that SPICE view. Its trim search drives the code pins from the bench's sources, and the transient run then resets the register at power-up (code 32), shifts the trimmed code in through 1 kohm with 10 ns edges, and loads it at 1 ms, so the channel runs with the logic that acts in it. The bench's post refuses a run whose pins do not hold code 32 half a clock period before the load edge, or do not end on the trimmed code. `flow/make_tracks.tcl` and `flow/fastroute.tcl` replace the platform's own track and global-routing scripts.
 
 ## Ports
 

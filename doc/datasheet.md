@@ -55,7 +55,19 @@ Code 0 turns every transconductor off and leaves the reference running.
 
 ## Trim
 
-The code is trimmed once, at 27 C and 1.2 V, to the code whose centre lies nearest 1 kHz, and it is then held over supply and temperature. Every testbench repeats this trim at 27 C and 1.2 V on its own process and passives, and then returns to the corner's temperature and supply. A binary search finds the highest code whose phase-zero frequency of `bp` over `vin` is at or below 1 kHz, and the code above is taken instead if it lies nearer in log frequency. The centre is proportional to the code, so one step moves it by 1/code, and the trimmed centre lies within half a step of 1 kHz (2.2% at code 23, 1.5% at code 33). The trimmed codes are 27 at the typical corner, 33 at slow and 23 at fast.
+The code is trimmed once, at 27 C and 1.2 V, to the code whose centre lies nearest 1 kHz, and it is then held over supply and temperature. Every testbench repeats this trim at 27 C and 1.2 V on its own process and passives, and then returns to the corner's temperature and supply. A binary search finds the highest code whose phase-zero frequency of `bp` over `vin` is at or below 1 kHz, and the code above is taken instead if it lies nearer in log frequency. The centre rises with the code but is not proportional to it. The table gives the phase-zero centre of the transistors (extracted core) from the `model` testbench (`signoff sim signoff/guavox.toml model --corner tt,slow,fast` on commit 1d5e3bc, slow not completed in that run). At code 8 the centre is 1.33 times the code-32 figure scaled by the code, and at code 63 0.82 times, so a step near the trimmed code moves the centre by about 2.6%.
+
+| Code | tt | fast |
+|---|---|---|
+| 1 | 56.9 Hz | 140.3 Hz |
+| 4 | 202.9 Hz | 279.8 Hz |
+| 8 | 373.4 Hz | 449.7 Hz |
+| 16 | 661.9 Hz | 746.0 Hz |
+| 24 | 907.5 Hz | 1003.3 Hz |
+| 32 | 1124.9 Hz | 1232.3 Hz |
+| 40 | 1322.6 Hz | 1439.8 Hz |
+| 48 | 1504.3 Hz | 1629.9 Hz |
+| 63 | 1813.7 Hz | 1950.4 Hz | The trimmed codes are 27 at the typical corner, 33 at slow and 23 at fast.
 
 In a bank, each channel's code comes from the 6-bit serial trim register `trim_reg`. The registers of the 16 channels are chained from `serial_out` to `serial_in`, so the codes of the whole bank are shifted in along one chain, the last channel's code first and each code MSB first, and they take effect on the next rising clock edge with `load` high. The code pins change only on that edge or on reset, which is asynchronous and loads code 32.
 

@@ -131,3 +131,15 @@ Once the two testbenches of the trim register took their check tasks from one in
 ## Flow results older than the flow script
 
 After the include path was added to `flow/run.sh`, a second `make flow` in the same checkout left the routed block of the first run in place, because the stock flow's make tracks its own inputs and not this script, and the flow bench then refused its reports as older than the script (`signoff sim signoff/guavox.toml flow`). The script now clears `build/flow` and runs the flow from scratch every time, which takes about a minute.
+
+## Model checks that assumed a centre proportional to the code
+
+The logic testbench required fc/code flat within 5% from code 8 up, which held only for the ideal parameter set. The transistors give 1.33 times the code-32 slope at code 8 and 0.82 times at code 63 (tt, extracted core). The testbench now checks that the centre rises with the code, that codes 1 and 63 bracket the bank centres from 772.9 to 1386.3 Hz, that 1 kHz lies between codes 20 and 45, and that each loaded code gives its own centre within 0.1%, on parameters from the model bench's runs.
+
+## Model offset from the copies' bias
+
+The model took gm from copies of `ota` on their own reference and DAC, and lay 0.82% above the transistors at tt. In the channel the reference carries 0.47% less current than in the copy deck and `vtn` is 1.1 mV lower, so G2 and G3 in place have 0.83% and 0.94% less gm. With gm read in place the error is 0.0055% at tt and 0.0046% at fast (`signoff sim signoff/guavox.toml model`, commit 1d5e3bc).
+
+## Model bench gm lost at low codes at slow
+
+Reading the codes upwards from code 1, straight after the trim at code 33, gave no gm from G2 and G3 at code 1 and none from G3 at code 2 at slow (g2 -0.6 pS, g3 -0.09 pS), and the phase zero at code 1 read 575 Hz. The codes now run down from 63 one at a time. Whether the channel has a second operating point at low codes at slow was not settled.
