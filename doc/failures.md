@@ -140,6 +140,6 @@ The logic testbench required fc/code flat within 5% from code 8 up, which held o
 
 The model took gm from copies of `ota` on their own reference and DAC, and lay 0.82% above the transistors at tt. In the channel the reference carries 0.47% less current than in the copy deck and `vtn` is 1.1 mV lower, so G2 and G3 in place have 0.83% and 0.94% less gm. With gm read in place the error is 0.0055% at tt and 0.0046% at fast (`signoff sim signoff/guavox.toml model`, commit 1d5e3bc).
 
-## Model bench gm lost at low codes at slow
+## No gm at code 1 at slow
 
-Reading the codes upwards from code 1, straight after the trim at code 33, gave no gm from G2 and G3 at code 1 and none from G3 at code 2 at slow (g2 -0.6 pS, g3 -0.09 pS), and the phase zero at code 1 read 575 Hz. The codes now run down from 63 one at a time. Whether the channel has a second operating point at low codes at slow was not settled.
+At slow the model bench reads no gm from G2 at code 1 in place (g2 -0.6 pS, `signoff sim signoff/guavox.toml model --corner slow`, commit 67a2f1e), whether the codes are read upwards from code 1 or downwards from 63, so the bench stops there and `model/slow.params` has not been generated. Read upwards, G3 also had no gm at code 2 and the phase zero at code 1 read 575 Hz. The cause was not found.
