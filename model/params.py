@@ -16,8 +16,9 @@ def write_params(path: Path, values: dict[str, float], gm: list[float], notes: d
     for name, value in values.items():
         if not (math.isfinite(value) and value > 0):
             raise MeasureError(f"model parameter {name} is {value}")
+    # code 1 may read as off: bit 0 alone leaves the tails off at ss and -20 C
     for code, value in enumerate(gm):
-        if not (math.isfinite(value) and value >= 0) or (code > 0 and value == 0):
+        if not (math.isfinite(value) and value >= 0) or (code > 1 and value == 0):
             raise MeasureError(f"gm at code {code} is {value}")
 
     lines = [f"# {text}" for text in heading]
