@@ -111,15 +111,50 @@ The plan was reviewed before the first circuit, and reviewed again later. Each f
    * - R17
      - At slow, code 51 or 52 and the input 70 mV below ``vcm``, G1's tail holds 120 mV of VDS against its own vdss of 170 mV and runs short of its copy, while the headroom row judged it by a flat 4 UT.
      - serious
-     - ``ota_g1`` has three 220 um degeneration diodes a side and 5 tails in place of two and 6, which gains 1.3 UT. The tail still keeps only -1.6 UT against its vdss there, because every change that lowers the heavy side's diode voltage at slow takes the starved side's diode under 5 UT at fast. The attempts are recorded in the design failure notes.
+     - The ``op`` bench reads each device's vdss at every operating point in place and holds tails, mirror outputs, copies and cascodes to vdss + 1 UT, never under 4 UT. ``ota_g1`` has three 220 um degeneration diodes a side and 5 tails in place of two and 6, which gains 1.3 UT. The tail still keeps only -1.6 UT against its vdss there, because every change that lowers the heavy side's diode voltage at slow takes the starved side's diode under 5 UT at fast. The attempts are recorded in the design failure notes. The same rule finds every tail short at slow and every flip-mirror copy short at fast, so the row is missed (-3.56 UT at slow, -1.44 UT at fast) and stands in the pending list.
      - ``op`` (own row ``headroom``), ``codes`` (``q3_codes``) at every corner
    * - R18
      - The fixed lead's phase G R grows with the code while the mirrors' lag does not, so the peak gain was +0.52 to +0.67 dB at code 8 and -0.61 to -0.71 dB at code 63 over the corners on the extracted core.
      - serious
      - The lead is a subthreshold PMOS resistor from ``x`` to ``xc`` whose gate follows ``x`` one VSG down, biased by a diode on a copy of the code current that a long PMOS copy returns to ``x``. Its conductance is that current over UT, so G R holds at every code and corner. Peak gain +0.22 to +0.46 dB at code 8 and -0.34 to -0.45 dB at code 63 on the extracted core, and Q3 2.65 to 2.73 at the codes for 772.9 and 1386.3 Hz.
      - ``codes`` (own rows ``peak_gain_codes``, ``q3_codes``) at every corner, ``dr`` for the lead's linearity
+   * - R19
+     - The 2%-THD level is reached with ``bp`` compressed by about 5 dB, and at slow its peak lies above the supply, which the dynamic-range figure does not show.
+     - minor
+     - The row keeps its definition. The ``dr`` bench also prints the input level at 1 dB of compression against the small-signal gain at the tone (``vin_1db_mv``) and the range referred to the output at the 2%-THD level (``dr_out_db``), and the datasheet gives both at each corner.
+     - ``dr`` at every corner, measurement tests of a ladder with a known compression
    * - R20
      - The tail drains of ``bp_core`` lay 400 um from a ptap1, which the kit's deck passes because it tests LU.b as an active region touching a tap's halo.
      - serious
      - Tap strips along every column, and a distance check in ``layout/bp_core.py`` from every source and drain region to the nearest tap of the right kind, which refuses to write the layout over 20 um. The farthest is 12.8 um.
      - the layout script's own check, run by ``make layout`` before every sign-off of the core
+   * - R21
+     - The model took gm from separately biased copies, and its centre lay 0.8% above the transistors' at typical.
+     - minor
+     - The ``model`` bench reads G2 and G3 in place in the channel at every code and compares the model's phase-zero centre with the transistors'. In place G2 has 0.83% and G3 0.94% less gm than the copies, because the reference in the channel carries 0.47% less current, and the model now agrees within 0.01% at typical.
+     - ``model_agreement`` at every corner
+   * - R22
+     - The logic bench's model checks required a centre proportional to the code and passed only on idealised parameters.
+     - serious
+     - The bench checks that the centre rises at every code, that codes 1 and 63 bracket the bank's 772.9 and 1386.3 Hz, that 1 kHz lies between codes 20 and 45, and that each loaded code gives its own centre, on ``model/tt.params``, ``slow.params`` and ``fast.params``, which ``model/run_params.py`` generates from the model bench's transistor runs. The documents give the measured tuning curve.
+     - ``logic_bench``, and the shift-reversal fault
+   * - R23
+     - Input and output delays without ``-min`` also served as minimum delays, so the chain's hold was never checked.
+     - serious
+     - ``flow/trim_reg.sdc`` gives ``serial_in`` and ``serial_out`` minimum delays from the least clock-to-output delay at fast (0.35 ns) and a 0.5 ns clock-skew budget between neighbouring channels, and the flow repairs hold on both.
+     - ``logic_slack``
+   * - R24
+     - The flow ran the minimal DRC deck.
+     - minor
+     - The flow runs the platform's maximal KLayout deck, ``flow/figures.py`` refuses a report of any other deck, and ``logic_violations`` counts every rule but the 15 density and coverage rules that are judged on the whole chip.
+     - ``logic_violations``
+   * - R26
+     - At ff, -20 C and 1.32 V the start-up pull-up gives 15 nA, and with a weaker pull-down the injector leaks up to 0.26 nA into the reference.
+     - minor
+     - The pull-down ``xsd`` is 1 x 70 um, 1.4 times ``xn3``, which holds ``kick`` at 33 mV there. A short ``leak`` bench reads the leak at -20 and 70 C at every corner and over 20 mismatch samples at fast.
+     - ``leak`` (own rows ``startup_leak`` and ``startup_leak_mismatch``), ``startup``
+   * - R27
+     - The OTA gain row read copies with balanced inputs, not the OTAs in place.
+     - minor
+     - The ``op`` bench opens the follower loops at their ``fb`` pins and holds or drives ``x`` through 1 F to read G2, G3 and the lowpass OTA in place, G1's input 70 mV below ``vcm`` included. G1 shares ``bp`` with G3, so only their joint gain can be read in place, and G1's own gain still comes from a copy. G2 in place reads 42.2 dB at fast, because the lead's bias path loads ``x``, and the row stands in the pending list.
+     - ``op`` (own row ``ota_gain``)

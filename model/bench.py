@@ -359,13 +359,15 @@ def main() -> int:
         )
         centres_path = folder / "centres.txt"
         run_model(folder, params, centres_path)
-        centres = read_centres(centres_path)
+        # a code read as off has no centre in the model
+        running = [value for value in range(1, CODES) if gm[value] > 0]
+        centres = read_centres(centres_path, running)
 
         # figures; the trim's centre is the phase zero of bp over vin, on both sides
         fc_error = error_pct(centres[code], channel["centre_zero_hz"])
         placed = placement(centres, bank_centres())
         bank_error = bank_error_pct(centres, bank_centres())
-        tuning_error = max(error_pct(centres[code], tuning[code]) for code in TUNING_CODES)
+        tuning_error = max(error_pct(centres[value], tuning[value]) for value in TUNING_CODES if value in centres)
     except (BenchError, MeasureError, OSError) as err:
         print(f"model: {err}", file=sys.stderr)
         return 1

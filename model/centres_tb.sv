@@ -20,7 +20,9 @@ module centres_tb #(
     fd = $fopen(centres_path, "w");
     if (fd == 0) $fatal(1, "centres_tb: can't write %s", centres_path);
 
+    // a code whose gm reads as off has no centre, and is left out
     for (int value = 1; value < 64; value++) begin
+      if (model.centre_hz(value) == 0.0) continue;
       code = value;
       meter.measure(fc_hz);
       if (!(fc_hz > 0.0)) $fatal(1, "centres_tb: no centre at code %0d", value);

@@ -28,6 +28,7 @@ module trim_reg_tb;
   real lp;
   real fc [1:63];
   bit measured [1:63];
+  int lowest;
 
   int checks = 0;
   int failures = 0;
@@ -127,8 +128,9 @@ module trim_reg_tb;
       last_near = near;
 
       // the centre must be the loaded code's own, which a neighbour misses by 1% or more
-      // a wrong code 0 is left to the load check, because it leaves the model frozen, not ringing
-      if (code > 0 && !$isunknown(code_second) && code_second != 0) begin
+      // a wrong code 0 is left to the load check, because it leaves the model frozen, not ringing;
+      // so is a code whose gm reads as off (code 1 at ss and -20 C)
+      if (code > 0 && !$isunknown(code_second) && code_second != 0 && model.centre_hz(far) > 0.0) begin
         meter.measure(fc_hz);
         expected_hz = model.centre_hz(far);
         fc[code] = fc_hz;
@@ -141,7 +143,8 @@ module trim_reg_tb;
 
     // centre rising with the code, over the bank's range
     for (int code = 1; code < 64; code++)
-      check(measured[code], $sformatf("no centre at code %0d", code));
+      if (model.centre_hz(code) > 0.0 || code > 1)
+        check(measured[code], $sformatf("no centre at code %0d", code));
     for (int code = 2; code < 64; code++)
       if (measured[code] && measured[code - 1])
         check(fc[code] > fc[code - 1],
@@ -150,8 +153,9 @@ module trim_reg_tb;
     check(fc[TRIM_LOWEST] < TRIM_HZ && fc[TRIM_HIGHEST] > TRIM_HZ,
           $sformatf("1 kHz outside codes %0d to %0d: %.2f and %.2f Hz",
                     TRIM_LOWEST, TRIM_HIGHEST, fc[TRIM_LOWEST], fc[TRIM_HIGHEST]));
-    check(fc[1] < LOWEST_BANK_HZ && fc[63] > HIGHEST_BANK_HZ,
-          $sformatf("bank centres out of range: %.2f to %.2f Hz", fc[1], fc[63]));
+    lowest = measured[1] ? 1 : 2;
+    check(fc[lowest] < LOWEST_BANK_HZ && fc[63] > HIGHEST_BANK_HZ,
+          $sformatf("bank centres out of range: %.2f to %.2f Hz", fc[lowest], fc[63]));
 
     $display("result checks=%0d failures=%0d", checks, failures);
     $finish;

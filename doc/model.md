@@ -41,7 +41,7 @@ The task `load_params(path)` must be called before the first step. It reads a te
 The `model` bench (`model/bench.py`, a command bench of `signoff/guavox.toml`) takes every parameter from simulations at the corner in hand:
 
 - The channel, as in the `ac` bench, is trimmed to 1 kHz at 27 C and 1.2 V and then returned to the corner. Its AC response gives the centre, Q3 and peak gain through `measure/fit.py`.
-- The node capacitances come from the AC admittance at the transistors' centre, through a 1 uF probe. C1 is read at `bp` with `vin` driven alongside (so that G1 carries no signal) and `x` tied down. C2 is read at `x`, with the lead resistor and C2 behind it and `bp` tied down. C3 is read at `lp` with `vin` driven alongside. They include the drawn core's wiring and the devices on each node, and they follow the kit's cap_cmim corners.
+- The node capacitances come from the AC admittance at the transistors' centre, through a 1 uF probe. C1 is read at `bp` with `vin` driven alongside (so that G1 carries no signal) and `x` tied down. C2 is read at `x`, with the MOS lead and C2 behind it and `bp` tied down. C3 is read at `lp` with `vin` driven alongside. They include the drawn core's wiring and the devices on each node, and they follow the kit's cap_cmim corners.
 - gm is the geometric mean of G2 and G3 read in place in the channel at every code, each from the current into a 1 uF tie on its output node with its input driven. Codes run down from 63, and each is read at the trimmed centre scaled by the code.
 - The transistors' phase-zero centre is read at codes 1, 2, 4, 8, 16, 24, 32, 40, 48, 56 and 63, and `tuning_error_pct` is the worst model error over them.
 
