@@ -379,6 +379,9 @@ def main() -> int:
         log.write(f"in place at code {code}: g2 {g2[code] * 1e9:.5g} nS, g3 {g3[code] * 1e9:.5g} nS, fitted q3 {response['q3']:.4g}\n")
         log.write(f"conductance at bp {channel['g_bp']:.4g} S, x {channel['g_x']:.4g} S, lp {channel['g_lp']:.4g} S\n")
         for tuning_code in TUNING_CODES:
+            if tuning_code not in centres:
+                log.write(f"code {tuning_code}: transistors {tuning[tuning_code]:.6g} Hz, off in the model\n")
+                continue
             log.write(f"code {tuning_code}: transistors {tuning[tuning_code]:.6g} Hz, model {centres[tuning_code]:.6g} Hz, "
                       f"{error_pct(centres[tuning_code], tuning[tuning_code]):.3f}%\n")
         for target, best, error in placed:
