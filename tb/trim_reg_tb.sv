@@ -131,6 +131,11 @@ module trim_reg_tb;
       // a wrong code 0 is left to the load check, because it leaves the model frozen, not ringing;
       // so is a code whose gm reads as off (code 1 at ss and -20 C)
       if (code > 0 && !$isunknown(code_second) && code_second != 0 && model.centre_hz(far) > 0.0) begin
+        // a wrong code that is off freezes the model, so it fails here rather than stopping the meter
+        if (model.centre_hz(code_second) == 0.0) begin
+          check(0, $sformatf("loaded code %0d is off, expected %0d", code_second, far));
+          continue;
+        end
         meter.measure(fc_hz);
         expected_hz = model.centre_hz(far);
         fc[code] = fc_hz;
