@@ -210,3 +210,11 @@ The model took gm from copies of `ota` on their own reference and DAC, and lay 0
 ## No gm at code 1 at slow
 
 At slow the model bench reads no gm from G2 at code 1 in place (g2 -0.6 pS, `signoff sim signoff/guavox.toml model --corner slow`, commit 67a2f1e), whether the codes are read upwards from code 1 or downwards from 63, Read upwards, G3 also had no gm at code 2 and the phase zero at code 1 read 575 Hz. The transistors' own phase zero at code 1 lies above that at code 2 (414 and 91 Hz in the same run), so the channel does not run as a filter on bit 0 alone at ss and -20 C. The cause was not found. The bank never uses code 1, so the bench reads code 1 alone as off where both G2 and G3 measure under 10 pS, says so on its log, and still stops on any other code without gm.
+
+## G2's gain in place lowered by the lead's bias
+
+With the tracking lead in place, the `op` bench read G2's DC gain in place at 42.2 dB at fast (code 24, 1.08 V, input 70 mV below `vcm`, extracted core), against 48.9 dB with the rppd lead. Every DC path onto `x` loads G2's output, and the lead's bias diode on `x` is sunk by two `vtn` fingers whose output resistance, seen through the diode, lies in parallel with G2's few gigaohm. A return copy into `x` three times as long (60 um in place of 20 um) left the figure at 42.2 dB, so the sink is the load. A cascoded sink, or a bias at a lower current with a larger lead-to-diode ratio, is the next step. The `ota_gain` row stands in the pending list until then, while peak gain and Q3 hold their rows at every code and corner.
+
+## Logic fault that stopped the bench
+
+Once code 1 could read as off in the slow parameters, the shift-reversal fault loaded code 1 where code 45 was expected, and the centre meter stopped the slow run on a frozen model instead of counting a failure, so the sign-off saw no figure and did not count the fault as caught (`signoff run signoff/guavox.toml`, commit 2c3696f). The bench now counts a loaded code that is off as a failure before it measures, and the fault gives 910 failures.
