@@ -31,6 +31,7 @@ from measure.noise import integrated_noise
 from measure.post import drift_figures, drift_points, measure_ac, measure_thd, noise_density, read_ladder
 from measure.raw import read_traces
 from measure.thd import level_at
+from model.params import read_params
 
 LIMITS = ROOT / "signoff" / "guavox.limits.toml"
 GENERATOR = "doc/curves.py (make datasheet)"
@@ -234,7 +235,9 @@ def bank(run: Path, corners: list[Corner], rows: dict, path: Path) -> None:
         source = run_folder(run, "model", corner) / "centres.txt"
         if not source.is_file():
             raise MeasureError(f"{source}: no such file; the model bench writes it, and this run has none")
-        centres = read_centres(source)
+        # a code whose gm the model bench read as off has no centre
+        _, gm, _, _ = read_params(source.parent / "model.params")
+        centres = read_centres(source, [code for code in range(1, len(gm)) if gm[code] > 0])
         found.append((corner, centres, placements(centres)))
 
     limit = rows["bank_placement"]["max"]
