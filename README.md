@@ -63,35 +63,40 @@ The whole-channel bench `chan` runs that SPICE view. Its trim search drives the 
 
 ## Results
 
-The filter core `bp_core` is drawn by `layout/bp_core.py` (see the filter core layout document, `doc/bp_core_layout.md`), and every bench of the channel simulates its extracted netlist. The reference, the DAC, the transconductor cells outside the core and the lowpass stay schematics with estimated wire loads, and the whole-channel bench runs the trim register's routed gate-level netlist as the kit's standard-cell transistors. The figures below come from `signoff run signoff/guavox.toml` in a run of `.ci/run` (`make check`) on a clean clone of commit c81945c, worst over the typical, slow and fast corners (the run's table is `build/signoff/guavox/spec/table.md`). The sign-off prints "met on the schematic" for the channel's rows because the other blocks are schematics. The datasheet (`doc/datasheet.md`) gives every row with its margin and the main curves.
+The filter core `bp_core` is drawn by `layout/bp_core.py` (see the filter core layout document, `doc/bp_core_layout.md`), and every bench of the channel simulates its extracted netlist. The reference, the DAC, the transconductor cells outside the core and the lowpass stay schematics with estimated wire loads, and the whole-channel bench runs the trim register's routed gate-level netlist as the kit's standard-cell transistors. The figures below come from `signoff run signoff/guavox.toml` in a run of `.ci/run` (`make check`) on a clean clone of commit 4a18845, worst over the typical, slow and fast corners (the run's table is `build/signoff/guavox/spec/table.md`). The sign-off prints "met on the schematic" for the channel's rows because the other blocks are schematics. The datasheet (`doc/datasheet.md`) gives every row with its margin and the main curves.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Centre-frequency drift over -20 to 70 C and 1.08 to 1.32 V | at most 8% | 4.22% | fast | extracted core | met |
-| Centre-frequency move across 1.08 to 1.32 V at 27 C | at most 2% | 1.27% | fast | extracted core | met |
-| Peak gain | 0 +/- 1 dB | -0.29 dB | slow | extracted core | met |
+| Centre-frequency drift over -20 to 70 C and 1.08 to 1.32 V | at most 8% | 4.44% | fast | extracted core | met |
+| Centre-frequency move across 1.08 to 1.32 V at 27 C | at most 2% | 1.31% | fast | extracted core | met |
+| Peak gain | 0 +/- 1 dB | -0.16 dB | slow | extracted core | met |
 | Peak gain over 20 mismatch samples | 0 +/- 1 dB | -0.17 dB | typical, sample 7 | extracted core | met |
-| Q3 | 2.21 to 2.99 | 2.52 | slow | extracted core | met |
+| Q3 | 2.21 to 2.99 | 2.69 | typical | extracted core | met |
 | THD, 15 mV rms at the centre | at most 2% | 0.044% | slow | extracted core | met |
-| Dynamic range | at least 40 dB | 62.9 dB | slow | extracted core | met |
-| Total current | at most 330 nA | 190 nA | typical | extracted core | met |
-| Whole channel from power-up, gain at 1 kHz | 0 +/- 1 dB | -0.29 dB | typical | extracted core, gate-level register | met |
-| Whole channel, rejection two octaves away | at least 15 dB | 18.1 dB | fast | extracted core, gate-level register | met |
-| Phase margin of the followers | at least 60 deg | 89.0 deg | fast | extracted core | met |
-| Start-up, three starts | at most 1000 us | 230 us | slow | extracted core | met |
-| Model against transistors, centre at the 1 kHz code | at most 3% | 0.82% | typical | model against the extracted core | met |
-| Bank placement, best code for each centre from 700 Hz to 1.4 kHz | at most 4% | 1.01% | typical | model | met |
+| Dynamic range | at least 40 dB | 62.3 dB | fast | extracted core | met |
+| Total current | at most 330 nA | 198 nA | typical | extracted core | met |
+| Whole channel from power-up, gain at 1 kHz | 0 +/- 1 dB | -0.39 dB | typical | extracted core, gate-level register | met |
+| Whole channel, rejection two octaves away | at least 15 dB | 18.0 dB | fast | extracted core, gate-level register | met |
+| Phase margin of the followers | at least 60 deg | 89.8 deg | fast | extracted core | met |
+| Start-up, three starts | at most 1000 us | 395 us | slow | extracted core | met |
+| Model against transistors, centre at the 1 kHz code | at most 3% | 0.012% | fast | model against the extracted core | met |
+| Bank placement, best code for each centre from 700 Hz to 1.4 kHz | at most 4% | 1.56% | slow | model | met |
 | Trim register bench and reset test failures | 0 | 0 | | SystemVerilog and the model | met |
 | Worst slack of the routed register, slow and fast with a 5% derate | at least 0 ns | 0.232 ns | hold, fast | routed block | met |
 | Routing and design-rule violations of the routed register | 0 | 0 | | routed block | met |
-| Headroom (own row) | at least 0 UT | 0.02 UT | fast | extracted core | met |
-| OTA DC gain (own row) | at least 46 dB | 48.9 dB | fast | schematic OTA copies | met |
-| Start-up leakage (own row) | at most 0.1 nA | 0.004 nA | fast | extracted core | met |
-| Drift, stretch | at most 3% | 4.22% | fast | extracted core | missed (stretch, gates nothing) |
-| Dynamic range, stretch | at least 46 dB | 62.9 dB | slow | extracted core | met |
-| Core area (reported) | | 205,013 um2 | | drawn core | reported |
+| Peak gain at codes 8 and 63 (own row) | 0 +/- 0.5 dB | +0.46 dB | typical, code 8 | extracted core | met |
+| Q3 at the codes for 772.9 and 1386.3 Hz (own row) | 2.21 to 2.99 | 2.73 | typical, code 20 | extracted core | met |
+| Headroom (own row) | at least 0 UT | -3.56 UT | slow | extracted core | missed, pending |
+| OTA DC gain (own row) | at least 46 dB | 42.1 dB | fast | extracted core, G1 on a schematic copy | missed, pending |
+| Start-up leakage at -20 and 70 C (own row) | at most 0.1 nA | 0.0021 nA | fast, 70 C | extracted core | met |
+| Start-up leakage over 20 mismatch samples at fast (own row) | at most 0.1 nA | 0.0033 nA | fast, 70 C, sample 10 | extracted core | met |
+| Drift, stretch | at most 3% | 4.44% | fast | extracted core | missed (stretch, gates nothing) |
+| Dynamic range, stretch | at least 46 dB | 62.3 dB | fast | extracted core | met |
+| Core area (reported) | | 218,457 um2 | | drawn core | reported |
 
-The trimmed 1 kHz code is 27 at typical, 33 at slow and 23 at fast, and the code for 1386.3 Hz is 43, 51 and 38. The headroom figure at fast is set by the lower flip-mirror diode of G3 at 1.08 V with the input 70 mV below `vcm`, and at slow by G1's tail at code 51. The violation count of the routed register leaves out the deck's 15 global density and coverage rules, which are judged on the whole chip after its fill (the design failure notes, `doc/failures.md`, give the reason). The three planted faults (start-up injector gate, DAC bit switch, reversed shift) are each caught by their row in the same run, and the drawn core's own configuration, `signoff/bp_core.toml`, passes with its layout fault caught by LVS (SIGNOFF PASS: DRC clean, LVS match, core peak gain -0.22 to -0.28 dB at code 32). The crossing corners of the specification's ranges are recorded in `doc/crossings.md` (`make crossings`, every row met), and the design review table in `doc/design_review.rst`. Nothing stands in `signoff/pending`, and both configurations end in SIGNOFF PASS in that run, which took 20 minutes on 8 cores with a second run of CI (in a clone with nothing beside it, also SIGNOFF PASS) sharing the machine.
+The trimmed 1 kHz code is 28 at typical, 33 at slow and 24 at fast, and the code for 1386.3 Hz is 44, 52 and 39. The headroom row judges tails, mirror outputs, copies and cascodes against their own saturation voltage (the model's vdss) plus 1 UT, never less than 4 UT, and diodes and the followers' output-side inputs against 5 UT. It is met at typical (+1.53 UT) and missed at slow, where the lowpass tail keeps 5.29 UT against 8.85 UT at code 52 with the input 70 mV below `vcm`, and at fast, where G1's flip-mirror copy keeps 5.32 UT against 6.77 UT at code 24 and 1.08 V. The OTA gain row reads G2, G3 and the lowpass OTA in place, and G2 gives 42.1 dB at fast because the lead's bias path loads its output. Both rows stand in `signoff/pending` with their reasons. The violation count of the routed register comes from the platform's maximal KLayout deck and leaves out its 15 global density and coverage rules, which are judged on the whole chip after its fill (the design failure notes, `doc/failures.md`, give the reason). The three planted faults (start-up injector gate, DAC bit switch, reversed shift) are each caught by their row in the same run, and the drawn core's own configuration, `signoff/bp_core.toml`, passes with its layout fault caught by LVS (SIGNOFF PASS: DRC clean, LVS match, core Q3 2.66 to 2.68 at code 32). The design review table is in `doc/design_review.rst`. The crossing record `doc/crossings.md` predates the tracking lead and the saturation rule, and it is listed in `signoff/pending`.
+
+The drawn core ends in SIGNOFF PASS and the channel in SIGNOFF OPEN, with the headroom and OTA gain rows pending, and `.ci/run` exits 0. The run took 37 minutes on 8 cores with a second run of CI (in a clone with nothing beside it, same verdicts) sharing the machine. A lone run was not timed.
 
 ## Use
 

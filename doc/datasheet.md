@@ -47,7 +47,7 @@ The filter core `bp_core` is drawn and extracted. The reference, the DAC and the
 | Supply `vdd` | 1.08 to 1.32 V |
 | Temperature | -20 to 70 C |
 | `vcm` | 0.8 V +/- 20 mV |
-| Input level at `vin` | up to the 2%-THD level, 244 mV rms at the slow corner |
+| Input level at `vin` | up to the 2%-THD level, 243 mV rms at the slow corner |
 | Source impedance in the testbenches | 10 kohm |
 | Load on `bp` and `lp` | the input stage of the next channel |
 
@@ -55,19 +55,23 @@ Code 0 turns every transconductor off and leaves the reference running.
 
 ## Trim
 
-The code is trimmed once, at 27 C and 1.2 V, to the code whose centre lies nearest 1 kHz, and it is then held over supply and temperature. Every testbench repeats this trim at 27 C and 1.2 V on its own process and passives, and then returns to the corner's temperature and supply. A binary search finds the highest code whose phase-zero frequency of `bp` over `vin` is at or below 1 kHz, and the code above is taken instead if it lies nearer in log frequency. The centre rises with the code but is not proportional to it. The table gives the phase-zero centre of the transistors (extracted core) from the `model` testbench (`signoff sim signoff/guavox.toml model --corner tt,slow,fast` on commit 1d5e3bc, slow not completed in that run). At code 8 the centre is 1.33 times the code-32 figure scaled by the code, and at code 63 0.82 times, so a step near the trimmed code moves the centre by about 2.6%.
+The code is trimmed once, at 27 C and 1.2 V, to the code whose centre lies nearest 1 kHz, and it is then held over supply and temperature. Every testbench repeats this trim at 27 C and 1.2 V on its own process and passives, and then returns to the corner's temperature and supply. A binary search finds the highest code whose phase-zero frequency of `bp` over `vin` is at or below 1 kHz, and the code above is taken instead if it lies nearer in log frequency. The centre rises with the code but is not proportional to it, because the tails and degeneration diodes run in moderate inversion. The table gives the phase-zero centre of the transistors (extracted core) from the `model` testbench of the sign-off run of commit 4a18845. At typical the centre at code 8 is 1.33 times the code-32 figure scaled by the code, and at code 63 0.82 times, so a step near the trimmed code moves the centre by about 2.7%. At the slow corner the channel does not run as a filter on bit 0 alone (its phase zero at code 1 lies at 414 Hz, above that of code 2), and the model reads code 1 there as off. The bank never uses code 1.
 
-| Code | tt | fast |
-|---|---|---|
-| 1 | 56.9 Hz | 140.3 Hz |
-| 4 | 202.9 Hz | 279.8 Hz |
-| 8 | 373.4 Hz | 449.7 Hz |
-| 16 | 661.9 Hz | 746.0 Hz |
-| 24 | 907.5 Hz | 1003.3 Hz |
-| 32 | 1124.9 Hz | 1232.3 Hz |
-| 40 | 1322.6 Hz | 1439.8 Hz |
-| 48 | 1504.3 Hz | 1629.9 Hz |
-| 63 | 1813.7 Hz | 1950.4 Hz | The trimmed codes are 27 at the typical corner, 33 at slow and 23 at fast.
+| Code | tt | slow | fast |
+|---|---|---|---|
+| 1 | 56.0 Hz | not a filter | 138.8 Hz |
+| 2 | 105.7 Hz | 91.0 Hz | 185.0 Hz |
+| 4 | 199.6 Hz | 173.5 Hz | 274.8 Hz |
+| 8 | 367.5 Hz | 321.1 Hz | 440.7 Hz |
+| 16 | 651.7 Hz | 571.8 Hz | 730.6 Hz |
+| 24 | 893.8 Hz | 786.6 Hz | 982.7 Hz |
+| 32 | 1108.1 Hz | 976.8 Hz | 1207.2 Hz |
+| 40 | 1303.1 Hz | 1150.6 Hz | 1410.4 Hz |
+| 48 | 1482.2 Hz | 1309.8 Hz | 1596.9 Hz |
+| 56 | 1649.4 Hz | 1455.8 Hz | 1769.4 Hz |
+| 63 | 1787.1 Hz | 1571.3 Hz | 1910.6 Hz |
+
+The trimmed codes are 28 at the typical corner, 33 at slow and 24 at fast.
 
 In a bank, each channel's code comes from the 6-bit serial trim register `trim_reg`. The registers of the 16 channels are chained from `serial_out` to `serial_in`, so the codes of the whole bank are shifted in along one chain, the last channel's code first and each code MSB first, and they take effect on the next rising clock edge with `load` high. The code pins change only on that edge or on reset, which is asynchronous and loads code 32.
 
@@ -84,7 +88,7 @@ A bank's 96 bits and the load edge take 97 us. The whole-channel testbench runs 
 
 ## Specification
 
-The figures below come from the sign-off run of commit c81945c (`signoff run signoff/guavox.toml` in a run of `.ci/run` on a clean clone, every bench at the typical, slow and fast corners). The corners move process, supply, temperature and the passives together.
+The figures below come from the sign-off run of commit 4a18845 (`signoff run signoff/guavox.toml` in a run of `.ci/run` on a clean clone, every bench at the typical, slow and fast corners). The corners move process, supply, temperature and the passives together.
 
 | Corner | Process | Temperature | Supply | Resistors and capacitors |
 |---|---|---|---|---|
@@ -96,43 +100,62 @@ The Source column gives the netlist that the figure was taken on. "Extracted cor
 
 | Row | Limit | Worst | Corner | Margin | Source | Status |
 |---|---|---|---|---|---|---|
-| `fc_drift`, centre drift from 27 C over -20 to 70 C and 1.08 to 1.32 V | at most 8% | 4.22% | fast | 3.78% | extracted core | met |
-| `fc_supply`, centre move across 1.08 to 1.32 V at 27 C | at most 2% | 1.27% | fast | 0.73% | extracted core | met |
-| `peak_gain` | -1 to 1 dB | -0.29 dB | slow | 0.71 dB | extracted core | met |
+| `fc_drift`, centre drift from 27 C over -20 to 70 C and 1.08 to 1.32 V | at most 8% | 4.44% | fast | 3.56% | extracted core | met |
+| `fc_supply`, centre move across 1.08 to 1.32 V at 27 C | at most 2% | 1.31% | fast | 0.69% | extracted core | met |
+| `peak_gain` | -1 to 1 dB | -0.16 dB | slow | 0.84 dB | extracted core | met |
 | `peak_gain_mismatch`, 20 fixed-seed samples | -1 to 1 dB | -0.17 dB | tt, sample 7 | 0.83 dB | extracted core | met |
-| `q3` | 2.21 to 2.99 | 2.52 | slow | 0.31 | extracted core | met |
+| `q3` | 2.21 to 2.99 | 2.69 | tt | 0.30 | extracted core | met |
 | `thd`, 15 mV rms at the centre | at most 2% | 0.044% | slow | 1.96% | extracted core | met |
-| `dynamic_range`, 2%-THD level over the noise from 100 Hz to 20 kHz | at least 40 dB | 62.9 dB | slow | 22.9 dB | extracted core | met |
-| `supply_current`, reference included, at 27 C | at most 330 nA | 190 nA | tt | 140 nA | extracted core | met |
-| `function_tt`, whole channel from power-up, gain at 1 kHz | -1 to 1 dB | -0.29 dB | tt | 0.71 dB | extracted core, gate-level register | met |
-| `function`, whole channel, centre over tones two octaves away | at least 15 dB | 18.1 dB | fast | 3.1 dB | extracted core, gate-level register | met |
-| `stability`, phase margin of the followers | at least 60 deg | 89.0 deg | fast | 29.0 deg | extracted core | met |
-| `startup`, reference settling after three starts | at most 1000 us | 230 us | slow | 770 us | extracted core | met |
-| `headroom`, least drain-source margin | at least 0 UT | 0.025 UT | fast | 0.025 UT | extracted core | met |
-| `ota_gain`, least OTA DC gain | at least 46 dB | 48.9 dB | fast | 2.9 dB | schematic | met |
-| `startup_leak`, start-up current into the running reference | at most 0.1 nA | 0.0035 nA | fast | 0.096 nA | extracted core | met |
-| `model_agreement`, model against transistors at the 1 kHz code | at most 3% | 0.82% | tt | 2.18% | model against the extracted core | met |
-| `bank_placement`, best code for each bank centre from 700 Hz to 1.4 kHz | at most 4% | 1.01% | tt | 2.99% | model | met |
+| `dynamic_range`, 2%-THD level over the noise from 100 Hz to 20 kHz | at least 40 dB | 62.3 dB | fast | 22.3 dB | extracted core | met |
+| `supply_current`, reference included, at 27 C | at most 330 nA | 198 nA | tt | 132 nA | extracted core | met |
+| `function_tt`, whole channel from power-up, gain at 1 kHz | -1 to 1 dB | -0.39 dB | tt | 0.61 dB | extracted core, gate-level register | met |
+| `function`, whole channel, centre over tones two octaves away | at least 15 dB | 18.0 dB | fast | 3.0 dB | extracted core, gate-level register | met |
+| `stability`, phase margin of the followers | at least 60 deg | 89.8 deg | fast | 29.8 deg | extracted core | met |
+| `startup`, reference settling after three starts | at most 1000 us | 395 us | slow | 605 us | extracted core | met |
+| `model_agreement`, model against transistors at the 1 kHz code | at most 3% | 0.012% | fast | 2.99% | model against the extracted core | met |
+| `bank_placement`, best code for each bank centre from 700 Hz to 1.4 kHz | at most 4% | 1.56% | slow | 2.44% | model | met |
 | `logic_bench`, trim register bench and reset test failures | 0 | 0 | | | SystemVerilog and the model | met |
 | `logic_slack`, routed trim register at slow and fast with a 5% derate | at least 0 ns | 0.232 ns | hold, fast | 0.232 ns | routed block | met |
-| `logic_violations`, routed trim register | 0 | 0 | | | routed block | met |
-| `fc_drift_stretch` (stretch) | at most 3% | 4.22% | fast | -1.22% | extracted core | missed |
-| `dynamic_range_stretch` (stretch) | at least 46 dB | 62.9 dB | slow | 16.9 dB | extracted core | met |
-| `core_area` (reported) | | 205,013 um2 | | | drawn core | reported |
+| `logic_violations`, routed trim register, maximal deck | 0 | 0 | | | routed block | met |
+| `peak_gain_codes`, peak gain at codes 8 and 63 | -0.5 to 0.5 dB | +0.46 dB | tt, code 8 | 0.04 dB | extracted core | met |
+| `q3_codes`, Q3 at the codes for 772.9 and 1386.3 Hz | 2.21 to 2.99 | 2.73 | tt, code 20 | 0.26 | extracted core | met |
+| `headroom`, least drain-source margin | at least 0 UT | -3.56 UT | slow | -3.56 UT | extracted core | missed, pending |
+| `ota_gain`, least OTA DC gain | at least 46 dB | 42.1 dB | fast | -3.9 dB | extracted core, G1 on a schematic copy | missed, pending |
+| `startup_leak`, start-up current into the running reference at -20 and 70 C | at most 0.1 nA | 0.0021 nA | fast, 70 C | 0.098 nA | extracted core | met |
+| `startup_leak_mismatch`, the same over 20 samples at fast | at most 0.1 nA | 0.0033 nA | fast, 70 C, sample 10 | 0.097 nA | extracted core | met |
+| `fc_drift_stretch` (stretch) | at most 3% | 4.44% | fast | -1.44% | extracted core | missed |
+| `dynamic_range_stretch` (stretch) | at least 46 dB | 62.3 dB | fast | 16.3 dB | extracted core | met |
+| `core_area` (reported) | | 218,457 um2 | | | drawn core | reported |
 
-The headroom, OTA gain and start-up leakage rows are the project's own. Stretch rows are printed and gate nothing. The area is the bounding box of the drawn `bp_core`. The reference in the `startup` and `startup_leak` rows is a schematic in every run, because only the filter core is drawn.
+The rows after `logic_violations` are the project's own. Stretch rows are printed and gate nothing. The area is the bounding box of the drawn `bp_core`. The reference in the `startup` and `startup_leak` rows is a schematic in every run, because only the filter core is drawn.
+
+The `headroom` row holds tails, mirror outputs, copies and cascodes to their own saturation voltage (the model's vdss) plus 1 UT, never less than 4 UT, and diodes and the followers' output-side inputs to 5 UT. It is met at typical (+1.53 UT) and missed at slow (the lowpass tail at code 52, 1.08 V, `vcm` at 0.78 V and the input 70 mV below) and at fast (-1.44 UT, G1's flip-mirror copy at code 24 and 1.08 V). The `ota_gain` row reads G2, G3 and the lowpass OTA in place, opened at the `fb` pins and at `x`, and G1 on a copy, because G1 shares `bp` with G3 and only their joint gain (37.4 dB at fast) can be read in place. G2 in place gives 42.1 dB at fast, against 48.1 dB at slow and 47.8 dB at typical.
+
+### Large signals
+
+The `dr` testbench's ladder of input levels at the centre gives, besides the dynamic range, the input level at which the gain at the tone falls 1 dB below its small-signal value and the output level at the 2%-THD input. The output-referred range is that output level over the same noise. At the 2%-THD level `bp` is compressed by 4 to 5 dB.
+
+| Corner | 1 dB compression input | 2%-THD input | Output at 2% THD | Output noise | Dynamic range | Output-referred range |
+|---|---|---|---|---|---|---|
+| tt | 127 mV rms | 274 mV rms | 165 mV rms | 204 uV rms | 62.6 dB | 58.1 dB |
+| slow | 110 mV rms | 243 mV rms | 135 mV rms | 182 uV rms | 62.5 dB | 57.4 dB |
+| fast | 144 mV rms | 292 mV rms | 182 mV rms | 224 uV rms | 62.3 dB | 58.2 dB |
 
 ### Open items
 
-Every binding row and every row of the project's own is met, and nothing is pending. Three items are left open or left out.
+The `headroom` and `ota_gain` rows are missed and stand in the pending list, with three more items.
 
-- `logic_violations` counts every rule of the kit's DRC deck but its 15 global density and coverage rules, which the 135 x 135 um register breaks on its own and which are judged on the whole chip after its fill.
-- The model's centre lies 0.8% above the transistors' at typical, and the cause is not known. The same offset is seen on the schematic core, so it does not come from the extraction.
-- `fc_drift_stretch` is missed at 4.22% at the fast corner against 3%. The centre falls with temperature at every corner. At the fast corner it lies 4.2% above its 27 C value at -20 C and 1.32 V, and 3.6% below it at 70 C and 1.08 V. The binding drift row is met with 3.78% to spare.
+- `headroom`: every tail at slow and every flip-mirror copy at fast falls short of its own saturation voltage plus 1 UT. Seven variants of `ota_g1` brought G1's tail from -2.97 to -1.63 UT at slow (the design failure notes). `ota` and `ota_g1` need a tail that does not sit under two stacked gate-source voltages and a lifted drain for the flip-mirror copy.
+- `ota_gain`: G2's output `x` is loaded by the lead's bias sink, seen through the bias diode.
+- G1's gain is read on a separately biased copy (48.6 dB at fast), since it cannot be read alone in place.
+- At the ss, -20 C, 1.32 V crossing the held start of the `startup` testbench stops on "timestep too small" since the start-up pull-down was widened, and the crossing record predates this circuit.
+- At ss and -20 C the channel does not run as a filter on bit 0 alone (code 1), so the model reads code 1 as off there. The bank never uses code 1.
+
+`logic_violations` counts every rule of the platform's maximal KLayout deck but its 15 global density and coverage rules, which the 135 x 135 um register breaks on its own and which are judged on the whole chip after its fill. `fc_drift_stretch` is missed at 4.44% at the fast corner against 3%, and the binding drift row is met with 3.56% to spare.
 
 ## Curves
 
-The curves are generated by `doc/curves.py` (`make datasheet`) from the sign-off run of commit c81945c. Every curve except the bank placement comes from the channel's testbenches, which simulate the extracted filter core with the other blocks as schematics, at the typical, slow and fast corners on the code trimmed at each.
+The curves are generated by `doc/curves.py` (`make datasheet`) from the sign-off run of commit 4a18845. Every curve except the bank placement comes from the channel's testbenches, which simulate the extracted filter core with the other blocks as schematics, at the typical, slow and fast corners on the code trimmed at each.
 
 ### AC response
 

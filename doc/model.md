@@ -52,16 +52,19 @@ The bench writes `model.params` and runs `model/centres_tb.sv` for codes 1 to 63
 | `fc_error_pct` | 100 x abs(model - transistors) / transistors for the phase-zero centre at the trimmed code |
 | `bank_error_pct` | the worst, over the bank centres 100 x 80^(k/15) Hz between 700 Hz and 1.4 kHz, of the smallest error of any code's model centre |
 | `code`, `fc_hz`, `model_fc_hz`, `q3`, `peak_db` | trimmed code, the transistors' centre, the model's centre, Q3 and peak gain |
-| `c1_pf`, `c2_pf`, `c3_pf`, `gm_ns` | measured capacitances, and gm at the trimmed code |
+| `c1_pf`, `c2_pf`, `c3_pf`, `g2_ns`, `g3_ns` | measured capacitances, and the gm of G2 and G3 in place at the trimmed code |
+| `tuning_error_pct` | the worst model error against the transistors' phase-zero centre over eleven codes from 1 to 63 |
 
 ## Results
 
-From the `model` bench in the sign-off run of commit c81945c (`signoff run signoff/guavox.toml` in a run of `.ci/run` on a clean clone; `signoff sim signoff/guavox.toml model --corner CORNER` runs one corner), with the filter core extracted and the other cells as schematics:
+From the `model` bench in the sign-off run of commit 4a18845 (`signoff run signoff/guavox.toml` in a run of `.ci/run` on a clean clone; `signoff sim signoff/guavox.toml model --corner CORNER` runs one corner), with the filter core extracted and the other cells as schematics. gm is read in place in the channel, and both centres are phase zeros of `bp` over `vin`.
 
-| Corner | Code | Transistors | Model | fc_error_pct | bank_error_pct | C1 | C2 | C3 | Q3 |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 992.6 Hz | 1000.8 Hz | 0.82 | 1.01 | 12.64 pF | 12.45 pF | 12.43 pF | 2.56 |
-| slow | 33 | 1012.3 Hz | 1010.9 Hz | 0.14 | 0.38 | 13.84 pF | 13.64 pF | 13.65 pF | 2.52 |
-| fast | 23 | 973.3 Hz | 971.1 Hz | 0.23 | 0.72 | 11.44 pF | 11.25 pF | 11.21 pF | 2.60 |
+| Corner | Code | Transistors | Model | fc_error_pct | bank_error_pct | tuning_error_pct | C1 | C2 | C3 | Q3 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 28 | 1003.81 Hz | 1003.87 Hz | 0.0064 | 0.66 | 0.19 | 12.65 pF | 12.72 pF | 12.43 pF | 2.69 |
+| slow | 33 | 999.47 Hz | 999.53 Hz | 0.0055 | 1.56 | 0.10 | 13.85 pF | 13.92 pF | 13.65 pF | 2.67 |
+| fast | 24 | 982.70 Hz | 982.82 Hz | 0.012 | 1.20 | 0.30 | 11.45 pF | 11.52 pF | 11.22 pF | 2.69 |
 
-The specification limits are 3% for the model's agreement and 4% for the bank placement. The codes that the model picks for 772.9, 1035.1 and 1386.3 Hz are 19, 28 and 42 at typical, 23, 34 and 51 at slow, and 17, 25 and 38 at fast. The table above predates the in-place gm. With gm read in place, the run of commit 1d5e3bc gave fc_error_pct 0.0055% at tt (991.92 Hz against 991.86 Hz) and 0.0046% at fast, tuning_error_pct 0.20% and 0.34%, and bank_error_pct 1.96% and 0.89%. The 0.82% offset came from the copies' bias. In the channel the reference's resistor carries 0.47% less current than in the copy deck at the same corner and code, and `vtn` sits 1.1 mV lower at code 27, so G2 has 0.83% and G3 0.94% less gm in place. Why the reference runs lower in the channel was not found.
+`tuning_error_pct` is the worst model error against the transistors' phase zero over codes 1, 2, 4, 8, 16, 24, 32, 40, 48, 56 and 63 (code 1 left out at slow, where the model reads it as off). The specification limits are 3% for the model's agreement and 4% for the bank placement. The codes that the model picks for 772.9, 1035.1 and 1386.3 Hz are 20, 29 and 44 at typical, 23, 35 and 52 at slow, and 17, 26 and 39 at fast.
+
+Before gm was read in place, the model's centre lay 0.82% above the transistors' at typical (sign-off run of commit c81945c). That offset came from the copies' bias. In the channel the reference's resistor carries 0.47% less current than in the copy deck at the same corner and code, and `vtn` sits 1.1 mV lower at code 27, so G2 has 0.83% and G3 0.94% less gm in place (run of commit 1d5e3bc). Why the reference runs lower in the channel was not found.
