@@ -156,5 +156,5 @@ The plan was reviewed before the first circuit, and reviewed again later. Each f
    * - R27
      - The OTA gain row read copies with balanced inputs, not the OTAs in place.
      - minor
-     - The ``op`` bench opens the follower loops at their ``fb`` pins and holds or drives ``x`` through 1 F to read G2, G3 and the lowpass OTA in place, G1's input 70 mV below ``vcm`` included. G1 shares ``bp`` with G3, so only their joint gain can be read in place, and G1's own gain still comes from a copy. G2 in place reads 42.2 dB at fast, because the lead's bias path loads ``x``, and the row stands in the pending list.
+     - The ``op`` bench opens the follower loops at their ``fb`` pins and holds or drives ``x`` through 1 F to read G2, G3 and the lowpass OTA in place, G1's input 70 mV below ``vcm`` included. G1 shares ``bp`` with G3, so only their joint gain can be read in place, and G1's own gain still comes from a copy. G2 in place reads 42.1 dB at fast, against 48.9 dB before the tracking lead, most likely because the lead's bias path loads ``x``, and the row stands in the pending list.
      - ``op`` (own row ``ota_gain``)

@@ -94,7 +94,7 @@ The filter core `bp_core` is drawn by `layout/bp_core.py` (see the filter core l
 | Dynamic range, stretch | at least 46 dB | 62.3 dB | fast | extracted core | met |
 | Core area (reported) | | 218,457 um2 | | drawn core | reported |
 
-The trimmed 1 kHz code is 28 at typical, 33 at slow and 24 at fast, and the code for 1386.3 Hz is 44, 52 and 39. The headroom row judges tails, mirror outputs, copies and cascodes against their own saturation voltage (the model's vdss) plus 1 UT, never less than 4 UT, and diodes and the followers' output-side inputs against 5 UT. It is met at typical (+1.53 UT) and missed at slow, where the lowpass tail keeps 5.29 UT against 8.85 UT at code 52 with the input 70 mV below `vcm`, and at fast, where G1's flip-mirror copy keeps 5.32 UT against 6.77 UT at code 24 and 1.08 V. The OTA gain row reads G2, G3 and the lowpass OTA in place, and G2 gives 42.1 dB at fast because the lead's bias path loads its output. Both rows stand in `signoff/pending` with their reasons. The violation count of the routed register comes from the platform's maximal KLayout deck and leaves out its 15 global density and coverage rules, which are judged on the whole chip after its fill (the design failure notes, `doc/failures.md`, give the reason). The three planted faults (start-up injector gate, DAC bit switch, reversed shift) are each caught by their row in the same run, and the drawn core's own configuration, `signoff/bp_core.toml`, passes with its layout fault caught by LVS (SIGNOFF PASS: DRC clean, LVS match, core Q3 2.66 to 2.68 at code 32). The design review table is in `doc/design_review.rst`. The crossing record `doc/crossings.md` predates the tracking lead and the saturation rule, and it is listed in `signoff/pending`.
+The trimmed 1 kHz code is 28 at typical, 33 at slow and 24 at fast, and the code for 1386.3 Hz is 44, 52 and 39. The headroom row judges tails, mirror outputs, copies and cascodes against their own saturation voltage (the model's vdss) plus 1 UT, never less than 4 UT, and diodes and the followers' output-side inputs against 5 UT. It is met at typical (+1.53 UT) and missed at slow, where the lowpass tail keeps 5.29 UT against 8.85 UT at code 52 with the input 70 mV below `vcm`, and at fast, where G1's flip-mirror copy keeps 5.32 UT against 6.77 UT at code 24 and 1.08 V. The OTA gain row reads G2, G3 and the lowpass OTA in place, and G2 gives 42.1 dB at fast, against 48.9 dB before the tracking lead, most likely because the lead's bias path loads its output (not yet shown by a run). Both rows stand in `signoff/pending` with their reasons. The violation count of the routed register comes from the platform's maximal KLayout deck and leaves out its 15 global density and coverage rules, which are judged on the whole chip after its fill (the design failure notes, `doc/failures.md`, give the reason). The three planted faults (start-up injector gate, DAC bit switch, reversed shift) are each caught by their row in the same run, and the drawn core's own configuration, `signoff/bp_core.toml`, passes with its layout fault caught by LVS (SIGNOFF PASS: DRC clean, LVS match, core Q3 2.66 to 2.68 at code 32). The design review table is in `doc/design_review.rst`. The crossing record `doc/crossings.md` predates the tracking lead and the saturation rule, and it is listed in `signoff/pending`.
 
 The drawn core ends in SIGNOFF PASS and the channel in SIGNOFF OPEN, with the headroom and OTA gain rows pending, and `.ci/run` exits 0. The run took 37 minutes on 8 cores with a second run of CI (in a clone with nothing beside it, same verdicts) sharing the machine. A lone run was not timed.
 

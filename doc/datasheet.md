@@ -146,7 +146,7 @@ The `dr` testbench's ladder of input levels at the centre gives, besides the dyn
 The `headroom` and `ota_gain` rows are missed and stand in the pending list, with three more items.
 
 - `headroom`: every tail at slow and every flip-mirror copy at fast falls short of its own saturation voltage plus 1 UT. Seven variants of `ota_g1` brought G1's tail from -2.97 to -1.63 UT at slow (the design failure notes). `ota` and `ota_g1` need a tail that does not sit under two stacked gate-source voltages and a lifted drain for the flip-mirror copy.
-- `ota_gain`: G2's output `x` is loaded by the lead's bias sink, seen through the bias diode.
+- `ota_gain`: G2 fell from 48.9 to 42.1 dB at fast with the tracking lead. A longer return copy into `x` changed nothing, so the lead's bias sink, seen through the bias diode, is the likely load on `x`, which no run has yet isolated.
 - G1's gain is read on a separately biased copy (48.6 dB at fast), since it cannot be read alone in place.
 - At the ss, -20 C, 1.32 V crossing the held start of the `startup` testbench stops on "timestep too small" since the start-up pull-down was widened, and the crossing record predates this circuit.
 - At ss and -20 C the channel does not run as a filter on bit 0 alone (code 1), so the model reads code 1 as off there. The bank never uses code 1.

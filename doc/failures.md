@@ -213,7 +213,7 @@ At slow the model bench reads no gm from G2 at code 1 in place (g2 -0.6 pS, `sig
 
 ## G2's gain in place lowered by the lead's bias
 
-With the tracking lead in place, the `op` bench read G2's DC gain in place at 42.2 dB at fast (code 24, 1.08 V, input 70 mV below `vcm`, extracted core), against 48.9 dB with the rppd lead. Every DC path onto `x` loads G2's output, and the lead's bias diode on `x` is sunk by two `vtn` fingers whose output resistance, seen through the diode, lies in parallel with G2's few gigaohm. A return copy into `x` three times as long (60 um in place of 20 um) left the figure at 42.2 dB, so the sink is the load. A cascoded sink, or a bias at a lower current with a larger lead-to-diode ratio, is the next step. The `ota_gain` row stands in the pending list until then, while peak gain and Q3 hold their rows at every code and corner.
+With the tracking lead in place, the `op` bench read G2's DC gain in place at 42.2 dB at fast (code 24, 1.08 V, input 70 mV below `vcm`, extracted core), against 48.9 dB with the rppd lead. Every DC path onto `x` loads G2's output, and the lead's bias diode on `x` is sunk by two `vtn` fingers whose output resistance, seen through the diode, lies in parallel with G2's few gigaohm. A return copy into `x` three times as long (60 um in place of 20 um) left the figure at 42.2 dB, so the return copy is not the load, and the sink seen through the bias diode is the likely one (no run has isolated it yet). A cascoded sink, or a bias at a lower current with a larger lead-to-diode ratio, is the next step. The `ota_gain` row stands in the pending list until then, while peak gain and Q3 hold their rows at every code and corner.
 
 ## Logic fault that stopped the bench
 
