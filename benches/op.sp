@@ -53,6 +53,8 @@ xc5_12 gout5 0 cap_cmim w=25.8u l=25.8u
 * from the model at the operating point, plus 1 ut and never under 4 ut
 * diodes and the output-side inputs of the followers keep a flat 5 ut, since their vds is their vgs
 * "while bN" counts a dac unit only while its bit is on
+* "stack" takes the fingers of a row under one instance as one series chain with a common gate,
+* judged across its two end nets, as a diode built of segments is one diode
 *
 *@ cell     device    need      reason
 *@ bmref    xp1       5         diode
@@ -117,7 +119,7 @@ xc5_12 gout5 0 cap_cmim w=25.8u l=25.8u
 *@ ota_g1   xt        vdss      tail
 *@ bp_core  xg1.xm2   5         follower input on the output side
 *@ bp_core  xlr       exempt    lead resistor, at vds = 0 by design
-*@ bp_core  xlb       5         lead bias diode
+*@ bp_core  xlb       5 stack   lead bias diode, four segments in series with one gate
 *@ bp_core  xls       vdss      lead bias sink
 *@ bp_core  xln       vdss      lead return copy
 *@ bp_core  xlp       5         lead return diode

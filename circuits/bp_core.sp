@@ -9,23 +9,29 @@ xg3 vdd vss x vcm bp vtn ota
 
 * lead for the mirrors' lag, a subthreshold pmos resistor from x to xc
 * its conductance is its forward current over ut, a copy of the code current, so g r holds at every code
-* 110 times the w/l of the bias diode, about 90 kohm at code 27 at typical
 * the gate rides one vsg below x, and at vds = 0 the gate has no pull on the current
+* body on x, in a well of its own with the bias diode: with the body on vdd the gate tunnelling of the
+* 55 um2 of gate moved with x through the body effect and took g2's gain from 49 to 44 db at ff and 70 c
 * l=1u: the gate's capacitance through the diode's 1/gm is a loss on x, and 2 pf of gate cost 0.1 in q3
-xlr_1 x g xc vdd sg13_lv_pmos w=11u l=1u
-xlr_2 x g xc vdd sg13_lv_pmos w=11u l=1u
-xlr_3 x g xc vdd sg13_lv_pmos w=11u l=1u
-xlr_4 x g xc vdd sg13_lv_pmos w=11u l=1u
-xlr_5 x g xc vdd sg13_lv_pmos w=11u l=1u
+* two 6 um fingers, 96 times the bias diode's w/l: a stronger lead narrows the peak gain's spread over
+* the codes (5, 3 and 2 fingers of 5 um gave 0.72, 0.64 and 0.54 db at typical) and takes back the
+* lag of the flip mirrors' cascodes in ota
+xlr_1 x g xc x sg13_lv_pmos w=6u l=1u
+xlr_2 x g xc x sg13_lv_pmos w=6u l=1u
 
-* lead bias: a diode from x, sunk by 2 tail fingers' worth of the code current
+* lead bias: a diode from x, sunk by one tail finger's worth of the code current
 * the same current is put back into x by a long pmos copy, so x carries no net dc current
-* every device on x is long and runs near 2.6 na at code 27, because g2's output resistance is only a few gohm
-xlb g g x vdd sg13_lv_pmos w=0.5u l=1u
+* the sink's output conductance loads x through the diode: two fingers held g2 at 45.9 db at ff and 70 c
+* the diode is four 1 um segments in series, so that one finger's current keeps 5 ut across it at ff and
+* 70 c without the body effect, and each segment's threshold is the lead's own: one 0.5 x 4 um device
+* moved g r 13% between slow and fast against the lead's 1 um fingers
+* every device on x is long and runs near 1.3 na at code 27, because g2's output resistance is only a few gohm
+xlb_1 lb1 g x x sg13_lv_pmos w=0.5u l=1u
+xlb_2 lb2 g lb1 x sg13_lv_pmos w=0.5u l=1u
+xlb_3 lb3 g lb2 x sg13_lv_pmos w=0.5u l=1u
+xlb_4 g g lb3 x sg13_lv_pmos w=0.5u l=1u
 xls_1 g vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xls_2 g vtn vss vss sg13_lv_nmos w=0.15u l=400u
 xln_1 lr vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xln_2 lr vtn vss vss sg13_lv_nmos w=0.15u l=400u
 xlp lr lr vdd vdd sg13_lv_pmos w=2.6u l=20u
 xlc x lr vdd vdd sg13_lv_pmos w=2.6u l=20u
 

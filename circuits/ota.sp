@@ -9,9 +9,15 @@ xp2 f d2 vdd vdd sg13_lv_pmos w=12u l=20u
 
 * cascoded flip mirror on stacked diodes, sinking the inn side's current at the output
 * l=40u: gate current grows as l squared, and 100 um fingers lost 1% of the current to it at ff and 70 c
-xfd1 f f g vss sg13_lv_nmos w=0.15u l=40u
+* the upper diode is twice as long and the cascode eight times as wide as the copies, so that the
+* cascode's source h sits about 3 ut above the lower diode's vgs: with h at vgs the copy xfm kept
+* only its own vgs, 1.4 ut under its vdss + 1 at ff, 70 c and 1.08 v
+* the 60 um2 of gate on f lag g2 and g3 most at the top codes, which narrowed the peak gain's spread
+* over the codes from 0.93 to 0.7 db, and the stronger lead of bp_core takes the lag back; a short
+* cascode (0.3 x 10 um) with the old 12 um2 on f left 0.93 db
+xfd1 f f g vss sg13_lv_nmos w=0.15u l=80u
 xfd2 g g vss vss sg13_lv_nmos w=0.15u l=40u
-xfc out f h vss sg13_lv_nmos w=0.15u l=40u
+xfc out f h vss sg13_lv_nmos w=1.2u l=40u
 xfm h g vss vss sg13_lv_nmos w=0.15u l=40u
 
 * input pair, diode degeneration and tail, one finger a line

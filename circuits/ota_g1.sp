@@ -9,9 +9,12 @@ xp2 f d2 vdd vdd sg13_lv_pmos w=1.2u l=6u
 
 * cascoded flip mirror on stacked diodes, sinking the inn side's current at the output
 * l=110u holds 5 ut on the stacked diodes at ff and 70 c with 5/13 of the current of ota
+* the cascode is sixteen times as wide as the copies, so that its source h sits about 2.5 ut above the
+* lower diode's vgs: with h at vgs the copy xfm kept only its own vgs, 1.4 ut under its vdss + 1 at ff,
+* 70 c and 1.08 v; a longer upper diode would lift h as well but lengthen the core's flip-mirror column
 xfd1 f f g vss sg13_lv_nmos w=0.15u l=110u
 xfd2 g g vss vss sg13_lv_nmos w=0.15u l=110u
-xfc out f h vss sg13_lv_nmos w=0.15u l=110u
+xfc out f h vss sg13_lv_nmos w=2.4u l=110u
 xfm h g vss vss sg13_lv_nmos w=0.15u l=110u
 
 * input pair, diode degeneration and tail, one finger a line

@@ -74,13 +74,15 @@ for part in core["parts"]:
                 raise SystemExit(f"{part['name']}.{device['name']}: w={w} um can't be drawn by the kit's PCell")
             mosfets.append({"block": part["name"], "name": device["name"], "pmos": device["model"].endswith("pmos"),
                             "w": w, "l": microns(device["params"]["l"]),
-                            "d": d, "g": g, "s": s})
+                            "d": d, "g": g, "s": s, "b": b})
     elif part["model"] in ("sg13_lv_nmos", "sg13_lv_pmos"):
         d, g, s, b = part["nets"]
-        if set(part["params"]) != {"w", "l"} or b != ("vdd" if part["model"].endswith("pmos") else "vss"):
-            raise SystemExit(f"bp_core.{part['name']}: only w and l, and the body on its rail, are drawn")
+        # the lead's pmos devices sit in a well of their own on x; every other body is on its rail
+        rail = "vdd" if part["model"].endswith("pmos") else "vss"
+        if set(part["params"]) != {"w", "l"} or (b != rail and not (re.match(r"xl[rb]", part["name"]) and b == "x")):
+            raise SystemExit(f"bp_core.{part['name']}: only w and l, and the body on its rail (the lead's on x), are drawn")
         mosfets.append({"block": "bp_core", "name": part["name"], "pmos": part["model"].endswith("pmos"),
-                        "w": microns(part["params"]["w"]), "l": microns(part["params"]["l"]), "d": d, "g": g, "s": s})
+                        "w": microns(part["params"]["w"]), "l": microns(part["params"]["l"]), "d": d, "g": g, "s": s, "b": b})
     elif part["model"] == "cap_cmim":
         capacitors.append({"top": part["nets"][0], "bottom": part["nets"][1],
                            "w": microns(part["params"]["w"]), "l": microns(part["params"]["l"])})
@@ -160,7 +162,10 @@ def column(x0, rows, tap_every, mirrored=False, gate_near_drain=False):
     y = 0.0
     count = 0
     is_pmos = rows[0]["pmos"]
-    rail = "vdd" if is_pmos else "vss"
+    # the taps of a column tie its well or substrate to the body that its devices share
+    rail = rows[0]["b"]
+    if any(device["b"] != rail or device["pmos"] != is_pmos for device in rows):
+        raise SystemExit(f"column of {rows[0]['name']}: devices of one column share their kind and body")
     for device in rows:
         if count and count % tap_every == 0:
             placed.append({"tap": True, "y": y})

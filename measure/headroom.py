@@ -48,6 +48,7 @@ class Need:
     bit: int | None
     reason: str
     vdss: bool = False
+    stack: bool = False
 
 
 @dataclass(frozen=True)
@@ -246,7 +247,10 @@ def read_needs(path: str | Path) -> list[Need]:
     """Rows `*@ cell device need [while bN] reason` of a deck; the first row is the heading.
 
     need is a flat drain-source voltage in UT, `vdss` for the device's own saturation voltage
-    from the model plus VDSS_EXTRA_UT (never under VDSS_FLOOR_UT), or `exempt`."""
+    from the model plus VDSS_EXTRA_UT (never under VDSS_FLOOR_UT), or `exempt`.
+    `stack` after the need (and after `while bN`) makes the row's fingers under one instance a
+    series stack with a common gate, judged once across its two end nets: a diode built of
+    segments in series is one diode, whose reverse term is set by the whole stack's VDS."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such deck")
@@ -274,7 +278,14 @@ def read_needs(path: str | Path) -> list[Need]:
                 raise MeasureError(f"{path}: {cell} {device} counts while an unknown bit: {rest[1]}")
             bit = int(match.group(1))
             rest = rest[2:]
-        needs.append(Need(cell, device, ut, bit, " ".join(rest), vdss))
+        stack = bool(rest) and rest[0].lower() == "stack"
+        if stack:
+            rest = rest[1:]
+            if vdss:
+                raise MeasureError(f"{path}: {cell} {device} is a stack judged by vdss, which has no one device")
+        if not rest:
+            raise MeasureError(f"{path}: {cell} {device} gives no reason")
+        needs.append(Need(cell, device, ut, bit, " ".join(rest), vdss, stack))
     if not needs:
         raise MeasureError(f"{path}: no needs rows")
     return needs
@@ -334,10 +345,14 @@ def margins(
     if not 0 <= code <= 63 or code != int(code):
         raise MeasureError(f"code {code} is not a 6-bit code")
     result = []
+    stacks: dict = {}
     for device, need in assigned.items():
         if need.ut is None:
             continue
         if need.bit is not None and not (int(code) >> need.bit) & 1:
+            continue
+        if need.stack:
+            stacks.setdefault((device.path[:-1], need), []).append(device)
             continue
         drain, source = _voltage(voltages, device.drain), _voltage(voltages, device.source)
         vds_ut = (source - drain if device.pmos else drain - source) / ut
@@ -349,9 +364,28 @@ def margins(
             vdss_ut = saturation / ut
             need_ut = max(vdss_ut + VDSS_EXTRA_UT, need.ut)
         result.append(Margin(device.name, vds_ut - need_ut, vds_ut, need_ut, vdss_ut, need.reason))
+    for (parent, need), members in stacks.items():
+        drain, source = _stack_ends(members)
+        pmos = members[0].pmos
+        low, high = (drain, source) if pmos else (source, drain)
+        vds_ut = (_voltage(voltages, high) - _voltage(voltages, low)) / ut
+        name = ".".join([instance for instance, _ in parent] + [need.device])
+        result.append(Margin(f"{name} ({len(members)} in series)", vds_ut - need.ut, vds_ut, need.ut, None, need.reason))
     if not result:
         raise MeasureError("no device must stay saturated")
     return result
+
+
+def _stack_ends(members: list[Device]) -> tuple[str, str]:
+    """Drain and source ends of a series stack: the one drain and the one source that no other member shares."""
+    if len({d.pmos for d in members}) != 1:
+        raise MeasureError(f"stack of {members[0].name} mixes nmos and pmos")
+    nets = [d.drain for d in members] + [d.source for d in members]
+    drains = [d.drain for d in members if nets.count(d.drain) == 1]
+    sources = [d.source for d in members if nets.count(d.source) == 1]
+    if len(drains) != 1 or len(sources) != 1:
+        raise MeasureError(f"the {len(members)} devices of the stack of {members[0].name} are not one series chain")
+    return drains[0], sources[0]
 
 
 def vdss_script(assigned: dict[Device, Need]) -> str:

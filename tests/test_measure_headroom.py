@@ -238,3 +238,39 @@ def test_paired_passes_good_arrays():
     axis, values = paired([1, 2, 3], [4.0, 5.0, 6.0], "test arrays")
     assert axis.dtype == float
     assert list(values) == [4.0, 5.0, 6.0]
+
+
+STACK = CASES / "headroom_stack.sp"
+# 0.8 v on top, segments 5, 5, 5 and 130 mv, the stack's gate and bottom drain at 0.655 v
+STACK_VOLTAGES = {
+    "v(top)": 0.8,
+    "v(xdut.n1)": 0.795,
+    "v(xdut.n2)": 0.79,
+    "v(xdut.n3)": 0.785,
+    "v(xdut.g)": 0.655,
+}
+
+
+def test_series_stack_is_judged_across_its_ends():
+    assigned = assigned_from(STACK, STACK)
+    found = {m.device: m for m in margins(assigned, STACK_VOLTAGES, 0.025, 32, {"xdut.xs": 0.1})}
+    stack = found["xdut.xb (4 in series)"]
+    # 145 mv over the stack is 5.8 ut against the diode's 5, though no segment alone holds 5
+    assert stack.vds_ut == pytest.approx(5.8)
+    assert stack.margin_ut == pytest.approx(0.8)
+    assert not any(name.startswith("xdut.xb_") for name in found)
+    assert found["xdut.xs"].margin_ut == pytest.approx(0.655 / 0.025 - 5)
+
+
+def test_series_stack_that_is_not_one_chain_is_refused(tmp_path):
+    path = tmp_path / "stack.sp"
+    path.write_text(STACK.read_text().replace("xb_3 n3 g n2 top", "xb_3 n3 g n1 top"))
+    with pytest.raises(MeasureError, match="not one series chain"):
+        margins(assigned_from(path, path), STACK_VOLTAGES, 0.025, 32, {"xdut.xs": 0.1})
+
+
+def test_series_stack_judged_by_vdss_is_refused(tmp_path):
+    path = tmp_path / "stack.sp"
+    path.write_text(STACK.read_text().replace("xb      5 stack", "xb      vdss stack"))
+    with pytest.raises(MeasureError, match="stack judged by vdss"):
+        read_needs(path)

@@ -134,7 +134,7 @@ After the include path was added to `flow/run.sh`, a second `make flow` in the s
 
 ## Tails and flip mirrors short of their own saturation voltage
 
-The headroom row first held tails, mirror outputs, copies and cascodes to a flat 4 UT, which holds in weak inversion only. The `op` bench now reads each device's saturation voltage (`vdss` of the PSP model) at every operating point in place, the extracted core included, and needs VDS of at least vdss + 1 UT, never less than 4 UT. With that rule the row is met at typical (0.91 UT, G1's tail at code 43, 1.08 V, `vcm` at 0.78 V and the input 70 mV below) but missed at slow and fast (`signoff sim signoff/guavox.toml op`, extracted core). At slow, every tail is short at code 51, 1.08 V and `vcm` at 0.78 V: G1's by 3.87 UT (VDS 4.94 UT against a vdss of 7.81 UT, with the input 70 mV below `vcm`), the lowpass's by 3.48 UT and those of G2 and G3 by 1.2 UT. At fast, the copy `xfm` of every flip mirror is short by 1.2 to 1.5 UT at 1.08 V (G1's has VDS 5.25 UT against 5.71 UT), because the cascode holds its drain at the VGS of the lower diode. The fix belongs to `ota` and `ota_g1` (a lower vdss for the tails and a lifted drain for `xfm`) and is not made yet.
+The headroom row first held tails, mirror outputs, copies and cascodes to a flat 4 UT, which holds in weak inversion only. The `op` bench now reads each device's saturation voltage (`vdss` of the PSP model) at every operating point in place, the extracted core included, and needs VDS of at least vdss + 1 UT, never less than 4 UT. With that rule the row is met at typical (0.91 UT, G1's tail at code 43, 1.08 V, `vcm` at 0.78 V and the input 70 mV below) but missed at slow and fast (`signoff sim signoff/guavox.toml op`, extracted core). At slow, every tail is short at code 51, 1.08 V and `vcm` at 0.78 V: G1's by 3.87 UT (VDS 4.94 UT against a vdss of 7.81 UT, with the input 70 mV below `vcm`), the lowpass's by 3.48 UT and those of G2 and G3 by 1.2 UT. At fast, the copy `xfm` of every flip mirror is short by 1.2 to 1.5 UT at 1.08 V (G1's has VDS 5.25 UT against 5.71 UT), because the cascode holds its drain at the VGS of the lower diode. The flip-mirror copies are mended ("Flip-mirror copies at their own VGS at fast"); the tails are not ("Tails at slow: a lower density and wider pairs").
 
 ## Start-up pull-down too weak when cold and fast
 
@@ -213,7 +213,57 @@ At slow the model bench reads no gm from G2 at code 1 in place (g2 -0.6 pS, `sig
 
 ## G2's gain in place lowered by the lead's bias
 
-With the tracking lead in place, the `op` bench read G2's DC gain in place at 42.2 dB at fast (code 24, 1.08 V, input 70 mV below `vcm`, extracted core), against 48.9 dB with the rppd lead. Every DC path onto `x` loads G2's output, and the lead's bias diode on `x` is sunk by two `vtn` fingers whose output resistance, seen through the diode, lies in parallel with G2's few gigaohm. A return copy into `x` three times as long (60 um in place of 20 um) left the figure at 42.2 dB, so the return copy is not the load, and the sink seen through the bias diode is the likely one (no run has isolated it yet). A cascoded sink, or a bias at a lower current with a larger lead-to-diode ratio, is the next step. The `ota_gain` row stands in the pending list until then, while peak gain and Q3 hold their rows at every code and corner.
+With the tracking lead in place, the `op` bench read G2's DC gain in place at 42.1 dB at fast (code 24, 1.08 V, input 70 mV below `vcm`, extracted core), against 48.9 dB with the rppd lead. A return copy into `x` three times as long left it at 42.2 dB. Hand decks of the schematic channel at the same point (the `op` bench's netlist at ff and 70 C with the cells swapped, outside the project) then took the lead apart: an ideal current in place of the return copy gave 42.7 dB, an ideal sink in place of the two `vtn` fingers 43.5 dB, both 44.3 dB, and the lead's gate driven from an ideal follower of `x` with no bias path at all 44.2 dB, while an rppd lead gave 49.0 dB. So most of the load was the lead resistor itself: its 55 um2 of thin-oxide gate tunnel to the channel, and with the body on `vdd` a move of `x` changes the body effect and so that current, 1.8e-10 S into the lead's `x` side in the same deck. The lead and its bias diode now sit in a well of their own tied to `x`, which gave 45.9 dB, and one sink finger in place of two gave 47.3 dB. The `op` bench on the extracted core now reads 46.6 dB at fast (G2, code 23) and 50.4 dB at slow.
+
+## Lead bias diode under 5 UT with its body on x
+
+With its body on `x` the bias diode lost its body effect, and at one finger's current its VSG fell to 3.7 UT at fast (code 23, 1.08 V), against the 5 UT that every diode keeps (`op` bench, extracted core). A narrower diode (0.25 x 1 um) or a longer one (0.5 x 4 um) raises the density, but the lead's conductance then moved against the 1 um lead fingers from corner to corner: by -15% at fast and +45% at slow for the narrow one, and by -16% at fast and -26% at slow for the long one, relative to the lead before (hand decks, codes 8, 33 and 63). The diode is now four 0.5 x 1 um segments in series with one gate, each with the lead fingers' own threshold. Its conductance then stays within 0 to +5.5% of the earlier lead's at both corners and every code, and the whole stack keeps 5.5 UT at fast. The `op` bench's headroom rows judge such a stack across its two end nets (row keyword `stack`), because the reverse term of a series chain with one gate is set by the whole chain's VDS.
+
+## Flip-mirror copies at their own VGS at fast
+
+The cascode of each flip mirror holds the copy `xfm` at the lower diode's VGS, 5.2 to 5.5 UT at ff, 70 C and 1.08 V, while the copy needs its own vdss + 1 UT, 6.6 to 6.8 UT. A cascode stronger than the upper diode lifts its source by about n UT ln k. Least margin of the copies at fast, code 24, hand decks of the schematic channel:
+
+| Flip mirror of `ota` (upper diode, cascode) | G2 | G3 | Lowpass |
+|---|---|---|---|
+| 0.15 x 40, 0.15 x 40 um (before) | -1.19 UT | -1.35 UT | -1.21 UT |
+| 0.15 x 40, 0.6 x 40 um | -0.39 UT | -0.64 UT | -0.42 UT |
+| 0.15 x 40, 1.2 x 40 um | +0.37 UT | +0.09 UT | +0.33 UT |
+| 0.15 x 80, 1.2 x 40 um (now) | +1.94 UT | +1.57 UT | +1.89 UT |
+| 0.15 x 80, 0.6 x 20 um | +1.97 UT | +1.62 UT | +1.93 UT |
+| 0.15 x 80, 0.3 x 10 um | +2.33 UT | +1.98 UT | +2.29 UT |
+
+G1's copy went from -1.44 to +1.05 UT with a cascode of 2.4 x 110 um. The cascodes' gate sits on the upper diode's node, and on the `codes` bench (extracted core) the wide cascode of `ota` lagged G2 and G3 enough to raise the peak gain by 0.2 dB at code 8 and 0.3 dB at code 63 (typical). The short 0.3 x 10 um cascode kept the old 12 um2 of gate there but widened the spread over the codes instead (next note). The 1.2 x 40 um cascode stays, with a stronger lead. G1's wide cascode moved the peak gain by 0.05 dB or less. The `op` bench now reads +0.0045 UT at fast, set by G3's lower flip-mirror diode (5.00 UT, as before).
+
+## Peak gain's spread over the codes
+
+The `codes` bench (extracted core, each variant in a copy of the project) gave these peak gains at codes 8 and 63, with the lead on `x` and its four-segment diode:
+
+| Flip-mirror cascode of `ota`, lead fingers | Typical | Fast | Slow |
+|---|---|---|---|
+| 0.15 x 40 um (before), five of 5 um | +0.49 / -0.36 dB | +0.40 / -0.44 dB | |
+| 0.3 x 10 um, five of 5 um | +0.45 / -0.47 dB | +0.37 / -0.56 dB | +0.36 / -0.45 dB |
+| 0.6 x 20 um, five of 5 um | +0.50 / -0.38 dB | +0.43 / -0.45 dB | |
+| 1.2 x 40 um, five of 5 um | +0.71 / -0.01 dB | +0.67 / -0.02 dB | +0.59 / -0.07 dB |
+| 1.2 x 40 um, four of 5 um | +0.62 / -0.07 dB | +0.56 / -0.09 dB | |
+| 1.2 x 40 um, three of 5 um | +0.48 / -0.16 dB | +0.39 / -0.20 dB | +0.39 / -0.19 dB |
+| 1.2 x 40 um, two of 5 um | +0.20 / -0.34 dB | +0.06 / -0.42 dB | +0.16 / -0.35 dB |
+| 1.2 x 40 um, two of 6 um (now) | +0.33 / -0.25 dB | +0.21 / -0.32 dB | +0.27 / -0.27 dB |
+
+The cascodes' lag grows with the code, so it cancels part of the fall that the lead alone leaves between code 8 and code 63, and a stronger lead takes the rest back. The spread is now 0.53 to 0.58 dB at every corner, against 0.67 to 0.81 dB in the CI run of 4a18845, and Q3 at the bank's codes lies between 2.71 and 2.77. The lead is about 2.2 times the resistance it was, so its voltage is a larger share of the signal. On the `dr` ladder at typical the 2%-THD input is 265 mV rms, against 274 mV before, and the range is 62.3 dB.
+
+## Tails at slow: a lower density and wider pairs
+
+At ss, -20 C and 1.08 V, code 51 or 52, every tail is short of its vdss + 1 UT, worst the lowpass's with its inputs 70 mV below `vcm` (-3.5 UT). A tail's saturation voltage is set by its inversion level, and every device on `vtn` shares the tail bias diode's gate-source voltage and so its inversion level, whatever its width or length. A lower density for the tails is therefore a lower VGS for that diode, which must keep 5 UT at ff and 70 C. Least margins from hand decks of the schematic channel (tail at slow, code 52; tail bias diode at fast, code 24):
+
+| Attempt | G1 | G2, G3 | Lowpass | Tail bias diode at fast |
+|---|---|---|---|---|
+| tails and bias diode 400 um long (now) | -2.63 UT | -1.31 UT | -3.56 UT | +1.00 UT |
+| 200 um, twice the density | -1.48 UT | -0.07 UT | -2.47 UT | -0.28 UT |
+| 100 um, four times the density | -0.59 UT | +0.85 UT | -1.64 UT | -1.48 UT |
+| pair fingers twice as wide | -1.94 UT | -0.56 UT | -2.91 UT | +1.00 UT |
+| pair fingers four times as wide | -1.19 UT | +0.24 UT | -2.20 UT | +1.00 UT |
+
+The 100 um tails with the four-fold pairs would leave only the lowpass short (about -0.3 UT, from adding the two rows, not from a run), but the tail bias diode would then sit 1.5 UT under its 5 UT at fast, and the wider pairs put four times the gate on `x` (G3's input) and on `bp`. Meeting the row needs a tail bias diode with a lifted drain (a follower from its drain to `vtn`, whose loop against the 4,300 um2 of tail gate must be compensated) together with that lower density. Neither is built, and the row stays in the pending list at -3.49 UT (slow, lowpass tail), with the seven `ota_g1` variants above as its earlier attempts.
 
 ## Logic fault that stopped the bench
 
