@@ -116,7 +116,7 @@ The plan was reviewed before the first circuit, and reviewed again later. Each f
    * - R18
      - The fixed lead's phase G R grows with the code while the mirrors' lag does not, so the peak gain was +0.52 to +0.67 dB at code 8 and -0.61 to -0.71 dB at code 63 over the corners on the extracted core.
      - serious
-     - The lead is a subthreshold PMOS resistor from ``x`` to ``xc`` whose gate follows ``x`` one VSG down, biased by a diode on a copy of the code current that a long PMOS copy returns to ``x``. The resistor and its diode (four 1 um segments in series) share a well tied to ``x``. Its conductance is that current over UT, so G R holds at every code and corner. The flip-mirror cascodes' lag grows with the code and narrows what the lead leaves between the codes, and a stronger lead takes that lag back: peak gain +0.21 to +0.33 dB at code 8 and -0.25 to -0.32 dB at code 63 on the extracted core (``codes`` at each corner, commit 2178b16), and Q3 2.71 to 2.77 at the codes for 772.9 and 1386.3 Hz.
+     - The lead is a subthreshold PMOS resistor from ``x`` to ``xc`` whose gate follows ``x`` one VSG down, biased by a diode on a copy of the code current that a long PMOS copy returns to ``x``. The resistor and its diode (four 1 um segments in series) share a well tied to ``x``. Its conductance is that current over UT, so G R holds at every code and corner. The flip-mirror cascodes' lag grows with the code and narrows what the lead leaves between the codes, and a stronger lead takes that lag back: peak gain +0.21 to +0.33 dB at code 8 and -0.25 to -0.32 dB at code 63 on the extracted core (``codes`` at each corner in the CI run of a60402b), and Q3 2.71 to 2.77 at the codes for 772.9 and 1386.3 Hz.
      - ``codes`` (own rows ``peak_gain_codes``, ``q3_codes``) at every corner, ``dr`` for the lead's linearity
    * - R19
      - The 2%-THD level is reached with ``bp`` compressed by about 5 dB, and at slow its peak lies above the supply, which the dynamic-range figure does not show.
@@ -126,7 +126,7 @@ The plan was reviewed before the first circuit, and reviewed again later. Each f
    * - R20
      - The tail drains of ``bp_core`` lay 400 um from a ptap1, which the kit's deck passes because it tests LU.b as an active region touching a tap's halo.
      - serious
-     - Tap strips along every column, and a distance check in ``layout/bp_core.py`` from every source and drain region to the nearest tap of the right kind, which refuses to write the layout over 20 um. The farthest is 12.8 um.
+     - Tap strips along every column, and a distance check in ``layout/bp_core.py`` from every source and drain region to the nearest tap of the right kind, which refuses to write the layout over 20 um. The farthest is 16.8 um.
      - the layout script's own check, run by ``make layout`` before every sign-off of the core
    * - R21
      - The model took gm from separately biased copies, and its centre lay 0.8% above the transistors' at typical.
@@ -156,5 +156,5 @@ The plan was reviewed before the first circuit, and reviewed again later. Each f
    * - R27
      - The OTA gain row read copies with balanced inputs, not the OTAs in place.
      - minor
-     - The ``op`` bench opens the follower loops at their ``fb`` pins and holds or drives ``x`` through 1 F to read G2, G3 and the lowpass OTA in place, G1's input 70 mV below ``vcm`` included. G1 shares ``bp`` with G3, so only their joint gain can be read in place, and G1's own gain still comes from a copy (a pending item). With the tracking lead G2 first read 42.1 dB at fast: hand decks showed the lead's own gate tunnelling, moved by the body effect, as the main load on ``x``, and the sink the next. The lead now sits in a well on ``x`` and its bias runs on one sink finger, and the least gain in place is 46.6 dB at fast (G3, ``op`` on commit 2178b16).
+     - The ``op`` bench opens the follower loops at their ``fb`` pins and holds or drives ``x`` through 1 F to read G2, G3 and the lowpass OTA in place, G1's input 70 mV below ``vcm`` included. G1 shares ``bp`` with G3, so only their joint gain can be read in place, and G1's own gain still comes from a copy (a pending item). With the tracking lead G2 first read 42.1 dB at fast: hand decks showed the lead's own gate tunnelling, moved by the body effect, as the main load on ``x``, and the sink the next. The lead now sits in a well on ``x`` and its bias runs on one sink finger, and the least gain in place is 46.6 dB at fast (G3, ``op`` in the CI run of a60402b).
      - ``op`` (own row ``ota_gain``)

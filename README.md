@@ -24,9 +24,9 @@ Every transconductor tail is a copy of one weak-inversion beta-multiplier curren
 |---|---|---|
 | `bmref` | `circuits/bmref.sp` | PMOS beta-multiplier in weak inversion, K = 8, 2.8 Mohm of rppd, cascoded NMOS mirror, start-up whose injector is off once the reference runs (its pull-up draws 5 to 15 nA over the corners and -20 to 70 C) |
 | `dac6` | `circuits/dac6.sp` | 63 PMOS unit copies of the reference device (1.25 nA each), a switch and an inverter per bit, the 26-finger tail bias diode |
-| `ota` | `circuits/ota.sp` | current-mirror OTA: NMOS pair of 13 fingers a side (0.15 x 30 um) with 9 diode fingers a side as degeneration and 13 tail fingers, PMOS diode loads copied to the output and to a cascoded NMOS flip mirror |
+| `ota` | `circuits/ota.sp` | current-mirror OTA: NMOS pair of 13 fingers a side (0.15 x 30 um) with 9 diode fingers a side as degeneration and 13 tail fingers, PMOS diode loads copied to the output and to a cascoded NMOS flip mirror whose cascode is stronger than its upper diode |
 | `ota_g1` | `circuits/ota_g1.sp` | the damping transconductor: the same OTA with 6 pair fingers a side, 3 diode fingers a side of 220 um, 5 tail fingers and short loads |
-| `bp_core` | `circuits/bp_core.sp`, drawn by `layout/bp_core.py` | G1 follower, G2-G3 gyrator, C1 and C2 of 12 x 1 pF, a subthreshold PMOS lead in series with C2 whose conductance follows the code current, and `fb`, G1's inverting input |
+| `bp_core` | `circuits/bp_core.sp`, drawn by `layout/bp_core.py` | G1 follower, G2-G3 gyrator, C1 and C2 of 12 x 1 pF, a subthreshold PMOS lead in series with C2 whose conductance follows the code current, in a well of its own on `x` with its four-segment bias diode, and `fb`, G1's inverting input |
 | `lowpass` | `circuits/lowpass.sp` | one `ota` follower with its inverting input on `fb`, and C3 of 12 x 1 pF |
 | `guavox` | `circuits/guavox.sp` | the channel, which ties `fb` of `bp_core` to `bp` and that of `lowpass` to `lp`; the testbenches instantiate `guavox_open`, the same channel with both follower inputs brought out, and make these ties or open the loops themselves |
 | `trim_reg` | `rtl/trim_reg.sv`, routed by `flow/run.sh` | 6-bit serial trim register with a load strobe, reset to code 32 |
@@ -63,40 +63,40 @@ The whole-channel bench `chan` runs that SPICE view. Its trim search drives the 
 
 ## Results
 
-The filter core `bp_core` is drawn by `layout/bp_core.py` (see the filter core layout document, `doc/bp_core_layout.md`), and every bench of the channel simulates its extracted netlist. The reference, the DAC, the transconductor cells outside the core and the lowpass stay schematics with estimated wire loads, and the whole-channel bench runs the trim register's routed gate-level netlist as the kit's standard-cell transistors. The figures below come from `signoff run signoff/guavox.toml` in a run of `.ci/run` (`make check`) on a clean clone of commit 4a18845, worst over the typical, slow and fast corners (the run's table is `build/signoff/guavox/spec/table.md`). The sign-off prints "met on the schematic" for the channel's rows because the other blocks are schematics. The datasheet (`doc/datasheet.md`) gives every row with its margin and the main curves.
+The filter core `bp_core` is drawn by `layout/bp_core.py` (see the filter core layout document, `doc/bp_core_layout.md`), and every bench of the channel simulates its extracted netlist. The reference, the DAC, the transconductor cells outside the core and the lowpass stay schematics with estimated wire loads, and the whole-channel bench runs the trim register's routed gate-level netlist as the kit's standard-cell transistors. The figures below come from `signoff run signoff/guavox.toml` in a run of `.ci/run` (`make check`) on a clean clone of commit a60402b, worst over the typical, slow and fast corners (the run's table is `build/signoff/guavox/spec/table.md`). The sign-off prints "met on the schematic" for the channel's rows because the other blocks are schematics. The datasheet (`doc/datasheet.md`) gives every row with its margin and the main curves.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Centre-frequency drift over -20 to 70 C and 1.08 to 1.32 V | at most 8% | 4.44% | fast | extracted core | met |
-| Centre-frequency move across 1.08 to 1.32 V at 27 C | at most 2% | 1.31% | fast | extracted core | met |
-| Peak gain | 0 +/- 1 dB | -0.16 dB | slow | extracted core | met |
-| Peak gain over 20 mismatch samples | 0 +/- 1 dB | -0.17 dB | typical, sample 7 | extracted core | met |
-| Q3 | 2.21 to 2.99 | 2.69 | typical | extracted core | met |
-| THD, 15 mV rms at the centre | at most 2% | 0.044% | slow | extracted core | met |
-| Dynamic range | at least 40 dB | 62.3 dB | fast | extracted core | met |
-| Total current | at most 330 nA | 198 nA | typical | extracted core | met |
-| Whole channel from power-up, gain at 1 kHz | 0 +/- 1 dB | -0.39 dB | typical | extracted core, gate-level register | met |
-| Whole channel, rejection two octaves away | at least 15 dB | 18.0 dB | fast | extracted core, gate-level register | met |
-| Phase margin of the followers | at least 60 deg | 89.8 deg | fast | extracted core | met |
+| Centre-frequency drift over -20 to 70 C and 1.08 to 1.32 V | at most 8% | 4.21% | fast | extracted core | met |
+| Centre-frequency move across 1.08 to 1.32 V at 27 C | at most 2% | 1.26% | fast | extracted core | met |
+| Peak gain | 0 +/- 1 dB | -0.15 dB | slow | extracted core | met |
+| Peak gain over 20 mismatch samples | 0 +/- 1 dB | -0.15 dB | typical, sample 14 | extracted core | met |
+| Q3 | 2.21 to 2.99 | 2.76 | fast | extracted core | met |
+| THD, 15 mV rms at the centre | at most 2% | 0.032% | fast | extracted core | met |
+| Dynamic range | at least 40 dB | 62.2 dB | fast | extracted core | met |
+| Total current | at most 330 nA | 190 nA | typical | extracted core | met |
+| Whole channel from power-up, gain at 1 kHz | 0 +/- 1 dB | -0.36 dB | typical | extracted core, gate-level register | met |
+| Whole channel, rejection two octaves away | at least 15 dB | 17.9 dB | fast | extracted core, gate-level register | met |
+| Phase margin of the followers | at least 60 deg | 85.4 deg | fast | extracted core | met |
 | Start-up, three starts | at most 1000 us | 395 us | slow | extracted core | met |
-| Model against transistors, centre at the 1 kHz code | at most 3% | 0.012% | fast | model against the extracted core | met |
-| Bank placement, best code for each centre from 700 Hz to 1.4 kHz | at most 4% | 1.56% | slow | model | met |
+| Model against transistors, centre at the 1 kHz code | at most 3% | 0.049% | fast | model against the extracted core | met |
+| Bank placement, best code for each centre from 700 Hz to 1.4 kHz | at most 4% | 1.77% | typical | model | met |
 | Trim register bench and reset test failures | 0 | 0 | | SystemVerilog and the model | met |
 | Worst slack of the routed register, slow and fast with a 5% derate | at least 0 ns | 0.232 ns | hold, fast | routed block | met |
 | Routing and design-rule violations of the routed register | 0 | 0 | | routed block | met |
-| Peak gain at codes 8 and 63 (own row) | 0 +/- 0.5 dB | +0.46 dB | typical, code 8 | extracted core | met |
-| Q3 at the codes for 772.9 and 1386.3 Hz (own row) | 2.21 to 2.99 | 2.73 | typical, code 20 | extracted core | met |
-| Headroom (own row) | at least 0 UT | -3.56 UT | slow | extracted core | missed, pending |
-| OTA DC gain (own row) | at least 46 dB | 42.1 dB | fast | extracted core, G1 on a schematic copy | missed, pending |
+| Peak gain at codes 8 and 63 (own row) | 0 +/- 0.5 dB | +0.33 dB | typical, code 8 | extracted core | met |
+| Q3 at the codes for 772.9 and 1386.3 Hz (own row) | 2.21 to 2.99 | 2.77 | fast, code 17 | extracted core | met |
+| Headroom (own row) | at least 0 UT | -3.49 UT | slow | extracted core | missed, pending |
+| OTA DC gain (own row) | at least 46 dB | 46.6 dB | fast | extracted core, G1 on a schematic copy | met |
 | Start-up leakage at -20 and 70 C (own row) | at most 0.1 nA | 0.0021 nA | fast, 70 C | extracted core | met |
 | Start-up leakage over 20 mismatch samples at fast (own row) | at most 0.1 nA | 0.0033 nA | fast, 70 C, sample 10 | extracted core | met |
-| Drift, stretch | at most 3% | 4.44% | fast | extracted core | missed (stretch, gates nothing) |
-| Dynamic range, stretch | at least 46 dB | 62.3 dB | fast | extracted core | met |
-| Core area (reported) | | 218,457 um2 | | drawn core | reported |
+| Drift, stretch | at most 3% | 4.21% | fast | extracted core | missed (stretch, gates nothing) |
+| Dynamic range, stretch | at least 46 dB | 62.2 dB | fast | extracted core | met |
+| Core area (reported) | | 221,972 um2 | | drawn core | reported |
 
-The trimmed 1 kHz code is 28 at typical, 33 at slow and 24 at fast, and the code for 1386.3 Hz is 44, 52 and 39. The headroom row judges tails, mirror outputs, copies and cascodes against their own saturation voltage (the model's vdss) plus 1 UT, never less than 4 UT, and diodes and the followers' output-side inputs against 5 UT. It is met at typical (+1.53 UT) and missed at slow, where the lowpass tail keeps 5.29 UT against 8.85 UT at code 52 with the input 70 mV below `vcm`, and at fast, where G1's flip-mirror copy keeps 5.32 UT against 6.77 UT at code 24 and 1.08 V. The OTA gain row reads G2, G3 and the lowpass OTA in place, and G2 gives 42.1 dB at fast, against 48.9 dB before the tracking lead, most likely because the lead's bias path loads its output (not yet shown by a run). Both rows stand in `signoff/pending` with their reasons. The violation count of the routed register comes from the platform's maximal KLayout deck and leaves out its 15 global density and coverage rules, which are judged on the whole chip after its fill (the design failure notes, `doc/failures.md`, give the reason). The three planted faults (start-up injector gate, DAC bit switch, reversed shift) are each caught by their row in the same run, and the drawn core's own configuration, `signoff/bp_core.toml`, passes with its layout fault caught by LVS (SIGNOFF PASS: DRC clean, LVS match, core Q3 2.66 to 2.68 at code 32). The design review table is in `doc/design_review.rst`. The crossing record `doc/crossings.md` predates the tracking lead and the saturation rule, and it is listed in `signoff/pending`.
+The trimmed 1 kHz code is 27 at typical, 33 at slow and 23 at fast, and the `codes` bench's codes for 772.9 and 1386.3 Hz are 19 and 43, 23 and 52, and 17 and 36. The headroom row judges tails, mirror outputs, copies and cascodes against their own saturation voltage (the model's vdss) plus 1 UT, never less than 4 UT, and diodes and the followers' output-side inputs against 5 UT; a diode of segments in series is judged across the whole stack. It is met at typical (+1.63 UT) and at fast (+0.005 UT, G3's lower flip-mirror diode at 5.00 UT), since the flip-mirror cascodes were made stronger than their upper diodes, and missed at slow, where the lowpass tail keeps 5.32 UT against 8.81 UT at code 51 (the `op` bench's own search for 1386.3 Hz at the corner) with the input 70 mV below `vcm`. Every tail at slow shares its inversion level with the tail bias diode, which must keep 5 UT at fast, so the row needs a bias diode with a lifted drain; four more attempts are recorded in the design failure notes, and the row stands in `signoff/pending`. The OTA gain row reads G2, G3 and the lowpass OTA in place and is met, 46.6 dB at fast (G3 into the output resistance of G1 and G3), since the lead resistor and its bias diode sit in a well of their own on `x` and the bias runs on one sink finger: with the body on `vdd` the lead's gate tunnelling, moved by the body effect, loaded `x` and held G2 at 42.1 dB in the CI run of 4a18845. The lead is now about 2.2 times the resistance it was, which, with the lag of the stronger flip-mirror cascodes, narrows the peak gain's spread over the codes to 0.53 to 0.58 dB at each corner (0.67 to 0.81 dB at 4a18845). The violation count of the routed register comes from the platform's maximal KLayout deck and leaves out its 15 global density and coverage rules, which are judged on the whole chip after its fill (the design failure notes, `doc/failures.md`, give the reason). The three planted faults (start-up injector gate, DAC bit switch, reversed shift) are each caught by their row in the same run, and the drawn core's own configuration, `signoff/bp_core.toml`, passes with its layout fault caught by LVS (SIGNOFF PASS: DRC clean, LVS match, core Q3 2.71 to 2.75 at code 32). The design review table is in `doc/design_review.rst`. The crossing record `doc/crossings.md` predates the tracking lead and the saturation rule, and it is listed in `signoff/pending`.
 
-The drawn core ends in SIGNOFF PASS and the channel in SIGNOFF OPEN, with the headroom and OTA gain rows pending, and `.ci/run` exits 0. The run took 37 minutes on 8 cores with a second run of CI (in a clone with nothing beside it, same verdicts) sharing the machine. A lone run was not timed.
+The drawn core ends in SIGNOFF PASS and the channel in SIGNOFF OPEN, with the headroom row pending, and `.ci/run` exits 0. The run took 37.5 minutes on 8 cores with a second run of CI (in a clone with nothing beside it, same verdicts, 37.5 minutes) sharing the machine; each used about 115 minutes of CPU. A lone run was not timed.
 
 ## Use
 

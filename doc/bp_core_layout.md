@@ -14,7 +14,7 @@ From left to right the core contains the capacitor array and seven transistor co
 
 | Column | Devices | Order |
 |---|---|---|
-| lead | `xlr_k` and `xlb` of the core | lead fingers, then the bias diode |
+| lead | `xlr_k` and `xlb_k` of the core | lead fingers, then the four segments of the bias diode |
 | return | `xlp`, `xlc` of the core | the return diode beside its copy |
 | PMOS | `xl1`, `xl2`, `xp1`, `xp2` of each OTA | `xp1 xl1 xl2 xp2`, so each copy sits beside its diode |
 | flip mirror | `xfd1`, `xfd2`, `xfc`, `xfm` of each OTA | `xfc xfd1 xfd2 xfm` |
@@ -22,11 +22,11 @@ From left to right the core contains the capacitor array and seven transistor co
 | degeneration | `xd1_k`, `xd2_k` | interdigitated alike |
 | tail | `xt_k` of all three OTAs, then `xls_k` and `xln_k` of the lead bias | one common column on `vtn` |
 
-Every tenth NMOS row is followed by a ptap1 strip that runs the full length of its column, and the PMOS columns have an ntap1 strip between every two rows in their NWell, because four of the 12 um wide loads of `ota` span more than 20 um. The kit's deck implements LU.b as an active region that touches a tap's 20 um halo, so a 400 um finger tapped at one end passes it with its far end 400 um away. The script therefore measures, for every corner of every source and drain region, the distance to the nearest tap of the right kind (ptap1 for NMOS, ntap1 for PMOS), and stops without writing the layout if any exceeds 20 um, naming the device and the distance. The script prints the largest distance, 12.8 um in the drawn core (the drain of a flip-mirror cascode).
+Every tenth NMOS row is followed by a ptap1 strip that runs the full length of its column, and the PMOS columns have an ntap1 strip between every two rows in their NWell, because four of the 12 um wide loads of `ota` span more than 20 um. The kit's deck implements LU.b as an active region that touches a tap's 20 um halo, so a 400 um finger tapped at one end passes it with its far end 400 um away. The script therefore measures, for every corner of every source and drain region, the distance to the nearest tap of the right kind (ptap1 for NMOS, ntap1 for PMOS), and stops without writing the layout if any exceeds 20 um, naming the device and the distance. The script prints the largest distance, 16.8 um in the drawn core (the drain of G1's flip-mirror cascode).
 
 C1 (`bp`) and C2 (`xc`) are 24 units in 4 rows of 6, surrounded by a ring of 24 dummy units. Units are paired by point symmetry about the array's centre and the pairs dealt to C1 and C2 in turn from the centre outwards, so both capacitors share one centroid. All bottom plates are one Metal5 sheet on `vss`. Each inner row carries three TopMetal2 lines (C1, `vss` and C2), and each unit's top plate reaches the line of its net through one TopVia2. The C1 lines join a spine on the right of the array and the C2 lines one on the left. The dummy rows carry the `vss` line alone, and every `vss` line drops to the Metal5 sheet beside the array, so each dummy is a shorted capacitor that LVS drops.
 
-The lead's PMOS devices (`xlr_k`, `xlb`, `xlp`, `xlc`) are drawn in their own two columns between the array and the OTAs, and its NMOS sinks share the tail column, so their gate `vtn` and their density match the tails.
+The lead's PMOS devices (`xlr_k`, `xlb_k`, `xlp`, `xlc`) are drawn in their own two columns between the array and the OTAs, and its NMOS sinks share the tail column, so their gate `vtn` and their density match the tails. The lead column's NWell is a well of its own, and its ntap1 strips tie it to `x`, the body of the lead resistor and its bias diode; every other column's taps go to its rail. The script takes the body net of a column from its devices and refuses a column whose devices differ in it, and it draws a body off its rail only for the lead's devices on `x`.
 
 The ports `vdd vss vin vcm vtn bp fb` are labelled on their Metal3 tracks in the top cell.
 
@@ -34,21 +34,21 @@ The ports `vdd vss vin vcm vtn bp fb` are labelled on their Metal3 tracks in the
 
 `signoff/bp_core.toml` (kind analog) judges the core at the typical, slow and fast corners of the channel. Its one row, `core_q3`, runs `benches/core.sp`: the extracted core at code 32, biased by the schematic `bmref` and `dac6`, with `fb` tied to `bp`, the input through 10 kohm, `vcm` from the channel's divider and the next channel's input as the load. Q3 comes from the same fit as the channel's `q3` row (`measure.post core`). Peak gain would be a poor row here, because the follower makes it unity by topology whatever the layout does, while Q3 moves with the OTAs' matching and the node capacitance. Only `bp_core` is listed there, with `ota.sp` and `ota_g1.sp` as its further schematic files. The bias cells and the load come from the bench's own includes.
 
-Figures from `signoff run signoff/bp_core.toml` in this working tree (SIGNOFF PASS), not yet from a CI run:
+Figures from `signoff run signoff/bp_core.toml` in the run of `.ci/run` on a clean clone of commit a60402b (SIGNOFF PASS):
 
 | Check | Result |
 |---|---|
 | DRC (kit's KLayout decks, one thread each) | no violation |
-| LVS (Magic and netgen) | match: 197 devices (173 MOS devices and 24 capacitor units, with 24 shorted dummies dropped), 7 ports |
-| Area (`bp_core.area_um2`) | 218,457 um2, 1141.7 x 191.3 um |
-| Extracted wiring (`bp_core.wiring_fF`) | 4,298 fF |
+| LVS (Magic and netgen) | "Circuits match uniquely", 7 ports; the schematic holds 171 MOS devices and 24 capacitor units, and the 24 shorted dummies are dropped |
+| Area (`bp_core.area_um2`) | 221,972 um2, 1145.7 x 193.8 um |
+| Extracted wiring (`bp_core.wiring_fF`) | 4,232 fF |
 | Planted fault `bp_core_c2_on_c1_line` | caught by LVS |
 
 | Corner | Q3 at code 32 (extracted) | Centre frequency at code 32 (extracted) | Peak gain (extracted) |
 |---|---|---|---|
-| tt | 2.681 | 1126 Hz | -0.15 dB |
-| slow | 2.675 | 984 Hz | -0.15 dB |
-| fast | 2.664 | 1247 Hz | -0.27 dB |
+| tt | 2.733 | 1156 Hz | -0.14 dB |
+| slow | 2.715 | 1007 Hz | -0.15 dB |
+| fast | 2.750 | 1283 Hz | -0.21 dB |
 
 The limit is 2.21 to 2.99. Mismatch was not simulated in this configuration. The bias cells and the load of `benches/core.sp` are schematics, which the spec check notes as kit devices that are in no layout.
 

@@ -22,7 +22,7 @@ Every transconductor tail is a copy of one weak-inversion beta-multiplier curren
                                +----------------------------------+
 ```
 
-`bmref` is the beta-multiplier reference with its start-up, and `dac6` makes the tail bias `vtn` from 63 unit copies of the reference, switched by the code bits. In `bp_core`, G1 is a follower that sets the damping, and G2 and G3 form a gyrator that turns C2 into an inductor. C1 and C2 are 12 units of 1 pF each, and a lead in series with C2 cancels the phase lag of the OTA mirrors. The lead is a subthreshold PMOS resistor biased from a copy of the code current, so its resistance falls as the transconductance rises and the lead's phase holds at every code (about 90 kohm at code 27 at typical). Q3 is the ratio of the gyrator transconductance to G1's, 2.6 with C1 equal to C2, so the peak gain is unity whatever the transconductance mismatch. The lowpass is one follower OTA on C3 (12 pF) and takes the channel input, not the bandpass output.
+`bmref` is the beta-multiplier reference with its start-up, and `dac6` makes the tail bias `vtn` from 63 unit copies of the reference, switched by the code bits. In `bp_core`, G1 is a follower that sets the damping, and G2 and G3 form a gyrator that turns C2 into an inductor. C1 and C2 are 12 units of 1 pF each, and a lead in series with C2 cancels the phase lag of the OTA mirrors. The lead is a subthreshold PMOS resistor biased from a copy of the code current, so its resistance falls as the transconductance rises and the lead's phase holds at every code. The resistor and its bias diode sit in a well of their own tied to `x`, so the lead's gate current does not move with `x` and load G2's output. Q3 is the ratio of the gyrator transconductance to G1's, 2.6 with C1 equal to C2, so the peak gain is unity whatever the transconductance mismatch. The lowpass is one follower OTA on C3 (12 pF) and takes the channel input, not the bandpass output.
 
 The response at `bp` is (wc/Q3)s / (s^2 + (wc/Q3)s + wc^2), and the response at `lp` is 1 / (1 + s/wlp), with both corners set by the same code.
 
@@ -47,7 +47,7 @@ The filter core `bp_core` is drawn and extracted. The reference, the DAC and the
 | Supply `vdd` | 1.08 to 1.32 V |
 | Temperature | -20 to 70 C |
 | `vcm` | 0.8 V +/- 20 mV |
-| Input level at `vin` | up to the 2%-THD level, 243 mV rms at the slow corner |
+| Input level at `vin` | up to the 2%-THD level, 253 mV rms at the slow corner |
 | Source impedance in the testbenches | 10 kohm |
 | Load on `bp` and `lp` | the input stage of the next channel |
 
@@ -55,23 +55,23 @@ Code 0 turns every transconductor off and leaves the reference running.
 
 ## Trim
 
-The code is trimmed once, at 27 C and 1.2 V, to the code whose centre lies nearest 1 kHz, and it is then held over supply and temperature. Every testbench repeats this trim at 27 C and 1.2 V on its own process and passives, and then returns to the corner's temperature and supply. A binary search finds the highest code whose phase-zero frequency of `bp` over `vin` is at or below 1 kHz, and the code above is taken instead if it lies nearer in log frequency. The centre rises with the code but is not proportional to it, because the tails and degeneration diodes run in moderate inversion. The table gives the phase-zero centre of the transistors (extracted core) from the `model` testbench of the sign-off run of commit 4a18845. At typical the centre at code 8 is 1.33 times the code-32 figure scaled by the code, and at code 63 0.82 times, so a step near the trimmed code moves the centre by about 2.7%. At the slow corner the channel does not run as a filter on bit 0 alone (its phase zero at code 1 lies at 414 Hz, above that of code 2), and the model reads code 1 there as off. The bank never uses code 1.
+The code is trimmed once, at 27 C and 1.2 V, to the code whose centre lies nearest 1 kHz, and it is then held over supply and temperature. Every testbench repeats this trim at 27 C and 1.2 V on its own process and passives, and then returns to the corner's temperature and supply. A binary search finds the highest code whose phase-zero frequency of `bp` over `vin` is at or below 1 kHz, and the code above is taken instead if it lies nearer in log frequency. The centre rises with the code but is not proportional to it, because the tails and degeneration diodes run in moderate inversion. The table gives the phase-zero centre of the transistors (extracted core) from the `model` testbench of the sign-off run of commit a60402b. At typical the centre at code 8 is 1.33 times the code-32 figure scaled by the code, and at code 63 0.82 times, so a step near the trimmed code moves the centre by about 2.7%. At the slow corner the channel does not run as a filter on bit 0 alone (its phase zero at code 1 lies at 142 Hz, above that of code 2), and the model reads code 1 there as off. The bank never uses code 1.
 
 | Code | tt | slow | fast |
 |---|---|---|---|
-| 1 | 56.0 Hz | not a filter | 138.8 Hz |
-| 2 | 105.7 Hz | 91.0 Hz | 185.0 Hz |
-| 4 | 199.6 Hz | 173.5 Hz | 274.8 Hz |
-| 8 | 367.5 Hz | 321.1 Hz | 440.7 Hz |
-| 16 | 651.7 Hz | 571.8 Hz | 730.6 Hz |
-| 24 | 893.8 Hz | 786.6 Hz | 982.7 Hz |
-| 32 | 1108.1 Hz | 976.8 Hz | 1207.2 Hz |
-| 40 | 1303.1 Hz | 1150.6 Hz | 1410.4 Hz |
-| 48 | 1482.2 Hz | 1309.8 Hz | 1596.9 Hz |
-| 56 | 1649.4 Hz | 1455.8 Hz | 1769.4 Hz |
-| 63 | 1787.1 Hz | 1571.3 Hz | 1910.6 Hz |
+| 1 | 56.6 Hz | not a filter | 141.4 Hz |
+| 2 | 107.6 Hz | 92.5 Hz | 189.0 Hz |
+| 4 | 203.3 Hz | 176.4 Hz | 279.4 Hz |
+| 8 | 374.2 Hz | 326.2 Hz | 443.8 Hz |
+| 16 | 663.2 Hz | 580.6 Hz | 738.7 Hz |
+| 24 | 909.0 Hz | 798.4 Hz | 998.2 Hz |
+| 32 | 1126.8 Hz | 991.1 Hz | 1229.0 Hz |
+| 40 | 1324.5 Hz | 1167.0 Hz | 1437.4 Hz |
+| 48 | 1506.2 Hz | 1328.5 Hz | 1627.9 Hz |
+| 56 | 1675.8 Hz | 1477.3 Hz | 1804.1 Hz |
+| 63 | 1815.5 Hz | 1595.0 Hz | 1948.3 Hz |
 
-The trimmed codes are 28 at the typical corner, 33 at slow and 24 at fast.
+The trimmed codes are 27 at the typical corner, 33 at slow and 23 at fast.
 
 In a bank, each channel's code comes from the 6-bit serial trim register `trim_reg`. The registers of the 16 channels are chained from `serial_out` to `serial_in`, so the codes of the whole bank are shifted in along one chain, the last channel's code first and each code MSB first, and they take effect on the next rising clock edge with `load` high. The code pins change only on that edge or on reset, which is asynchronous and loads code 32.
 
@@ -88,7 +88,7 @@ A bank's 96 bits and the load edge take 97 us. The whole-channel testbench runs 
 
 ## Specification
 
-The figures below come from the sign-off run of commit 4a18845 (`signoff run signoff/guavox.toml` in a run of `.ci/run` on a clean clone, every bench at the typical, slow and fast corners). The corners move process, supply, temperature and the passives together.
+The figures below come from the sign-off run of commit a60402b (`signoff run signoff/guavox.toml` in a run of `.ci/run` on a clean clone, every bench at the typical, slow and fast corners). The corners move process, supply, temperature and the passives together.
 
 | Corner | Process | Temperature | Supply | Resistors and capacitors |
 |---|---|---|---|---|
@@ -100,36 +100,36 @@ The Source column gives the netlist that the figure was taken on. "Extracted cor
 
 | Row | Limit | Worst | Corner | Margin | Source | Status |
 |---|---|---|---|---|---|---|
-| `fc_drift`, centre drift from 27 C over -20 to 70 C and 1.08 to 1.32 V | at most 8% | 4.44% | fast | 3.56% | extracted core | met |
-| `fc_supply`, centre move across 1.08 to 1.32 V at 27 C | at most 2% | 1.31% | fast | 0.69% | extracted core | met |
-| `peak_gain` | -1 to 1 dB | -0.16 dB | slow | 0.84 dB | extracted core | met |
-| `peak_gain_mismatch`, 20 fixed-seed samples | -1 to 1 dB | -0.17 dB | tt, sample 7 | 0.83 dB | extracted core | met |
-| `q3` | 2.21 to 2.99 | 2.69 | tt | 0.30 | extracted core | met |
-| `thd`, 15 mV rms at the centre | at most 2% | 0.044% | slow | 1.96% | extracted core | met |
-| `dynamic_range`, 2%-THD level over the noise from 100 Hz to 20 kHz | at least 40 dB | 62.3 dB | fast | 22.3 dB | extracted core | met |
-| `supply_current`, reference included, at 27 C | at most 330 nA | 198 nA | tt | 132 nA | extracted core | met |
-| `function_tt`, whole channel from power-up, gain at 1 kHz | -1 to 1 dB | -0.39 dB | tt | 0.61 dB | extracted core, gate-level register | met |
-| `function`, whole channel, centre over tones two octaves away | at least 15 dB | 18.0 dB | fast | 3.0 dB | extracted core, gate-level register | met |
-| `stability`, phase margin of the followers | at least 60 deg | 89.8 deg | fast | 29.8 deg | extracted core | met |
+| `fc_drift`, centre drift from 27 C over -20 to 70 C and 1.08 to 1.32 V | at most 8% | 4.21% | fast | 3.79% | extracted core | met |
+| `fc_supply`, centre move across 1.08 to 1.32 V at 27 C | at most 2% | 1.26% | fast | 0.74% | extracted core | met |
+| `peak_gain` | -1 to 1 dB | -0.15 dB | slow | 0.85 dB | extracted core | met |
+| `peak_gain_mismatch`, 20 fixed-seed samples | -1 to 1 dB | -0.15 dB | tt, sample 14 | 0.85 dB | extracted core | met |
+| `q3` | 2.21 to 2.99 | 2.76 | fast | 0.23 | extracted core | met |
+| `thd`, 15 mV rms at the centre | at most 2% | 0.032% | fast | 1.97% | extracted core | met |
+| `dynamic_range`, 2%-THD level over the noise from 100 Hz to 20 kHz | at least 40 dB | 62.2 dB | fast | 22.2 dB | extracted core | met |
+| `supply_current`, reference included, at 27 C | at most 330 nA | 190 nA | tt | 140 nA | extracted core | met |
+| `function_tt`, whole channel from power-up, gain at 1 kHz | -1 to 1 dB | -0.36 dB | tt | 0.64 dB | extracted core, gate-level register | met |
+| `function`, whole channel, centre over tones two octaves away | at least 15 dB | 17.9 dB | fast | 2.9 dB | extracted core, gate-level register | met |
+| `stability`, phase margin of the followers | at least 60 deg | 85.4 deg | fast | 25.4 deg | extracted core | met |
 | `startup`, reference settling after three starts | at most 1000 us | 395 us | slow | 605 us | extracted core | met |
-| `model_agreement`, model against transistors at the 1 kHz code | at most 3% | 0.012% | fast | 2.99% | model against the extracted core | met |
-| `bank_placement`, best code for each bank centre from 700 Hz to 1.4 kHz | at most 4% | 1.56% | slow | 2.44% | model | met |
+| `model_agreement`, model against transistors at the 1 kHz code | at most 3% | 0.049% | fast | 2.95% | model against the extracted core | met |
+| `bank_placement`, best code for each bank centre from 700 Hz to 1.4 kHz | at most 4% | 1.77% | tt | 2.23% | model | met |
 | `logic_bench`, trim register bench and reset test failures | 0 | 0 | | | SystemVerilog and the model | met |
 | `logic_slack`, routed trim register at slow and fast with a 5% derate | at least 0 ns | 0.232 ns | hold, fast | 0.232 ns | routed block | met |
 | `logic_violations`, routed trim register, maximal deck | 0 | 0 | | | routed block | met |
-| `peak_gain_codes`, peak gain at codes 8 and 63 | -0.5 to 0.5 dB | +0.46 dB | tt, code 8 | 0.04 dB | extracted core | met |
-| `q3_codes`, Q3 at the codes for 772.9 and 1386.3 Hz | 2.21 to 2.99 | 2.73 | tt, code 20 | 0.26 | extracted core | met |
-| `headroom`, least drain-source margin | at least 0 UT | -3.56 UT | slow | -3.56 UT | extracted core | missed, pending |
-| `ota_gain`, least OTA DC gain | at least 46 dB | 42.1 dB | fast | -3.9 dB | extracted core, G1 on a schematic copy | missed, pending |
+| `peak_gain_codes`, peak gain at codes 8 and 63 | -0.5 to 0.5 dB | +0.33 dB | tt, code 8 | 0.17 dB | extracted core | met |
+| `q3_codes`, Q3 at the codes for 772.9 and 1386.3 Hz | 2.21 to 2.99 | 2.77 | fast, code 17 | 0.22 | extracted core | met |
+| `headroom`, least drain-source margin | at least 0 UT | -3.49 UT | slow | -3.49 UT | extracted core | missed, pending |
+| `ota_gain`, least OTA DC gain | at least 46 dB | 46.6 dB | fast | 0.6 dB | extracted core, G1 on a schematic copy | met |
 | `startup_leak`, start-up current into the running reference at -20 and 70 C | at most 0.1 nA | 0.0021 nA | fast, 70 C | 0.098 nA | extracted core | met |
 | `startup_leak_mismatch`, the same over 20 samples at fast | at most 0.1 nA | 0.0033 nA | fast, 70 C, sample 10 | 0.097 nA | extracted core | met |
-| `fc_drift_stretch` (stretch) | at most 3% | 4.44% | fast | -1.44% | extracted core | missed |
-| `dynamic_range_stretch` (stretch) | at least 46 dB | 62.3 dB | fast | 16.3 dB | extracted core | met |
-| `core_area` (reported) | | 218,457 um2 | | | drawn core | reported |
+| `fc_drift_stretch` (stretch) | at most 3% | 4.21% | fast | -1.21% | extracted core | missed |
+| `dynamic_range_stretch` (stretch) | at least 46 dB | 62.2 dB | fast | 16.2 dB | extracted core | met |
+| `core_area` (reported) | | 221,972 um2 | | | drawn core | reported |
 
 The rows after `logic_violations` are the project's own. Stretch rows are printed and gate nothing. The area is the bounding box of the drawn `bp_core`. The reference in the `startup` and `startup_leak` rows is a schematic in every run, because only the filter core is drawn.
 
-The `headroom` row holds tails, mirror outputs, copies and cascodes to their own saturation voltage (the model's vdss) plus 1 UT, never less than 4 UT, and diodes and the followers' output-side inputs to 5 UT. It is met at typical (+1.53 UT) and missed at slow (the lowpass tail at code 52, 1.08 V, `vcm` at 0.78 V and the input 70 mV below) and at fast (-1.44 UT, G1's flip-mirror copy at code 24 and 1.08 V). The `ota_gain` row reads G2, G3 and the lowpass OTA in place, opened at the `fb` pins and at `x`, and G1 on a copy, because G1 shares `bp` with G3 and only their joint gain (37.4 dB at fast) can be read in place. G2 in place gives 42.1 dB at fast, against 48.1 dB at slow and 47.8 dB at typical.
+The `headroom` row holds tails, mirror outputs, copies and cascodes to their own saturation voltage (the model's vdss) plus 1 UT, never less than 4 UT, and diodes and the followers' output-side inputs to 5 UT, a diode of segments in series across the whole stack. It is met at typical (+1.63 UT) and at fast (+0.005 UT, G3's lower flip-mirror diode), and missed at slow (the lowpass tail at code 51, 1.08 V, `vcm` at 0.78 V and the input 70 mV below). The `ota_gain` row reads G2, G3 and the lowpass OTA in place, opened at the `fb` pins and at `x`, and G1 on a copy, because G1 shares `bp` with G3 and only their joint gain (37.5 dB at fast) can be read in place. The least gain in place is 46.6 dB at fast (G3), against 50.4 dB at slow and 49.7 dB at typical.
 
 ### Large signals
 
@@ -137,25 +137,24 @@ The `dr` testbench's ladder of input levels at the centre gives, besides the dyn
 
 | Corner | 1 dB compression input | 2%-THD input | Output at 2% THD | Output noise | Dynamic range | Output-referred range |
 |---|---|---|---|---|---|---|
-| tt | 127 mV rms | 274 mV rms | 165 mV rms | 204 uV rms | 62.6 dB | 58.1 dB |
-| slow | 110 mV rms | 243 mV rms | 135 mV rms | 182 uV rms | 62.5 dB | 57.4 dB |
-| fast | 144 mV rms | 292 mV rms | 182 mV rms | 224 uV rms | 62.3 dB | 58.2 dB |
+| tt | 134 mV rms | 265 mV rms | 161 mV rms | 204 uV rms | 62.3 dB | 58.0 dB |
+| slow | 115 mV rms | 253 mV rms | 137 mV rms | 182 uV rms | 62.8 dB | 57.5 dB |
+| fast | 148 mV rms | 290 mV rms | 179 mV rms | 225 uV rms | 62.2 dB | 58.0 dB |
 
 ### Open items
 
-The `headroom` and `ota_gain` rows are missed and stand in the pending list, with three more items.
+The `headroom` row is missed and stands in the pending list, with three more items.
 
-- `headroom`: every tail at slow and every flip-mirror copy at fast falls short of its own saturation voltage plus 1 UT. Seven variants of `ota_g1` brought G1's tail from -2.97 to -1.63 UT at slow (the design failure notes). `ota` and `ota_g1` need a tail that does not sit under two stacked gate-source voltages and a lifted drain for the flip-mirror copy.
-- `ota_gain`: G2 fell from 48.9 to 42.1 dB at fast with the tracking lead. A longer return copy into `x` changed nothing, so the lead's bias sink, seen through the bias diode, is the likely load on `x`, which no run has yet isolated.
-- G1's gain is read on a separately biased copy (48.6 dB at fast), since it cannot be read alone in place.
+- `headroom`: every tail at slow falls short of its own saturation voltage plus 1 UT, worst the lowpass's by 3.49 UT. A tail shares its inversion level with the tail bias diode, which must keep 5 UT at fast, so a lower tail density needs a bias diode with a lifted drain. Tails at two and four times the density, pairs two and four times as wide and seven variants of `ota_g1` are recorded in the design failure notes.
+- G1's gain is read on a separately biased copy (49.7 dB at fast), since it cannot be read alone in place.
 - At the ss, -20 C, 1.32 V crossing the held start of the `startup` testbench stops on "timestep too small" since the start-up pull-down was widened, and the crossing record predates this circuit.
 - At ss and -20 C the channel does not run as a filter on bit 0 alone (code 1), so the model reads code 1 as off there. The bank never uses code 1.
 
-`logic_violations` counts every rule of the platform's maximal KLayout deck but its 15 global density and coverage rules, which the 135 x 135 um register breaks on its own and which are judged on the whole chip after its fill. `fc_drift_stretch` is missed at 4.44% at the fast corner against 3%, and the binding drift row is met with 3.56% to spare.
+`logic_violations` counts every rule of the platform's maximal KLayout deck but its 15 global density and coverage rules, which the 135 x 135 um register breaks on its own and which are judged on the whole chip after its fill. `fc_drift_stretch` is missed at 4.21% at the fast corner against 3%, and the binding drift row is met with 3.79% to spare.
 
 ## Curves
 
-The curves are generated by `doc/curves.py` (`make datasheet`) from the sign-off run of commit 4a18845. Every curve except the bank placement comes from the channel's testbenches, which simulate the extracted filter core with the other blocks as schematics, at the typical, slow and fast corners on the code trimmed at each.
+The curves are generated by `doc/curves.py` (`make datasheet`) from the sign-off run of commit a60402b. Every curve except the bank placement comes from the channel's testbenches, which simulate the extracted filter core with the other blocks as schematics, at the typical, slow and fast corners on the code trimmed at each.
 
 ### AC response
 

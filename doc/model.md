@@ -57,14 +57,14 @@ The bench writes `model.params` and runs `model/centres_tb.sv` for codes 1 to 63
 
 ## Results
 
-From the `model` bench in the sign-off run of commit 4a18845 (`signoff run signoff/guavox.toml` in a run of `.ci/run` on a clean clone; `signoff sim signoff/guavox.toml model --corner CORNER` runs one corner), with the filter core extracted and the other cells as schematics. gm is read in place in the channel, and both centres are phase zeros of `bp` over `vin`.
+From the `model` bench in the sign-off run of commit a60402b (`signoff run signoff/guavox.toml` in a run of `.ci/run` on a clean clone; `signoff sim signoff/guavox.toml model --corner CORNER` runs one corner), with the filter core extracted and the other cells as schematics. gm is read in place in the channel, and both centres are phase zeros of `bp` over `vin`.
 
 | Corner | Code | Transistors | Model | fc_error_pct | bank_error_pct | tuning_error_pct | C1 | C2 | C3 | Q3 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 28 | 1003.81 Hz | 1003.87 Hz | 0.0064 | 0.66 | 0.19 | 12.65 pF | 12.72 pF | 12.43 pF | 2.69 |
-| slow | 33 | 999.47 Hz | 999.53 Hz | 0.0055 | 1.56 | 0.10 | 13.85 pF | 13.92 pF | 13.65 pF | 2.67 |
-| fast | 24 | 982.70 Hz | 982.82 Hz | 0.012 | 1.20 | 0.30 | 11.45 pF | 11.52 pF | 11.22 pF | 2.69 |
+| tt | 27 | 993.58 Hz | 993.91 Hz | 0.033 | 1.77 | 0.28 | 12.66 pF | 12.49 pF | 12.44 pF | 2.74 |
+| slow | 33 | 1013.98 Hz | 1014.33 Hz | 0.034 | 0.18 | 0.26 | 13.86 pF | 13.69 pF | 13.65 pF | 2.72 |
+| fast | 23 | 967.07 Hz | 967.54 Hz | 0.049 | 0.59 | 0.42 | 11.46 pF | 11.29 pF | 11.22 pF | 2.76 |
 
-`tuning_error_pct` is the worst model error against the transistors' phase zero over codes 1, 2, 4, 8, 16, 24, 32, 40, 48, 56 and 63 (code 1 left out at slow, where the model reads it as off). The specification limits are 3% for the model's agreement and 4% for the bank placement. The codes that the model picks for 772.9, 1035.1 and 1386.3 Hz are 20, 29 and 44 at typical, 23, 35 and 52 at slow, and 17, 26 and 39 at fast.
+`tuning_error_pct` is the worst model error against the transistors' phase zero over codes 1, 2, 4, 8, 16, 24, 32, 40, 48, 56 and 63 (code 1 left out at slow, where the model reads it as off). The specification limits are 3% for the model's agreement and 4% for the bank placement. The codes that the model picks for 772.9, 1035.1 and 1386.3 Hz are 19, 29 and 43 at typical, 23, 34 and 51 at slow, and 17, 25 and 38 at fast.
 
 Before gm was read in place, the model's centre lay 0.82% above the transistors' at typical (sign-off run of commit c81945c). That offset came from the copies' bias. In the channel the reference's resistor carries 0.47% less current than in the copy deck at the same corner and code, and `vtn` sits 1.1 mV lower at code 27, so G2 has 0.83% and G3 0.94% less gm in place (run of commit 1d5e3bc). Why the reference runs lower in the channel was not found.
