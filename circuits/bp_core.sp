@@ -10,8 +10,9 @@ xg3 vdd vss x vcm bp vtn ota
 * lead for the mirrors' lag, a subthreshold pmos resistor from x to xc
 * its conductance is its forward current over ut, a copy of the code current, so g r holds at every code
 * the gate rides one vsg below x, and at vds = 0 the gate has no pull on the current
-* body on x, in a well of its own with the bias diode: with the body on vdd the gate tunnelling of the
-* 55 um2 of gate moved with x through the body effect and took g2's gain from 49 to 44 db at ff and 70 c
+* body on x, in a well of its own with the bias diode: with the body on vdd the lead drew a current from x
+* that moved with x at a fixed vgs, 1.8e-10 s in a hand deck at ff and 70 c, which took g2's gain from
+* 49 to 44 db; its gate tunnelling through the body effect is the likely path, not isolated by a run
 * l=1u: the gate's capacitance through the diode's 1/gm is a loss on x, and 2 pf of gate cost 0.1 in q3
 * two 6 um fingers, 96 times the bias diode's w/l: a stronger lead narrows the peak gain's spread over
 * the codes (5, 3 and 2 fingers of 5 um gave 0.72, 0.64 and 0.54 db at typical) and takes back the

@@ -12,9 +12,9 @@ xp2 f d2 vdd vdd sg13_lv_pmos w=12u l=20u
 * the upper diode is twice as long and the cascode eight times as wide as the copies, so that the
 * cascode's source h sits about 3 ut above the lower diode's vgs: with h at vgs the copy xfm kept
 * only its own vgs, 1.4 ut under its vdss + 1 at ff, 70 c and 1.08 v
-* the 60 um2 of gate on f lag g2 and g3 most at the top codes, which narrowed the peak gain's spread
-* over the codes from 0.93 to 0.7 db, and the stronger lead of bp_core takes the lag back; a short
-* cascode (0.3 x 10 um) with the old 12 um2 on f left 0.93 db
+* with 60 um2 of gate on f the peak gain rose more at code 63 than at code 8 (codes bench), which
+* narrowed its spread over the codes from 0.92 to 0.72 db at typical, and the stronger lead of bp_core
+* brings both ends down; a short cascode (0.3 x 10 um) with the old 12 um2 on f left 0.92 db
 xfd1 f f g vss sg13_lv_nmos w=0.15u l=80u
 xfd2 g g vss vss sg13_lv_nmos w=0.15u l=40u
 xfc out f h vss sg13_lv_nmos w=1.2u l=40u

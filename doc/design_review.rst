@@ -111,12 +111,12 @@ The plan was reviewed before the first circuit, and reviewed again later. Each f
    * - R17
      - At slow, code 51 or 52 and the input 70 mV below ``vcm``, G1's tail holds 120 mV of VDS against its own vdss of 170 mV and runs short of its copy, while the headroom row judged it by a flat 4 UT.
      - serious
-     - The ``op`` bench reads each device's vdss at every operating point in place and holds tails, mirror outputs, copies and cascodes to vdss + 1 UT, never under 4 UT, and judges a diode of segments in series across the whole stack. ``ota_g1`` has three 220 um degeneration diodes a side and 5 tails in place of two and 6, which gains 1.3 UT. The flip-mirror cascodes are stronger than their upper diodes (1.2 x 40 um on a 0.15 x 80 um diode in ``ota``, 2.4 x 110 um in ``ota_g1``), which lifts every copy above its vdss + 1 UT at fast. Every tail is still short at slow: a tail shares its inversion level with the tail bias diode, which must keep 5 UT at fast, and tails at two and four times the density and pairs two and four times as wide left the lowpass tail 1.6 to 2.9 UT short. The attempts are recorded in the design failure notes, and the row stands in the pending list at -3.49 UT (slow, the lowpass tail at code 51).
+     - The ``op`` bench reads each device's vdss at every operating point in place and holds tails, mirror outputs, copies and cascodes to vdss + 1 UT, never under 4 UT, and judges a diode of segments in series across the whole stack. ``ota_g1`` has three 220 um degeneration diodes a side and 5 tails in place of two and 6, which gains 1.3 UT. The flip-mirror cascodes are stronger than their upper diodes (1.2 x 40 um on a 0.15 x 80 um diode in ``ota``, 2.4 x 110 um in ``ota_g1``), which lifts every copy above its vdss + 1 UT at fast. Every tail is still short at slow: a tail shares its inversion level with the tail bias diode, which must keep 5 UT at fast, and tails at two and four times the density and pairs two and four times as wide left the lowpass tail 1.6 to 2.9 UT short (hand decks of the schematic channel). The attempts are recorded in the design failure notes, and the row stands in the pending list at -3.49 UT (slow, the lowpass tail at code 51).
      - ``op`` (own row ``headroom``), ``codes`` (``q3_codes``) at every corner
    * - R18
      - The fixed lead's phase G R grows with the code while the mirrors' lag does not, so the peak gain was +0.52 to +0.67 dB at code 8 and -0.61 to -0.71 dB at code 63 over the corners on the extracted core.
      - serious
-     - The lead is a subthreshold PMOS resistor from ``x`` to ``xc`` whose gate follows ``x`` one VSG down, biased by a diode on a copy of the code current that a long PMOS copy returns to ``x``. The resistor and its diode (four 1 um segments in series) share a well tied to ``x``. Its conductance is that current over UT, so G R holds at every code and corner. The flip-mirror cascodes' lag grows with the code and narrows what the lead leaves between the codes, and a stronger lead takes that lag back: peak gain +0.21 to +0.33 dB at code 8 and -0.25 to -0.32 dB at code 63 on the extracted core (``codes`` at each corner in the CI run of a60402b), and Q3 2.71 to 2.77 at the codes for 772.9 and 1386.3 Hz.
+     - The lead is a subthreshold PMOS resistor from ``x`` to ``xc`` whose gate follows ``x`` one VSG down, biased by a diode on a copy of the code current that a long PMOS copy returns to ``x``. The resistor and its diode (four 1 um segments in series) share a well tied to ``x``. Its conductance is that current over UT, so G R holds at every code and corner. The stronger flip-mirror cascodes raise the peak gain more at code 63 than at code 8, which narrows the spread between the codes, and a stronger lead brings both ends down: peak gain +0.21 to +0.33 dB at code 8 and -0.25 to -0.32 dB at code 63 on the extracted core (``codes`` at each corner in the CI run of a60402b), and Q3 2.71 to 2.77 at the codes for 772.9 and 1386.3 Hz.
      - ``codes`` (own rows ``peak_gain_codes``, ``q3_codes``) at every corner, ``dr`` for the lead's linearity
    * - R19
      - The 2%-THD level is reached with ``bp`` compressed by about 5 dB, and at slow its peak lies above the supply, which the dynamic-range figure does not show.
@@ -156,5 +156,5 @@ The plan was reviewed before the first circuit, and reviewed again later. Each f
    * - R27
      - The OTA gain row read copies with balanced inputs, not the OTAs in place.
      - minor
-     - The ``op`` bench opens the follower loops at their ``fb`` pins and holds or drives ``x`` through 1 F to read G2, G3 and the lowpass OTA in place, G1's input 70 mV below ``vcm`` included. G1 shares ``bp`` with G3, so only their joint gain can be read in place, and G1's own gain still comes from a copy (a pending item). With the tracking lead G2 first read 42.1 dB at fast: hand decks showed the lead's own gate tunnelling, moved by the body effect, as the main load on ``x``, and the sink the next. The lead now sits in a well on ``x`` and its bias runs on one sink finger, and the least gain in place is 46.6 dB at fast (G3, ``op`` in the CI run of a60402b).
+     - The ``op`` bench opens the follower loops at their ``fb`` pins and holds or drives ``x`` through 1 F to read G2, G3 and the lowpass OTA in place, G1's input 70 mV below ``vcm`` included. G1 shares ``bp`` with G3, so only their joint gain can be read in place, and G1's own gain still comes from a copy (a pending item). With the tracking lead G2 first read 42.1 dB at fast: hand decks of the schematic channel showed the lead resistor itself as the main load on ``x`` (a current that moved with ``x`` at a fixed VGS and went with the body tied to ``x``), and the sink the next. The lead now sits in a well on ``x`` and its bias runs on one sink finger, and the least gain in place is 46.6 dB at fast (G3, ``op`` in the CI run of a60402b).
      - ``op`` (own row ``ota_gain``)

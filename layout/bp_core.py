@@ -54,6 +54,12 @@ def microns(text):
     return float(match.group(1)) * scale.get(match.group(2), 1e6)
 
 
+def body_drawn(model, body):
+    # every nmos sits in the substrate, since no isolated p-well is drawn; every pmos column has a
+    # well of its own, whose taps go to the body that the column's devices share (see column)
+    return body == "vss" if model.endswith("nmos") else True
+
+
 cells = read_cells(["bp_core", "ota", "ota_g1"])
 core = cells["bp_core"]
 mosfets, capacitors = [], []
@@ -66,8 +72,8 @@ for part in core["parts"]:
                 raise SystemExit(f"{part['model']}: unexpected device {device['name']}")
             d, g, s, b = [netmap.get(n, f"{part['name']}_{n}") for n in device["nets"]]
             w = microns(device["params"]["w"])
-            if set(device["params"]) != {"w", "l"} or b != ("vdd" if device["model"].endswith("pmos") else "vss"):
-                raise SystemExit(f"{part['name']}.{device['name']}: only w and l, and the body on its rail, are drawn")
+            if set(device["params"]) != {"w", "l"} or not body_drawn(device["model"], b):
+                raise SystemExit(f"{part['name']}.{device['name']}: only w and l, and an nmos body on vss, are drawn")
 
             # the PCell leaves out the contacts of a narrow finger that is off the 10 nm grid
             if w < 0.3 and abs(w * 100 - round(w * 100)) > 1e-6:
@@ -77,10 +83,8 @@ for part in core["parts"]:
                             "d": d, "g": g, "s": s, "b": b})
     elif part["model"] in ("sg13_lv_nmos", "sg13_lv_pmos"):
         d, g, s, b = part["nets"]
-        # the lead's pmos devices sit in a well of their own on x; every other body is on its rail
-        rail = "vdd" if part["model"].endswith("pmos") else "vss"
-        if set(part["params"]) != {"w", "l"} or (b != rail and not (re.match(r"xl[rb]", part["name"]) and b == "x")):
-            raise SystemExit(f"bp_core.{part['name']}: only w and l, and the body on its rail (the lead's on x), are drawn")
+        if set(part["params"]) != {"w", "l"} or not body_drawn(part["model"], b):
+            raise SystemExit(f"bp_core.{part['name']}: only w and l, and an nmos body on vss, are drawn")
         mosfets.append({"block": "bp_core", "name": part["name"], "pmos": part["model"].endswith("pmos"),
                         "w": microns(part["params"]["w"]), "l": microns(part["params"]["l"]), "d": d, "g": g, "s": s, "b": b})
     elif part["model"] == "cap_cmim":

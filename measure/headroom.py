@@ -22,6 +22,7 @@ class Device:
     pmos: bool
     drawn: str = ""
     depth: int = 0
+    gate: str = ""
 
     @property
     def name(self) -> str:
@@ -169,8 +170,8 @@ def _resolver(path, parent_nets, joiner="."):
 def _expand(subcircuits, instance, nets, cell, path, parent_nets, devices, schematics):
     resolve = _resolver(path, parent_nets)
     if cell in MOS_MODELS:
-        drain, _, source = (resolve(net) for net in nets[:3])
-        devices.append(Device(path + ((instance, cell),), drain, source, "pmos" in cell))
+        drain, gate, source = (resolve(net) for net in nets[:3])
+        devices.append(Device(path + ((instance, cell),), drain, source, "pmos" in cell, gate=gate))
         return
     if cell not in subcircuits:
         return
@@ -218,7 +219,7 @@ def _name_drawn(body, here, mapping, devices, schematics, cell):
                 f"drawn device {prefix}.{child} on {drain}, {gate}, {source} matches no device of the {cell} schematic"
             )
         path, drain, source = reference[key]
-        devices.append(Device(here + path, drain, source, key[3], child, len(here)))
+        devices.append(Device(here + path, drain, source, key[3], child, len(here), gate))
 
 
 def _flat_devices(schematics, cell, path, mapping, prefix):
@@ -377,9 +378,11 @@ def margins(
 
 
 def _stack_ends(members: list[Device]) -> tuple[str, str]:
-    """Drain and source ends of a series stack: the one drain and the one source that no other member shares."""
+    """Drain and source ends of a series stack with one gate: the one drain and the one source that no other member shares."""
     if len({d.pmos for d in members}) != 1:
         raise MeasureError(f"stack of {members[0].name} mixes nmos and pmos")
+    if len({d.gate for d in members}) != 1:
+        raise MeasureError(f"the {len(members)} devices of the stack of {members[0].name} do not share one gate")
     nets = [d.drain for d in members] + [d.source for d in members]
     drains = [d.drain for d in members if nets.count(d.drain) == 1]
     sources = [d.source for d in members if nets.count(d.source) == 1]

@@ -274,3 +274,10 @@ def test_series_stack_judged_by_vdss_is_refused(tmp_path):
     path.write_text(STACK.read_text().replace("xb      5 stack", "xb      vdss stack"))
     with pytest.raises(MeasureError, match="stack judged by vdss"):
         read_needs(path)
+
+
+def test_series_stack_without_one_gate_is_refused(tmp_path):
+    path = tmp_path / "stack.sp"
+    path.write_text(STACK.read_text().replace("xb_2 n2 g n1 top", "xb_2 n2 vb n1 top"))
+    with pytest.raises(MeasureError, match="do not share one gate"):
+        margins(assigned_from(path, path), STACK_VOLTAGES, 0.025, 32, {"xdut.xs": 0.1})

@@ -22,7 +22,7 @@ Every transconductor tail is a copy of one weak-inversion beta-multiplier curren
                                +----------------------------------+
 ```
 
-`bmref` is the beta-multiplier reference with its start-up, and `dac6` makes the tail bias `vtn` from 63 unit copies of the reference, switched by the code bits. In `bp_core`, G1 is a follower that sets the damping, and G2 and G3 form a gyrator that turns C2 into an inductor. C1 and C2 are 12 units of 1 pF each, and a lead in series with C2 cancels the phase lag of the OTA mirrors. The lead is a subthreshold PMOS resistor biased from a copy of the code current, so its resistance falls as the transconductance rises and the lead's phase holds at every code. The resistor and its bias diode sit in a well of their own tied to `x`, so the lead's gate current does not move with `x` and load G2's output. Q3 is the ratio of the gyrator transconductance to G1's, 2.6 with C1 equal to C2, so the peak gain is unity whatever the transconductance mismatch. The lowpass is one follower OTA on C3 (12 pF) and takes the channel input, not the bandpass output.
+`bmref` is the beta-multiplier reference with its start-up, and `dac6` makes the tail bias `vtn` from 63 unit copies of the reference, switched by the code bits. In `bp_core`, G1 is a follower that sets the damping, and G2 and G3 form a gyrator that turns C2 into an inductor. C1 and C2 are 12 units of 1 pF each, and a lead in series with C2 cancels the phase lag of the OTA mirrors. The lead is a subthreshold PMOS resistor biased from a copy of the code current, so its resistance falls as the transconductance rises and the lead's phase holds at every code. The resistor and its bias diode sit in a well of their own tied to `x`, so the lead draws no current from `x` that moves with it and loads G2's output. Q3 is the ratio of the gyrator transconductance to G1's, 2.6 with C1 equal to C2, so the peak gain is unity whatever the transconductance mismatch. The lowpass is one follower OTA on C3 (12 pF) and takes the channel input, not the bandpass output.
 
 The response at `bp` is (wc/Q3)s / (s^2 + (wc/Q3)s + wc^2), and the response at `lp` is 1 / (1 + s/wlp), with both corners set by the same code.
 

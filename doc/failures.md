@@ -213,7 +213,7 @@ At slow the model bench reads no gm from G2 at code 1 in place (g2 -0.6 pS, `sig
 
 ## G2's gain in place lowered by the lead's bias
 
-With the tracking lead in place, the `op` bench read G2's DC gain in place at 42.1 dB at fast (code 24, 1.08 V, input 70 mV below `vcm`, extracted core), against 48.9 dB with the rppd lead. A return copy into `x` three times as long left it at 42.2 dB. Hand decks of the schematic channel at the same point (the `op` bench's netlist at ff and 70 C with the cells swapped, outside the project) then took the lead apart: an ideal current in place of the return copy gave 42.7 dB, an ideal sink in place of the two `vtn` fingers 43.5 dB, both 44.3 dB, and the lead's gate driven from an ideal follower of `x` with no bias path at all 44.2 dB, while an rppd lead gave 49.0 dB. So most of the load was the lead resistor itself: its 55 um2 of thin-oxide gate tunnel to the channel, and with the body on `vdd` a move of `x` changes the body effect and so that current, 1.8e-10 S into the lead's `x` side in the same deck. The lead and its bias diode now sit in a well of their own tied to `x`, which gave 45.9 dB, and one sink finger in place of two gave 47.3 dB. The `op` bench on the extracted core now reads 46.6 dB at fast (G2, code 23) and 50.4 dB at slow.
+With the tracking lead in place, the `op` bench read G2's DC gain in place at 42.1 dB at fast (code 24, 1.08 V, input 70 mV below `vcm`, extracted core), against 48.9 dB with the rppd lead. A return copy into `x` three times as long left it at 42.2 dB. Hand decks of the schematic channel at the same point (the `op` bench's netlist at ff and 70 C with the cells swapped, outside the project) then took the lead apart: an ideal current in place of the return copy gave 42.7 dB, an ideal sink in place of the two `vtn` fingers 43.5 dB, both 44.3 dB, and the lead's gate driven from an ideal follower of `x` with no bias path at all 44.2 dB, while an rppd lead gave 49.0 dB. So most of the load was the lead resistor itself: with its gate following `x` ideally, a current of 1.8e-10 S times the move of `x` still flowed into its `x` side in the same deck, and with the body tied to `x` as well (below) the lead loaded `x` no more than the rppd lead did (49.0 dB with ideal sink and return). The likely path is the tunnelling of its 55 um2 of thin-oxide gate (4.7 pA a finger there), which the body effect moves with `x`; no run has told it from the junctions. The lead and its bias diode now sit in a well of their own tied to `x`, which gave 45.9 dB, and one sink finger in place of two gave 47.3 dB. The `op` bench on the extracted core (CI run of a60402b) now reads a least gain in place of 46.6 dB at fast (G3, code 38; G2 47.3 dB) and 50.4 dB at slow.
 
 ## Lead bias diode under 5 UT with its body on x
 
@@ -232,7 +232,7 @@ The cascode of each flip mirror holds the copy `xfm` at the lower diode's VGS, 5
 | 0.15 x 80, 0.6 x 20 um | +1.97 UT | +1.62 UT | +1.93 UT |
 | 0.15 x 80, 0.3 x 10 um | +2.33 UT | +1.98 UT | +2.29 UT |
 
-G1's copy went from -1.44 to +1.05 UT with a cascode of 2.4 x 110 um. The cascodes' gate sits on the upper diode's node, and on the `codes` bench (extracted core) the wide cascode of `ota` lagged G2 and G3 enough to raise the peak gain by 0.2 dB at code 8 and 0.3 dB at code 63 (typical). The short 0.3 x 10 um cascode kept the old 12 um2 of gate there but widened the spread over the codes instead (next note). The 1.2 x 40 um cascode stays, with a stronger lead. G1's wide cascode moved the peak gain by 0.05 dB or less. The `op` bench now reads +0.0045 UT at fast, set by G3's lower flip-mirror diode (5.00 UT, as before).
+G1's copy went from -1.44 to +1.05 UT with a cascode of 2.4 x 110 um. The cascodes' gate sits on the upper diode's node, and on the `codes` bench (extracted core) the wide cascode of `ota` raised the peak gain by 0.2 dB at code 8 and 0.3 dB at code 63 (typical), as a lag in G2 and G3 would. The short 0.3 x 10 um cascode kept the old 12 um2 of gate there but widened the spread over the codes instead (next note). The 1.2 x 40 um cascode stays, with a stronger lead. G1's wide cascode moved the peak gain by 0.05 dB or less. The `op` bench now reads +0.0045 UT at fast, set by G3's lower flip-mirror diode (5.00 UT, as before).
 
 ## Peak gain's spread over the codes
 
@@ -249,7 +249,7 @@ The `codes` bench (extracted core, each variant in a copy of the project) gave t
 | 1.2 x 40 um, two of 5 um | +0.20 / -0.34 dB | +0.06 / -0.42 dB | +0.16 / -0.35 dB |
 | 1.2 x 40 um, two of 6 um (now) | +0.33 / -0.25 dB | +0.21 / -0.32 dB | +0.27 / -0.27 dB |
 
-The cascodes' lag grows with the code, so it cancels part of the fall that the lead alone leaves between code 8 and code 63, and a stronger lead takes the rest back. The spread is now 0.53 to 0.58 dB at every corner, against 0.67 to 0.81 dB in the CI run of 4a18845, and Q3 at the bank's codes lies between 2.71 and 2.77. The lead is about 2.2 times the resistance it was, so its voltage is a larger share of the signal. On the `dr` ladder at typical the 2%-THD input is 265 mV rms, against 274 mV before, and the range is 62.3 dB.
+The wide cascode raises code 63 more than code 8, which cancels part of the fall that the lead alone leaves between the two, and a stronger lead brings both ends down. Why the cascode's effect grows with the code was not isolated by a run. The spread is now 0.53 to 0.58 dB at every corner, against 0.67 to 0.81 dB in the CI run of 4a18845, and Q3 at the bank's codes lies between 2.71 and 2.77. The lead is about 2.2 times the resistance it was, so its voltage is a larger share of the signal. On the `dr` ladder at typical the 2%-THD input is 265 mV rms, against 274 mV before, and the range is 62.3 dB.
 
 ## Tails at slow: a lower density and wider pairs
 
