@@ -14,11 +14,31 @@ xg3 vdd vss x vcm bp vtn ota
 * that moved with x at a fixed vgs, 1.8e-10 s in a hand deck at ff and 70 c, which took g2's gain from
 * 49 to 44 db; its gate tunnelling through the body effect is the likely path, not isolated by a run
 * l=1u: the gate's capacitance through the diode's 1/gm is a loss on x, and 2 pf of gate cost 0.1 in q3
-* two 6 um fingers, 96 times the bias diode's w/l: a stronger lead narrows the peak gain's spread over
-* the codes (5, 3 and 2 fingers of 5 um gave 0.72, 0.64 and 0.54 db at typical) and takes back the
-* lag of the flip mirrors' cascodes in ota
-xlr_1 x g xc x sg13_lv_pmos w=6u l=1u
-xlr_2 x g xc x sg13_lv_pmos w=6u l=1u
+* a stronger lead narrows the peak gain's spread over the codes and takes back the lag of the flip
+* mirrors' cascodes in ota
+* every finger has the bias segments' own width and length, because the kit's narrow-width parameters
+* move differently at each corner: two 6 x 1 um fingers gave 0.85, 0.73 and 0.57 of the designed
+* conductance at ss, tt and ff (27 c), and these give 0.91 to 0.94 at every corner from -20 to 70 c
+* 19 fingers, 76 times the bias diode's w/l, keep the lead's 3.55 us on 1.3 na at tt and 27 c (hand deck)
+xlr_1 x g xc x sg13_lv_pmos w=0.5u l=1u
+xlr_2 x g xc x sg13_lv_pmos w=0.5u l=1u
+xlr_3 x g xc x sg13_lv_pmos w=0.5u l=1u
+xlr_4 x g xc x sg13_lv_pmos w=0.5u l=1u
+xlr_5 x g xc x sg13_lv_pmos w=0.5u l=1u
+xlr_6 x g xc x sg13_lv_pmos w=0.5u l=1u
+xlr_7 x g xc x sg13_lv_pmos w=0.5u l=1u
+xlr_8 x g xc x sg13_lv_pmos w=0.5u l=1u
+xlr_9 x g xc x sg13_lv_pmos w=0.5u l=1u
+xlr_10 x g xc x sg13_lv_pmos w=0.5u l=1u
+xlr_11 x g xc x sg13_lv_pmos w=0.5u l=1u
+xlr_12 x g xc x sg13_lv_pmos w=0.5u l=1u
+xlr_13 x g xc x sg13_lv_pmos w=0.5u l=1u
+xlr_14 x g xc x sg13_lv_pmos w=0.5u l=1u
+xlr_15 x g xc x sg13_lv_pmos w=0.5u l=1u
+xlr_16 x g xc x sg13_lv_pmos w=0.5u l=1u
+xlr_17 x g xc x sg13_lv_pmos w=0.5u l=1u
+xlr_18 x g xc x sg13_lv_pmos w=0.5u l=1u
+xlr_19 x g xc x sg13_lv_pmos w=0.5u l=1u
 
 * lead bias: a diode from x, sunk by one tail finger's worth of the code current
 * the same current is put back into x by a long pmos copy, so x carries no net dc current
