@@ -2,7 +2,7 @@ CONFIG = signoff/guavox.toml
 CROSSINGS = crossings/guavox.toml
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES = ac codes drift thd dr power op startup leak stability chan
+BENCHES = ac codes drift budget thd dr power op startup leak stability chan
 
 PYTHON_EXE ?= python3
 

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.budget import inversion_level, read_groups, supply_moves, temperature_slopes
 from measure.errors import MeasureError
 from measure.fit import fit_bandpass, fit_lowpass, response_peak
 from measure.headroom import assign_needs, margins, mos_devices, read_needs, read_netlist, read_schematics
@@ -110,6 +111,98 @@ def drift_figures(points: list[tuple[float, float, float]]) -> dict[str, float]:
         "drift_pct": 100 * max(abs(fc / centre - 1) for _, _, fc in points),
         "supply_pct": 100 * (max(supply) - min(supply)) / centre,
     }
+
+
+# in-place gm probes that read outside these are refused, as the model bench does
+GM_RANGE = (1e-11, 1e-6)
+MAX_GM_PHASE = 0.2
+CAPACITANCE_RANGE = (6e-12, 30e-12)
+IREF_RANGE = (10e-9, 40e-9)
+BUDGET_TERMS = ("iref", "dac", "tail", "gm", "shape", "inv_c", "sum", "fit", "residue")
+
+
+def measure_budget(folder: Path, deck: Path = ROOT / "benches" / "budget.sp") -> list[tuple[str, float]]:
+    """Drift budget of the held code over temperature and supply, and the inversion levels at codes 32 and the top code."""
+    inversion_groups = [group for group, (_, inversion) in read_groups(deck).items() if inversion]
+    path = folder / "budget.txt"
+    settings = read_settings(path, ["code", "code_top", "temp_corner", "points"])
+    count = _count(settings["points"], "points")
+    points = {}
+    for index in range(count):
+        condition, quantities = budget_point(path, folder / f"budget_{index}.raw", index)
+        if condition in points:
+            raise MeasureError(f"{path}: two points at {condition[0]:g} C and {condition[1]:g} V")
+        points[condition] = quantities
+        print(
+            f"budget: {condition[0]:g} C, {condition[1]:g} V: Iref {quantities['iref'] * 1e9:.5g} nA, "
+            f"Idac {quantities['dac'] * 1e9:.5g} nA, Itail {quantities['tail'] * 1e9:.5g} nA, "
+            f"G {quantities['g'] * 1e9:.5g} nS, C {quantities['c'] * 1e12:.5g} pF, "
+            f"phase zero {quantities['zero_hz']:.6g} Hz, fit {quantities['fit_hz']:.6g} Hz",
+            file=sys.stderr,
+        )
+
+    temperature = temperature_slopes(points)
+    supply = supply_moves(points)
+    figures = [("code", settings["code"]), ("code_top", settings["code_top"])]
+    figures += [(f"temp_{name}_ppm_k", temperature[name]) for name in BUDGET_TERMS]
+    figures.append(("temp_residue_abs_ppm_k", abs(temperature["residue"])))
+    figures += [(f"supply_{name}_pct", supply[name]) for name in BUDGET_TERMS]
+
+    temp = settings["temp_corner"]
+    for name, code in (("32", 32), ("top", settings["code_top"])):
+        label = f"code{code:g}"
+        iref = read_settings(path, [f"iref_ids_{label}"])[f"iref_ids_{label}"]
+        if not IREF_RANGE[0] <= iref <= IREF_RANGE[1]:
+            raise MeasureError(f"{path}: reference current {iref:g} A at code {code:g}, so the operating point is not the running one")
+        keys = [f"{group}_{kind}_{label}" for group in inversion_groups for kind in ("gm", "ids")]
+        values = read_settings(path, keys)
+        for group in inversion_groups:
+            level = inversion_level(values[f"{group}_gm_{label}"], values[f"{group}_ids_{label}"], temp)
+            figures.append((f"inversion_{group}_{name}", level))
+    return figures
+
+
+def budget_point(path: Path, raw: Path, index: int) -> tuple[tuple[float, float], dict[str, float]]:
+    """Temperature and supply of one budget point, and its currents, G, C and centres."""
+    groups = ("iref", "dac", "tail_g2", "tail_g3")
+    keys = [f"temp_{index}", f"vdd_{index}", f"zero_hz_{index}", f"c1_{index}", f"c2_{index}"]
+    keys += [f"{kind}_{part}_{index}" for kind in ("g2", "g3") for part in ("real", "imag")]
+    keys += [f"{group}_ids_{index}" for group in groups]
+    values = read_settings(path, keys)
+
+    low, high = CAPACITANCE_RANGE
+    for name in ("c1", "c2"):
+        if not low <= values[f"{name}_{index}"] <= high:
+            raise MeasureError(f"{path}: {name} of point {index} is {values[f'{name}_{index}']:g} F, outside {low:g} to {high:g} F")
+    gm = {}
+    for kind in ("g2", "g3"):
+        real, imag = values[f"{kind}_real_{index}"], values[f"{kind}_imag_{index}"]
+        gm[kind] = math.hypot(real, imag)
+        if not (real > 0 and abs(math.atan2(imag, real)) <= MAX_GM_PHASE and GM_RANGE[0] <= gm[kind] <= GM_RANGE[1]):
+            raise MeasureError(f"{path}: {kind} of point {index} is {real:.4g} {imag:+.4g}j S, negative or out of range")
+    iref = values[f"iref_ids_{index}"]
+    if not IREF_RANGE[0] <= iref <= IREF_RANGE[1]:
+        raise MeasureError(f"{path}: reference current {iref:g} A at point {index}, so the operating point is not the running one")
+    if not values[f"zero_hz_{index}"] > 0:
+        raise MeasureError(f"{path}: no phase zero at point {index}")
+
+    traces = read_traces(raw, ["frequency", "v(bp)", "v(vin)"])
+    if np.any(traces["v(vin)"] == 0):
+        raise MeasureError(f"{raw}: v(vin) is zero at some frequency")
+    fit = fit_bandpass(traces["frequency"], traces["v(bp)"] / traces["v(vin)"])
+    if fit.gain < 0:
+        raise MeasureError(f"{raw}: inverted response")
+
+    quantities = {
+        "iref": iref,
+        "dac": values[f"dac_ids_{index}"],
+        "tail": math.sqrt(values[f"tail_g2_ids_{index}"] * values[f"tail_g3_ids_{index}"]),
+        "g": math.sqrt(gm["g2"] * gm["g3"]),
+        "c": math.sqrt(values[f"c1_{index}"] * values[f"c2_{index}"]),
+        "zero_hz": values[f"zero_hz_{index}"],
+        "fit_hz": fit.fc_hz,
+    }
+    return (values[f"temp_{index}"], values[f"vdd_{index}"]), quantities
 
 
 def measure_thd(folder: Path) -> dict[str, float]:
@@ -320,6 +413,7 @@ KINDS = {
     "dr": measure_dr,
     "codes": measure_codes,
     "core": measure_core,
+    "budget": measure_budget,
 }
 
 
