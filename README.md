@@ -96,6 +96,8 @@ The filter core `bp_core` is drawn by `layout/bp_core.py` (see the filter core l
 
 The trimmed 1 kHz code is 27 at typical, 33 at slow and 23 at fast, and the `codes` bench's codes for 772.9 and 1386.3 Hz are 19 and 43, 23 and 52, and 17 and 36. The headroom row judges tails, mirror outputs, copies and cascodes against their own saturation voltage (the model's vdss) plus 1 UT, never less than 4 UT, and diodes and the followers' output-side inputs against 5 UT; a diode of segments in series is judged across the whole stack. It is met at typical (+1.63 UT) and at fast (+0.005 UT, G3's lower flip-mirror diode at 5.00 UT), since the flip-mirror cascodes were made stronger than their upper diodes, and missed at slow, where the lowpass tail keeps 5.32 UT against 8.81 UT at code 51 (the `op` bench's own search for 1386.3 Hz at the corner) with the input 70 mV below `vcm`. Every tail at slow shares its inversion level with the tail bias diode, which must keep 5 UT at fast, so the row needs a bias diode with a lifted drain; four more attempts are recorded in the design failure notes, and the row stands in `signoff/pending`. The OTA gain row reads G2, G3 and the lowpass OTA in place and is met, 46.6 dB at fast (G3 into the output resistance of G1 and G3), since the lead resistor and its bias diode sit in a well of their own on `x` and the bias runs on one sink finger: with the body on `vdd` the lead drew a current from `x` that moved with `x` (most likely its gate tunnelling through the body effect, not isolated by a run), which held G2 at 42.1 dB in the CI run of 4a18845. The lead is now about 2.2 times the resistance it was, which, with the stronger flip-mirror cascodes, narrows the peak gain's spread over the codes to 0.53 to 0.58 dB at each corner (0.67 to 0.81 dB at 4a18845). The violation count of the routed register comes from the platform's maximal KLayout deck and leaves out its 15 global density and coverage rules, which are judged on the whole chip after its fill (the design failure notes, `doc/failures.md`, give the reason). The three planted faults (start-up injector gate, DAC bit switch, reversed shift) are each caught by their row in the same run, and the drawn core's own configuration, `signoff/bp_core.toml`, passes with its layout fault caught by LVS (SIGNOFF PASS: DRC clean, LVS match, core Q3 2.71 to 2.75 at code 32). The design review table is in `doc/design_review.rst`. The crossing record `doc/crossings.md` predates the tracking lead and the saturation rule, and it is listed in `signoff/pending`.
 
+The `budget` testbench splits the held code's centre slope over -20 to 70 C at 1.2 V into the reference current, the DAC's copy, the tail copy, the transconductors' gm over their tail current and the capacitance (the datasheet's drift budget). On the circuits of commit 3c5438e (extracted core) it places the fast corner's excess in the tail copy, whose Itail / Idac is -444 ppm/K at fast against -129 at typical and +12 at slow, and the fitted slope stays within 10 ppm/K of the terms' sum at each corner, which the own row `drift_budget_residue` holds to 20 ppm/K. That row has not yet been through a CI run, and the CI times below predate the testbench, which adds about 85 CPU-seconds a corner.
+
 The drawn core ends in SIGNOFF PASS and the channel in SIGNOFF OPEN, with the headroom row pending, and `.ci/run` exits 0. The run took 37.5 minutes on 8 cores with a second run of CI (in a clone with nothing beside it, same verdicts, 37.5 minutes) sharing the machine; each used about 115 minutes of CPU. A lone run of `.ci/run` on a clean clone of 70c5235 (the same circuits, documents changed), with `../shared` beside it and an empty HOME, took 25.5 minutes on 8 cores and gave the same table and verdicts.
 
 ## Use
