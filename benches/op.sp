@@ -131,11 +131,8 @@ xc5_12 gout5 0 cap_cmim w=25.8u l=25.8u
 set num_threads=1
 .include $ROOT/benches/trim.ctl
 
-* highest code that the bank placement uses, found at the corner
-set vdd_now = $vdd_corner
-set target = 1386.3
-.include $ROOT/benches/seek.ctl
-set code_high = $found
+* highest code that the bank placement uses, found as the codes bench finds it
+.include $ROOT/benches/bank_codes.ctl
 set codes = ( $code )
 if $code_high ne $code
   set codes = ( $code $code_high )

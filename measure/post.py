@@ -38,10 +38,12 @@ def measure_ac(folder: Path) -> dict[str, float]:
 # codes.txt runs in order: the peak-gain codes 8 and 63, then the codes for 772.9 and 1386.3 Hz
 PEAK_RUNS = (0, 1)
 Q3_RUNS = (2, 3)
+PEAK_CENTRES = ("code8_fc_hz", "code63_fc_hz")
 
 
 def measure_codes(folder: Path) -> list[tuple[str, float]]:
-    """Peak gain at codes 8 and 63 and Q3 at the bank's end codes, each under one name twice."""
+    """Peak gain at codes 8 and 63 and Q3 at the bank's end codes, each under one name twice,
+    then the fitted centres at codes 8 and 63 under names of their own."""
     runs = _count(read_settings(folder / "codes.txt", ["runs"])["runs"], "runs")
     if runs != len(PEAK_RUNS) + len(Q3_RUNS):
         raise MeasureError(f"codes.txt: {runs} runs, not {len(PEAK_RUNS) + len(Q3_RUNS)}")
@@ -50,7 +52,7 @@ def measure_codes(folder: Path) -> list[tuple[str, float]]:
     if [codes[index] for index in PEAK_RUNS] != [8, 63]:
         raise MeasureError(f"codes.txt: peak-gain runs at codes {codes[0]:g} and {codes[1]:g}, not 8 and 63")
 
-    figures = []
+    figures, centres = [], []
     for index in range(runs):
         traces = read_traces(folder / f"codes_{index}.raw", ["frequency", "v(bp)", "v(vin)"])
         if np.any(traces["v(vin)"] == 0):
@@ -61,9 +63,10 @@ def measure_codes(folder: Path) -> list[tuple[str, float]]:
             raise MeasureError(f"codes_{index}.raw: inverted response")
         if index in PEAK_RUNS:
             figures.append(("peak_db", response_peak(traces["frequency"], response)[1]))
+            centres.append((PEAK_CENTRES[index], fit.fc_hz))
         else:
             figures += [("code", codes[index]), ("fc_hz", fit.fc_hz), ("q3", fit.q3)]
-    return figures
+    return figures + centres
 
 
 def measure_core(folder: Path) -> dict[str, float]:

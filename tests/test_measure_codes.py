@@ -42,12 +42,21 @@ def test_codes(tmp_path):
     result = run_post("codes", codes_folder(tmp_path))
     assert result.returncode == 0, result.stderr
     pairs = lines_of(result.stdout)
-    assert [name for name, _ in pairs] == ["peak_db", "peak_db", "code", "fc_hz", "q3", "code", "fc_hz", "q3"]
+    assert [name for name, _ in pairs] == [
+        "peak_db", "peak_db", "code", "fc_hz", "q3", "code", "fc_hz", "q3", "code8_fc_hz", "code63_fc_hz"]
     values = [value for _, value in pairs]
     assert values[0] == pytest.approx(20 * math.log10(1.06), abs=0.01)
     assert values[1] == pytest.approx(20 * math.log10(0.93), abs=0.01)
     assert values[2:5] == [19, pytest.approx(760, rel=1e-3), pytest.approx(2.35, rel=1e-3)]
     assert values[5:8] == [43, pytest.approx(1390, rel=1e-3), pytest.approx(2.85, rel=1e-3)]
+    assert values[8:] == [pytest.approx(420, rel=1e-3), pytest.approx(1810, rel=1e-3)]
+
+
+def test_codes_centres_follow_their_runs(tmp_path):
+    runs = [RUNS[0] | {"fc": 1810}, RUNS[1] | {"fc": 420}, *RUNS[2:]]
+    values = dict(lines_of(run_post("codes", codes_folder(tmp_path, runs)).stdout))
+    assert values["code8_fc_hz"] == pytest.approx(1810, rel=1e-3)
+    assert values["code63_fc_hz"] == pytest.approx(420, rel=1e-3)
 
 
 def test_codes_peak_runs_in_order(tmp_path):
@@ -65,6 +74,13 @@ def test_codes_refuses_other_peak_codes(tmp_path):
 def test_codes_refuses_an_inverted_response(tmp_path):
     runs = [*RUNS[:3], RUNS[3] | {"gain": -1}]
     check_refused(run_post("codes", codes_folder(tmp_path, runs)))
+
+
+def test_codes_refuses_a_garbled_peak_run(tmp_path):
+    folder = codes_folder(tmp_path)
+    raw = folder / "codes_1.raw"
+    raw.write_bytes(raw.read_bytes()[: raw.stat().st_size // 3])
+    check_refused(run_post("codes", folder))
 
 
 def test_codes_refuses_a_missing_run(tmp_path):
