@@ -40,6 +40,10 @@ end
 * operating point anyway, so go there directly
 optran 0 0 0 100n 10u 0
 
+* trtol 1 in place of 7: with the default, a start at ss, -20 c and 1.32 v took 10 us steps while the
+* tails came up and then stopped on a timestep too small at cmdiv, the reference already running
+option trtol=1
+
 set worst = 0
 foreach start 1 2 3
   if $start = 1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the first circuit, and reviewed again later. Each finding below is a case worked through the plan that would have broken a requirement. The table keeps the case, its severity, the fix or the reason for none, and the bench or test that covers it. Figures for R1, R2, R4 to R6, R8, R9 and S1 to S3 come from the schematic, and those for R3 and R10 to R16 from the sign-off run of the channel with the filter core extracted.
+The plan was reviewed before the first circuit, and reviewed again later. Each finding below is a case worked through the plan that would have broken a requirement. The table keeps the case, its severity, the fix or the reason for none, and the bench or test that covers it. Figures for R1, R2, R4 to R6, R8, R9 and S1 to S3 come from the schematic, and those for R3 and R10 to R16 from the sign-off run of the channel with the filter core extracted. The failing cases of R33 to R38 quote the fourth round of the review, whose runs of single kit devices and blocks are schematic and whose code sweeps use the extracted core. Fixes described as being built are not yet in the project, and their figures will be added when they land.
 
 .. list-table::
    :header-rows: 1
@@ -158,3 +158,33 @@ The plan was reviewed before the first circuit, and reviewed again later. Each f
      - minor
      - The ``op`` bench opens the follower loops at their ``fb`` pins and holds or drives ``x`` through 1 F to read G2, G3 and the lowpass OTA in place, G1's input 70 mV below ``vcm`` included. G1 shares ``bp`` with G3, so only their joint gain can be read in place, and G1's own gain still comes from a copy (a pending item). With the tracking lead G2 first read 42.1 dB at fast: hand decks of the schematic channel showed the lead resistor itself as the main load on ``x`` (a current that moved with ``x`` at a fixed VGS and went with the body tied to ``x``), and the sink the next. The lead now sits in a well on ``x`` and its bias runs on one sink finger, and the least gain in place is 46.6 dB at fast (G3, ``op`` in the CI run of a60402b).
      - ``op`` (own row ``ota_gain``)
+   * - R33
+     - The lead's fingers are 6 um wide and its bias diode's segments 0.5 um, and the kit's narrow-width parameters move differently at each corner. With the lead and its diode alone on an ideal 1.3 nA sink, the lead's conductance over 96 times the diode's current over UT is 0.85 at ss, 0.73 at tt and 0.57 at ff (27 C), so G R moves with the corner, and the peak gain at code 8 spreads from +0.21 dB at fast to +0.32 dB at typical.
+     - serious
+     - A lead built from fingers of its bias segments' own width and length (0.5 x 1 um), so that the lead and its diode share one threshold at every corner, is being built. Its figures will be given with it.
+     - ``codes`` (own rows ``peak_gain_codes``, ``q3_codes``) at every corner, and a one-corner check of the lead's conductance over its bias current in the design failure notes
+   * - R34
+     - ``op`` searched the code for 1386.3 Hz at the corner's own temperature and supply and found 51 at slow, while ``codes`` searched it at 27 C and 1.2 V, as the specification trims, and found 52, so the headroom figure was taken one code below the code that ``q3_codes`` treats as in use.
+     - minor
+     - Both benches take the bank's end codes from one search at 27 C and 1.2 V (``benches/bank_codes.ctl``) and hold them at the corner. At slow ``op`` now checks code 52, and the headroom falls from -3.49 UT at code 51 to -3.59 UT at code 52 (the lowpass tail, VDS 5.27 UT against 8.85 UT, 1.08 V, ``vcm`` at 0.78 V and the input 70 mV below; ``op`` at slow on commit 4ee4523, extracted core).
+     - ``op`` (own row ``headroom``) at slow, ``codes``
+   * - R35
+     - Q3 at code 32 is 2.71 to 2.76 over the corners against a target of 2.6, and over the 20 mismatch samples at typical it runs from 2.61 to 2.94 (sigma 0.09), so a part three sigma out reaches 3.02, above the limit of 2.99.
+     - serious for yield
+     - Q3 is being recentred near 2.6 at typical through the G/G1 ratio (R38), and an own row holds Q3 over the same 20 samples.
+     - ``q3_mismatch``, ``ac`` (``q3``) at every corner
+   * - R36
+     - At fast the centre at 1.2 V moves from +3.6% at -20 C to -3.2% at 70 C (about -760 ppm/K, against -170 ppm/K from rppd alone), and the drift stretch of 3% is missed at fast only (4.24%). Single-block runs place most of the excess in the DAC and tail copy, where gate current on the 400 um tail fingers is the likely cause, and leave about 200 ppm/K at fast unplaced.
+     - serious for the stretch
+     - A drift budget from one drift run at each corner with probes, in which the log-slopes of the reference current, the tail-to-reference ratio, G over the tail current, C fc over G and C add up to the measured slope with a residue under 20 ppm/K. On it, a tail bias device whose drain is lifted above its gate, with shorter tail fingers, is being built. The same change gives the tails their room at slow for the headroom row (R17).
+     - ``budget`` at every corner, ``drift`` (own row ``fc_drift_stretch``) at every corner
+   * - R37
+     - The filter core layout document said that only the lead's devices are drawn with their body off a rail, while the script accepts any PMOS body that its column shares. The pending list gave G1's copy gain as 49.7 dB and the design failure notes 48.6 dB. The CPU time of a whole CI run was not stated, and the modes and drawn blocks will add to it.
+     - minor
+     - The layout document states the body rule that the script applies. The documents give G1's copy gain from one named run. The README states the CPU-minutes of a whole CI run (about 115 each for the two runs of a60402b on 8 cores), which must stay under 180.
+     - the README's CPU-minutes of each CI run, ``op`` (``ota_gain``) at fast
+   * - R38
+     - At the trimmed code the peak is already -0.09 dB with Q3 of 2.74, so the mirrors' lag is cancelled and Q3's excess comes from the G/G1 ratio. A stronger lead would move the peak by about -0.45 dB at every code and take code 63 to about -0.72 dB at slow and -0.77 dB at fast (estimates).
+     - serious
+     - Q3 is being recentred through the G/G1 ratio, last, on the final tail densities and the matched lead of R33, with codes 8 and 63 checked at slow and fast.
+     - ``ac`` (``q3``), ``q3_mismatch`` and ``codes`` (``peak_gain_codes``) at every corner

@@ -26,9 +26,13 @@ Every tenth NMOS row is followed by a ptap1 strip that runs the full length of i
 
 C1 (`bp`) and C2 (`xc`) are 24 units in 4 rows of 6, surrounded by a ring of 24 dummy units. Units are paired by point symmetry about the array's centre and the pairs dealt to C1 and C2 in turn from the centre outwards, so both capacitors share one centroid. All bottom plates are one Metal5 sheet on `vss`. Each inner row carries three TopMetal2 lines (C1, `vss` and C2), and each unit's top plate reaches the line of its net through one TopVia2. The C1 lines join a spine on the right of the array and the C2 lines one on the left. The dummy rows carry the `vss` line alone, and every `vss` line drops to the Metal5 sheet beside the array, so each dummy is a shorted capacitor that LVS drops.
 
-The lead's PMOS devices (`xlr_k`, `xlb_k`, `xlp`, `xlc`) are drawn in their own two columns between the array and the OTAs, and its NMOS sinks share the tail column, so their gate `vtn` and their density match the tails. The lead column's NWell is a well of its own, and its ntap1 strips tie it to `x`, the body of the lead resistor and its bias diode; every other column's taps go to its rail. The script takes the body net of a column from its devices and refuses a column whose devices differ in it, and it draws a body off its rail only for the lead's devices on `x`.
+The lead's PMOS devices (`xlr_k`, `xlb_k`, `xlp`, `xlc`) are drawn in their own two columns between the array and the OTAs, and its NMOS sinks share the tail column, so their gate `vtn` and their density match the tails.
 
 The ports `vdd vss vin vcm vtn bp fb` are labelled on their Metal3 tracks in the top cell.
+
+## Bodies and wells
+
+No isolated p-well is drawn, so every NMOS device sits in the substrate and its body must be `vss`. The script stops on an NMOS device whose body is any other net. Every PMOS column has an NWell of its own, and the ntap1 strips of that column tie the well to the body net that its devices share, whatever that net is. A column whose devices differ in kind or in body stops the script, so two PMOS devices with different bodies can never share a well. In the present core the lead column's well is tied to `x`, the body of the lead resistor and its bias diode, and the wells of the return column and of the OTAs' PMOS column to `vdd`.
 
 ## Sign-off
 

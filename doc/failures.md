@@ -142,7 +142,7 @@ At ff, -20 C and 1.32 V the start-up pull-up `xsu1` gives 15.3 nA, while `xsd` a
 
 ## G1's gain cannot be read alone in place
 
-G1 and G3 both drive `bp`, so the gain of either one read in place is its transconductance over the output conductance of both. For G3, the larger one, that bounds its own gain from below (46.2 dB at fast, 49.1 dB at typical). For G1 it is set by G3's output conductance and gives only 37.6 to 40.9 dB, which is no measure of G1 itself, so the `ota_gain` row takes G1's gain from its separately biased copy (48.6 dB at fast) and the bench prints the loaded figure as `g1_loaded_db`. That loaded figure is the one that sets the follower's error at `bp`, about 1% at 40 dB.
+G1 and G3 both drive `bp`, so the gain of either one read in place is its transconductance over the output conductance of both. For G3, the larger one, that bounds its own gain from below (46.2 dB at fast, 49.1 dB at typical). For G1 it is set by G3's output conductance and gives only 37.6 to 40.9 dB, which is no measure of G1 itself, so the `ota_gain` row takes G1's gain from its separately biased copy, and the bench prints the loaded figure as `g1_loaded_db`. That loaded figure is the one that sets the follower's error at `bp`, about 1% at 40 dB. The copy's least gain is 50.0 dB at fast (code 36, 1.08 V, `op` at fast on commit 4ee4523, extracted core). The CI run of a60402b, whose `op` still took its top code at fast from a search at the corner's own temperature and supply, gave 49.7 dB, and the 48.6 dB first given in this note was written with commit e243f05, on the G1 before its three 220 um diodes and five tails.
 
 ## Fixed lead resistor right near code 27 only
 
@@ -268,3 +268,9 @@ The 100 um tails with the four-fold pairs would leave only the lowpass short (ab
 ## Logic fault that stopped the bench
 
 Once code 1 could read as off in the slow parameters, the shift-reversal fault loaded code 1 where code 45 was expected, and the centre meter stopped the slow run on a frozen model instead of counting a failure, so the sign-off saw no figure and did not count the fault as caught (`signoff run signoff/guavox.toml`, commit 2c3696f). The bench now counts a loaded code that is off as a failure before it measures, and the fault gives 910 failures.
+
+## Start-up stopped at the cold crossing with a high supply
+
+At ss, -20 C and 1.32 V with wcs passives (the `ss_cold_high` crossing), the `startup` bench stopped on a timestep too small at node `cmdiv` once the pull-down `xsd` had become 1 x 70 um, so the start-up row got no figure there. In an earlier crossing run it was the held start that stopped. On commit 3c5438e it was the 1 us ramp, at 263.6 us (`signoff sim crossings/guavox.toml startup --corner ss_cold_high`, extracted core). A hand deck of that run with the nodes saved shows that the reference had already started. At the stop `xn4` carried 15.40 nA against its running 15.44 nA, `vbn` was 0.31 V and `kick` had fallen to 26 mV, while `vtn` was rising through 0.22 V and the transconductors were coming up. The solver had been taking its full 10 us step and could not converge the next one at any size, so the fault lay in the step control and not in the circuit. With the truncation-error factor trtol at 1 in place of 7 (as in the `chan` bench) the same deck ran through and the reference settled within 1% at 245.8 us.
+
+The bench now sets trtol=1 before its three starts. Its check and its limits are unchanged. At the crossing the three starts settle in 245.8, 0 and 215.3 us (1 us ramp, 10 ms ramp, held start), against 120 us with the earlier 0.5 um pull-down, most likely because the stronger pull-down ends the injection sooner (not isolated by a run). The sign-off corners give 203.7 us at typical, 396.4 us at slow and 125.7 us at fast (each the 1 us ramp, against 203, 397 and 118 us in the note on the start-up pull-down above), from `signoff sim signoff/guavox.toml startup` at each corner with the extracted core. The crossing run took 4.7 minutes.
