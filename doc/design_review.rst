@@ -95,7 +95,7 @@ The plan was reviewed before the first circuit, and reviewed again later. Each f
    * - R14
      - The flip mirror's stacked diodes run out of room at high codes when cold.
      - minor
-     - ``op`` searches the code for 1386.3 Hz at its corner and checks headroom and gain at that code as well as at the 1 kHz code. The least margin is 0.94 UT at slow, set at code 51 by G1's tail.
+     - ``op`` checks headroom and gain at the code for 1386.3 Hz as well as at the 1 kHz code, both found at 27 C and 1.2 V and held at the corner (R34). Under the flat 4 UT rule of that time the least margin was 0.94 UT at slow, set at code 51 by G1's tail.
      - ``op`` (own row ``headroom``) at every corner
    * - R15
      - The printed peak gain was the fit's gain, 0.17 to 0.31 dB below the response's largest value, and the fit's Q3 was 2.6 to 4.6% below that of the -3 dB points. The fit followed the complex response out to 20 dB below the peak, where finite OTA gain and mirror poles bend the phase, and widened the curve to follow them.
@@ -111,7 +111,7 @@ The plan was reviewed before the first circuit, and reviewed again later. Each f
    * - R17
      - At slow, code 51 or 52 and the input 70 mV below ``vcm``, G1's tail holds 120 mV of VDS against its own vdss of 170 mV and runs short of its copy, while the headroom row judged it by a flat 4 UT.
      - serious
-     - The ``op`` bench reads each device's vdss at every operating point in place and holds tails, mirror outputs, copies and cascodes to vdss + 1 UT, never under 4 UT, and judges a diode of segments in series across the whole stack. ``ota_g1`` has three 220 um degeneration diodes a side and 5 tails in place of two and 6, which gains 1.3 UT. The flip-mirror cascodes are stronger than their upper diodes (1.2 x 40 um on a 0.15 x 80 um diode in ``ota``, 2.4 x 110 um in ``ota_g1``), which lifts every copy above its vdss + 1 UT at fast. Every tail is still short at slow: a tail shares its inversion level with the tail bias diode, which must keep 5 UT at fast, and tails at two and four times the density and pairs two and four times as wide left the lowpass tail 1.6 to 2.9 UT short (hand decks of the schematic channel). The attempts are recorded in the design failure notes, and the row stands in the pending list at -3.49 UT (slow, the lowpass tail at code 51).
+     - The ``op`` bench reads each device's vdss at every operating point in place and holds tails, mirror outputs, copies and cascodes to vdss + 1 UT, never under 4 UT, and judges a diode of segments in series across the whole stack. ``ota_g1`` has three 220 um degeneration diodes a side and 5 tails in place of two and 6, which gains 1.3 UT. The flip-mirror cascodes are stronger than their upper diodes (1.2 x 40 um on a 0.15 x 80 um diode in ``ota``, 2.4 x 110 um in ``ota_g1``), which lifts every copy above its vdss + 1 UT at fast. Every tail is still short at slow: a tail shares its inversion level with the tail bias diode, which must keep 5 UT at fast, and tails at two and four times the density and pairs two and four times as wide left the lowpass tail 1.6 to 2.9 UT short (hand decks of the schematic channel). The attempts are recorded in the design failure notes, and the row stands in the pending list, at -3.59 UT since the change of R34 (slow, the lowpass tail at code 52).
      - ``op`` (own row ``headroom``), ``codes`` (``q3_codes``) at every corner
    * - R18
      - The fixed lead's phase G R grows with the code while the mirrors' lag does not, so the peak gain was +0.52 to +0.67 dB at code 8 and -0.61 to -0.71 dB at code 63 over the corners on the extracted core.
