@@ -33,8 +33,8 @@ xdut vdd 0 vin vcm vtn bp bp bp_core
 
 * next channel's input as the load, on a supply of its own
 vddnext vddnext 0 dc {vdd}
-xnext vddnext 0 bp nextvtn next_input
-inext vddnext nextvtn 40n
+xnext vddnext 0 bp nextlift next_input
+inext vddnext nextlift 40n
 
 .nodeset v(vbp)={vdd-0.28} v(xref.vbn)=0.27 v(xref.cascode)=0.52 v(vtn)=0.27
 

@@ -31,7 +31,7 @@ rb5 b5s b5 1k
 
 * next channel's input on each output, on a supply of its own so that i(vdd) is the channel's
 vddnext vddnext 0 dc {vdd}
-xnextbp vddnext 0 bp nextvtn next_input
-xnextlp vddnext 0 lp nextvtn next_input
-inext vddnext nextvtn 40n
+xnextbp vddnext 0 bp nextlift next_input
+xnextlp vddnext 0 lp nextlift next_input
+inext vddnext nextlift 40n
 

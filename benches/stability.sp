@@ -9,6 +9,9 @@ vsig sig cmdiv dc 0 ac 1
 xdut vdd 0 vin vcm b0 b1 b2 b3 b4 b5 bp lp fbbp fblp guavox_open
 vinjbp bp fbbp dc 0 ac 0
 vinjlp lp fblp dc 0 ac 0
+
+* current step into vtn for the tail bias loop, dac6's drain device and its level shift
+ibias 0 xdut.vtn dc 0 pwl(0 0 1 0)
 .nodeset v(xdut.vbp)={vdd-0.28} v(xdut.xref.vbn)=0.27 v(xdut.xref.cascode)=0.52 v(xdut.vtn)=0.27
 
 .control
@@ -78,6 +81,37 @@ end
 if $loop_failures eq 0
   let pm_deg = $pm_least
   print pm_deg
+end
+
+* tail bias loop: overshoot of vtn after a 0.2 na step at the trimmed code and at code 63
+* a second-order loop with 60 degrees of margin overshoots by about 9%
+set overshoot_worst = -1
+foreach apply $code 63
+  set level = $vdd_corner
+  .include $ROOT/benches/setcode.ctl
+  alter @ibias[pwl] = [ 0 0 0.5e-3 0 0.5001e-3 0.2e-9 ]
+  tran 2u 1.5e-3 0 2u
+  let vtn_rest = v(xdut.vtn)[0]
+  let step = v(xdut.vtn) - vtn_rest
+  let settled = step[length(step) - 1]
+  let rise = vecmax(step)
+  if settled le 0
+    echo "Error: no vtn step at code $apply"
+    set overshoot_worst = -1
+    break
+  end
+  let overshoot = 100 * (rise - settled) / settled
+  echo "tail bias step at code $apply: $&settled V, overshoot $&overshoot %"
+  let worse = overshoot gt $overshoot_worst
+  if worse
+    set overshoot_worst = "$&overshoot"
+  end
+  destroy all
+end
+alter @ibias[pwl] = [ 0 0 1 0 ]
+if $overshoot_worst ge 0
+  let bias_overshoot_pct = $overshoot_worst
+  print bias_overshoot_pct
 end
 .endc
 .end

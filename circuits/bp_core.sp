@@ -31,8 +31,8 @@ xlb_1 lb1 g x x sg13_lv_pmos w=0.5u l=1u
 xlb_2 lb2 g lb1 x sg13_lv_pmos w=0.5u l=1u
 xlb_3 lb3 g lb2 x sg13_lv_pmos w=0.5u l=1u
 xlb_4 g g lb3 x sg13_lv_pmos w=0.5u l=1u
-xls_1 g vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xln_1 lr vtn vss vss sg13_lv_nmos w=0.15u l=400u
+xls_1 g vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xln_1 lr vtn vss vss sg13_lv_nmos w=0.15u l=25u
 xlp lr lr vdd vdd sg13_lv_pmos w=2.6u l=20u
 xlc x lr vdd vdd sg13_lv_pmos w=2.6u l=20u
 

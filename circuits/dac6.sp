@@ -80,39 +80,49 @@ xu5_31 u5 vbp vdd vdd sg13_lv_pmos w=1u l=10u
 xu5_32 u5 vbp vdd vdd sg13_lv_pmos w=1u l=10u
 
 * bit switches, long so that the six off switches leak under 0.2 na at ff and 70 c
-xs0 vtn nb0 u0 vdd sg13_lv_pmos w=0.3u l=5u
-xs1 vtn nb1 u1 vdd sg13_lv_pmos w=0.3u l=5u
-xs2 vtn nb2 u2 vdd sg13_lv_pmos w=0.3u l=5u
-xs3 vtn nb3 u3 vdd sg13_lv_pmos w=0.3u l=5u
-xs4 vtn nb4 u4 vdd sg13_lv_pmos w=0.3u l=5u
-xs5 vtn nb5 u5 vdd sg13_lv_pmos w=0.3u l=5u
+xs0 lift nb0 u0 vdd sg13_lv_pmos w=0.3u l=5u
+xs1 lift nb1 u1 vdd sg13_lv_pmos w=0.3u l=5u
+xs2 lift nb2 u2 vdd sg13_lv_pmos w=0.3u l=5u
+xs3 lift nb3 u3 vdd sg13_lv_pmos w=0.3u l=5u
+xs4 lift nb4 u4 vdd sg13_lv_pmos w=0.3u l=5u
+xs5 lift nb5 u5 vdd sg13_lv_pmos w=0.3u l=5u
 
-* tail bias diode, 26 fingers against 13 in a tail
-* l=400u: moderate inversion keeps vds = vgs above 5 ut at ff and 70 c
-xd_1 vtn vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xd_2 vtn vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xd_3 vtn vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xd_4 vtn vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xd_5 vtn vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xd_6 vtn vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xd_7 vtn vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xd_8 vtn vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xd_9 vtn vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xd_10 vtn vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xd_11 vtn vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xd_12 vtn vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xd_13 vtn vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xd_14 vtn vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xd_15 vtn vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xd_16 vtn vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xd_17 vtn vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xd_18 vtn vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xd_19 vtn vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xd_20 vtn vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xd_21 vtn vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xd_22 vtn vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xd_23 vtn vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xd_24 vtn vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xd_25 vtn vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xd_26 vtn vtn vss vss sg13_lv_nmos w=0.15u l=400u
+* tail bias, its drain lifted above its gate by the level shift xsh, so that it stays saturated
+* at ff and 70 c without the density that a diode needs there
+* xb sinks the level shift's current at vtn, one finger against 25, and its own reverse term
+* moves the tails by under 0.2% over temperature
+* 100 um, the tails' own size: 400 um tails lost 9 to 12% of their copy to gate current at ff
+xd_1 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xd_2 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xd_3 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xd_4 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xd_5 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xd_6 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xd_7 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xd_8 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xd_9 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xd_10 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xd_11 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xd_12 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xd_13 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xd_14 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xd_15 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xd_16 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xd_17 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xd_18 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xd_19 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xd_20 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xd_21 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xd_22 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xd_23 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xd_24 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xd_25 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xb_1 vtn vtn vss vss sg13_lv_nmos w=0.15u l=25u
+
+* level shift, dense so that it lifts the drain by 5 ut or more at ff and 70 c
+xsh_1 lift lift vtn vss sg13_lv_nmos w=0.15u l=400u
+
+* the loop through xd and xsh rang with 40% overshoot at slow and code 63, since the lifted drain
+* has little capacitance against the tails' gates on vtn; 1 pf across xsh damps it
+xcc_1 lift vtn cap_cmim w=25.8u l=25.8u
 .ends dac6

@@ -25,32 +25,32 @@ xfm h g vss vss sg13_lv_nmos w=0.15u l=40u
 * 150 um fingers put about 650 mohm on the gyrator node x
 * fewer degeneration fingers than tails, so that the denser current holds vds = vgs at 5 ut at ff and 70 c
 * 13 tail fingers against 26 in the bias diode of dac6
-xm1_1 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
-xm2_1 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
-xm1_2 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
-xm2_2 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
-xm1_3 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
-xm2_3 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
-xm1_4 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
-xm2_4 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
-xm1_5 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
-xm2_5 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
-xm1_6 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
-xm2_6 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
-xm1_7 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
-xm2_7 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
-xm1_8 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
-xm2_8 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
-xm1_9 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
-xm2_9 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
-xm1_10 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
-xm2_10 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
-xm1_11 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
-xm2_11 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
-xm1_12 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
-xm2_12 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
-xm1_13 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
-xm2_13 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
+xm1_1 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
+xm2_1 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
+xm1_2 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
+xm2_2 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
+xm1_3 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
+xm2_3 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
+xm1_4 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
+xm2_4 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
+xm1_5 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
+xm2_5 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
+xm1_6 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
+xm2_6 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
+xm1_7 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
+xm2_7 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
+xm1_8 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
+xm2_8 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
+xm1_9 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
+xm2_9 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
+xm1_10 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
+xm2_10 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
+xm1_11 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
+xm2_11 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
+xm1_12 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
+xm2_12 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
+xm1_13 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
+xm2_13 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
 xd1_1 s1 s1 tail vss sg13_lv_nmos w=0.15u l=200u
 xd2_1 s2 s2 tail vss sg13_lv_nmos w=0.15u l=200u
 xd1_2 s1 s1 tail vss sg13_lv_nmos w=0.15u l=200u
@@ -69,17 +69,16 @@ xd1_8 s1 s1 tail vss sg13_lv_nmos w=0.15u l=200u
 xd2_8 s2 s2 tail vss sg13_lv_nmos w=0.15u l=200u
 xd1_9 s1 s1 tail vss sg13_lv_nmos w=0.15u l=200u
 xd2_9 s2 s2 tail vss sg13_lv_nmos w=0.15u l=200u
-xt_1 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_2 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_3 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_4 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_5 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_6 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_7 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_8 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_9 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_10 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_11 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_12 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_13 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
+xt_1 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xt_2 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xt_3 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xt_4 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xt_5 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xt_6 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xt_7 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xt_8 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xt_9 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xt_10 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xt_11 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xt_12 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
 .ends ota

@@ -42,9 +42,9 @@ xd1_2 s1 s1 tail vss sg13_lv_nmos w=0.15u l=220u
 xd2_2 s2 s2 tail vss sg13_lv_nmos w=0.15u l=220u
 xd1_3 s1 s1 tail vss sg13_lv_nmos w=0.15u l=220u
 xd2_3 s2 s2 tail vss sg13_lv_nmos w=0.15u l=220u
-xt_1 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_2 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_3 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_4 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_5 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
+xt_1 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xt_2 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xt_3 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xt_4 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xt_5 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
 .ends ota_g1
