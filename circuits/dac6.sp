@@ -88,10 +88,12 @@ xs4 lift nb4 u4 vdd sg13_lv_pmos w=0.3u l=5u
 xs5 lift nb5 u5 vdd sg13_lv_pmos w=0.3u l=5u
 
 * tail bias, its drain lifted above its gate by the level shift xsh, so that it stays saturated
-* at ff and 70 c without the density that a diode needs there
-* xb sinks the level shift's current at vtn, one finger against 25, and its own reverse term
-* moves the tails by under 0.2% over temperature
-* 100 um, the tails' own size: 400 um tails lost 9 to 12% of their copy to gate current at ff
+* at ff and 70 c without the density that a diode needs there: vtn falls to 2 ut at the fast
+* corner's trimmed code, and a diode at that vds would run well above its copies
+* fingers of the tails' own 0.15 x 25 um, so that the tails sit far from their saturation voltage
+* at ss and -20 c and lose little of their copy to gate current at ff and 70 c
+* xb sinks the level shift's current at vtn, one finger against 25; it is a diode at vds = vtn, but
+* its reverse term acts on 1/26 of the dac current only
 xd_1 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
 xd_2 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
 xd_3 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
@@ -120,6 +122,7 @@ xd_25 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
 xb_1 vtn vtn vss vss sg13_lv_nmos w=0.15u l=25u
 
 * level shift, dense so that it lifts the drain by 5 ut or more at ff and 70 c
+* at ss and -20 c it lifts it by 0.4 v, and the dac units still keep 0.4 v at 1.08 v and code 49
 xsh_1 lift lift vtn vss sg13_lv_nmos w=0.15u l=400u
 
 * the loop through xd and xsh rang with 40% overshoot at slow and code 63, since the lifted drain

@@ -23,8 +23,12 @@ xfm h g vss vss sg13_lv_nmos w=0.15u l=40u
 * input pair, diode degeneration and tail, one finger a line
 * pair fingers short: gate tunnelling grows as l squared at a given current, and at ff and 70 c
 * 150 um fingers put about 650 mohm on the gyrator node x
+* pair fingers 0.3 um wide, whose lower vgs gave the lowpass follower's tail 0.8 ut more vds at ss,
+* -20 c and 1.08 v with its input 70 mv below vcm than 0.15 um fingers did
 * fewer degeneration fingers than tails, so that the denser current holds vds = vgs at 5 ut at ff and 70 c
-* 13 tail fingers against 26 in the bias diode of dac6
+* tails 25 um long, the size of the bias device in dac6: at 400 um they lost 9 to 12% of their copy
+* to gate current at ff, and their saturation voltage at ss and -20 c left the lowpass tail 3.5 ut short
+* 12 tail fingers against 26 in the tail bias, which sets q3 near 2.6 against ota_g1
 xm1_1 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
 xm2_1 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
 xm1_2 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u

@@ -8,7 +8,7 @@ xp1 out d1 vdd vdd sg13_lv_pmos w=1.2u l=6u
 xp2 f d2 vdd vdd sg13_lv_pmos w=1.2u l=6u
 
 * cascoded flip mirror on stacked diodes, sinking the inn side's current at the output
-* l=110u holds 5 ut on the stacked diodes at ff and 70 c with 5/13 of the current of ota
+* l=110u holds 5 ut on the stacked diodes at ff and 70 c with 5/12 of the current of ota
 * the cascode is sixteen times as wide as the copies, so that its source h sits about 2.5 ut above the
 * lower diode's vgs: with h at vgs the copy xfm kept only its own vgs, 1.4 ut under its vdss + 1 at ff,
 * 70 c and 1.08 v; a longer upper diode would lift h as well but lengthen the core's flip-mirror column
@@ -23,7 +23,7 @@ xfm h g vss vss sg13_lv_nmos w=0.15u l=110u
 * three degeneration fingers a side of 220 um: with the input 70 mv below vcm the bandpass holds bp at vcm,
 * so the pair runs unbalanced, and the heavy side's diode sets the tail's vds at ss and -20 c while
 * the starved side's diode must keep 5 ut at ff and 70 c; two fingers left the tail 3 ut under its vdss
-* 5 tail fingers against 26 in the bias diode of dac6, for q3 near 2.6 with the lighter degeneration
+* 5 tail fingers of 25 um against 26 in the tail bias of dac6, for q3 near 2.6 with the lighter degeneration
 xm1_1 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
 xm2_1 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
 xm1_2 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
