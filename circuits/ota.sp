@@ -23,34 +23,38 @@ xfm h g vss vss sg13_lv_nmos w=0.15u l=40u
 * input pair, diode degeneration and tail, one finger a line
 * pair fingers short: gate tunnelling grows as l squared at a given current, and at ff and 70 c
 * 150 um fingers put about 650 mohm on the gyrator node x
+* pair fingers 0.3 um wide, whose lower vgs gave the lowpass follower's tail 0.8 ut more vds at ss,
+* -20 c and 1.08 v with its input 70 mv below vcm than 0.15 um fingers did
 * fewer degeneration fingers than tails, so that the denser current holds vds = vgs at 5 ut at ff and 70 c
-* 13 tail fingers against 26 in the bias diode of dac6
-xm1_1 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
-xm2_1 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
-xm1_2 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
-xm2_2 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
-xm1_3 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
-xm2_3 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
-xm1_4 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
-xm2_4 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
-xm1_5 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
-xm2_5 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
-xm1_6 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
-xm2_6 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
-xm1_7 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
-xm2_7 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
-xm1_8 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
-xm2_8 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
-xm1_9 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
-xm2_9 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
-xm1_10 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
-xm2_10 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
-xm1_11 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
-xm2_11 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
-xm1_12 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
-xm2_12 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
-xm1_13 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
-xm2_13 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
+* tails 25 um long, the size of the bias device in dac6: at 400 um they lost 9 to 12% of their copy
+* to gate current at ff, and their saturation voltage at ss and -20 c left the lowpass tail 3.5 ut short
+* 12 tail fingers against 26 in the tail bias, which sets q3 near 2.6 against ota_g1
+xm1_1 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
+xm2_1 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
+xm1_2 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
+xm2_2 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
+xm1_3 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
+xm2_3 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
+xm1_4 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
+xm2_4 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
+xm1_5 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
+xm2_5 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
+xm1_6 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
+xm2_6 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
+xm1_7 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
+xm2_7 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
+xm1_8 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
+xm2_8 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
+xm1_9 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
+xm2_9 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
+xm1_10 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
+xm2_10 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
+xm1_11 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
+xm2_11 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
+xm1_12 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
+xm2_12 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
+xm1_13 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
+xm2_13 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
 xd1_1 s1 s1 tail vss sg13_lv_nmos w=0.15u l=200u
 xd2_1 s2 s2 tail vss sg13_lv_nmos w=0.15u l=200u
 xd1_2 s1 s1 tail vss sg13_lv_nmos w=0.15u l=200u
@@ -69,17 +73,16 @@ xd1_8 s1 s1 tail vss sg13_lv_nmos w=0.15u l=200u
 xd2_8 s2 s2 tail vss sg13_lv_nmos w=0.15u l=200u
 xd1_9 s1 s1 tail vss sg13_lv_nmos w=0.15u l=200u
 xd2_9 s2 s2 tail vss sg13_lv_nmos w=0.15u l=200u
-xt_1 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_2 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_3 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_4 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_5 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_6 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_7 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_8 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_9 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_10 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_11 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_12 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
-xt_13 tail vtn vss vss sg13_lv_nmos w=0.15u l=400u
+xt_1 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xt_2 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xt_3 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xt_4 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xt_5 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xt_6 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xt_7 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xt_8 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xt_9 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xt_10 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xt_11 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xt_12 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
 .ends ota
