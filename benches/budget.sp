@@ -22,7 +22,7 @@ cprobex probex xdut.xbp.x 1e-18
 *@ pair_g1      yes        xdut.xbp.xg1.xm1
 *@ diode_g1     yes        xdut.xbp.xg1.xd1
 *@ tail_g1      yes        xdut.xbp.xg1.xt
-*@ bias_diode   yes        xdut.xdac.xd
+*@ tail_bias    yes        xdut.xdac.xd
 *@ ref_p1       yes        xdut.xref.xp1
 *@ ref_p2       yes        xdut.xref.xp2
 
