@@ -122,8 +122,10 @@ xc5_12 gout5 0 cap_cmim w=25.8u l=25.8u
 *@ bp_core  xg1.xm2   5         follower input on the output side
 *@ bp_core  xlr       exempt    lead resistor, at vds = 0 by design
 *@ bp_core  xlb       5 stack   lead bias diode, four segments in series with one gate
-*@ bp_core  xls       vdss      lead bias sink
-*@ bp_core  xln       vdss      lead return copy
+*@ bp_core  xlsa      vdss      lead bias sink, upper segment
+*@ bp_core  xlsb      exempt    lead bias sink, lower segment, in triode under the upper one
+*@ bp_core  xlna      vdss      lead return copy, upper segment
+*@ bp_core  xlnb      exempt    lead return copy, lower segment, in triode under the upper one
 *@ bp_core  xlp       5         lead return diode
 *@ bp_core  xlc       vdss      lead return to x
 *@ lowpass  xg.xm2    5         follower input on the output side

@@ -88,7 +88,7 @@ xs4 lift nb4 u4 vdd sg13_lv_pmos w=0.3u l=5u
 xs5 lift nb5 u5 vdd sg13_lv_pmos w=0.3u l=5u
 
 * tail bias, its drain lifted above its gate by the level shift xsh, so that it stays saturated
-* at ff and 70 c without the density that a diode needs there: vtn falls to 2 ut at the fast
+* at ff and 70 c without the density that a diode needs there: vtn falls to 1.2 ut at the fast
 * corner's trimmed code, and a diode at that vds would run well above its copies
 * fingers of the tails' own 0.15 x 25 um, so that the tails sit far from their saturation voltage
 * at ss and -20 c and lose little of their copy to gate current at ff and 70 c
@@ -121,9 +121,10 @@ xd_24 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
 xd_25 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
 xb_1 vtn vtn vss vss sg13_lv_nmos w=0.15u l=25u
 
-* level shift, dense so that it lifts the drain by 5 ut or more at ff and 70 c
-* at ss and -20 c it lifts it by 0.4 v, and the dac units still keep 0.4 v at 1.08 v and code 49
-xsh_1 lift lift vtn vss sg13_lv_nmos w=0.15u l=400u
+* level shift, dense so that it lifts the drain by 5 ut or more at ff and 70 c; at 400 um it kept
+* 4.96 ut at the fast corner's trimmed code and 1.08 v
+* at ss and -20 c it lifts it by 0.43 v, and the dac units still keep 0.39 v at 1.08 v and code 55
+xsh_1 lift lift vtn vss sg13_lv_nmos w=0.15u l=600u
 
 * the loop through xd and xsh rang with 40% overshoot at slow and code 63, since the lifted drain
 * has little capacitance against the tails' gates on vtn; 1 pf across xsh damps it

@@ -265,7 +265,7 @@ def column(x0, rows, tap_every, mirrored=False, gate_near_drain=False):
 
 
 def kind(device):
-    for role, pattern in (("pmos", r"x[lp]\d"), ("flip", r"xf"), ("pair", r"xm[12]_"), ("diode", r"xd[12]_"), ("tail", r"xt_|xl[sn]_"),
+    for role, pattern in (("pmos", r"x[lp]\d"), ("flip", r"xf"), ("pair", r"xm[12]_"), ("diode", r"xd[12]_"), ("tail", r"xt_|xl[sn][ab]?_"),
                           ("lead", r"xl[rb]"), ("return", r"xl[pc]$")):
         if re.match(pattern, device["name"]):
             return role
