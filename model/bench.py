@@ -16,6 +16,11 @@ from model.params import CODES, write_params  # noqa: E402
 
 CAPACITANCE_RANGE = (6e-12, 30e-12)
 GM_RANGE = (1e-11, 1e-6)
+
+# a failed operating point falls back to a transient one that can leave the reference off; below
+# code 4, far under every bank code, that code is left unmeasured, and anywhere else it stops the bench
+IREF_RANGE = (10e-9, 40e-9)
+LOST_REFERENCE_BELOW = 4
 MAX_GM_PHASE = 0.2
 SOURCES = ["model/guavox_model.sv", "model/centre_meter.sv", "model/centres_tb.sv"]
 # files that the simulations and the model write into the run folder
@@ -144,6 +149,8 @@ while $probe_code ge 1
   let g3_imag = imag(g3)
   echo "g3_real_$probe_code = $&g3_real" >> gm.txt
   echo "g3_imag_$probe_code = $&g3_imag" >> gm.txt
+  let iref = @n.xdut.xref.xn3.nsg13_lv_nmos[ids]
+  echo "iref_$probe_code = $&iref" >> gm.txt
   let next_code = $probe_code - 1
   set probe_code = "$&next_code"
   destroy all
@@ -167,6 +174,8 @@ foreach probe_code {tuning_codes}
     echo "Error: no phase crossing of the bandpass between 20 hz and 5 khz at code $probe_code"
   end
   echo "zero_$probe_code = $&fine" >> tuning.txt
+  let iref = @n.xdut.xref.xn3.nsg13_lv_nmos[ids]
+  echo "iref_$probe_code = $&iref" >> tuning.txt
   destroy all
 end
 .endc
@@ -223,9 +232,14 @@ def transconductance(folder: Path) -> tuple[list[float], list[float]]:
     """Size of the gm of G2 and G3 in place at every code; code 0 turns the transconductors off."""
     codes = range(1, CODES)
     keys = [f"{kind}_{part}_{code}" for code in codes for kind in ("g2", "g3") for part in ("real", "imag")]
-    values = read_settings(folder / "gm.txt", keys)
+    values = read_settings(folder / "gm.txt", keys + [f"iref_{code}" for code in codes])
     g2, g3 = [0.0], [0.0]
     for code in codes:
+        if reference_lost(values[f"iref_{code}"], code):
+            print(f"model: the operating point lost the reference at code {code}, so its gm is not measured", file=sys.stderr)
+            g2.append(0.0)
+            g3.append(0.0)
+            continue
         sizes = {}
         for kind in ("g2", "g3"):
             real, imag = values[f"{kind}_real_{code}"], values[f"{kind}_imag_{code}"]
@@ -247,13 +261,27 @@ def transconductance(folder: Path) -> tuple[list[float], list[float]]:
     return g2, g3
 
 
+def reference_lost(iref: float, code: int) -> bool:
+    """True where the operating point at a code below LOST_REFERENCE_BELOW has the reference off."""
+    if IREF_RANGE[0] <= iref <= IREF_RANGE[1]:
+        return False
+    if code < LOST_REFERENCE_BELOW:
+        return True
+    raise BenchError(f"reference current {iref:.4g} A at code {code}, so the operating point is not the running one")
+
+
 def tuning_curve(folder: Path) -> dict[int, float]:
-    """The channel's phase-zero centre at each of TUNING_CODES."""
-    values = read_settings(folder / "tuning.txt", [f"zero_{code}" for code in TUNING_CODES])
-    curve = {code: values[f"zero_{code}"] for code in TUNING_CODES}
-    for code, centre in curve.items():
+    """The channel's phase-zero centre at each of TUNING_CODES whose operating point kept the reference."""
+    values = read_settings(folder / "tuning.txt", [f"{kind}_{code}" for code in TUNING_CODES for kind in ("zero", "iref")])
+    curve = {}
+    for code in TUNING_CODES:
+        if reference_lost(values[f"iref_{code}"], code):
+            print(f"model: the operating point lost the reference at code {code}, so its phase zero is not measured", file=sys.stderr)
+            continue
+        centre = values[f"zero_{code}"]
         if not 1.0 <= centre <= 20e3:
             raise BenchError(f"phase zero at code {code} is {centre:.4g} Hz, outside 1 Hz to 20 kHz")
+        curve[code] = centre
     return curve
 
 
@@ -367,7 +395,7 @@ def main() -> int:
         fc_error = error_pct(centres[code], channel["centre_zero_hz"])
         placed = placement(centres, bank_centres())
         bank_error = bank_error_pct(centres, bank_centres())
-        tuning_error = max(error_pct(centres[value], tuning[value]) for value in TUNING_CODES if value in centres)
+        tuning_error = max(error_pct(centres[value], tuning[value]) for value in tuning if value in centres)
     except (BenchError, MeasureError, OSError) as err:
         print(f"model: {err}", file=sys.stderr)
         return 1
@@ -379,6 +407,9 @@ def main() -> int:
         log.write(f"in place at code {code}: g2 {g2[code] * 1e9:.5g} nS, g3 {g3[code] * 1e9:.5g} nS, fitted q3 {response['q3']:.4g}\n")
         log.write(f"conductance at bp {channel['g_bp']:.4g} S, x {channel['g_x']:.4g} S, lp {channel['g_lp']:.4g} S\n")
         for tuning_code in TUNING_CODES:
+            if tuning_code not in tuning:
+                log.write(f"code {tuning_code}: operating point lost the reference, not measured\n")
+                continue
             if tuning_code not in centres:
                 log.write(f"code {tuning_code}: transistors {tuning[tuning_code]:.6g} Hz, off in the model\n")
                 continue

@@ -129,7 +129,7 @@ module trim_reg_tb;
 
       // the centre must be the loaded code's own, which a neighbour misses by 1% or more
       // a wrong code 0 is left to the load check, because it leaves the model frozen, not ringing;
-      // so is a code whose gm reads as off (code 1 at ss and -20 C)
+      // so is a code whose gm reads as off or was not measured (the lowest codes at some corners)
       if (code > 0 && !$isunknown(code_second) && code_second != 0 && model.centre_hz(far) > 0.0) begin
         // a wrong code that is off freezes the model, so it fails here rather than stopping the meter
         if (model.centre_hz(code_second) == 0.0) begin

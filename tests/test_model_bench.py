@@ -4,13 +4,14 @@ import pytest
 
 from conftest import ROOT
 from measure.errors import MeasureError
-from model.bench import BenchError, capacitances, defined_cells, inline, run_model, transconductance
+from model.bench import TUNING_CODES, BenchError, capacitances, defined_cells, inline, run_model, transconductance, tuning_curve
 from model.params import write_params
 
 pytestmark = pytest.mark.filterwarnings("error")
 
 
-def gm_file(folder, g2=lambda code: 3e-9 * code, g3=lambda code: 2.9e-9 * code, skip=None, extra=None):
+def gm_file(folder, g2=lambda code: 3e-9 * code, g3=lambda code: 2.9e-9 * code, skip=None, extra=None,
+            iref=lambda code: 20e-9):
     lines = ["hz_per_code = 37"]
     for code in range(1, 64):
         values = {
@@ -18,6 +19,7 @@ def gm_file(folder, g2=lambda code: 3e-9 * code, g3=lambda code: 2.9e-9 * code, 
             "g2_imag": -0.01 * g2(code),
             "g3_real": g3(code),
             "g3_imag": 0.01 * g3(code),
+            "iref": iref(code),
         }
         for name, value in values.items():
             if f"{name}_{code}" != skip:
@@ -70,9 +72,45 @@ def test_transconductance_off_only_at_code_1_and_both(tmp_path, options):
         transconductance(gm_file(tmp_path, **options))
 
 
+def test_transconductance_leaves_a_lost_reference_unmeasured_below_code_4(tmp_path):
+    g2, g3 = transconductance(gm_file(tmp_path, g2=lambda code: 5e-12 if code == 2 else 3e-9 * code,
+                                      iref=lambda code: 1e-15 if code == 2 else 20e-9))
+    assert g2[2] == g3[2] == 0
+    assert g2[3] == pytest.approx(9e-9 * math.hypot(1, 0.01))
+
+
+@pytest.mark.parametrize("iref", [1e-15, 80e-9], ids=["reference off", "reference far too high"])
+def test_transconductance_stops_on_a_lost_reference_at_a_used_code(tmp_path, iref):
+    with pytest.raises(BenchError):
+        transconductance(gm_file(tmp_path, iref=lambda code: iref if code == 10 else 20e-9))
+
+
+def tuning_file(folder, iref=lambda code: 20e-9, zero=lambda code: 35.0 * code):
+    lines = ["* phase zero of bp over vin by code"]
+    for code in TUNING_CODES:
+        lines += [f"zero_{code} = {zero(code)}", f"iref_{code} = {iref(code)}"]
+    (folder / "tuning.txt").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_tuning_curve_known_answer_and_lost_reference(tmp_path):
+    curve = tuning_curve(tuning_file(tmp_path))
+    assert curve[32] == pytest.approx(1120.0)
+    assert sorted(curve) == sorted(TUNING_CODES)
+    curve = tuning_curve(tuning_file(tmp_path, iref=lambda code: 1e-15 if code == 1 else 20e-9, zero=lambda code: 2789.0 if code == 1 else 35.0 * code))
+    assert 1 not in curve and curve[2] == pytest.approx(70.0)
+    with pytest.raises(BenchError):
+        tuning_curve(tuning_file(tmp_path, iref=lambda code: 1e-15 if code == 8 else 20e-9))
+    (tmp_path / "tuning.txt").write_text("zero_1 = 40\n")
+    with pytest.raises(MeasureError):
+        tuning_curve(tmp_path)
+
+
 def test_transconductance_refuses_missing_or_garbled_lines(tmp_path):
     with pytest.raises(MeasureError):
         transconductance(gm_file(tmp_path, skip="g3_real_33"))
+    with pytest.raises(MeasureError):
+        transconductance(gm_file(tmp_path, skip="iref_12"))
     with pytest.raises(MeasureError):
         transconductance(gm_file(tmp_path, extra=["g2_real_5 = nan"]))
     with pytest.raises(MeasureError):

@@ -263,7 +263,7 @@ At ss, -20 C and 1.08 V, code 51 or 52, every tail is short of its vdss + 1 UT, 
 | pair fingers twice as wide | -1.94 UT | -0.56 UT | -2.91 UT | +1.00 UT |
 | pair fingers four times as wide | -1.19 UT | +0.24 UT | -2.20 UT | +1.00 UT |
 
-The 100 um tails with the four-fold pairs would leave only the lowpass short (about -0.3 UT, from adding the two rows, not from a run), but the tail bias diode would then sit 1.5 UT under its 5 UT at fast, and the wider pairs put four times the gate on `x` (G3's input) and on `bp`. Meeting the row needs a tail bias diode with a lifted drain (a follower from its drain to `vtn`, whose loop against the 4,300 um2 of tail gate must be compensated) together with that lower density. Neither is built, and the row stays in the pending list at -3.49 UT (slow, lowpass tail), with the seven `ota_g1` variants above as its earlier attempts.
+The 100 um tails with the four-fold pairs would leave only the lowpass short (about -0.3 UT, from adding the two rows, not from a run), but the tail bias diode would then sit 1.5 UT under its 5 UT at fast, and the wider pairs put four times the gate on `x` (G3's input) and on `bp`. Meeting the row needed a tail bias whose drain is lifted above its gate, together with that lower density. The next notes record it ("Tail bias with a lifted drain").
 
 ## Logic fault that stopped the bench
 
@@ -274,3 +274,61 @@ Once code 1 could read as off in the slow parameters, the shift-reversal fault l
 At ss, -20 C and 1.32 V with wcs passives (the `ss_cold_high` crossing), the `startup` bench stopped on a timestep too small at node `cmdiv` once the pull-down `xsd` had become 1 x 70 um, so the start-up row got no figure there. In an earlier crossing run it was the held start that stopped. On commit 3c5438e it was the 1 us ramp, at 263.6 us (`signoff sim crossings/guavox.toml startup --corner ss_cold_high`, extracted core). A hand deck of that run with the nodes saved shows that the reference had already started. At the stop `xn4` carried 15.40 nA against its running 15.44 nA, `vbn` was 0.31 V and `kick` had fallen to 26 mV, while `vtn` was rising through 0.22 V and the transconductors were coming up. The solver had been taking its full 10 us step and could not converge the next one at any size, so the fault lay in the step control and not in the circuit. With the truncation-error factor trtol at 1 in place of 7 (as in the `chan` bench) the same deck ran through and the reference settled within 1% at 245.8 us.
 
 The bench now sets trtol=1 before its three starts. Its check and its limits are unchanged. At the crossing the three starts settle in 245.8, 0 and 215.3 us (1 us ramp, 10 ms ramp, held start), against 120 us with the earlier 0.5 um pull-down, most likely because the stronger pull-down ends the injection sooner (not isolated by a run). The sign-off corners give 203.7 us at typical, 396.4 us at slow and 125.7 us at fast (each the 1 us ramp, against 203, 397 and 118 us in the note on the start-up pull-down above), from `signoff sim signoff/guavox.toml startup` at each corner with the extracted core. The crossing run took 4.7 minutes.
+
+## Tail bias with a lifted drain
+
+The tails were 0.15 x 400 um fingers on a 26-finger diode of the same size. Two faults met there. At ff and 70 C the fingers lost 9 to 12% of their copy to gate current, more as they warmed, which made the fast corner's drift 4.21% (CI run of a60402b, extracted core) against the 3% stretch. At ss and -20 C the tails ran in moderate inversion, and the lowpass tail kept only 5.32 UT of VDS against its vdss of 7.81 UT + 1 (headroom -3.49 UT). A lower tail density lowers that vdss but also the bias diode's VGS, which has to stay at 5 UT at ff and 70 C while it is a diode. The fix sets the bias device's drain apart from its gate, so it no longer needs that density.
+
+| Attempt | Headroom at slow (lowpass tail) | Drift at fast | Run |
+|---|---|---|---|
+| 400 um tails on a diode (before) | -3.49 UT, code 51 | 4.21% | CI run of a60402b, extracted core |
+| low-voltage cascode input: 26 fingers of 0.15 x 25 um under a 1 x 1 um cascode with its gate at an ideal 0.35 V, gate of the bias device on the cascode's drain | not run | not run | hand deck at ff, 70 C, 1.32 V: the bias device's VDS is 1.51 UT at code 18 and 2.16 UT at code 32 |
+| level shift (0.15 x 400 um NMOS diode from the bias device's drain to `vtn`, one sink finger), 100 um tails | -1.28 UT, code 49 | 1.51% | `op` and `drift` benches, schematic core |
+| the same, 50 um tails | -0.68 UT | | hand deck, schematic, code 49 |
+| the same, 25 um tails | -0.27 UT | | hand deck, schematic, code 49 |
+| 100 um tails, pairs 0.15 x 15 um | -1.06 UT | | hand deck, schematic, code 49 |
+| 50 um tails, pairs 0.15 x 15 um | -0.44 UT | | hand deck, schematic, code 49 |
+| 50 um tails, pairs of `ota` 0.3 x 30 um | +0.10 UT | | hand deck, schematic, code 49 |
+| 25 um tails, pairs of `ota` 0.3 x 30 um | +0.51 UT | 1.49% | hand deck and `drift` bench, schematic |
+| the same with 12 tails in `ota`, level shift 600 um long (now) | +0.36 UT, code 55 | 1.29% | `op` and `drift` benches, extracted core |
+
+In the low-voltage cascode the bias device's gate sits on the cascode's drain, so its VDS is its VGS less the cascode's VDS. At ff and 70 C `vtn` falls to 1.5 to 2.2 UT with short tails, so the device sits below its own VGS whatever the cascode's gate voltage, and that attempt went no further. The level shift lifts the drain instead. The DAC current enters the bias device's drain (`lift`), a dense NMOS diode `xsh` from `lift` to `vtn` lifts that drain by its own VGS, and one finger `xb` sinks the diode's current at `vtn`. At the fast corner's trimmed code `vtn` sits at 1.2 UT and `lift` at 7.0 UT, against the bias device's vdss + 1 UT of 5.3 UT (hand deck, schematic, 1.08 V). `xb` is itself a diode at VDS = `vtn`, and its reverse term acts on 1/26 of the DAC current only. The codes for 1386.3 Hz in the two `op` rows differ because the first was found at the corner's own temperature and supply and the last at 27 C and 1.2 V.
+
+The pairs of `ota` moved the tail more than their length did. Halving the pair's length gained 0.2 UT, and doubling its width gained 0.8 UT, because a 0.15 um finger's threshold is raised by its narrow width. The wider pairs raised G2 and G3, and Q3 at typical went from 2.74 to 2.83 (`ac`, schematic, code 24). Twelve tails in `ota` in place of 13 brought it to 2.67 on the schematic and 2.62 on the extracted core.
+
+With 25 um tails, gate current takes 0.02 to 0.17% of the DAC current at ff (hand deck of the schematic channel, codes 20 and 31, 27 and 70 C), against 9 to 12% for the 400 um tails. The tail copy now rises with temperature instead, by about +260 to +430 ppm/K (budget bench). At fast and code 20 a tail finger carried 2.3% more than a finger of the bias device at 27 C and 3.6% more at 70 C (hand deck, schematic). The tails sit at a larger VDS than the bias device, so their drain-induced barrier lowering is the likely cause, which no run has isolated.
+
+## Tail bias loop rang at slow
+
+The bias device, the level shift and `vtn` form a loop whose dominant pole is the tails' gate on `vtn`, with a second pole at `lift`, which carries little capacitance. A 0.2 nA step into `vtn` overshot by 40% at ss, -20 C and code 63, by 22% at typical and by 5.7% at fast (hand decks, schematic). One 1 pF cap_cmim unit from `lift` to `vtn` damps it, since a capacitor across the level shift that is large against the capacitance at `lift` holds the pair of poles at a damping of one or more. The `stability` bench now steps `vtn` at the trimmed code and at code 63 and prints the overshoot, 1.9 to 3.7% at the three corners (extracted core), held at 10% by the own row `bias_overshoot`.
+
+## Level shift under 5 UT at fast
+
+With the level shift 0.15 x 400 um long, the `op` bench (extracted core) read its VDS at 4.96 UT at ff, 70 C, 1.08 V and code 20, against the 5 UT of a diode. At 600 um it keeps 5 UT or more there. At ss and -20 C it lifts the drain by 0.43 V, and the DAC units keep 0.39 V at 1.08 V and code 55.
+
+## G2's gain in place with short lead sinks
+
+The lead's bias sink and return copy follow the tails, so at first they became single 0.15 x 25 um fingers. G2's gain in place then fell to 45.97 dB at fast (code 31, 1.08 V, input 70 mV below `vcm`, `op` bench, extracted core), under the 46 dB row. The sink's drain follows `x` through the lead's bias diode, so the sink's output conductance loads `x`. G2's gain in place from hand decks of the schematic channel at ff, 70 C (code 31) and ss, -20 C (code 55), both at 1.08 V:
+
+| Lead sink and return copy | Fast | Slow |
+|---|---|---|
+| one 0.15 x 25 um finger | 45.4 dB | 47.8 dB |
+| four 0.15 x 100 um fingers | 45.6 dB | 46.0 dB |
+| eight 0.15 x 200 um fingers | 45.7 dB | 45.3 dB |
+| sixteen 0.15 x 400 um fingers | 45.7 dB | 44.7 dB |
+| one 0.15 x 400 um finger, 1/16 of the current | 48.3 dB | 52.5 dB |
+| two 0.15 x 25 um fingers over two, one gate (now) | 46.9 dB | 50.3 dB |
+
+The long parallel fingers drew more current than their W/L suggests at these gate voltages and loaded `x` more, and a single 400 um finger carries too little current for the lead. Two upper 25 um segments over two lower ones, all on `vtn`, hold the lower pair's drain still. The `op` bench (extracted core) now reads 47.4 dB at fast (G3) and 50.4 dB at slow. The headroom table judges the upper segments by their vdss and leaves the lower ones, which run in triode under them, out.
+
+## Lead against its bias diode at the corners
+
+The lead had two 6 x 1 um fingers and its bias diode four 0.5 x 1 um segments in series. The kit's narrow-width parameters move differently at each corner, so with the lead and its diode alone on an ideal 1.3 nA sink the lead's conductance came out at 0.85, 0.73 and 0.57 of its designed 96 x I / UT at ss, tt and ff (27 C), and 0.53 to 0.60 over -20 to 70 C at ff. The lead is now 19 fingers of the segments' own 0.5 x 1 um (designed ratio 76), which gives 0.91 to 0.94 at ss, tt and ff from -20 to 70 C (hand deck of the lead and diode alone). It keeps 3.55 uS at typical and 27 C, against 3.55 uS before.
+
+| Corner | Two 6 x 1 um fingers, -20 / 27 / 70 C | 19 fingers of 0.5 x 1 um, -20 / 27 / 70 C |
+|---|---|---|
+| ss | 0.848 / 0.853 / 0.860 | 0.924 / 0.934 / 0.942 |
+| tt | 0.715 / 0.735 / 0.752 | 0.919 / 0.930 / 0.938 |
+| ff | 0.535 / 0.572 / 0.602 | 0.913 / 0.924 / 0.935 |
+
+The matched lead did not narrow the corner spread of the peak gain. On the extracted `codes` bench (commit e6d58cf, before the tail bias change) the peak gain at codes 8 and 63 went from +0.21 / -0.32 dB to +0.38 / -0.23 dB at fast, and from +0.27 / -0.27 dB to +0.17 / -0.33 dB at slow, so the weaker lead at fast had been offsetting a lag that is larger there. Its cause, likely in the mirrors of the OTAs, was not isolated by a run.
