@@ -12,15 +12,15 @@ if str(ROOT) not in sys.path:
 from measure.bank import bank_centres, bank_error_pct, error_pct, placement, read_centres  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 from measure.post import measure_ac, print_figures, read_settings  # noqa: E402
-from model.params import CODES, write_params  # noqa: E402
+from model.params import CODES, FIRST_RUNNING_CODE, write_params  # noqa: E402
 
 CAPACITANCE_RANGE = (6e-12, 30e-12)
 GM_RANGE = (1e-11, 1e-6)
 
 # a failed operating point falls back to a transient one that can leave the reference off; below
-# code 4, far under every bank code, that code is left unmeasured, and anywhere else it stops the bench
+# FIRST_RUNNING_CODE, far under every bank code, that code is left unmeasured, and anywhere else it
+# stops the bench
 IREF_RANGE = (10e-9, 40e-9)
-LOST_REFERENCE_BELOW = 4
 MAX_GM_PHASE = 0.2
 SOURCES = ["model/guavox_model.sv", "model/centre_meter.sv", "model/centres_tb.sv"]
 # files that the simulations and the model write into the run folder
@@ -262,10 +262,10 @@ def transconductance(folder: Path) -> tuple[list[float], list[float]]:
 
 
 def reference_lost(iref: float, code: int) -> bool:
-    """True where the operating point at a code below LOST_REFERENCE_BELOW has the reference off."""
+    """True where the operating point at a code below FIRST_RUNNING_CODE has the reference off."""
     if IREF_RANGE[0] <= iref <= IREF_RANGE[1]:
         return False
-    if code < LOST_REFERENCE_BELOW:
+    if code < FIRST_RUNNING_CODE:
         return True
     raise BenchError(f"reference current {iref:.4g} A at code {code}, so the operating point is not the running one")
 

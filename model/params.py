@@ -6,6 +6,10 @@ from measure.errors import MeasureError
 NAMES = ("c1", "c2", "c3", "q3", "gain")
 CODES = 64
 
+# the lowest codes may be off, or unmeasured where the operating point lost the reference;
+# every code from here up has a gm
+FIRST_RUNNING_CODE = 4
+
 
 def write_params(path: Path, values: dict[str, float], gm: list[float], notes: dict[str, str], heading: list[str]) -> None:
     """Parameter file for guavox_model: `name value` lines and one `gm CODE VALUE` line a code."""
@@ -16,9 +20,8 @@ def write_params(path: Path, values: dict[str, float], gm: list[float], notes: d
     for name, value in values.items():
         if not (math.isfinite(value) and value > 0):
             raise MeasureError(f"model parameter {name} is {value}")
-    # code 1 may read as off: bit 0 alone leaves the tails off at ss and -20 C
     for code, value in enumerate(gm):
-        if not (math.isfinite(value) and value >= 0) or (code > 1 and value == 0):
+        if not (math.isfinite(value) and value >= 0) or (code >= FIRST_RUNNING_CODE and value == 0):
             raise MeasureError(f"gm at code {code} is {value}")
 
     lines = [f"# {text}" for text in heading]

@@ -147,8 +147,9 @@ module trim_reg_tb;
     end
 
     // centre rising with the code, over the bank's range
+    // codes under 4 may be off, or unmeasured in a transistor run, and then have no centre
     for (int code = 1; code < 64; code++)
-      if (model.centre_hz(code) > 0.0 || code > 1)
+      if (model.centre_hz(code) > 0.0 || code >= 4)
         check(measured[code], $sformatf("no centre at code %0d", code));
     for (int code = 2; code < 64; code++)
       if (measured[code] && measured[code - 1])
@@ -158,7 +159,8 @@ module trim_reg_tb;
     check(fc[TRIM_LOWEST] < TRIM_HZ && fc[TRIM_HIGHEST] > TRIM_HZ,
           $sformatf("1 kHz outside codes %0d to %0d: %.2f and %.2f Hz",
                     TRIM_LOWEST, TRIM_HIGHEST, fc[TRIM_LOWEST], fc[TRIM_HIGHEST]));
-    lowest = measured[1] ? 1 : 2;
+    lowest = 1;
+    while (lowest < 4 && !measured[lowest]) lowest++;
     check(fc[lowest] < LOWEST_BANK_HZ && fc[63] > HIGHEST_BANK_HZ,
           $sformatf("bank centres out of range: %.2f to %.2f Hz", fc[lowest], fc[63]));
 

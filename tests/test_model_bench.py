@@ -195,9 +195,17 @@ def test_write_params_refuses_bad_values(tmp_path, values):
         write_params(tmp_path / "p.params", good | values, [1e-9 * code for code in range(64)], notes, ["test"])
 
 
+def test_write_params_takes_unmeasured_codes_below_4(tmp_path):
+    notes = {name: name for name in ("c1", "c2", "c3", "q3", "gain", "gm")}
+    good = {"c1": 12e-12, "c2": 12e-12, "c3": 12e-12, "q3": 2.6, "gain": 1.0}
+    write_params(tmp_path / "p.params", good, [0.0 if code < 3 else 1e-9 * code for code in range(64)], notes, ["test"])
+    assert "gm 2 0" in (tmp_path / "p.params").read_text()
+
+
 def test_write_params_refuses_bad_gm(tmp_path):
     notes = {name: name for name in ("c1", "c2", "c3", "q3", "gain", "gm")}
     good = {"c1": 12e-12, "c2": 12e-12, "c3": 12e-12, "q3": 2.6, "gain": 1.0}
-    for gm in ([1e-9 * code for code in range(63)], [0.0] * 64, [1e-9 * code for code in range(63)] + [-1e-9]):
+    for gm in ([1e-9 * code for code in range(63)], [0.0] * 64, [1e-9 * code for code in range(63)] + [-1e-9],
+               [0.0 if code == 4 else 1e-9 * code for code in range(64)]):
         with pytest.raises(MeasureError):
             write_params(tmp_path / "p.params", good, gm, notes, ["test"])

@@ -14,6 +14,7 @@ The typical, slow and fast corners of the sign-off move process, supply, tempera
 | Bench | Blocks |
 |---|---|
 | `startup` | bmref |
+| `leak` | bmref |
 | `op` | dac6, ota, ota_g1 |
 | `ac` | bp_core, lowpass |
 
@@ -23,56 +24,64 @@ Status is the verdict that `signoff sim` printed for the row at that corner.
 
 | Corner | Bench | Row | Figure | Limit | Status |
 |---|---|---|---|---|---|
-| `ss_cold_high` | `startup` | startup | 120.262 us | at most 1000 | met on the schematic |
-| `ss_cold_high` | `startup` | startup_leak | 2.19801e-08 nA | at most 0.1 | met on the schematic |
-| `ss_cold_high` | `op` | headroom | 0.989458 UT | at least 0 | met on the schematic |
-| `ss_cold_high` | `op` | ota_gain | 49.4204 dB | at least 46 | met on the schematic |
-| `ss_cold_high` | `ac` | peak_gain | -0.260176 dB | at least -1, at most 1 | met on the schematic |
-| `ss_cold_high` | `ac` | q3 | 2.52041 | at least 2.21, at most 2.99 | met on the schematic |
-| `ff_hot_low` | `startup` | startup | 132.448 us | at most 1000 | met on the schematic |
-| `ff_hot_low` | `startup` | startup_leak | 0.00236756 nA | at most 0.1 | met on the schematic |
-| `ff_hot_low` | `op` | headroom | 0.0241619 UT | at least 0 | met on the schematic |
-| `ff_hot_low` | `op` | ota_gain | 48.7334 dB | at least 46 | met on the schematic |
-| `ff_hot_low` | `ac` | peak_gain | 0.0229812 dB | at least -1, at most 1 | met on the schematic |
-| `ff_hot_low` | `ac` | q3 | 2.59872 | at least 2.21, at most 2.99 | met on the schematic |
-| `ss_passives_bcs` | `startup` | startup | 166.232 us | at most 1000 | met on the schematic |
-| `ss_passives_bcs` | `startup` | startup_leak | 2.1029e-07 nA | at most 0.1 | met on the schematic |
-| `ss_passives_bcs` | `op` | headroom | 2.07325 UT | at least 0 | met on the schematic |
-| `ss_passives_bcs` | `op` | ota_gain | 50.2182 dB | at least 46 | met on the schematic |
-| `ss_passives_bcs` | `ac` | peak_gain | 0.0052946 dB | at least -1, at most 1 | met on the schematic |
-| `ss_passives_bcs` | `ac` | q3 | 2.58627 | at least 2.21, at most 2.99 | met on the schematic |
-| `ff_passives_wcs` | `startup` | startup | 122.578 us | at most 1000 | met on the schematic |
-| `ff_passives_wcs` | `startup` | startup_leak | 0.000482861 nA | at most 0.1 | met on the schematic |
-| `ff_passives_wcs` | `op` | headroom | 1.40991 UT | at least 0 | met on the schematic |
-| `ff_passives_wcs` | `op` | ota_gain | 48.5951 dB | at least 46 | met on the schematic |
-| `ff_passives_wcs` | `ac` | peak_gain | -0.229351 dB | at least -1, at most 1 | met on the schematic |
-| `ff_passives_wcs` | `ac` | q3 | 2.53244 | at least 2.21, at most 2.99 | met on the schematic |
+| `ss_cold_high` | `startup` | startup | 245.033 us | at most 1000 | met on the schematic |
+| `ss_cold_high` | `leak` | startup_leak | 1.09067e-05 nA (at most 0.1) at ss_cold_high temp=70; 2 values from 1.4549e-09 to 1.0907e-05 |  | met on the schematic |
+| `ss_cold_high` | `op` | headroom | 0.361332 UT | at least 0 | met on the schematic |
+| `ss_cold_high` | `op` | ota_gain | 50.4096 dB | at least 46 | met on the schematic |
+| `ss_cold_high` | `ac` | peak_gain | -0.196171 dB | at least -1, at most 1 | met on the schematic |
+| `ss_cold_high` | `ac` | q3 | 2.59859 | at least 2.21, at most 2.99 | met on the schematic |
+| `ff_hot_low` | `startup` | startup | 159.994 us | at most 1000 | met on the schematic |
+| `ff_hot_low` | `leak` | startup_leak | 0.00170695 nA (at most 0.1) at ff_hot_low temp=70; 2 values from 1.5948e-06 to 0.001707 |  | met on the schematic |
+| `ff_hot_low` | `op` | headroom | 0.133304 UT | at least 0 | met on the schematic |
+| `ff_hot_low` | `op` | ota_gain | 47.4497 dB | at least 46 | met on the schematic |
+| `ff_hot_low` | `ac` | peak_gain | -0.0159499 dB | at least -1, at most 1 | met on the schematic |
+| `ff_hot_low` | `ac` | q3 | 2.66974 | at least 2.21, at most 2.99 | met on the schematic |
+| `ss_passives_bcs` | `startup` | startup | 277.318 us | at most 1000 | met on the schematic |
+| `ss_passives_bcs` | `leak` | startup_leak | 5.05626e-06 nA (at most 0.1) at ss_passives_bcs temp=70; 2 values from 5.7028e-10 to 5.0563e-06 |  | met on the schematic |
+| `ss_passives_bcs` | `op` | headroom | 1.65669 UT | at least 0 | met on the schematic |
+| `ss_passives_bcs` | `op` | ota_gain | 50.674 dB | at least 46 | met on the schematic |
+| `ss_passives_bcs` | `ac` | peak_gain | -0.0203411 dB | at least -1, at most 1 | met on the schematic |
+| `ss_passives_bcs` | `ac` | q3 | 2.64889 | at least 2.21, at most 2.99 | met on the schematic |
+| `ff_passives_wcs` | `startup` | startup | 163.07 us | at most 1000 | met on the schematic |
+| `ff_passives_wcs` | `leak` | startup_leak | 0.00345083 nA (at most 0.1) at ff_passives_wcs temp=70; 2 values from 4.3945e-06 to 0.0034508 |  | met on the schematic |
+| `ff_passives_wcs` | `op` | headroom | 1.44818 UT | at least 0 | met on the schematic |
+| `ff_passives_wcs` | `op` | ota_gain | 48.5618 dB | at least 46 | met on the schematic |
+| `ff_passives_wcs` | `ac` | peak_gain | -0.149952 dB | at least -1, at most 1 | met on the schematic |
+| `ff_passives_wcs` | `ac` | q3 | 2.61164 | at least 2.21, at most 2.99 | met on the schematic |
 
 ## Runs
 
 Each run's command, its exit status and every figure that its bench printed.
 
 - `signoff sim crossings/guavox.toml startup --corner ss_cold_high --samples 0 --out build/crossings/startup-ss_cold_high` (exit 0)
-  - f_zero=979.77..1310.2, code=33, ramp_1us_settle_us=120.26, ramp_10ms_settle_us=0, zero_start_settle_us=117.36, settle_us=120.26, leak_na=2.198e-08
+  - f_zero=942.3..1262.3, code=35, ramp_1us_settle_us=245.03, ramp_10ms_settle_us=0, zero_start_settle_us=217.96, settle_us=245.03
+- `signoff sim crossings/guavox.toml leak --corner ss_cold_high --samples 0 --out build/crossings/leak-ss_cold_high` (exit 0)
+  - no figures
 - `signoff sim crossings/guavox.toml op --corner ss_cold_high --samples 0 --out build/crossings/op-ss_cold_high` (exit 0)
-  - f_zero=979.79..1491, code=33, code_high=50, sat_margin_ut=0.98946, dc_gain_db=49.42
+  - f_zero=554.56..1406, code=35, code_high=55, sat_margin_ut=0.36133, dc_gain_db=50.41, g1_loaded_db=42.639
 - `signoff sim crossings/guavox.toml ac --corner ss_cold_high --samples 0 --out build/crossings/ac-ss_cold_high` (exit 0)
-  - f_zero=979.62..1310.3, code=33, fc_hz=1021, q3=2.5204, peak_db=-0.26018, lp_fc_hz=1034.8
+  - f_zero=942.27..1262.1, code=35, fc_hz=1026.3, q3=2.5986, peak_db=-0.19617, lp_fc_hz=1034.8
 - `signoff sim crossings/guavox.toml startup --corner ff_hot_low --samples 0 --out build/crossings/startup-ff_hot_low` (exit 0)
-  - f_zero=747.58..1271.3, code=23, ramp_1us_settle_us=132.45, ramp_10ms_settle_us=0, zero_start_settle_us=92.181, settle_us=132.45, leak_na=0.0023676
+  - f_zero=842.73..1418.6, code=20, ramp_1us_settle_us=159.99, ramp_10ms_settle_us=0, zero_start_settle_us=74.098, settle_us=159.99
+- `signoff sim crossings/guavox.toml leak --corner ff_hot_low --samples 0 --out build/crossings/leak-ff_hot_low` (exit 0)
+  - no figures
 - `signoff sim crossings/guavox.toml op --corner ff_hot_low --samples 0 --out build/crossings/op-ff_hot_low` (exit 0)
-  - f_zero=747.56..1603.2, code=23, code_high=39, sat_margin_ut=0.024162, dc_gain_db=48.733
+  - f_zero=482.64..1418.8, code=20, code_high=31, sat_margin_ut=0.1333, dc_gain_db=47.45, g1_loaded_db=38.764
 - `signoff sim crossings/guavox.toml ac --corner ff_hot_low --samples 0 --out build/crossings/ac-ff_hot_low` (exit 0)
-  - f_zero=747.66..1271.2, code=23, fc_hz=957.99, q3=2.5987, peak_db=0.022981, lp_fc_hz=983.35
+  - f_zero=842.72..1418.7, code=20, fc_hz=1008, q3=2.6697, peak_db=-0.01595, lp_fc_hz=1027.3
 - `signoff sim crossings/guavox.toml startup --corner ss_passives_bcs --samples 0 --out build/crossings/startup-ss_passives_bcs` (exit 0)
-  - f_zero=821.7..1377.9, code=21, ramp_1us_settle_us=166.23, ramp_10ms_settle_us=0, zero_start_settle_us=164.51, settle_us=166.23, leak_na=2.1029e-07
+  - f_zero=787.74..1323.6, code=22, ramp_1us_settle_us=277.32, ramp_10ms_settle_us=0, zero_start_settle_us=232.3, settle_us=277.32
+- `signoff sim crossings/guavox.toml leak --corner ss_passives_bcs --samples 0 --out build/crossings/leak-ss_passives_bcs` (exit 0)
+  - no figures
 - `signoff sim crossings/guavox.toml op --corner ss_passives_bcs --samples 0 --out build/crossings/op-ss_passives_bcs` (exit 0)
-  - f_zero=821.58..1824.7, code=21, code_high=32, sat_margin_ut=2.0732, dc_gain_db=50.218
+  - f_zero=451.13..1760.7, code=22, code_high=34, sat_margin_ut=1.6567, dc_gain_db=50.674, g1_loaded_db=43.319
 - `signoff sim crossings/guavox.toml ac --corner ss_passives_bcs --samples 0 --out build/crossings/ac-ss_passives_bcs` (exit 0)
-  - f_zero=821.58..1377.7, code=21, fc_hz=1012, q3=2.5863, peak_db=0.0052946, lp_fc_hz=1034.3
+  - f_zero=787.7..1323.5, code=22, fc_hz=1016.3, q3=2.6489, peak_db=-0.020341, lp_fc_hz=1032.6
 - `signoff sim crossings/guavox.toml startup --corner ff_passives_wcs --samples 0 --out build/crossings/startup-ff_passives_wcs` (exit 0)
-  - f_zero=903.68..1217.2, code=37, ramp_1us_settle_us=122.58, ramp_10ms_settle_us=0, zero_start_settle_us=105.42, settle_us=122.58, leak_na=0.00048286
+  - f_zero=595.08..1012.9, code=31, ramp_1us_settle_us=163.07, ramp_10ms_settle_us=0, zero_start_settle_us=109.92, settle_us=163.07
+- `signoff sim crossings/guavox.toml leak --corner ff_passives_wcs --samples 0 --out build/crossings/leak-ff_passives_wcs` (exit 0)
+  - no figures
 - `signoff sim crossings/guavox.toml op --corner ff_passives_wcs --samples 0 --out build/crossings/op-ff_passives_wcs` (exit 0)
-  - f_zero=903.5..1425.5, code=37, code_high=58, sat_margin_ut=1.4099, dc_gain_db=48.595
+  - f_zero=595.1..1515.7, code=31, code_high=49, sat_margin_ut=1.4482, dc_gain_db=48.562, g1_loaded_db=39.902
 - `signoff sim crossings/guavox.toml ac --corner ff_passives_wcs --samples 0 --out build/crossings/ac-ff_passives_wcs` (exit 0)
-  - f_zero=903.6..1217.3, code=37, fc_hz=1007.9, q3=2.5324, peak_db=-0.22935, lp_fc_hz=1023.9
+  - f_zero=595.05..1012.8, code=31, fc_hz=1000.5, q3=2.6116, peak_db=-0.14995, lp_fc_hz=1010.8
