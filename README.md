@@ -23,10 +23,10 @@ Every transconductor tail is a copy of one weak-inversion beta-multiplier curren
 | Cell | File | Contents |
 |---|---|---|
 | `bmref` | `circuits/bmref.sp` | PMOS beta-multiplier in weak inversion, K = 8, 2.8 Mohm of rppd, cascoded NMOS mirror, start-up whose injector is off once the reference runs (its pull-up draws 5 to 15 nA over the corners and -20 to 70 C) |
-| `dac6` | `circuits/dac6.sp` | 63 PMOS unit copies of the reference device (1.25 nA each), a switch and an inverter per bit, the 26-finger tail bias diode |
-| `ota` | `circuits/ota.sp` | current-mirror OTA: NMOS pair of 13 fingers a side (0.15 x 30 um) with 9 diode fingers a side as degeneration and 13 tail fingers, PMOS diode loads copied to the output and to a cascoded NMOS flip mirror whose cascode is stronger than its upper diode |
-| `ota_g1` | `circuits/ota_g1.sp` | the damping transconductor: the same OTA with 6 pair fingers a side, 3 diode fingers a side of 220 um, 5 tail fingers and short loads |
-| `bp_core` | `circuits/bp_core.sp`, drawn by `layout/bp_core.py` | G1 follower, G2-G3 gyrator, C1 and C2 of 12 x 1 pF, a subthreshold PMOS lead in series with C2 whose conductance follows the code current, in a well of its own on `x` with its four-segment bias diode, and `fb`, G1's inverting input |
+| `dac6` | `circuits/dac6.sp` | 63 PMOS unit copies of the reference device (1.25 nA each), a switch and an inverter per bit, and the tail bias: 25 fingers of the tails' own 0.15 x 25 um, whose drains are lifted above `vtn` by a dense NMOS diode with a one-finger sink, and 1 pF across that diode to damp the loop |
+| `ota` | `circuits/ota.sp` | current-mirror OTA: NMOS pair of 13 fingers a side (0.3 x 30 um) with 9 diode fingers a side as degeneration and 12 tail fingers of 0.15 x 25 um, PMOS diode loads copied to the output and to a cascoded NMOS flip mirror whose cascode is stronger than its upper diode |
+| `ota_g1` | `circuits/ota_g1.sp` | the damping transconductor: the same OTA with 6 pair fingers a side of 0.15 x 30 um, 3 diode fingers a side of 220 um, 5 tail fingers and short loads |
+| `bp_core` | `circuits/bp_core.sp`, drawn by `layout/bp_core.py` | G1 follower, G2-G3 gyrator, C1 and C2 of 12 x 1 pF, a subthreshold PMOS lead of 19 fingers in series with C2 whose conductance follows the code current, in a well of its own on `x` with its four-segment bias diode of the fingers' own 0.5 x 1 um, and `fb`, G1's inverting input |
 | `lowpass` | `circuits/lowpass.sp` | one `ota` follower with its inverting input on `fb`, and C3 of 12 x 1 pF |
 | `guavox` | `circuits/guavox.sp` | the channel, which ties `fb` of `bp_core` to `bp` and that of `lowpass` to `lp`; the testbenches instantiate `guavox_open`, the same channel with both follower inputs brought out, and make these ties or open the loops themselves |
 | `trim_reg` | `rtl/trim_reg.sv`, routed by `flow/run.sh` | 6-bit serial trim register with a load strobe, reset to code 32 |

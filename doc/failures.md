@@ -332,3 +332,7 @@ The lead had two 6 x 1 um fingers and its bias diode four 0.5 x 1 um segments in
 | ff | 0.535 / 0.572 / 0.602 | 0.913 / 0.924 / 0.935 |
 
 The matched lead did not narrow the corner spread of the peak gain. On the extracted `codes` bench (commit e6d58cf, before the tail bias change) the peak gain at codes 8 and 63 went from +0.21 / -0.32 dB to +0.38 / -0.23 dB at fast, and from +0.27 / -0.27 dB to +0.17 / -0.33 dB at slow, so the weaker lead at fast had been offsetting a lag that is larger there. Its cause, likely in the mirrors of the OTAs, was not isolated by a run.
+
+## Lowest codes lost in the operating point
+
+With the lifted tail bias, the `model` bench stopped at typical and slow (`make model-params` on commit c45142d). At typical the model's centre meter found no ringing at code 1, whose gm read 96 pS, and at slow G2 read 4.7 pS at code 2. In hand decks of the schematic channel the operating point at those codes fails its Newton, gmin and source stepping, and ngspice's transient operating point then ends with the reference off (`vbp` 64 mV under `vdd` at typical, the DAC's current near zero and `bp` near 0 V). A transient that steps the code from 4 down to 1 at typical, or to 2 at slow, and holds it for 29 ms ends with the reference running, `vtn` at 35 and 166 mV and `bp` at `vcm`, so the channel runs there and the fault lies in the solver. Nodesets for `vtn` and the bias device's drain, more iterations and a shunt conductance did not bring the operating point back, and two sink fingers or a shorter level shift mended one corner and broke another. The `model` bench now reads the reference current at each code's operating point. Below code 4, far under every code that the bank uses, a code whose operating point lost the reference is left unmeasured and has no centre in the model, and anywhere else such a code stops the bench. The logic testbench needs a centre from code 4 up. The note "No gm at code 1 at slow" above is likely the same fault, which no run on that earlier circuit has checked.
