@@ -19,6 +19,7 @@ xd_9 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
 xd_10 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
 xd_11 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
 xd_12 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xd_13 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
 xb_1 vtn vtn vss vss sg13_lv_nmos w=0.15u l=25u
 xsh_1 lift lift vtn vss sg13_lv_nmos w=0.15u l=600u
 .ends next_input

@@ -73,7 +73,7 @@ xc5_12 gout5 0 cap_cmim w=25.8u l=25.8u
 *@ dac6     xu4       vdss while b4 unit copy
 *@ dac6     xu5       vdss while b5 unit copy
 *@ dac6     xd        vdss      tail bias, drain lifted by xsh
-*@ dac6     xb        exempt    level-shift sink at vtn, a diode that carries 1/26 of the dac current
+*@ dac6     xb        exempt    level-shift sink at vtn, a diode that carries 1/28 of the dac current
 *@ dac6     xsh       5         level shift, diode from the lifted drain to vtn
 *@ dac6     xs0       exempt    bit switch, in triode when on
 *@ dac6     xs1       exempt    bit switch, in triode when on

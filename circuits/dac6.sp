@@ -92,8 +92,10 @@ xs5 lift nb5 u5 vdd sg13_lv_pmos w=0.3u l=5u
 * corner's trimmed code, and a diode at that vds would run well above its copies
 * fingers of the tails' own 0.15 x 25 um, so that the tails sit far from their saturation voltage
 * at ss and -20 c and lose little of their copy to gate current at ff and 70 c
-* xb sinks the level shift's current at vtn, one finger against 25; it is a diode at vds = vtn, but
-* its reverse term acts on 1/26 of the dac current only
+* 28 fingers against 12 in a tail of ota, which puts the 1 khz code at 29 at typical and keeps it
+* above 20 at fast; 26 put it at 27 and 20
+* xb sinks the level shift's current at vtn, one finger against 27; it is a diode at vds = vtn, but
+* its reverse term acts on 1/28 of the dac current only
 xd_1 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
 xd_2 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
 xd_3 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
@@ -119,6 +121,8 @@ xd_22 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
 xd_23 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
 xd_24 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
 xd_25 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xd_26 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xd_27 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
 xb_1 vtn vtn vss vss sg13_lv_nmos w=0.15u l=25u
 
 * level shift, dense so that it lifts the drain by 5 ut or more at ff and 70 c; at 400 um it kept

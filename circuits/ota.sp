@@ -28,7 +28,7 @@ xfm h g vss vss sg13_lv_nmos w=0.15u l=40u
 * fewer degeneration fingers than tails, so that the denser current holds vds = vgs at 5 ut at ff and 70 c
 * tails 25 um long, the size of the bias device in dac6: at 400 um they lost 9 to 12% of their copy
 * to gate current at ff, and their saturation voltage at ss and -20 c left the lowpass tail 3.5 ut short
-* 12 tail fingers against 26 in the tail bias, which sets q3 near 2.6 against ota_g1
+* 12 tail fingers against 28 in the tail bias, which sets q3 near 2.6 against ota_g1
 xm1_1 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
 xm2_1 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
 xm1_2 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u

@@ -23,7 +23,7 @@ xfm h g vss vss sg13_lv_nmos w=0.15u l=110u
 * three degeneration fingers a side of 220 um: with the input 70 mv below vcm the bandpass holds bp at vcm,
 * so the pair runs unbalanced, and the heavy side's diode sets the tail's vds at ss and -20 c while
 * the starved side's diode must keep 5 ut at ff and 70 c; two fingers left the tail 3 ut under its vdss
-* 5 tail fingers of 25 um against 26 in the tail bias of dac6, for q3 near 2.6 with the lighter degeneration
+* 5 tail fingers of 25 um against 28 in the tail bias of dac6, for q3 near 2.6 with the lighter degeneration
 xm1_1 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
 xm2_1 d2 inn s2 vss sg13_lv_nmos w=0.15u l=30u
 xm1_2 d1 inp s1 vss sg13_lv_nmos w=0.15u l=30u
