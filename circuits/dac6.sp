@@ -127,7 +127,7 @@ xb_1 vtn vtn vss vss sg13_lv_nmos w=0.15u l=25u
 
 * level shift, dense so that it lifts the drain by 5 ut or more at ff and 70 c; at 400 um it kept
 * 4.96 ut at the fast corner's trimmed code and 1.08 v
-* at ss and -20 c it lifts it by 0.43 v, and the dac units still keep 0.39 v at 1.08 v and code 55
+* at ss and -20 c it lifts it by 0.43 v, and the dac units still keep 0.39 v at 1.08 v and code 59
 xsh_1 lift lift vtn vss sg13_lv_nmos w=0.15u l=600u
 
 * the loop through xd and xsh rang with 40% overshoot at slow and code 63, since the lifted drain

@@ -292,7 +292,7 @@ The tails were 0.15 x 400 um fingers on a 26-finger diode of the same size. Two 
 | 25 um tails, pairs of `ota` 0.3 x 30 um | +0.51 UT | 1.49% | hand deck and `drift` bench, schematic |
 | the same with 12 tails in `ota`, level shift 600 um long (now) | +0.36 UT, code 55 | 1.29% | `op` and `drift` benches, extracted core |
 
-In the low-voltage cascode the bias device's gate sits on the cascode's drain, so its VDS is its VGS less the cascode's VDS. At ff and 70 C `vtn` falls to 1.5 to 2.2 UT with short tails, so the device sits below its own VGS whatever the cascode's gate voltage, and that attempt went no further. The level shift lifts the drain instead. The DAC current enters the bias device's drain (`lift`), a dense NMOS diode `xsh` from `lift` to `vtn` lifts that drain by its own VGS, and one finger `xb` sinks the diode's current at `vtn`. At the fast corner's trimmed code `vtn` sits at 1.2 UT and `lift` at 7.0 UT, against the bias device's vdss + 1 UT of 5.3 UT (hand deck, schematic, 1.08 V). `xb` is itself a diode at VDS = `vtn`, and its reverse term acts on 1/26 of the DAC current only. The codes for 1386.3 Hz in the two `op` rows differ because the first was found at the corner's own temperature and supply and the last at 27 C and 1.2 V.
+In the low-voltage cascode the bias device's gate sits on the cascode's drain, so its VDS is its VGS less the cascode's VDS. At ff and 70 C `vtn` falls to 1.5 to 2.2 UT with short tails, so the device sits below its own VGS whatever the cascode's gate voltage, and that attempt went no further. The level shift lifts the drain instead. The DAC current enters the bias device's drain (`lift`), a dense NMOS diode `xsh` from `lift` to `vtn` lifts that drain by its own VGS, and one finger `xb` sinks the diode's current at `vtn`. At the fast corner's trimmed code `vtn` sits at 1.2 UT and `lift` at 7.1 UT, against the bias device's vdss + 1 UT of 5.3 UT (hand deck, schematic, 1.08 V). `xb` is itself a diode at VDS = `vtn`, and its reverse term acts on 1/26 of the DAC current only. The codes for 1386.3 Hz in the two `op` rows differ because the first was found at the corner's own temperature and supply and the last at 27 C and 1.2 V.
 
 The pairs of `ota` moved the tail more than their length did. Halving the pair's length gained 0.2 UT, and doubling its width gained 0.8 UT, because a 0.15 um finger's threshold is raised by its narrow width. The wider pairs raised G2 and G3, and Q3 at typical went from 2.74 to 2.83 (`ac`, schematic, code 24). Twelve tails in `ota` in place of 13 brought it to 2.67 on the schematic and 2.62 on the extracted core.
 
@@ -304,7 +304,7 @@ The bias device, the level shift and `vtn` form a loop whose dominant pole is th
 
 ## Level shift under 5 UT at fast
 
-With the level shift 0.15 x 400 um long, the `op` bench (extracted core) read its VDS at 4.96 UT at ff, 70 C, 1.08 V and code 20, against the 5 UT of a diode. At 600 um it keeps 5 UT or more there. At ss and -20 C it lifts the drain by 0.43 V, and the DAC units keep 0.39 V at 1.08 V and code 55.
+With the level shift 0.15 x 400 um long, the `op` bench (extracted core) read its VDS at 4.96 UT at ff, 70 C, 1.08 V and code 20, against the 5 UT of a diode. At 600 um it keeps 5 UT or more there. At ss and -20 C it lifts the drain by 0.43 V, and the DAC units keep 0.39 V at 1.08 V and code 59, the top bank code there.
 
 ## G2's gain in place with short lead sinks
 
@@ -336,3 +336,7 @@ The matched lead did not narrow the corner spread of the peak gain. On the extra
 ## Lowest codes lost in the operating point
 
 With the lifted tail bias, the `model` bench stopped at typical and slow (`make model-params` on commit c45142d). At typical the model's centre meter found no ringing at code 1, whose gm read 96 pS, and at slow G2 read 4.7 pS at code 2. In hand decks of the schematic channel the operating point at those codes fails its Newton, gmin and source stepping, and ngspice's transient operating point then ends with the reference off (`vbp` 64 mV under `vdd` at typical, the DAC's current near zero and `bp` near 0 V). A transient that steps the code from 4 down to 1 at typical, or to 2 at slow, and holds it for 29 ms ends with the reference running, `vtn` at 35 and 166 mV and `bp` at `vcm`, so the channel runs there and the fault lies in the solver. Nodesets for `vtn` and the bias device's drain, more iterations and a shunt conductance did not bring the operating point back, and two sink fingers or a shorter level shift mended one corner and broke another. The `model` bench now reads the reference current at each code's operating point. Below code 4, far under every code that the bank uses, a code whose operating point lost the reference is left unmeasured and has no centre in the model, and anywhere else such a code stops the bench. The logic testbench needs a centre from code 4 up. The note "No gm at code 1 at slow" above is likely the same fault, which no run on that earlier circuit has checked.
+
+## 1 kHz code at the edge of its window at fast
+
+With 26 fingers in the tail bias against 12 in each tail of `ota`, the trimmed codes were 27 at typical, 35 at slow and 20 at fast, since the short tails no longer lose current to their gates. The logic testbench then failed once on the fast corner's parameters ("1 kHz outside codes 20 to 45"), because code 20 already lay at 1013.8 Hz (model bench on commit addbbe0). The tail bias now has 28 fingers, which lowers every tail's current by 7% at a given code, and the trimmed codes are 29, 37 and 22 (`ac`, extracted core, commit c19894a). Q3 and the peak gain are unchanged within 0.002 and 0.01 dB, because every tail moves together.
