@@ -340,3 +340,7 @@ With the lifted tail bias, the `model` bench stopped at typical and slow (`make 
 ## 1 kHz code at the edge of its window at fast
 
 With 26 fingers in the tail bias against 12 in each tail of `ota`, the trimmed codes were 27 at typical, 35 at slow and 20 at fast, since the short tails no longer lose current to their gates. The logic testbench then failed once on the fast corner's parameters ("1 kHz outside codes 20 to 45"), because code 20 already lay at 1013.8 Hz (model bench on commit addbbe0). The tail bias now has 28 fingers, which lowers every tail's current by 7% at a given code, and the trimmed codes are 29, 37 and 22 (`ac`, extracted core, commit c19894a). Q3 and the peak gain are unchanged within 0.002 and 0.01 dB, because every tail moves together.
+
+## Tuning floor at the fast corner
+
+At ff and 70 C the 0.15 x 25 um tails carry about their code-8 current with `vtn` at 0 V, so below code 8 the tails no longer follow the DAC. The phase zero at fast is 512, 517, 528 and 568 Hz at codes 1, 2, 4 and 8, against 811 Hz at code 16 (`model` bench on commit c19894a, extracted core), and `vtn` sits at 8 mV at code 8 (hand deck, schematic). With the 400 um tails the phase zero at fast was 141.4 Hz at code 1 (`model` bench in the CI run of a60402b). The bank's lowest centre in the 1 kHz range, 772.9 Hz, takes code 15 at fast, above the floor, so no row moves. Longer or narrower tails would lower the floor but bring back their saturation voltage at ss and -20 C, so the floor stays. The bank placement covers 700 Hz to 1.4 kHz, so no placed centre falls below the floor.
