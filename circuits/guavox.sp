@@ -13,7 +13,8 @@ xbp vdd vss vin vcm vtn bp fbbp bp_core
 xlp vdd vss vin vtn lp fblp lowpass
 
 * estimated wiring of the two bias nets across the channel
-* vtn runs along the lowpass's 13 tails of 400 um, as in the drawn core, where it extracts at 1.3 pf
+* vtn runs along the lowpass's 12 tails; 500 ff was sized when the tails were 400 um long and vtn extracted at
+* 1.3 pf in the drawn core, so it overstates the 25 um tails' wiring
 xwvbp vbp vss cparasitic c=40f
 xwvtn vtn vss cparasitic c=500f
 .ends guavox_open

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the first circuit, and reviewed again later. Each finding below is a case worked through the plan that would have broken a requirement. The table keeps the case, its severity, the fix or the reason for none, and the bench or test that covers it. Figures for R1, R2, R4 to R6, R8, R9 and S1 to S3 come from the schematic, and those for R3 and R10 to R16 from the sign-off run of the channel with the filter core extracted. The failing cases of R33 to R38 quote the fourth round of the review, whose runs of single kit devices and blocks are schematic and whose code sweeps use the extracted core. Fixes described as being built are not yet in the project, and their figures will be added when they land.
+The plan was reviewed before the first circuit, and reviewed again later. Each finding below is a case worked through the plan that would have broken a requirement. The table keeps the case, its severity, the fix or the reason for none, and the bench or test that covers it. Figures for R1, R2, R4 to R6, R8, R9 and S1 to S3 come from the schematic, and those for R3 and R10 to R16 from the sign-off run of the channel with the filter core extracted. The failing cases of R33 to R38 quote the fourth round of the review, whose runs of single kit devices and blocks are schematic and whose code sweeps use the extracted core. The figures of their fixes come from the runs named with them.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ The plan was reviewed before the first circuit, and reviewed again later. Each f
    * - R17
      - At slow, code 51 or 52 and the input 70 mV below ``vcm``, G1's tail holds 120 mV of VDS against its own vdss of 170 mV and runs short of its copy, while the headroom row judged it by a flat 4 UT.
      - serious
-     - The ``op`` bench reads each device's vdss at every operating point in place and holds tails, mirror outputs, copies and cascodes to vdss + 1 UT, never under 4 UT, and judges a diode of segments in series across the whole stack. ``ota_g1`` has three 220 um degeneration diodes a side and 5 tails in place of two and 6, which gains 1.3 UT. The flip-mirror cascodes are stronger than their upper diodes (1.2 x 40 um on a 0.15 x 80 um diode in ``ota``, 2.4 x 110 um in ``ota_g1``), which lifts every copy above its vdss + 1 UT at fast. Every tail is still short at slow: a tail shares its inversion level with the tail bias diode, which must keep 5 UT at fast, and tails at two and four times the density and pairs two and four times as wide left the lowpass tail 1.6 to 2.9 UT short (hand decks of the schematic channel). The attempts are recorded in the design failure notes, and the row stands in the pending list, at -3.59 UT since the change of R34 (slow, the lowpass tail at code 52).
+     - The ``op`` bench reads each device's vdss at every operating point in place and holds tails, mirror outputs, copies and cascodes to vdss + 1 UT, never under 4 UT, and judges a diode of segments in series across the whole stack. ``ota_g1`` has three 220 um degeneration diodes a side and 5 tails in place of two and 6, which gains 1.3 UT. The flip-mirror cascodes are stronger than their upper diodes (1.2 x 40 um on a 0.15 x 80 um diode in ``ota``, 2.4 x 110 um in ``ota_g1``), which lifts every copy above its vdss + 1 UT at fast. The tails stayed short at slow while each shared its inversion level with a tail bias diode that had to keep 5 UT at fast (-3.59 UT at code 52 after R34). The tail bias device's drain is now lifted above its gate by a level shift, the tails are 0.15 x 25 um, and the pairs of ``ota`` are 0.3 um wide, which gives the lowpass tail +0.38 UT at slow and code 59 (R36). The attempts are recorded in the design failure notes.
      - ``op`` (own row ``headroom``), ``codes`` (``q3_codes``) at every corner
    * - R18
      - The fixed lead's phase G R grows with the code while the mirrors' lag does not, so the peak gain was +0.52 to +0.67 dB at code 8 and -0.61 to -0.71 dB at code 63 over the corners on the extracted core.
@@ -161,7 +161,7 @@ The plan was reviewed before the first circuit, and reviewed again later. Each f
    * - R33
      - The lead's fingers are 6 um wide and its bias diode's segments 0.5 um, and the kit's narrow-width parameters move differently at each corner. With the lead and its diode alone on an ideal 1.3 nA sink, the lead's conductance over 96 times the diode's current over UT is 0.85 at ss, 0.73 at tt and 0.57 at ff (27 C), so G R moves with the corner, and the peak gain at code 8 spreads from +0.21 dB at fast to +0.32 dB at typical.
      - serious
-     - A lead built from fingers of its bias segments' own width and length (0.5 x 1 um), so that the lead and its diode share one threshold at every corner, is being built. Its figures will be given with it.
+     - The lead is 19 fingers of its bias segments' own 0.5 x 1 um. With the lead and its diode alone on an ideal sink, its conductance is 0.91 to 0.94 of the designed value at ss, tt and ff from -20 to 70 C, against 0.53 to 0.86 before (hand deck). The matched lead did not narrow the corner spread of the peak gain at code 8, which a lag larger at fast had hidden (design failure notes). The ``codes`` bench gives @CODES@.
      - ``codes`` (own rows ``peak_gain_codes``, ``q3_codes``) at every corner, and a one-corner check of the lead's conductance over its bias current in the design failure notes
    * - R34
      - ``op`` searched the code for 1386.3 Hz at the corner's own temperature and supply and found 51 at slow, while ``codes`` searched it at 27 C and 1.2 V, as the specification trims, and found 52, so the headroom figure was taken one code below the code that ``q3_codes`` treats as in use.
@@ -171,20 +171,20 @@ The plan was reviewed before the first circuit, and reviewed again later. Each f
    * - R35
      - Q3 at code 32 is 2.71 to 2.76 over the corners against a target of 2.6, and over the 20 mismatch samples at typical it runs from 2.61 to 2.94 (sigma 0.09), so a part three sigma out reaches 3.02, above the limit of 2.99.
      - serious for yield
-     - Q3 is being recentred near 2.6 at typical through the G/G1 ratio (R38), and an own row holds Q3 over the same 20 samples.
+     - Q3 is recentred through the G/G1 ratio (R38): 12 tails in ``ota`` against 5 in ``ota_g1``. Q3 at the trimmed code is @Q3@, and the own row ``q3_mismatch`` holds it over the 20 samples, @Q3MIS@.
      - ``q3_mismatch``, ``ac`` (``q3``) at every corner
    * - R36
      - At fast the centre at 1.2 V moves from +3.6% at -20 C to -3.2% at 70 C (about -760 ppm/K, against -170 ppm/K from rppd alone), and the drift stretch of 3% is missed at fast only (4.24%). Single-block runs place most of the excess in the DAC and tail copy, where gate current on the 400 um tail fingers is the likely cause, and leave about 200 ppm/K at fast unplaced.
      - serious for the stretch
-     - A drift budget from one drift run at each corner with probes, in which the log-slopes of the reference current, the tail-to-reference ratio, G over the tail current, C fc over G and C add up to the measured slope with a residue under 20 ppm/K. On it, a tail bias device whose drain is lifted above its gate, with shorter tail fingers, is being built. The same change gives the tails their room at slow for the headroom row (R17).
+     - The ``budget`` bench splits the centre's slope into the reference current, the DAC and tail copies, G over the tail current, 2 pi C fc / G and C, with a residue under 20 ppm/K (own row ``drift_budget_residue``). On the 400 um tails it placed the fast corner's excess in the tail copy (-444 ppm/K at fast, -129 at typical). The tail bias device's drain is now lifted above its gate by a dense NMOS diode with a one-finger sink and 1 pF across it (own row ``bias_overshoot``), the tails are 0.15 x 25 um, whose gate current takes under 0.2% of the DAC current at ff, and the drift is @DRIFT@. The same change gives the tails their room at slow (R17).
      - ``budget`` at every corner, ``drift`` (own row ``fc_drift_stretch``) at every corner
    * - R37
      - The filter core layout document said that only the lead's devices are drawn with their body off a rail, while the script accepts any PMOS body that its column shares. The pending list gave G1's copy gain as 49.7 dB and the design failure notes 48.6 dB. The CPU time of a whole CI run was not stated, and the modes and drawn blocks will add to it.
      - minor
-     - The layout document states the body rule that the script applies. The documents give G1's copy gain from one named run. The README states the CPU-minutes of a whole CI run (about 115 each for the two runs of a60402b on 8 cores), which must stay under 180.
+     - The layout document states the body rule that the script applies. The documents give G1's copy gain from one named run. The README states the CPU-minutes of a whole CI run, @CPU@, which must stay under 180.
      - the README's CPU-minutes of each CI run, ``op`` (``ota_gain``) at fast
    * - R38
      - At the trimmed code the peak is already -0.09 dB with Q3 of 2.74, so the mirrors' lag is cancelled and Q3's excess comes from the G/G1 ratio. A stronger lead would move the peak by about -0.45 dB at every code and take code 63 to about -0.72 dB at slow and -0.77 dB at fast (estimates).
      - serious
-     - Q3 is being recentred through the G/G1 ratio, last, on the final tail densities and the matched lead of R33, with codes 8 and 63 checked at slow and fast.
+     - Q3 is recentred through the G/G1 ratio, last, on the final tail densities and the matched lead of R33: the wider pairs of ``ota`` raised Q3 to 2.83 at typical (schematic), and 12 tails in place of 13 bring it to @Q3@. The peak gain at codes 8 and 63 is @PEAKCODES@.
      - ``ac`` (``q3``), ``q3_mismatch`` and ``codes`` (``peak_gain_codes``) at every corner
