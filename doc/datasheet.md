@@ -22,7 +22,7 @@ Every transconductor tail is a copy of one weak-inversion beta-multiplier curren
                                +----------------------------------+
 ```
 
-`bmref` is the beta-multiplier reference with its start-up, and `dac6` makes the tail bias `vtn` from 63 unit copies of the reference, switched by the code bits. In `bp_core`, G1 is a follower that sets the damping, and G2 and G3 form a gyrator that turns C2 into an inductor. C1 and C2 are 12 units of 1 pF each, and a lead in series with C2 cancels the phase lag of the OTA mirrors. The lead is a subthreshold PMOS resistor biased from a copy of the code current, so its resistance falls as the transconductance rises and the lead's phase holds at every code. The resistor and its bias diode sit in a well of their own tied to `x`, so the lead draws no current from `x` that moves with it and loads G2's output. Q3 is the ratio of the gyrator transconductance to G1's, 2.6 with C1 equal to C2, so the peak gain is unity whatever the transconductance mismatch. The lowpass is one follower OTA on C3 (12 pF) and takes the channel input, not the bandpass output.
+`bmref` is the beta-multiplier reference with its start-up, and `dac6` makes the tail bias `vtn` from 63 unit copies of the reference, switched by the code bits, through 28 fingers of the tails' own size whose drains a dense NMOS diode lifts above their gate, so they stay saturated where a diode at VDS = VGS would not. In `bp_core`, G1 is a follower that sets the damping, and G2 and G3 form a gyrator that turns C2 into an inductor. C1 and C2 are 12 units of 1 pF each, and a lead in series with C2 cancels the phase lag of the OTA mirrors. The lead is a subthreshold PMOS resistor biased from a copy of the code current, so its resistance falls as the transconductance rises and the lead's phase holds at every code. The resistor and its bias diode sit in a well of their own tied to `x`, so the lead draws no current from `x` that moves with it and loads G2's output. Q3 is the ratio of the gyrator transconductance to G1's, 2.6 with C1 equal to C2, so the peak gain is unity whatever the transconductance mismatch. The lowpass is one follower OTA on C3 (12 pF) and takes the channel input, not the bandpass output.
 
 The response at `bp` is (wc/Q3)s / (s^2 + (wc/Q3)s + wc^2), and the response at `lp` is 1 / (1 + s/wlp), with both corners set by the same code.
 
@@ -47,7 +47,7 @@ The filter core `bp_core` is drawn and extracted. The reference, the DAC and the
 | Supply `vdd` | 1.08 to 1.32 V |
 | Temperature | -20 to 70 C |
 | `vcm` | 0.8 V +/- 20 mV |
-| Input level at `vin` | up to the 2%-THD level, 253 mV rms at the slow corner |
+| Input level at `vin` | up to the 2%-THD level, 237 mV rms at the slow corner |
 | Source impedance in the testbenches | 10 kohm |
 | Load on `bp` and `lp` | the input stage of the next channel |
 
@@ -55,23 +55,23 @@ Code 0 turns every transconductor off and leaves the reference running.
 
 ## Trim
 
-The code is trimmed once, at 27 C and 1.2 V, to the code whose centre lies nearest 1 kHz, and it is then held over supply and temperature. Every testbench repeats this trim at 27 C and 1.2 V on its own process and passives, and then returns to the corner's temperature and supply. A binary search finds the highest code whose phase-zero frequency of `bp` over `vin` is at or below 1 kHz, and the code above is taken instead if it lies nearer in log frequency. The centre rises with the code but is not proportional to it, because the tails and degeneration diodes run in moderate inversion. The table gives the phase-zero centre of the transistors (extracted core) from the `model` testbench of the sign-off run of commit a60402b. At typical the centre at code 8 is 1.33 times the code-32 figure scaled by the code, and at code 63 0.82 times, so a step near the trimmed code moves the centre by about 2.7%. At the slow corner the channel does not run as a filter on bit 0 alone (its phase zero at code 1 lies at 142 Hz, above that of code 2), and the model reads code 1 there as off. The bank never uses code 1.
+The code is trimmed once, at 27 C and 1.2 V, to the code whose centre lies nearest 1 kHz, and it is then held over supply and temperature. Every testbench repeats this trim at 27 C and 1.2 V on its own process and passives, and then returns to the corner's temperature and supply. A binary search finds the highest code whose phase-zero frequency of `bp` over `vin` is at or below 1 kHz, and the code above is taken instead if it lies nearer in log frequency. The centre rises with the code but is not proportional to it, because the degeneration diodes run in moderate inversion. The table gives the phase-zero centre of the transistors (extracted core) from the `model` testbench of the sign-off run of commit 2a78c46. At typical the centre at code 8 is 1.33 times the code-32 figure scaled by the code, and at code 63 0.82 times, so a step near the trimmed code moves the centre by about 2.7%. At the fast corner the tails carry about their code-8 current with `vtn` at 0 V, so the centre does not fall below about 510 Hz there. The operating point of the lowest codes can lose the reference in the simulator, although a transient at those codes runs (design failure notes, "Lowest codes lost in the operating point"), and the `model` testbench then leaves them unmeasured. The bank uses no code below 15.
 
 | Code | tt | slow | fast |
 |---|---|---|---|
-| 1 | 56.6 Hz | not a filter | 141.4 Hz |
-| 2 | 107.6 Hz | 92.5 Hz | 189.0 Hz |
-| 4 | 203.3 Hz | 176.4 Hz | 279.4 Hz |
-| 8 | 374.2 Hz | 326.2 Hz | 443.8 Hz |
-| 16 | 663.2 Hz | 580.6 Hz | 738.7 Hz |
-| 24 | 909.0 Hz | 798.4 Hz | 998.2 Hz |
-| 32 | 1126.8 Hz | 991.1 Hz | 1229.0 Hz |
-| 40 | 1324.5 Hz | 1167.0 Hz | 1437.4 Hz |
-| 48 | 1506.2 Hz | 1328.5 Hz | 1627.9 Hz |
-| 56 | 1675.8 Hz | 1477.3 Hz | 1804.1 Hz |
-| 63 | 1815.5 Hz | 1595.0 Hz | 1948.3 Hz |
+| 1 | not measured | not measured | 512.4 Hz |
+| 2 | 105.3 Hz | not measured | 516.9 Hz |
+| 4 | 197.8 Hz | 158.8 Hz | 528.1 Hz |
+| 8 | 361.1 Hz | 292.2 Hz | 568.2 Hz |
+| 16 | 637.6 Hz | 519.8 Hz | 810.9 Hz |
+| 24 | 873.8 Hz | 715.5 Hz | 1097.3 Hz |
+| 32 | 1084.0 Hz | 890.9 Hz | 1351.6 Hz |
+| 40 | 1275.9 Hz | 1051.0 Hz | 1582.3 Hz |
+| 48 | 1453.3 Hz | 1199.6 Hz | 1795.0 Hz |
+| 56 | 1618.8 Hz | 1338.4 Hz | 1993.5 Hz |
+| 63 | 1755.3 Hz | 1453.7 Hz | 2157.1 Hz |
 
-The trimmed codes are 27 at the typical corner, 33 at slow and 23 at fast.
+The trimmed codes are 29 at the typical corner, 37 at slow and 22 at fast, and the `codes` testbench's codes for 772.9 and 1386.3 Hz are 20 and 45, 26 and 59, and 15 and 33.
 
 In a bank, each channel's code comes from the 6-bit serial trim register `trim_reg`. The registers of the 16 channels are chained from `serial_out` to `serial_in`, so the codes of the whole bank are shifted in along one chain, the last channel's code first and each code MSB first, and they take effect on the next rising clock edge with `load` high. The code pins change only on that edge or on reset, which is asynchronous and loads code 32.
 
@@ -88,7 +88,7 @@ A bank's 96 bits and the load edge take 97 us. The whole-channel testbench runs 
 
 ## Specification
 
-The figures below come from the sign-off run of commit a60402b (`signoff run signoff/guavox.toml` in a run of `.ci/run` on a clean clone, every bench at the typical, slow and fast corners). The corners move process, supply, temperature and the passives together.
+The figures below come from the sign-off run of commit 2a78c46 (`signoff run signoff/guavox.toml` in a run of `.ci/run` on a clean clone, every bench at the typical, slow and fast corners). The corners move process, supply, temperature and the passives together.
 
 | Corner | Process | Temperature | Supply | Resistors and capacitors |
 |---|---|---|---|---|
@@ -100,36 +100,41 @@ The Source column gives the netlist that the figure was taken on. "Extracted cor
 
 | Row | Limit | Worst | Corner | Margin | Source | Status |
 |---|---|---|---|---|---|---|
-| `fc_drift`, centre drift from 27 C over -20 to 70 C and 1.08 to 1.32 V | at most 8% | 4.21% | fast | 3.79% | extracted core | met |
-| `fc_supply`, centre move across 1.08 to 1.32 V at 27 C | at most 2% | 1.26% | fast | 0.74% | extracted core | met |
-| `peak_gain` | -1 to 1 dB | -0.15 dB | slow | 0.85 dB | extracted core | met |
-| `peak_gain_mismatch`, 20 fixed-seed samples | -1 to 1 dB | -0.15 dB | tt, sample 14 | 0.85 dB | extracted core | met |
-| `q3` | 2.21 to 2.99 | 2.76 | fast | 0.23 | extracted core | met |
-| `thd`, 15 mV rms at the centre | at most 2% | 0.032% | fast | 1.97% | extracted core | met |
-| `dynamic_range`, 2%-THD level over the noise from 100 Hz to 20 kHz | at least 40 dB | 62.2 dB | fast | 22.2 dB | extracted core | met |
-| `supply_current`, reference included, at 27 C | at most 330 nA | 190 nA | tt | 140 nA | extracted core | met |
-| `function_tt`, whole channel from power-up, gain at 1 kHz | -1 to 1 dB | -0.36 dB | tt | 0.64 dB | extracted core, gate-level register | met |
-| `function`, whole channel, centre over tones two octaves away | at least 15 dB | 17.9 dB | fast | 2.9 dB | extracted core, gate-level register | met |
-| `stability`, phase margin of the followers | at least 60 deg | 85.4 deg | fast | 25.4 deg | extracted core | met |
-| `startup`, reference settling after three starts | at most 1000 us | 395 us | slow | 605 us | extracted core | met |
-| `model_agreement`, model against transistors at the 1 kHz code | at most 3% | 0.049% | fast | 2.95% | model against the extracted core | met |
-| `bank_placement`, best code for each bank centre from 700 Hz to 1.4 kHz | at most 4% | 1.77% | tt | 2.23% | model | met |
+| `fc_drift`, centre drift from 27 C over -20 to 70 C and 1.08 to 1.32 V | at most 8% | 1.69% | slow | 6.31% | extracted core | met |
+| `fc_supply`, centre move across 1.08 to 1.32 V at 27 C | at most 2% | 1.37% | fast | 0.63% | extracted core | met |
+| `peak_gain` | -1 to 1 dB | -0.21 dB | slow | 0.79 dB | extracted core | met |
+| `peak_gain_mismatch`, 20 fixed-seed samples | -1 to 1 dB | -0.16 dB | tt, sample 1 | 0.84 dB | extracted core | met |
+| `q3` | 2.21 to 2.99 | 2.67 | fast | 0.32 | extracted core | met |
+| `thd`, 15 mV rms at the centre | at most 2% | 0.049% | slow | 1.95% | extracted core | met |
+| `dynamic_range`, 2%-THD level over the noise from 100 Hz to 20 kHz | at least 40 dB | 62.5 dB | fast | 22.5 dB | extracted core | met |
+| `supply_current`, reference included, at 27 C | at most 330 nA | 195 nA | tt | 135 nA | extracted core | met |
+| `function_tt`, whole channel from power-up, gain at 1 kHz | -1 to 1 dB | -0.48 dB | tt | 0.52 dB | extracted core, gate-level register | met |
+| `function`, whole channel, centre over tones two octaves away | at least 15 dB | 18.7 dB | tt | 3.7 dB | extracted core, gate-level register | met |
+| `stability`, phase margin of the followers | at least 60 deg | 84.7 deg | fast | 24.7 deg | extracted core | met |
+| `startup`, reference settling after three starts | at most 1000 us | 397 us | slow | 603 us | extracted core | met |
+| `model_agreement`, model against transistors at the 1 kHz code | at most 3% | 0.042% | slow | 2.96% | model against the extracted core | met |
+| `bank_placement`, best code for each bank centre from 700 Hz to 1.4 kHz | at most 4% | 1.76% | tt | 2.24% | model | met |
 | `logic_bench`, trim register bench and reset test failures | 0 | 0 | | | SystemVerilog and the model | met |
 | `logic_slack`, routed trim register at slow and fast with a 5% derate | at least 0 ns | 0.232 ns | hold, fast | 0.232 ns | routed block | met |
 | `logic_violations`, routed trim register, maximal deck | 0 | 0 | | | routed block | met |
-| `peak_gain_codes`, peak gain at codes 8 and 63 | -0.5 to 0.5 dB | +0.33 dB | tt, code 8 | 0.17 dB | extracted core | met |
-| `q3_codes`, Q3 at the codes for 772.9 and 1386.3 Hz | 2.21 to 2.99 | 2.77 | fast, code 17 | 0.22 | extracted core | met |
-| `headroom`, least drain-source margin | at least 0 UT | -3.49 UT | slow | -3.49 UT | extracted core | missed, pending |
-| `ota_gain`, least OTA DC gain | at least 46 dB | 46.6 dB | fast | 0.6 dB | extracted core, G1 on a schematic copy | met |
+| `peak_gain_codes`, peak gain at codes 8 and 63 | -0.5 to 0.5 dB | +0.37 dB | tt, code 8 | 0.13 dB | extracted core | met |
+| `q3_codes`, Q3 at the codes for 772.9 and 1386.3 Hz | 2.21 to 2.99 | 2.68 | fast, code 15 | 0.31 | extracted core | met |
+| `q3_mismatch`, Q3 over 20 fixed-seed samples | 2.21 to 2.99 | 2.73 | tt, sample 19 | 0.26 | extracted core | met |
+| `headroom`, least drain-source margin | at least 0 UT | +0.18 UT | fast | 0.18 UT | extracted core | met |
+| `ota_gain`, least OTA DC gain | at least 46 dB | 47.5 dB | fast | 1.5 dB | extracted core, G1 on a schematic copy | met |
 | `startup_leak`, start-up current into the running reference at -20 and 70 C | at most 0.1 nA | 0.0021 nA | fast, 70 C | 0.098 nA | extracted core | met |
-| `startup_leak_mismatch`, the same over 20 samples at fast | at most 0.1 nA | 0.0033 nA | fast, 70 C, sample 10 | 0.097 nA | extracted core | met |
-| `fc_drift_stretch` (stretch) | at most 3% | 4.21% | fast | -1.21% | extracted core | missed |
-| `dynamic_range_stretch` (stretch) | at least 46 dB | 62.2 dB | fast | 16.2 dB | extracted core | met |
-| `core_area` (reported) | | 221,972 um2 | | | drawn core | reported |
+| `startup_leak_mismatch`, the same over 20 samples at fast | at most 0.1 nA | 0.0029 nA | fast, 70 C, sample 18 | 0.097 nA | extracted core | met |
+| `bias_overshoot`, overshoot of `vtn` after a current step | at most 10% | 8.5% | slow, code 63 | 1.5% | extracted core | met |
+| `drift_budget_residue`, fitted slope less the budget's terms | at most 20 ppm/K | 14.3 ppm/K | tt | 5.7 ppm/K | extracted core | met |
+| `fc_drift_stretch` (stretch) | at most 3% | 1.69% | slow | 1.31% | extracted core | met |
+| `dynamic_range_stretch` (stretch) | at least 46 dB | 62.5 dB | fast | 16.5 dB | extracted core | met |
+| `core_area` (reported) | | 151,174 um2 | | | drawn core | reported |
 
 The rows after `logic_violations` are the project's own. Stretch rows are printed and gate nothing. The area is the bounding box of the drawn `bp_core`. The reference in the `startup` and `startup_leak` rows is a schematic in every run, because only the filter core is drawn.
 
-The `headroom` row holds tails, mirror outputs, copies and cascodes to their own saturation voltage (the model's vdss) plus 1 UT, never less than 4 UT, and diodes and the followers' output-side inputs to 5 UT, a diode of segments in series across the whole stack. It is met at typical (+1.63 UT) and at fast (+0.005 UT, G3's lower flip-mirror diode), and missed at slow (the lowpass tail at code 51, 1.08 V, `vcm` at 0.78 V and the input 70 mV below). The `ota_gain` row reads G2, G3 and the lowpass OTA in place, opened at the `fb` pins and at `x`, and G1 on a copy, because G1 shares `bp` with G3 and only their joint gain (37.5 dB at fast) can be read in place. The least gain in place is 46.6 dB at fast (G3), against 50.4 dB at slow and 49.7 dB at typical.
+The `headroom` row holds tails, mirror outputs, copies and cascodes to their own saturation voltage (the model's vdss) plus 1 UT, never less than 4 UT, and diodes and the followers' output-side inputs to 5 UT, a diode of segments in series across the whole stack. It checks the trimmed code and the code for 1386.3 Hz, both found at 27 C and 1.2 V. It is met at every corner: +1.75 UT at typical (G1's output-side input), +0.38 UT at slow (the lowpass tail at code 59, 1.08 V, `vcm` at 0.78 V and the input 70 mV below) and +0.18 UT at fast (G3's lower flip-mirror diode at code 22 and 1.08 V). The `ota_gain` row reads G2, G3 and the lowpass OTA in place, opened at the `fb` pins and at `x`, and G1 on a copy, because G1 shares `bp` with G3 and only their joint gain (38.8 dB at fast) can be read in place. The least gain in place is 47.5 dB at fast (G3), against 50.4 dB at slow and 50.2 dB at typical, and G1's copy gives 50.1 dB at fast.
+
+The centre at codes 8 and 63, held at each corner, is 365 and 1778 Hz at typical, 295 and 1470 Hz at slow and 574 and 2188 Hz at fast (`codes` testbench, extracted core).
 
 ### Large signals
 
@@ -137,20 +142,19 @@ The `dr` testbench's ladder of input levels at the centre gives, besides the dyn
 
 | Corner | 1 dB compression input | 2%-THD input | Output at 2% THD | Output noise | Dynamic range | Output-referred range |
 |---|---|---|---|---|---|---|
-| tt | 134 mV rms | 265 mV rms | 161 mV rms | 204 uV rms | 62.3 dB | 58.0 dB |
-| slow | 115 mV rms | 253 mV rms | 137 mV rms | 182 uV rms | 62.8 dB | 57.5 dB |
-| fast | 148 mV rms | 290 mV rms | 179 mV rms | 225 uV rms | 62.2 dB | 58.0 dB |
+| tt | 136 mV rms | 268 mV rms | 165 mV rms | 200 uV rms | 62.6 dB | 58.3 dB |
+| slow | 116 mV rms | 237 mV rms | 136 mV rms | 177 uV rms | 62.5 dB | 57.7 dB |
+| fast | 149 mV rms | 296 mV rms | 185 mV rms | 223 uV rms | 62.5 dB | 58.4 dB |
 
 ### Open items
 
-The `headroom` row is missed and stands in the pending list, with three more items.
+Every row is met, and one item stands in the pending list.
 
-- `headroom`: every tail at slow falls short of its own saturation voltage plus 1 UT, worst the lowpass's by 3.49 UT. A tail shares its inversion level with the tail bias diode, which must keep 5 UT at fast, so a lower tail density needs a bias diode with a lifted drain. Tails at two and four times the density, pairs two and four times as wide and seven variants of `ota_g1` are recorded in the design failure notes.
-- G1's gain is read on a separately biased copy (49.7 dB at fast), since it cannot be read alone in place.
-- At the ss, -20 C, 1.32 V crossing the held start of the `startup` testbench stops on "timestep too small" since the start-up pull-down was widened, and the crossing record predates this circuit.
-- At ss and -20 C the channel does not run as a filter on bit 0 alone (code 1), so the model reads code 1 as off there. The bank never uses code 1.
+- G1's gain is read on a separately biased copy (50.1 dB at fast), since it cannot be read alone in place.
 
-`logic_violations` counts every rule of the platform's maximal KLayout deck but its 15 global density and coverage rules, which the 135 x 135 um register breaks on its own and which are judged on the whole chip after its fill. `fc_drift_stretch` is missed at 4.21% at the fast corner against 3%, and the binding drift row is met with 3.79% to spare.
+At the lowest codes the simulator's operating point can lose the reference (code 1 at typical, codes 1 and 2 at slow), so the `model` testbench leaves them unmeasured, and below code 8 at fast the tails no longer follow the DAC. The bank uses no code below 15.
+
+`logic_violations` counts every rule of the platform's maximal KLayout deck but its 15 global density and coverage rules, which the 135 x 135 um register breaks on its own and which are judged on the whole chip after its fill.
 
 ## Drift budget
 
@@ -174,27 +178,45 @@ Temperature terms are end-point log-slopes at 1.2 V, (ln x(70 C) - ln x(-20 C)) 
 | Fitted centre | -466 | -386 | -759 | +0.836 | +0.798 | +1.262 |
 | Residue | +9.2 | +9.1 | +6.0 | -0.014 | -0.013 | -0.016 |
 
-UT alone has an end-point slope of +3380 ppm/K over this span, so an ideal degenerated pair would give G / Itail near -3380 ppm/K. The transconductors depart from it by -311 to -354 ppm/K, nearly alike at the three corners. The fast corner's excess over typical (-290 ppm/K) lies in the tail copy: Itail / Idac is -444 ppm/K at fast against -129 at typical and +12 at slow, while no other term differs by more than 50 ppm/K between the corners. C and the 2 pi C fc / G term move the centre by under 10 ppm/K. Over the supply, the reference and the DAC's copy carry 1.05 of the phase zero's 1.28% at fast, and G / Itail carries most of the move at typical and slow. The fitted centre lies 1.0 to 1.3% above the phase zero at every point, and its slope follows the phase zero's within 10 ppm/K.
+The table above is the channel before its tail bias was changed, with 0.15 x 400 um tails on a diode. UT alone has an end-point slope of +3380 ppm/K over this span, so an ideal degenerated pair would give G / Itail near -3380 ppm/K. The transconductors departed from it by -311 to -354 ppm/K, nearly alike at the three corners. The fast corner's excess over typical (-290 ppm/K) lay in the tail copy: Itail / Idac was -444 ppm/K at fast against -129 at typical and +12 at slow, while no other term differed by more than 50 ppm/K between the corners. This is where the tails lost their copy to gate current.
+
+The tail bias device now has its drain lifted above its gate, and the tails are 0.15 x 25 um. The same testbench in the sign-off run of commit 2a78c46 (extracted core) gives:
+
+| Term | tt, ppm/K | slow, ppm/K | fast, ppm/K | tt, % | slow, % | fast, % |
+|---|---|---|---|---|---|---|
+| Iref | +3327 | +3317 | +3348 | +0.204 | +0.110 | +0.619 |
+| Idac / Iref | +28 | +13 | +67 | +0.225 | +0.203 | +0.457 |
+| Itail / Idac | +258 | +291 | +408 | +0.019 | +0.027 | -0.009 |
+| G / Itail | -3767 | -3799 | -3822 | +0.503 | +0.591 | +0.323 |
+| 2 pi C fc / G | -0.0 | -0.2 | +0.0 | +0.004 | +0.005 | +0.005 |
+| 1 / C | -9.3 | -9.6 | -8.3 | +0.019 | +0.017 | +0.019 |
+| Sum (phase zero) | -164 | -187 | -7 | +0.974 | +0.953 | +1.414 |
+| Fitted centre | -150 | -177 | -0.3 | +0.930 | +0.940 | +1.387 |
+| Residue | +14.3 | +10.6 | +6.8 | -0.043 | -0.013 | -0.026 |
+
+The tail copy now rises with temperature at every corner, by +258 to +408 ppm/K, where it fell by 444 ppm/K at fast. The tails sit at a larger VDS than the bias device, and the likely cause is their drain-induced barrier lowering, which no run has isolated. G / Itail departs from UT alone by -387 to -442 ppm/K, against -311 to -354 ppm/K before. Against the reference's slope and G / Itail, the tail copy's rise leaves the fitted centre moving by -150, -177 and -0.3 ppm/K, for a drift of 1.46%, 1.69% and 1.24% over temperature and supply. Over the supply the reference and the DAC's copy carry 1.08 of the phase zero's 1.41% at fast, and G / Itail carries most of the move at typical and slow. The fitted centre's slope follows the phase zero's within 15 ppm/K.
 
 ### Inversion levels
 
-The same runs print gm UT / I of the main devices from the model's gm and drain current at the operating point, summed over each device's fingers, at the corner's own temperature and supply (tt 27 C and 1.2 V, slow -20 C and 1.08 V, fast 70 C and 1.32 V). They are taken at code 32 and at the top bank code, the code for 1386.3 Hz found at 27 C and 1.2 V (43 at typical, 52 at slow and 36 at fast). Devices in `bp_core` are read from its extracted netlist.
+The same runs print gm UT / I of the main devices from the model's gm and drain current at the operating point, summed over each device's fingers, at the corner's own temperature and supply (tt 27 C and 1.2 V, slow -20 C and 1.08 V, fast 70 C and 1.32 V). They are taken at code 32 and at the top bank code, the code for 1386.3 Hz found at 27 C and 1.2 V (45 at typical, 59 at slow and 33 at fast). Devices in `bp_core` are read from its extracted netlist. The figures come from the sign-off run of commit 2a78c46.
 
-| Device | tt, code 32 | tt, code 43 | slow, code 32 | slow, code 52 | fast, code 32 | fast, code 36 |
+| Device | tt, code 32 | tt, code 45 | slow, code 32 | slow, code 59 | fast, code 32 | fast, code 33 |
 |---|---|---|---|---|---|---|
-| G2 input pair (`xm1`) | 0.738 | 0.705 | 0.738 | 0.683 | 0.738 | 0.726 |
-| G2 degeneration diode (`xd1`) | 0.425 | 0.385 | 0.431 | 0.366 | 0.417 | 0.402 |
-| G2 tail (`xt`) | 0.290 | 0.259 | 0.300 | 0.245 | 0.275 | 0.263 |
-| G1 input pair (`xm1`) | 0.756 | 0.726 | 0.755 | 0.705 | 0.756 | 0.745 |
-| G1 degeneration diode (`xd1`) | 0.392 | 0.353 | 0.399 | 0.337 | 0.384 | 0.369 |
-| G1 tail (`xt`) | 0.290 | 0.259 | 0.300 | 0.244 | 0.275 | 0.263 |
-| Tail bias diode of `dac6` (`xd`) | 0.291 | 0.259 | 0.300 | 0.248 | 0.269 | 0.258 |
+| G2 input pair (`xm1`) | 0.794 | 0.771 | 0.798 | 0.758 | 0.783 | 0.781 |
+| G2 degeneration diode (`xd1`) | 0.433 | 0.388 | 0.452 | 0.371 | 0.401 | 0.397 |
+| G2 tail (`xt`) | 0.666 | 0.624 | 0.681 | 0.604 | 0.640 | 0.636 |
+| G1 input pair (`xm1`) | 0.754 | 0.720 | 0.762 | 0.700 | 0.737 | 0.734 |
+| G1 degeneration diode (`xd1`) | 0.390 | 0.347 | 0.409 | 0.332 | 0.359 | 0.355 |
+| G1 tail (`xt`) | 0.666 | 0.624 | 0.681 | 0.604 | 0.640 | 0.637 |
+| Tail bias of `dac6` (`xd`) | 0.666 | 0.624 | 0.681 | 0.603 | 0.641 | 0.637 |
 | Reference pair, diode side (`xref.xp1`) | 0.795 | 0.795 | 0.804 | 0.804 | 0.783 | 0.783 |
 | Reference pair, resistor side (`xref.xp2`) | 0.833 | 0.833 | 0.841 | 0.841 | 0.824 | 0.824 |
 
+With the 400 um tails the tails and the tail bias diode ran at 0.24 to 0.30 (commit 8be2bfa), in moderate inversion.
+
 ## Curves
 
-The curves are generated by `doc/curves.py` (`make datasheet`) from the sign-off run of commit a60402b. Every curve except the bank placement comes from the channel's testbenches, which simulate the extracted filter core with the other blocks as schematics, at the typical, slow and fast corners on the code trimmed at each.
+The curves are generated by `doc/curves.py` (`make datasheet`) from the sign-off run of commit 2a78c46. Every curve except the bank placement comes from the channel's testbenches, which simulate the extracted filter core with the other blocks as schematics, at the typical, slow and fast corners on the code trimmed at each.
 
 ### AC response
 
