@@ -161,7 +161,7 @@ The plan was reviewed before the first circuit, and reviewed again later. Each f
    * - R33
      - The lead's fingers are 6 um wide and its bias diode's segments 0.5 um, and the kit's narrow-width parameters move differently at each corner. With the lead and its diode alone on an ideal 1.3 nA sink, the lead's conductance over 96 times the diode's current over UT is 0.85 at ss, 0.73 at tt and 0.57 at ff (27 C), so G R moves with the corner, and the peak gain at code 8 spreads from +0.21 dB at fast to +0.32 dB at typical.
      - serious
-     - The lead is 19 fingers of its bias segments' own 0.5 x 1 um. With the lead and its diode alone on an ideal sink, its conductance is 0.91 to 0.94 of the designed value at ss, tt and ff from -20 to 70 C, against 0.53 to 0.86 before (hand deck). The matched lead did not narrow the corner spread of the peak gain at code 8, which a lag larger at fast had hidden (design failure notes). The ``codes`` bench gives @CODES@.
+     - The lead is 19 fingers of its bias segments' own 0.5 x 1 um. With the lead and its diode alone on an ideal sink, its conductance is 0.91 to 0.94 of the designed value at ss, tt and ff from -20 to 70 C, against 0.53 to 0.86 before (hand deck). The matched lead did not narrow the corner spread of the peak gain at code 8, which a lag larger at fast had hidden (design failure notes). The ``codes`` bench gives +0.37 / -0.28 dB at typical, +0.24 / -0.33 dB at slow and +0.30 / -0.29 dB at fast at codes 8 and 63, and Q3 of 2.59 to 2.68 at the bank's end codes (sign-off run of 2a78c46, extracted core).
      - ``codes`` (own rows ``peak_gain_codes``, ``q3_codes``) at every corner, and a one-corner check of the lead's conductance over its bias current in the design failure notes
    * - R34
      - ``op`` searched the code for 1386.3 Hz at the corner's own temperature and supply and found 51 at slow, while ``codes`` searched it at 27 C and 1.2 V, as the specification trims, and found 52, so the headroom figure was taken one code below the code that ``q3_codes`` treats as in use.
@@ -171,20 +171,20 @@ The plan was reviewed before the first circuit, and reviewed again later. Each f
    * - R35
      - Q3 at code 32 is 2.71 to 2.76 over the corners against a target of 2.6, and over the 20 mismatch samples at typical it runs from 2.61 to 2.94 (sigma 0.09), so a part three sigma out reaches 3.02, above the limit of 2.99.
      - serious for yield
-     - Q3 is recentred through the G/G1 ratio (R38): 12 tails in ``ota`` against 5 in ``ota_g1``. Q3 at the trimmed code is @Q3@, and the own row ``q3_mismatch`` holds it over the 20 samples, @Q3MIS@.
+     - Q3 is recentred through the G/G1 ratio (R38): 12 tails in ``ota`` against 5 in ``ota_g1``. Q3 at the trimmed code is 2.63 at typical, 2.59 at slow and 2.67 at fast (sign-off run of 2a78c46, extracted core), and the own row ``q3_mismatch`` holds it over the 20 samples, 2.55 to 2.73 at typical (the same run).
      - ``q3_mismatch``, ``ac`` (``q3``) at every corner
    * - R36
      - At fast the centre at 1.2 V moves from +3.6% at -20 C to -3.2% at 70 C (about -760 ppm/K, against -170 ppm/K from rppd alone), and the drift stretch of 3% is missed at fast only (4.24%). Single-block runs place most of the excess in the DAC and tail copy, where gate current on the 400 um tail fingers is the likely cause, and leave about 200 ppm/K at fast unplaced.
      - serious for the stretch
-     - The ``budget`` bench splits the centre's slope into the reference current, the DAC and tail copies, G over the tail current, 2 pi C fc / G and C, with a residue under 20 ppm/K (own row ``drift_budget_residue``). On the 400 um tails it placed the fast corner's excess in the tail copy (-444 ppm/K at fast, -129 at typical). The tail bias device's drain is now lifted above its gate by a dense NMOS diode with a one-finger sink and 1 pF across it (own row ``bias_overshoot``), the tails are 0.15 x 25 um, whose gate current takes under 0.2% of the DAC current at ff, and the drift is @DRIFT@. The same change gives the tails their room at slow (R17).
+     - The ``budget`` bench splits the centre's slope into the reference current, the DAC and tail copies, G over the tail current, 2 pi C fc / G and C, with a residue under 20 ppm/K (own row ``drift_budget_residue``). On the 400 um tails it placed the fast corner's excess in the tail copy (-444 ppm/K at fast, -129 at typical). The tail bias device's drain is now lifted above its gate by a dense NMOS diode with a one-finger sink and 1 pF across it (own row ``bias_overshoot``), the tails are 0.15 x 25 um, whose gate current takes under 0.2% of the DAC current at ff, and the drift is 1.46%, 1.69% and 1.24% at typical, slow and fast (sign-off run of 2a78c46, extracted core), inside the 3% stretch at every corner. The same change gives the tails their room at slow (R17).
      - ``budget`` at every corner, ``drift`` (own row ``fc_drift_stretch``) at every corner
    * - R37
      - The filter core layout document said that only the lead's devices are drawn with their body off a rail, while the script accepts any PMOS body that its column shares. The pending list gave G1's copy gain as 49.7 dB and the design failure notes 48.6 dB. The CPU time of a whole CI run was not stated, and the modes and drawn blocks will add to it.
      - minor
-     - The layout document states the body rule that the script applies. The documents give G1's copy gain from one named run. The README states the CPU-minutes of a whole CI run, @CPU@, which must stay under 180.
+     - The layout document states the body rule that the script applies. The documents give G1's copy gain from one named run. The README states the CPU-minutes of a whole CI run, 165 CPU-minutes for the run of 2a78c46, which must stay under 180.
      - the README's CPU-minutes of each CI run, ``op`` (``ota_gain``) at fast
    * - R38
      - At the trimmed code the peak is already -0.09 dB with Q3 of 2.74, so the mirrors' lag is cancelled and Q3's excess comes from the G/G1 ratio. A stronger lead would move the peak by about -0.45 dB at every code and take code 63 to about -0.72 dB at slow and -0.77 dB at fast (estimates).
      - serious
-     - Q3 is recentred through the G/G1 ratio, last, on the final tail densities and the matched lead of R33: the wider pairs of ``ota`` raised Q3 to 2.83 at typical (schematic), and 12 tails in place of 13 bring it to @Q3@. The peak gain at codes 8 and 63 is @PEAKCODES@.
+     - Q3 is recentred through the G/G1 ratio, last, on the final tail densities and the matched lead of R33: the wider pairs of ``ota`` raised Q3 to 2.83 at typical (schematic), and 12 tails in place of 13 bring it to 2.63 at typical, 2.59 at slow and 2.67 at fast (sign-off run of 2a78c46, extracted core). The peak gain at codes 8 and 63 is +0.37 / -0.28 dB at typical, +0.24 / -0.33 dB at slow and +0.30 / -0.29 dB at fast (sign-off run of 2a78c46).
      - ``ac`` (``q3``), ``q3_mismatch`` and ``codes`` (``peak_gain_codes``) at every corner

@@ -63,42 +63,45 @@ The whole-channel bench `chan` runs that SPICE view. Its trim search drives the 
 
 ## Results
 
-The filter core `bp_core` is drawn by `layout/bp_core.py` (see the filter core layout document, `doc/bp_core_layout.md`), and every bench of the channel simulates its extracted netlist. The reference, the DAC, the transconductor cells outside the core and the lowpass stay schematics with estimated wire loads, and the whole-channel bench runs the trim register's routed gate-level netlist as the kit's standard-cell transistors. The figures below come from `signoff run signoff/guavox.toml` in a run of `.ci/run` (`make check`) on a clean clone of commit a60402b, worst over the typical, slow and fast corners (the run's table is `build/signoff/guavox/spec/table.md`). The sign-off prints "met on the schematic" for the channel's rows because the other blocks are schematics. The datasheet (`doc/datasheet.md`) gives every row with its margin and the main curves.
+The filter core `bp_core` is drawn by `layout/bp_core.py` (see the filter core layout document, `doc/bp_core_layout.md`), and every bench of the channel simulates its extracted netlist. The reference, the DAC, the transconductor cells outside the core and the lowpass stay schematics with estimated wire loads, and the whole-channel bench runs the trim register's routed gate-level netlist as the kit's standard-cell transistors. The figures below come from `signoff run signoff/guavox.toml` in a run of `.ci/run` (`make check`) on a clean clone of commit 2a78c46, worst over the typical, slow and fast corners (the run's table is `build/signoff/guavox/spec/table.md`). The sign-off prints "met on the schematic" for the channel's rows because the other blocks are schematics. The datasheet (`doc/datasheet.md`) gives every row with its margin and the main curves.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Centre-frequency drift over -20 to 70 C and 1.08 to 1.32 V | at most 8% | 4.21% | fast | extracted core | met |
-| Centre-frequency move across 1.08 to 1.32 V at 27 C | at most 2% | 1.26% | fast | extracted core | met |
-| Peak gain | 0 +/- 1 dB | -0.15 dB | slow | extracted core | met |
-| Peak gain over 20 mismatch samples | 0 +/- 1 dB | -0.15 dB | typical, sample 14 | extracted core | met |
-| Q3 | 2.21 to 2.99 | 2.76 | fast | extracted core | met |
-| THD, 15 mV rms at the centre | at most 2% | 0.032% | fast | extracted core | met |
-| Dynamic range | at least 40 dB | 62.2 dB | fast | extracted core | met |
-| Total current | at most 330 nA | 190 nA | typical | extracted core | met |
-| Whole channel from power-up, gain at 1 kHz | 0 +/- 1 dB | -0.36 dB | typical | extracted core, gate-level register | met |
-| Whole channel, rejection two octaves away | at least 15 dB | 17.9 dB | fast | extracted core, gate-level register | met |
-| Phase margin of the followers | at least 60 deg | 85.4 deg | fast | extracted core | met |
-| Start-up, three starts | at most 1000 us | 395 us | slow | extracted core | met |
-| Model against transistors, centre at the 1 kHz code | at most 3% | 0.049% | fast | model against the extracted core | met |
-| Bank placement, best code for each centre from 700 Hz to 1.4 kHz | at most 4% | 1.77% | typical | model | met |
+| Centre-frequency drift over -20 to 70 C and 1.08 to 1.32 V | at most 8% | 1.69% | slow | extracted core | met |
+| Centre-frequency move across 1.08 to 1.32 V at 27 C | at most 2% | 1.37% | fast | extracted core | met |
+| Peak gain | 0 +/- 1 dB | -0.21 dB | slow | extracted core | met |
+| Peak gain over 20 mismatch samples | 0 +/- 1 dB | -0.16 dB | typical, sample 1 | extracted core | met |
+| Q3 | 2.21 to 2.99 | 2.67 | fast | extracted core | met |
+| THD, 15 mV rms at the centre | at most 2% | 0.049% | slow | extracted core | met |
+| Dynamic range | at least 40 dB | 62.5 dB | fast | extracted core | met |
+| Total current | at most 330 nA | 195 nA | typical | extracted core | met |
+| Whole channel from power-up, gain at 1 kHz | 0 +/- 1 dB | -0.48 dB | typical | extracted core, gate-level register | met |
+| Whole channel, rejection two octaves away | at least 15 dB | 18.7 dB | typical | extracted core, gate-level register | met |
+| Phase margin of the followers | at least 60 deg | 84.7 deg | fast | extracted core | met |
+| Start-up, three starts | at most 1000 us | 397 us | slow | extracted core | met |
+| Model against transistors, centre at the 1 kHz code | at most 3% | 0.042% | slow | model against the extracted core | met |
+| Bank placement, best code for each centre from 700 Hz to 1.4 kHz | at most 4% | 1.76% | typical | model | met |
 | Trim register bench and reset test failures | 0 | 0 | | SystemVerilog and the model | met |
 | Worst slack of the routed register, slow and fast with a 5% derate | at least 0 ns | 0.232 ns | hold, fast | routed block | met |
 | Routing and design-rule violations of the routed register | 0 | 0 | | routed block | met |
-| Peak gain at codes 8 and 63 (own row) | 0 +/- 0.5 dB | +0.33 dB | typical, code 8 | extracted core | met |
-| Q3 at the codes for 772.9 and 1386.3 Hz (own row) | 2.21 to 2.99 | 2.77 | fast, code 17 | extracted core | met |
-| Headroom (own row) | at least 0 UT | -3.49 UT | slow | extracted core | missed, pending |
-| OTA DC gain (own row) | at least 46 dB | 46.6 dB | fast | extracted core, G1 on a schematic copy | met |
+| Peak gain at codes 8 and 63 (own row) | 0 +/- 0.5 dB | +0.37 dB | typical, code 8 | extracted core | met |
+| Q3 at the codes for 772.9 and 1386.3 Hz (own row) | 2.21 to 2.99 | 2.68 | fast, code 15 | extracted core | met |
+| Q3 over 20 mismatch samples (own row) | 2.21 to 2.99 | 2.73 | typical, sample 19 | extracted core | met |
+| Headroom (own row) | at least 0 UT | +0.18 UT | fast | extracted core | met |
+| OTA DC gain (own row) | at least 46 dB | 47.5 dB | fast | extracted core, G1 on a schematic copy | met |
 | Start-up leakage at -20 and 70 C (own row) | at most 0.1 nA | 0.0021 nA | fast, 70 C | extracted core | met |
-| Start-up leakage over 20 mismatch samples at fast (own row) | at most 0.1 nA | 0.0033 nA | fast, 70 C, sample 10 | extracted core | met |
-| Drift, stretch | at most 3% | 4.21% | fast | extracted core | missed (stretch, gates nothing) |
-| Dynamic range, stretch | at least 46 dB | 62.2 dB | fast | extracted core | met |
-| Core area (reported) | | 221,972 um2 | | drawn core | reported |
+| Start-up leakage over 20 mismatch samples at fast (own row) | at most 0.1 nA | 0.0029 nA | fast, 70 C, sample 18 | extracted core | met |
+| Tail bias overshoot after a current step (own row) | at most 10% | 8.5% | slow, code 63 | extracted core | met |
+| Drift budget residue (own row) | at most 20 ppm/K | 14.3 ppm/K | typical | extracted core | met |
+| Drift, stretch | at most 3% | 1.69% | slow | extracted core | met |
+| Dynamic range, stretch | at least 46 dB | 62.5 dB | fast | extracted core | met |
+| Core area (reported) | | 151,174 um2 | | drawn core | reported |
 
-The trimmed 1 kHz code is 27 at typical, 33 at slow and 23 at fast, and the `codes` bench's codes for 772.9 and 1386.3 Hz are 19 and 43, 23 and 52, and 17 and 36. The headroom row judges tails, mirror outputs, copies and cascodes against their own saturation voltage (the model's vdss) plus 1 UT, never less than 4 UT, and diodes and the followers' output-side inputs against 5 UT; a diode of segments in series is judged across the whole stack. It is met at typical (+1.63 UT) and at fast (+0.005 UT, G3's lower flip-mirror diode at 5.00 UT), since the flip-mirror cascodes were made stronger than their upper diodes, and missed at slow, where the lowpass tail keeps 5.32 UT against 8.81 UT at code 51 (the `op` bench's own search for 1386.3 Hz at the corner) with the input 70 mV below `vcm`. Every tail at slow shares its inversion level with the tail bias diode, which must keep 5 UT at fast, so the row needs a bias diode with a lifted drain; four more attempts are recorded in the design failure notes, and the row stands in `signoff/pending`. The OTA gain row reads G2, G3 and the lowpass OTA in place and is met, 46.6 dB at fast (G3 into the output resistance of G1 and G3), since the lead resistor and its bias diode sit in a well of their own on `x` and the bias runs on one sink finger: with the body on `vdd` the lead drew a current from `x` that moved with `x` (most likely its gate tunnelling through the body effect, not isolated by a run), which held G2 at 42.1 dB in the CI run of 4a18845. The lead is now about 2.2 times the resistance it was, which, with the stronger flip-mirror cascodes, narrows the peak gain's spread over the codes to 0.53 to 0.58 dB at each corner (0.67 to 0.81 dB at 4a18845). The violation count of the routed register comes from the platform's maximal KLayout deck and leaves out its 15 global density and coverage rules, which are judged on the whole chip after its fill (the design failure notes, `doc/failures.md`, give the reason). The three planted faults (start-up injector gate, DAC bit switch, reversed shift) are each caught by their row in the same run, and the drawn core's own configuration, `signoff/bp_core.toml`, passes with its layout fault caught by LVS (SIGNOFF PASS: DRC clean, LVS match, core Q3 2.71 to 2.75 at code 32). The design review table is in `doc/design_review.rst`. The crossing record `doc/crossings.md` predates the tracking lead and the saturation rule, and it is listed in `signoff/pending`.
+The trimmed 1 kHz code is 29 at typical, 37 at slow and 22 at fast, and the `codes` bench's codes for 772.9 and 1386.3 Hz, found at 27 C and 1.2 V by the same search that the `op` bench uses, are 20 and 45, 26 and 59, and 15 and 33. The tails are 0.15 x 25 um fingers on a tail bias whose drain a dense NMOS diode lifts above its gate, so the bias device stays saturated at ff and 70 C without the density that a diode needs there, and the tails sit far from their saturation voltage at ss and -20 C. Gate current then takes under 0.2% of the DAC's current at ff (hand deck), against 9 to 12% with the 400 um tails, and the drift stretch is met at every corner (1.46%, 1.69% and 1.24%, against 4.21% at fast before). The headroom row judges tails, mirror outputs, copies and cascodes against their own saturation voltage (the model's vdss) plus 1 UT, never less than 4 UT, and diodes and the followers' output-side inputs against 5 UT, a diode of segments in series across the whole stack. It is met at every corner: +1.75 UT at typical, +0.38 UT at slow (the lowpass tail at code 59, 1.08 V, `vcm` at 0.78 V and the input 70 mV below) and +0.18 UT at fast (G3's lower flip-mirror diode). The OTA gain row reads G2, G3 and the lowpass OTA in place, and G1 on a copy (50.1 dB at fast), since G1 shares `bp` with G3. The lead's sink and return copy are two 25 um segments over two, whose upper pair holds the lower pair's drain still, so they load `x` less than one 25 um finger. The lead is 19 fingers of its bias segments' own 0.5 x 1 um, so its conductance stays within 0.91 to 0.94 of its designed value at every corner and temperature. Q3 at the trimmed code is 2.59 to 2.67 over the corners and 2.55 to 2.73 over the 20 mismatch samples at typical. The bias loop's overshoot (own row `bias_overshoot`) was 8.5% at slow with one 1 pF unit across the level shift in this run, and two units, now in the circuit, give 6.6% (`stability` bench, extracted core). The violation count of the routed register comes from the platform's maximal KLayout deck and leaves out its 15 global density and coverage rules, which are judged on the whole chip after its fill (the design failure notes, `doc/failures.md`, give the reason). The drawn core's own configuration, `signoff/bp_core.toml`, passes with its layout fault caught by LVS (SIGNOFF PASS: DRC clean, LVS match, core Q3 2.59 to 2.68 at code 32). The design review table is in `doc/design_review.rst`, and the crossing record `doc/crossings.md` (`make crossings` on the circuit of commit c45142d, which had 26 bias fingers) meets every row at the four crossings.
 
-The `budget` testbench splits the held code's centre slope over -20 to 70 C at 1.2 V into the reference current, the DAC's copy, the tail copy, the transconductors' gm over their tail current and the capacitance (the datasheet's drift budget). On the circuits of commit 3c5438e (extracted core) it places the fast corner's excess in the tail copy, whose Itail / Idac is -444 ppm/K at fast against -129 at typical and +12 at slow, and the fitted slope stays within 10 ppm/K of the terms' sum at each corner, which the own row `drift_budget_residue` holds to 20 ppm/K. That row has not yet been through a CI run, and the CI times below predate the testbench, which adds about 85 CPU-seconds a corner.
+The `budget` testbench splits the held code's centre slope over -20 to 70 C at 1.2 V into the reference current, the DAC's copy, the tail copy, the transconductors' gm over their tail current and the capacitance (the datasheet's drift budget). On the circuits of commit 3c5438e it placed the fast corner's excess in the tail copy, whose Itail / Idac was -444 ppm/K at fast. With the lifted bias the tail copy rises by +258 to +408 ppm/K instead, and the fitted centre's slope is -150, -177 and -0.3 ppm/K at typical, slow and fast. The fitted slope stays within 15 ppm/K of the terms' sum at each corner, which the own row `drift_budget_residue` holds to 20 ppm/K.
 
-The drawn core ends in SIGNOFF PASS and the channel in SIGNOFF OPEN, with the headroom row pending, and `.ci/run` exits 0. The run took 37.5 minutes on 8 cores with a second run of CI (in a clone with nothing beside it, same verdicts, 37.5 minutes) sharing the machine; each used about 115 minutes of CPU. A lone run of `.ci/run` on a clean clone of 70c5235 (the same circuits, documents changed), with `../shared` beside it and an empty HOME, took 25.5 minutes on 8 cores and gave the same table and verdicts.
+@CITIME@
 
 ## Use
 
@@ -116,4 +119,4 @@ Both commands first run `make setup`, which installs `patch` and Icarus Verilog 
 
 `make BENCH CORNER=slow` runs one bench at one corner with nominal devices, and `make model CORNER=slow` the model bench. `make model-params` runs the model bench at the three corners on a committed checkout and writes `model/tt.params`, `slow.params` and `fast.params`, which the logic bench reads, with `model/run_params.py` (each file names its run). `make layout` draws the filter core into `build/gds/bp_core.gds`, which every bench then simulates extracted, and `make picture` renders `doc/bp_core_layout.png` from it. `make flow` builds the routed trim register (about a minute), and `make trim-spice` shifts, loads and resets two chained copies of its SPICE view at typical (about 10 minutes). `make check` draws the core and runs the flow before the sign-off. `make datasheet RUN=build/signoff/guavox` redraws the datasheet's curves from a finished sign-off run, with matplotlib from `requirements-doc.txt`.
 
-`make crossings` runs the shortest bench of each block (`startup`, `leak`, `op` and `ac`) at the corners where the specification's ranges cross, which `crossings/guavox.toml` adds to the sign-off configuration, and writes `doc/crossings.md`. CI does not run it, because CI runs only the configurations in `signoff/`. It takes about 7 minutes on two cores.
+`make crossings` runs the shortest bench of each block (`startup`, `leak`, `op` and `ac`) at the corners where the specification's ranges cross, which `crossings/guavox.toml` adds to the sign-off configuration, and writes `doc/crossings.md`. CI does not run it, because CI runs only the configurations in `signoff/`. It took 19 minutes and 38 CPU-minutes on 8 cores.

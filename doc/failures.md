@@ -142,7 +142,7 @@ At ff, -20 C and 1.32 V the start-up pull-up `xsu1` gives 15.3 nA, while `xsd` a
 
 ## G1's gain cannot be read alone in place
 
-G1 and G3 both drive `bp`, so the gain of either one read in place is its transconductance over the output conductance of both. For G3, the larger one, that bounds its own gain from below (46.2 dB at fast, 49.1 dB at typical). For G1 it is set by G3's output conductance and gives only 37.6 to 40.9 dB, which is no measure of G1 itself, so the `ota_gain` row takes G1's gain from its separately biased copy, and the bench prints the loaded figure as `g1_loaded_db`. That loaded figure is the one that sets the follower's error at `bp`, about 1% at 40 dB. The copy's least gain is 50.0 dB at fast (code 36, 1.08 V, `op` at fast on commit 4ee4523, extracted core). The CI run of a60402b, whose `op` still took its top code at fast from a search at the corner's own temperature and supply, gave 49.7 dB, and the 48.6 dB first given in this note was written with commit e243f05, on the G1 before its three 220 um diodes and five tails.
+G1 and G3 both drive `bp`, so the gain of either one read in place is its transconductance over the output conductance of both. For G3, the larger one, that bounds its own gain from below (46.2 dB at fast, 49.1 dB at typical). For G1 it is set by G3's output conductance and gives only 37.6 to 40.9 dB, which is no measure of G1 itself, so the `ota_gain` row takes G1's gain from its separately biased copy, and the bench prints the loaded figure as `g1_loaded_db`. That loaded figure is the one that sets the follower's error at `bp`, about 1% at 40 dB. With the lifted tail bias the copy's least gain is 50.1 dB at fast (sign-off run of 2a78c46, extracted core). Before it, it was 50.0 dB at fast (code 36, 1.08 V, `op` at fast on commit 4ee4523, extracted core). The CI run of a60402b, whose `op` still took its top code at fast from a search at the corner's own temperature and supply, gave 49.7 dB, and the 48.6 dB first given in this note was written with commit e243f05, on the G1 before its three 220 um diodes and five tails.
 
 ## Fixed lead resistor right near code 27 only
 
@@ -290,7 +290,8 @@ The tails were 0.15 x 400 um fingers on a 26-finger diode of the same size. Two 
 | 50 um tails, pairs 0.15 x 15 um | -0.44 UT | | hand deck, schematic, code 49 |
 | 50 um tails, pairs of `ota` 0.3 x 30 um | +0.10 UT | | hand deck, schematic, code 49 |
 | 25 um tails, pairs of `ota` 0.3 x 30 um | +0.51 UT | 1.49% | hand deck and `drift` bench, schematic |
-| the same with 12 tails in `ota`, level shift 600 um long (now) | +0.36 UT, code 55 | 1.29% | `op` and `drift` benches, extracted core |
+| the same with 12 tails in `ota`, level shift 600 um long, 26 bias fingers | +0.36 UT, code 55 | | `op` bench, extracted core |
+| the same with 28 bias fingers (now) | +0.38 UT, code 59 | 1.24% (slow 1.69%) | sign-off run of 2a78c46, extracted core |
 
 In the low-voltage cascode the bias device's gate sits on the cascode's drain, so its VDS is its VGS less the cascode's VDS. At ff and 70 C `vtn` falls to 1.5 to 2.2 UT with short tails, so the device sits below its own VGS whatever the cascode's gate voltage, and that attempt went no further. The level shift lifts the drain instead. The DAC current enters the bias device's drain (`lift`), a dense NMOS diode `xsh` from `lift` to `vtn` lifts that drain by its own VGS, and one finger `xb` sinks the diode's current at `vtn`. At the fast corner's trimmed code `vtn` sits at 1.2 UT and `lift` at 7.1 UT, against the bias device's vdss + 1 UT of 5.3 UT (hand deck, schematic, 1.08 V). `xb` is itself a diode at VDS = `vtn`, and its reverse term acts on 1/26 of the DAC current only. The codes for 1386.3 Hz in the two `op` rows differ because the first was found at the corner's own temperature and supply and the last at 27 C and 1.2 V.
 
