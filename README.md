@@ -101,7 +101,7 @@ The trimmed 1 kHz code is 29 at typical, 37 at slow and 22 at fast, and the `cod
 
 The `budget` testbench splits the held code's centre slope over -20 to 70 C at 1.2 V into the reference current, the DAC's copy, the tail copy, the transconductors' gm over their tail current and the capacitance (the datasheet's drift budget). On the circuits of commit 3c5438e it placed the fast corner's excess in the tail copy, whose Itail / Idac was -444 ppm/K at fast. With the lifted bias the tail copy rises by +258 to +408 ppm/K instead, and the fitted centre's slope is -150, -177 and -0.3 ppm/K at typical, slow and fast. The fitted slope stays within 15 ppm/K of the terms' sum at each corner, which the own row `drift_budget_residue` holds to 20 ppm/K.
 
-@CITIME@
+A run of `.ci/run` on a clean clone of 2a78c46 with `../shared` beside it and an empty HOME took 36 minutes on 8 cores, with `make crossings` sharing the machine, and used 165 CPU-minutes (user 9,806 s and system 85 s). Every row of both configurations was met there and the drawn core ended in SIGNOFF PASS, but the channel ended in SIGNOFF FAIL because the patch of the planted DAC fault no longer applied to the bit switches, which now drive the lifted drain. The patch is mended in the commits after it.
 
 ## Use
 
