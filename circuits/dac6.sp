@@ -131,7 +131,6 @@ xb_1 vtn vtn vss vss sg13_lv_nmos w=0.15u l=25u
 xsh_1 lift lift vtn vss sg13_lv_nmos w=0.15u l=600u
 
 * the loop through xd and xsh rang with 40% overshoot at slow and code 63, since the lifted drain
-* has little capacitance against the tails' gates on vtn; 2 pf across xsh damps it (1 pf left 8.5% at slow)
+* has little capacitance against the tails' gates on vtn; 1 pf across xsh damps it to 8.5% there
 xcc_1 lift vtn cap_cmim w=25.8u l=25.8u
-xcc_2 lift vtn cap_cmim w=25.8u l=25.8u
 .ends dac6

@@ -97,11 +97,11 @@ The filter core `bp_core` is drawn by `layout/bp_core.py` (see the filter core l
 | Dynamic range, stretch | at least 46 dB | 62.5 dB | fast | extracted core | met |
 | Core area (reported) | | 151,174 um2 | | drawn core | reported |
 
-The trimmed 1 kHz code is 29 at typical, 37 at slow and 22 at fast, and the `codes` bench's codes for 772.9 and 1386.3 Hz, found at 27 C and 1.2 V by the same search that the `op` bench uses, are 20 and 45, 26 and 59, and 15 and 33. The tails are 0.15 x 25 um fingers on a tail bias whose drain a dense NMOS diode lifts above its gate, so the bias device stays saturated at ff and 70 C without the density that a diode needs there, and the tails sit far from their saturation voltage at ss and -20 C. Gate current then takes under 0.2% of the DAC's current at ff (hand deck), against 9 to 12% with the 400 um tails, and the drift stretch is met at every corner (1.46%, 1.69% and 1.24%, against 4.21% at fast before). The headroom row judges tails, mirror outputs, copies and cascodes against their own saturation voltage (the model's vdss) plus 1 UT, never less than 4 UT, and diodes and the followers' output-side inputs against 5 UT, a diode of segments in series across the whole stack. It is met at every corner: +1.75 UT at typical, +0.38 UT at slow (the lowpass tail at code 59, 1.08 V, `vcm` at 0.78 V and the input 70 mV below) and +0.18 UT at fast (G3's lower flip-mirror diode). The OTA gain row reads G2, G3 and the lowpass OTA in place, and G1 on a copy (50.1 dB at fast), since G1 shares `bp` with G3. The lead's sink and return copy are two 25 um segments over two, whose upper pair holds the lower pair's drain still, so they load `x` less than one 25 um finger. The lead is 19 fingers of its bias segments' own 0.5 x 1 um, so its conductance stays within 0.91 to 0.94 of its designed value at every corner and temperature. Q3 at the trimmed code is 2.59 to 2.67 over the corners and 2.55 to 2.73 over the 20 mismatch samples at typical. The bias loop's overshoot (own row `bias_overshoot`) was 8.5% at slow with one 1 pF unit across the level shift in this run, and two units, now in the circuit, give 6.6% (`stability` bench, extracted core). The violation count of the routed register comes from the platform's maximal KLayout deck and leaves out its 15 global density and coverage rules, which are judged on the whole chip after its fill (the design failure notes, `doc/failures.md`, give the reason). The drawn core's own configuration, `signoff/bp_core.toml`, passes with its layout fault caught by LVS (SIGNOFF PASS: DRC clean, LVS match, core Q3 2.59 to 2.68 at code 32). The design review table is in `doc/design_review.rst`, and the crossing record `doc/crossings.md` (`make crossings` on the circuit of commit c45142d, which had 26 bias fingers) meets every row at the four crossings.
+The trimmed 1 kHz code is 29 at typical, 37 at slow and 22 at fast, and the `codes` bench's codes for 772.9 and 1386.3 Hz, found at 27 C and 1.2 V by the same search that the `op` bench uses, are 20 and 45, 26 and 59, and 15 and 33. The tails are 0.15 x 25 um fingers on a tail bias whose drain a dense NMOS diode lifts above its gate, so the bias device stays saturated at ff and 70 C without the density that a diode needs there, and the tails sit far from their saturation voltage at ss and -20 C. Gate current then takes under 0.2% of the DAC's current at ff (hand deck), against 9 to 12% with the 400 um tails, and the drift stretch is met at every corner (1.46%, 1.69% and 1.24%, against 4.21% at fast before). The headroom row judges tails, mirror outputs, copies and cascodes against their own saturation voltage (the model's vdss) plus 1 UT, never less than 4 UT, and diodes and the followers' output-side inputs against 5 UT, a diode of segments in series across the whole stack. It is met at every corner: +1.75 UT at typical, +0.38 UT at slow (the lowpass tail at code 59, 1.08 V, `vcm` at 0.78 V and the input 70 mV below) and +0.18 UT at fast (G3's lower flip-mirror diode). The OTA gain row reads G2, G3 and the lowpass OTA in place, and G1 on a copy (50.1 dB at fast), since G1 shares `bp` with G3. The lead's sink and return copy are two 25 um segments over two, whose upper pair holds the lower pair's drain still, so they load `x` less than one 25 um finger. The lead is 19 fingers of its bias segments' own 0.5 x 1 um, so its conductance stays within 0.91 to 0.94 of its designed value at every corner and temperature. Q3 at the trimmed code is 2.59 to 2.67 over the corners and 2.55 to 2.73 over the 20 mismatch samples at typical. The bias loop's overshoot (own row `bias_overshoot`) is 8.5% at slow with one 1 pF unit across the level shift. Two units gave 6.6% but stalled the whole-channel transient (design failure notes). The violation count of the routed register comes from the platform's maximal KLayout deck and leaves out its 15 global density and coverage rules, which are judged on the whole chip after its fill (the design failure notes, `doc/failures.md`, give the reason). The drawn core's own configuration, `signoff/bp_core.toml`, passes with its layout fault caught by LVS (SIGNOFF PASS: DRC clean, LVS match, core Q3 2.59 to 2.68 at code 32). The design review table is in `doc/design_review.rst`, and the crossing record `doc/crossings.md` (`make crossings` on the circuit of commit c45142d, which had 26 bias fingers) meets every row at the four crossings.
 
 The `budget` testbench splits the held code's centre slope over -20 to 70 C at 1.2 V into the reference current, the DAC's copy, the tail copy, the transconductors' gm over their tail current and the capacitance (the datasheet's drift budget). On the circuits of commit 3c5438e it placed the fast corner's excess in the tail copy, whose Itail / Idac was -444 ppm/K at fast. With the lifted bias the tail copy rises by +258 to +408 ppm/K instead, and the fitted centre's slope is -150, -177 and -0.3 ppm/K at typical, slow and fast. The fitted slope stays within 15 ppm/K of the terms' sum at each corner, which the own row `drift_budget_residue` holds to 20 ppm/K.
 
-A run of `.ci/run` on a clean clone of 2a78c46 with `../shared` beside it and an empty HOME took 36 minutes on 8 cores, with `make crossings` sharing the machine, and used 165 CPU-minutes (user 9,806 s and system 85 s). Every row of both configurations was met there and the drawn core ended in SIGNOFF PASS, but the channel ended in SIGNOFF FAIL because the patch of the planted DAC fault no longer applied to the bit switches, which now drive the lifted drain. The patch is mended in the commits after it.
+A run of `.ci/run` on a clean clone of 2a78c46 with `../shared` beside it and an empty HOME took 36 minutes on 8 cores, with `make crossings` sharing the machine, and used 165 CPU-minutes (user 9,806 s and system 85 s). Every row of both configurations was met there and the drawn core ended in SIGNOFF PASS, but the channel ended in SIGNOFF FAIL because the patch of the planted DAC fault no longer applied to the bit switches, which now drive the lifted drain. The patch is mended in the commits after it, and the patched model bench misses the bank placement by 21.6% at typical and 25.4% at fast, so the fault is caught. The circuits of the last commit are those of 2a78c46. No whole run of `.ci/run` on the last commit has finished, and no lone run was timed, so the 30-minute aim is not shown met.
 
 ## Use
 

@@ -301,7 +301,7 @@ With 25 um tails, gate current takes 0.02 to 0.17% of the DAC current at ff (han
 
 ## Tail bias loop rang at slow
 
-The bias device, the level shift and `vtn` form a loop whose dominant pole is the tails' gate on `vtn`, with a second pole at `lift`, which carries little capacitance. A 0.2 nA step into `vtn` overshot by 40% at ss, -20 C and code 63, by 22% at typical and by 5.7% at fast (hand decks, schematic). A capacitor across the level shift that is large against the capacitance at `lift` holds the pair of poles at a damping of one or more, and one 1 pF cap_cmim unit from `lift` to `vtn` brought the overshoot to 2.7% or less in the same hand decks. On the final circuit (600 um level shift, 28 bias fingers) the `stability` bench, which steps `vtn` at the trimmed code and at code 63 and prints the overshoot, still gave 8.5% at slow and code 63 (CI run of 2a78c46, extracted core), against the own row `bias_overshoot` of 10%. The longer level shift's gate at `lift` is the likely cause, which no run has isolated. Two units give 6.6% at slow, 0.27% at typical and 0.96% at fast (`stability` bench on the circuit that followed, extracted core). The remaining ring at slow was not traced further.
+The bias device, the level shift and `vtn` form a loop whose dominant pole is the tails' gate on `vtn`, with a second pole at `lift`, which carries little capacitance. A 0.2 nA step into `vtn` overshot by 40% at ss, -20 C and code 63, by 22% at typical and by 5.7% at fast (hand decks, schematic). A capacitor across the level shift that is large against the capacitance at `lift` holds the pair of poles at a damping of one or more, and one 1 pF cap_cmim unit from `lift` to `vtn` brought the overshoot to 2.7% or less in the same hand decks. On the final circuit (600 um level shift, 28 bias fingers) the `stability` bench, which steps `vtn` at the trimmed code and at code 63 and prints the overshoot, still gave 8.5% at slow and code 63 (CI run of 2a78c46, extracted core), against the own row `bias_overshoot` of 10%. The longer level shift's gate at `lift` is the likely cause, which no run has isolated. Two units gave 6.6% at slow, 0.27% at typical and 0.96% at fast (`stability` bench, extracted core), but with them the whole-channel `chan` transient from power-up did not finish within the sign-off's 30 minutes at typical and slow (two runs of `.ci/run` on commit 0b85af7, started together), where one unit had finished in 18 minutes. The circuit keeps one unit, and the remaining ring at slow was not traced further.
 
 ## Level shift under 5 UT at fast
 
