@@ -91,6 +91,12 @@ foreach apply $code 63
   .include $ROOT/benches/setcode.ctl
   alter @ibias[pwl] = [ 0 0 0.5e-3 0 0.5001e-3 0.2e-9 ]
   tran 2u 1.5e-3 0 2u
+  let end_time = vecmax(time)
+  if end_time < 0.999 * 1.5e-3
+    echo "Error: the bias step at code $apply ended at $&end_time s"
+    set overshoot_worst = -1
+    break
+  end
   let vtn_rest = v(xdut.vtn)[0]
   let step = v(xdut.vtn) - vtn_rest
   let settled = step[length(step) - 1]
