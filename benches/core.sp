@@ -19,8 +19,8 @@ vsig sig cmdiv dc 0 ac 1
 rsig sig vin 10k
 
 * reference and dac at code 32, code pins through 1 kohm
-xref vdd 0 vbp bmref
-xdac vdd 0 vbp b0 b1 b2 b3 b4 b5 vtn dac6
+xref vdd 0 vbp 0 bmref
+xdac vdd 0 vbp b0 b1 b2 b3 b4 b5 0 vtn foot run dac6
 rb0 b0 0 1k
 rb1 b1 0 1k
 rb2 b2 0 1k
@@ -29,7 +29,7 @@ rb4 b4 0 1k
 rb5 b5 vdd 1k
 
 * the channel ties fb to bp
-xdut vdd 0 vin vcm vtn bp bp bp_core
+xdut vdd 0 vin vcm vtn foot bp bp 0 0 run bp_core
 
 * next channel's input as the load, on a supply of its own
 vddnext vddnext 0 dc {vdd}

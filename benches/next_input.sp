@@ -1,8 +1,8 @@
 .subckt next_input vdd vss in lift
 
 * the next channel's g1 and lowpass, both followers on its input
-xg1 vdd vss in o1 o1 vtn ota_g1
-xlp vdd vss in o2 o2 vtn ota
+xg1 vdd vss in o1 o1 vtn vss vdd ota_g1
+xlp vdd vss in o2 o2 vtn vss ota
 xc1 o1 vss cap_cmim w=25.8u l=25.8u
 xc2 o2 vss cap_cmim w=25.8u l=25.8u
 

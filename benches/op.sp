@@ -8,7 +8,7 @@ vsig sig cmdiv dc 0 ac 1
 * channel with its follower loops closed at fb through an inductor and a capacitor that the gain
 * step alters: 1 uh and 1 af close them for the trim and the operating points, and 1e15 h with 1 f
 * open them above a few nanohertz while the dc point stays the channel's own
-xdut vdd 0 vin vcm b0 b1 b2 b3 b4 b5 bp lp fbbp fblp guavox_open
+xdut vdd 0 vin vcm b0 b1 b2 b3 b4 b5 bp lp fbbp fblp rng q pd guavox_open
 lfbbp bp fbbp 1u
 cfbbp fbbp 0 1e-18
 lfblp lp fblp 1u
@@ -22,15 +22,15 @@ vxac xac 0 dc 0 ac 0
 
 * g1's own gain on a separately biased copy, since in place its output shares bp with g3's;
 * the copy's bias comes from the channel's code pins
-xgref vdd 0 gvbp bmref
-xgdac vdd 0 gvbp b0 b1 b2 b3 b4 b5 gvtn dac6
+xgref vdd 0 gvbp 0 bmref
+xgdac vdd 0 gvbp b0 b1 b2 b3 b4 b5 0 gvtn gfoot grun dac6
 xwgvbp gvbp 0 cparasitic c=40f
 xwgvtn gvtn 0 cparasitic c=80f
 .nodeset v(gvbp)={vdd-0.28} v(xgref.vbn)=0.27 v(xgref.cascode)=0.52 v(gvtn)=0.27
 
 * the inductor holds the output at its dc point and opens the loop above a few nanohertz
 vg5 gin5 vcm dc 0 ac 0
-xg5 vdd 0 gin5 gfb5 gout5 gvtn ota_g1
+xg5 vdd 0 gin5 gfb5 gout5 gvtn gfoot vdd ota_g1
 lfb5 gout5 gfb5 1e15
 cfb5 gfb5 0 1
 xc5_1 gout5 0 cap_cmim w=25.8u l=25.8u
@@ -66,6 +66,10 @@ xc5_12 gout5 0 cap_cmim w=25.8u l=25.8u
 *@ bmref    xsu1      exempt    start-up pull-up, in triode once the reference runs
 *@ bmref    xsd       exempt    start-up pull-down, in triode once the reference runs
 *@ bmref    xsk       exempt    start-up injector, off once the reference runs
+*@ bmref    xipd      exempt    power-down inverter, logic
+*@ bmref    xinpd     exempt    power-down inverter, logic
+*@ bmref    xpu       exempt    power-down pull-up on vbp, off while running
+*@ bmref    xskd      exempt    power-down pull-down on kick, off while running
 *@ dac6     xu0       vdss while b0 unit copy
 *@ dac6     xu1       vdss while b1 unit copy
 *@ dac6     xu2       vdss while b2 unit copy
@@ -93,6 +97,16 @@ xc5_12 gout5 0 cap_cmim w=25.8u l=25.8u
 *@ dac6     xin4      exempt    bit inverter, logic
 *@ dac6     xip5      exempt    bit inverter, logic
 *@ dac6     xin5      exempt    bit inverter, logic
+*@ dac6     xipd      exempt    power-down inverter, logic
+*@ dac6     xinpd     exempt    power-down inverter, logic
+*@ dac6     xf        exempt    foot switch, in triode when on
+*@ dac6     xvo       exempt    power-down pull-down on vtn, off while running
+*@ dac6     xwu       exempt    wake-up timer's unit copy, in triode once the timer has run
+*@ dac6     xwr       exempt    wake-up timer reset, off while running
+*@ dac6     xwp       exempt    wake-up inverter, logic
+*@ dac6     xwn       exempt    wake-up inverter, logic
+*@ dac6     xrp       exempt    wake-up inverter, logic
+*@ dac6     xrn       exempt    wake-up inverter, logic
 *@ ota      xl1       5         load diode
 *@ ota      xl2       5         load diode
 *@ ota      xp1       vdss      output copy
@@ -119,6 +133,7 @@ xc5_12 gout5 0 cap_cmim w=25.8u l=25.8u
 *@ ota_g1   xd1       5         degeneration diode
 *@ ota_g1   xd2       5         degeneration diode
 *@ ota_g1   xt        vdss      tail
+*@ ota_g1   xtw       exempt    wide-mode tail, its source lifted to vdd while q is low
 *@ bp_core  xg1.xm2   5         follower input on the output side
 *@ bp_core  xlr       exempt    lead resistor, at vds = 0 by design
 *@ bp_core  xlb       5 stack   lead bias diode, four segments in series with one gate
@@ -128,7 +143,35 @@ xc5_12 gout5 0 cap_cmim w=25.8u l=25.8u
 *@ bp_core  xlnb      exempt    lead return copy, lower segment, in triode under the upper one
 *@ bp_core  xlp       5         lead return diode
 *@ bp_core  xlc       vdss      lead return to x
+*@ bp_core  xlsc_1    vdss      lead bias sink of the 4 khz range, upper segment
+*@ bp_core  xlsc      exempt    lead bias sink of the 4 khz range, lower segments in triode
+*@ bp_core  xlnc_1    vdss      lead return copy of the 4 khz range, upper segment
+*@ bp_core  xlnc      exempt    lead return copy of the 4 khz range, lower segments in triode
+*@ bp_core  xlm       exempt    lead bias range switch, in triode when on
+*@ bp_core  xlu       exempt    lead bias range switch, off in the 1 khz range
+*@ bp_core  xwn       exempt    wide-mode switch, off while q is low
+*@ bp_core  xwp       exempt    wide-mode switch, in triode while q is low
+*@ bp_core  xr1       exempt    range switch, off in the 1 khz range
+*@ bp_core  xm1a      exempt    range switch, in triode in the 1 khz range
+*@ bp_core  xm1b      exempt    range switch, in triode in the 1 khz range
+*@ bp_core  xm1c      exempt    range switch, off in the 1 khz range
+*@ bp_core  xr2       exempt    range switch, off in the 1 khz range
+*@ bp_core  xm2a      exempt    range switch, in triode in the 1 khz range
+*@ bp_core  xm2b      exempt    range switch, in triode in the 1 khz range
+*@ bp_core  xm2c      exempt    range switch, off in the 1 khz range
+*@ bp_core  xirp      exempt    range inverter, logic
+*@ bp_core  xirn      exempt    range inverter, logic
+*@ bp_core  xkb       exempt    clamp to vcm, off while running
+*@ bp_core  xkx       exempt    clamp to vcm, off while running
+*@ bp_core  xkc       exempt    clamp to vcm, off while running
 *@ lowpass  xg.xm2    5         follower input on the output side
+*@ lowpass  xr3       exempt    range switch, off in the 1 khz range
+*@ lowpass  xm3a      exempt    range switch, in triode in the 1 khz range
+*@ lowpass  xm3b      exempt    range switch, in triode in the 1 khz range
+*@ lowpass  xm3c      exempt    range switch, off in the 1 khz range
+*@ lowpass  xirp      exempt    range inverter, logic
+*@ lowpass  xirn      exempt    range inverter, logic
+*@ lowpass  xkl       exempt    clamp to vcm, off while running
 
 
 .control

@@ -29,6 +29,14 @@ rb3 b3s b3 1k
 rb4 b4s b4 1k
 rb5 b5s b5 1k
 
+* mode pins through 1 kohm, at the reset state: 1 khz range, q3 = 2.6, running
+vrng rngs 0 dc 0 pwl(0 0 1 0)
+vq qs 0 dc 0 pwl(0 0 1 0)
+vpd pds 0 dc 0 pwl(0 0 1 0)
+rrng rngs rng 1k
+rq qs q 1k
+rpd pds pd 1k
+
 * next channel's input on each output, on a supply of its own so that i(vdd) is the channel's
 vddnext vddnext 0 dc {vdd}
 xnextbp vddnext 0 bp nextlift next_input

@@ -6,7 +6,7 @@ stability: phase margin of the bandpass and lowpass followers, loops opened at t
 vsig sig cmdiv dc 0 ac 1
 
 * the channel, each follower's fb pin fed from its output through an injection source
-xdut vdd 0 vin vcm b0 b1 b2 b3 b4 b5 bp lp fbbp fblp guavox_open
+xdut vdd 0 vin vcm b0 b1 b2 b3 b4 b5 bp lp fbbp fblp rng q pd guavox_open
 vinjbp bp fbbp dc 0 ac 0
 vinjlp lp fblp dc 0 ac 0
 

@@ -1,4 +1,4 @@
-.subckt bmref vdd vss vbp
+.subckt bmref vdd vss vbp pd
 
 * reference pair in weak inversion, k = 8, common n-well at vdd
 * the dac units in dac6 are the same device, so p1 is 16 units for 20 na
@@ -168,7 +168,7 @@ xnd cascode cascode vbn vss sg13_lv_nmos w=0.5u l=20u
 xnc vbp cascode mirror vss sg13_lv_nmos w=0.5u l=20u
 
 * start-up
-* kick is pulled up by one long pmos with its gate on vss, 6 to 8 na over the corners
+* kick is pulled up by one long pmos with its gate on pd, 6 to 8 na over the corners
 * a single device: a chain of shorter ones left its inner nodes floating, and a fast supply ramp
 * drove them to -4 v in simulation
 * a diode stack there gave only picoamps at ss and -20 c, and the loop stalled after one short injection
@@ -176,7 +176,16 @@ xnc vbp cascode mirror vss sg13_lv_nmos w=0.5u l=20u
 * the pull-up reaches 15 na at ff, -20 c and 1.32 v; at 0.7 of xn3, xsd sank only 14 na there,
 * kick rested near 100 mv and a 17% weaker xsd let xsk leak 0.26 na
 * xsk then sits at vgs = -vbn, so it leaks far below 0.1 na into the reference
-xsu1 kick vss vdd vdd sg13_lv_pmos w=0.15u l=600u
+xsu1 kick pd vdd vdd sg13_lv_pmos w=0.15u l=600u
 xsd kick vbn vss vss sg13_lv_nmos w=1u l=70u
 xsk vbp kick vbn vss sg13_lv_nmos w=0.3u l=2u
+
+* power-down: pair gates to vdd, pull-up off, kick held low so that xsk cannot feed vbn
+* short nmos: the kit's lv nmos leaks least near minimum length (0.3 na at ff and 70 c against
+* 3 na at 0.5 um), and xskd must not rob the pull-up of much while the reference starts
+* the pull-up on vbp is long and narrow, since at vgs = 0 it leaks into the reference's diode
+xipd pdb pd vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+xinpd pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpu vbp pdb vdd vdd sg13_lv_pmos w=0.15u l=2u
+xskd kick pd vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends bmref

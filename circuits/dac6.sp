@@ -1,18 +1,19 @@
-.subckt dac6 vdd vss vbp b0 b1 b2 b3 b4 b5 vtn
+.subckt dac6 vdd vss vbp b0 b1 b2 b3 b4 b5 pd vtn foot run
 
 * bit inverters
+* nmos at minimum length, which leaks 0.3 na at ff and 70 c against 3 na at 0.5 um
 xip0 nb0 b0 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-xin0 nb0 b0 vss vss sg13_lv_nmos w=0.15u l=0.5u
+xin0 nb0 b0 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xip1 nb1 b1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-xin1 nb1 b1 vss vss sg13_lv_nmos w=0.15u l=0.5u
+xin1 nb1 b1 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xip2 nb2 b2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-xin2 nb2 b2 vss vss sg13_lv_nmos w=0.15u l=0.5u
+xin2 nb2 b2 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xip3 nb3 b3 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-xin3 nb3 b3 vss vss sg13_lv_nmos w=0.15u l=0.5u
+xin3 nb3 b3 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xip4 nb4 b4 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-xin4 nb4 b4 vss vss sg13_lv_nmos w=0.15u l=0.5u
+xin4 nb4 b4 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xip5 nb5 b5 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-xin5 nb5 b5 vss vss sg13_lv_nmos w=0.15u l=0.5u
+xin5 nb5 b5 vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * unit copies of the reference device, 1.25 na each, 2^k for bit k
 xu0_1 u0 vbp vdd vdd sg13_lv_pmos w=1u l=10u
@@ -96,34 +97,34 @@ xs5 lift nb5 u5 vdd sg13_lv_pmos w=0.3u l=5u
 * above 20 at fast; 26 put it at 27 and 20
 * xb sinks the level shift's current at vtn, one finger against 27; it is a diode at vds = vtn, but
 * its reverse term acts on 1/28 of the dac current only
-xd_1 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xd_2 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xd_3 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xd_4 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xd_5 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xd_6 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xd_7 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xd_8 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xd_9 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xd_10 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xd_11 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xd_12 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xd_13 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xd_14 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xd_15 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xd_16 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xd_17 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xd_18 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xd_19 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xd_20 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xd_21 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xd_22 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xd_23 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xd_24 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xd_25 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xd_26 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xd_27 lift vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xb_1 vtn vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xd_1 lift vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xd_2 lift vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xd_3 lift vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xd_4 lift vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xd_5 lift vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xd_6 lift vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xd_7 lift vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xd_8 lift vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xd_9 lift vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xd_10 lift vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xd_11 lift vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xd_12 lift vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xd_13 lift vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xd_14 lift vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xd_15 lift vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xd_16 lift vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xd_17 lift vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xd_18 lift vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xd_19 lift vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xd_20 lift vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xd_21 lift vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xd_22 lift vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xd_23 lift vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xd_24 lift vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xd_25 lift vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xd_26 lift vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xd_27 lift vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xb_1 vtn vtn foot vss sg13_lv_nmos w=0.15u l=25u
 
 * level shift, dense so that it lifts the drain by 5 ut or more at ff and 70 c; at 400 um it kept
 * 4.96 ut at the fast corner's trimmed code and 1.08 v
@@ -133,4 +134,27 @@ xsh_1 lift lift vtn vss sg13_lv_nmos w=0.15u l=600u
 * the loop through xd and xsh rang with 40% overshoot at slow and code 63, since the lifted drain
 * has little capacitance against the tails' gates on vtn; 1 pf across xsh damps it to 8.5% there
 xcc_1 lift vtn cap_cmim w=25.8u l=25.8u
+
+* power-down
+* every tail and this bias returns through foot, so the switch's drop cancels in their vgs; in
+* power-down foot floats up and the tails sit at vgs below zero, where a gate on vss alone left
+* each 25 um finger leaking 0.5 na at ff and 70 c
+* vtn is pulled down by two short devices in series, since one leaked 0.15 na from vtn at ff and 70 c
+xipd pdb pd vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+xinpd pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u
+xf foot pdb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xvo_1 vtn pd vo vss sg13_lv_nmos w=0.15u l=0.13u
+xvo_2 vo pd vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* wake-up timer: one unit copy charges wake from the reference's start, so the clamps on the filter
+* nodes hold until the bias has settled, however long the start-up takes
+* 0.3 pf on 1.25 na crosses the first inverter about 120 us after the reference runs (typical)
+* the first inverter is long, since wake passes its threshold slowly and it conducts throughout
+xwu wake vbp vdd vdd sg13_lv_pmos w=1u l=10u
+xwr wake pd vss vss sg13_lv_nmos w=0.15u l=0.13u
+xwc wake vss cap_cmim w=14u l=14u
+xwp wn wake vdd vdd sg13_lv_pmos w=0.15u l=4u
+xwn wn wake vss vss sg13_lv_nmos w=0.15u l=0.13u
+xrp run wn vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+xrn run wn vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends dac6

@@ -1,4 +1,4 @@
-.subckt ota vdd vss inp inn out vtn
+.subckt ota vdd vss inp inn out vtn foot
 
 * pmos diode loads on the pair drains, copied 1:1 to the output and to the flip mirror
 * wide, so that vsg stays low enough for the pair to keep 5 ut of vds at 1.08 v and vcm 0.82 v
@@ -29,6 +29,8 @@ xfm h g vss vss sg13_lv_nmos w=0.15u l=40u
 * tails 25 um long, the size of the bias device in dac6: at 400 um they lost 9 to 12% of their copy
 * to gate current at ff, and their saturation voltage at ss and -20 c left the lowpass tail 3.5 ut short
 * 12 tail fingers against 28 in the tail bias, which sets q3 near 2.6 against ota_g1
+* tail sources on foot, which dac6 opens in power-down: a 25 um finger at vgs = 0 still leaks
+* 0.5 na at ff and 70 c
 xm1_1 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
 xm2_1 d2 inn s2 vss sg13_lv_nmos w=0.3u l=30u
 xm1_2 d1 inp s1 vss sg13_lv_nmos w=0.3u l=30u
@@ -73,16 +75,16 @@ xd1_8 s1 s1 tail vss sg13_lv_nmos w=0.15u l=200u
 xd2_8 s2 s2 tail vss sg13_lv_nmos w=0.15u l=200u
 xd1_9 s1 s1 tail vss sg13_lv_nmos w=0.15u l=200u
 xd2_9 s2 s2 tail vss sg13_lv_nmos w=0.15u l=200u
-xt_1 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xt_2 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xt_3 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xt_4 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xt_5 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xt_6 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xt_7 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xt_8 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xt_9 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xt_10 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xt_11 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xt_12 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xt_1 tail vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xt_2 tail vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xt_3 tail vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xt_4 tail vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xt_5 tail vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xt_6 tail vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xt_7 tail vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xt_8 tail vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xt_9 tail vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xt_10 tail vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xt_11 tail vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xt_12 tail vtn foot vss sg13_lv_nmos w=0.15u l=25u
 .ends ota

@@ -1,4 +1,4 @@
-.subckt ota_g1 vdd vss inp inn out vtn
+.subckt ota_g1 vdd vss inp inn out vtn foot wfoot
 
 * pmos diode loads on the pair drains, copied 1:1 to the output and to the flip mirror
 * short: at 5 x 20 um the loads alone lagged 0.04 rad at 1 khz, enough to spoil the response above the centre
@@ -42,9 +42,24 @@ xd1_2 s1 s1 tail vss sg13_lv_nmos w=0.15u l=220u
 xd2_2 s2 s2 tail vss sg13_lv_nmos w=0.15u l=220u
 xd1_3 s1 s1 tail vss sg13_lv_nmos w=0.15u l=220u
 xd2_3 s2 s2 tail vss sg13_lv_nmos w=0.15u l=220u
-xt_1 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xt_2 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xt_3 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xt_4 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
-xt_5 tail vtn vss vss sg13_lv_nmos w=0.15u l=25u
+xt_1 tail vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xt_2 tail vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xt_3 tail vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xt_4 tail vtn foot vss sg13_lv_nmos w=0.15u l=25u
+xt_5 tail vtn foot vss sg13_lv_nmos w=0.15u l=25u
+
+* wide mode: nine more tail fingers on wfoot, which bp_core lifts to vdd unless q is high
+* 2.8 times the tail current doubles g1, since the pair and its diodes leave weak inversion, and q3
+* falls to 1.3 (8 fingers gave 1.34 to 1.40 and 10 gave 1.22 to 1.28 over the corners, hand decks)
+* a second ota_g1 switched off instead left its inner nodes on picoamperes, and the operating point
+* search then failed at ss and -20 c
+xtw_1 tail vtn wfoot vss sg13_lv_nmos w=0.15u l=25u
+xtw_2 tail vtn wfoot vss sg13_lv_nmos w=0.15u l=25u
+xtw_3 tail vtn wfoot vss sg13_lv_nmos w=0.15u l=25u
+xtw_4 tail vtn wfoot vss sg13_lv_nmos w=0.15u l=25u
+xtw_5 tail vtn wfoot vss sg13_lv_nmos w=0.15u l=25u
+xtw_6 tail vtn wfoot vss sg13_lv_nmos w=0.15u l=25u
+xtw_7 tail vtn wfoot vss sg13_lv_nmos w=0.15u l=25u
+xtw_8 tail vtn wfoot vss sg13_lv_nmos w=0.15u l=25u
+xtw_9 tail vtn wfoot vss sg13_lv_nmos w=0.15u l=25u
 .ends ota_g1

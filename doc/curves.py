@@ -1,7 +1,7 @@
 """Datasheet curves from a finished `signoff run signoff/guavox.toml` (make datasheet).
 
-Generates doc/ac_response.png, doc/fc_drift.png, doc/thd_level.png, doc/noise_density.png and
-doc/bank_placement.png; edit this script, not the pictures.
+Generates doc/ac_response.png, doc/fc_drift.png, doc/thd_level.png, doc/noise_density.png,
+doc/bank_placement.png and doc/tuning_curve.png; edit this script, not the pictures.
 """
 import argparse
 import io
@@ -275,12 +275,36 @@ def bank(run: Path, corners: list[Corner], rows: dict, path: Path) -> None:
     save(fig, path)
 
 
+def tuning(run: Path, corners: list[Corner], rows: dict, path: Path) -> None:
+    fig, axes = figure(3.0)
+    for centre in bank_centres(0, math.inf):
+        axes.axhline(centre, color="gray", linewidth=0.5, linestyle=":")
+    for corner in corners:
+        folder = run_folder(run, "model", corner)
+        _, gm, _, _ = read_params(folder / "model.params")
+        codes = [code for code in range(1, len(gm)) if gm[code] > 0]
+        for name, style, label in (("centres.txt", "-", "1 kHz range"), ("centres_4k.txt", "--", "4 kHz range")):
+            source = folder / name
+            if not source.is_file():
+                raise MeasureError(f"{source}: no such file; the model bench writes it, and this run has none")
+            centres = read_centres(source, codes)
+            axes.semilogy(list(centres), list(centres.values()), style, color=corner.colour, linewidth=1,
+                          label=f"{corner.name}, {label}")
+    axes.set_xlim(0, 64)
+    axes.set_xlabel("Code")
+    axes.set_ylabel("Centre frequency (Hz), bank centres dotted")
+    axes.grid(True, axis="x", alpha=0.3)
+    axes.legend(fontsize=7, ncol=2, loc="lower right")
+    save(fig, path)
+
+
 PLOTS = {
     "ac": (ac_response, "ac_response.png"),
     "drift": (fc_drift, "fc_drift.png"),
     "thd": (thd_level, "thd_level.png"),
     "noise": (noise, "noise_density.png"),
     "bank": (bank, "bank_placement.png"),
+    "tuning": (tuning, "tuning_curve.png"),
 }
 
 

@@ -158,6 +158,31 @@ The plan was reviewed before the first circuit, and reviewed again later. Each f
      - minor
      - The ``op`` bench opens the follower loops at their ``fb`` pins and holds or drives ``x`` through 1 F to read G2, G3 and the lowpass OTA in place, G1's input 70 mV below ``vcm`` included. G1 shares ``bp`` with G3, so only their joint gain can be read in place, and G1's own gain still comes from a copy (a pending item). With the tracking lead G2 first read 42.1 dB at fast: hand decks of the schematic channel showed the lead resistor itself as the main load on ``x`` (a current that moved with ``x`` at a fixed VGS and went with the body tied to ``x``), and the sink the next. The lead now sits in a well on ``x`` and its bias runs on one sink finger, and the least gain in place is 46.6 dB at fast (G3, ``op`` in the CI run of a60402b).
      - ``op`` (own row ``ota_gain``)
+   * - R28
+     - Each node carries about 0.5 pF that does not switch, so 3 of 12 units give a range ratio near 3.5, and at slow code 63 falls 7.7% short of 5973.2 Hz.
+     - serious
+     - The capacitance that stays was sized from the drawn core's node capacitance: 1.5 pF of C1 and 3 pF of C2 (two units of each split), since ``bp`` carries about 0.75 pF that does not switch and ``xc`` much less. The range ratio is 4.26 to 4.44 over the corners (``modes`` at three corners on the working tree before the sign-off commit, extracted core). The lead's bias in the 4 kHz range is about a tenth of the 1 kHz range's, and the peak gain and Q3 at the range's bank end codes are still missed at some corners (design failure notes, pending list).
+     - ``modes`` (own row ``range_ratio``), ``codes4k`` (own rows ``peak_gain_4k``, ``q3_4k``), ``model`` (own row ``bank_reach``)
+   * - R29
+     - Power-down leaves C2 charged, so ``bp`` rings at the centre for 6 to 8 ms after every wake.
+     - serious
+     - ``bp``, ``x``, ``xc`` and ``lp`` are clamped to ``vcm`` by PMOS switches while ``run`` is low. ``run`` rises when a capacitor charged by one DAC unit copy from the reference's start crosses an inverter's threshold, so the clamps hold until the bias has settled whatever the start-up takes. The wake-up at code 8 is 254 us at typical and 653 us at fast (``sleep`` on the working tree, extracted core).
+     - ``sleep`` (own row ``wake_up``)
+   * - R30
+     - An off switch at VDS = 0 on a signal node is a conductance of I_off/UT that damps the filter.
+     - serious
+     - The only switches at VDS = 0 are the PMOS clamps, off at ``vcm`` - ``vdd`` (0.3 pA at ff and 70 C, hand deck). Switched units are shorted to their node by a PMOS that is off at ``vcm`` - ``vdd`` (1.8 pA) and grounded through two NMOS in series whose middle is lifted to ``vdd`` in the 4 kHz range, since one NMOS at zero gate voltage leaked 2 nA (design failure notes). The wide mode's extra G1 tails and the lead's range stacks are cut by lifting their sources to ``vdd``, not by their gates alone.
+     - ``ac`` and ``modes`` at the fast corner with every switch in place
+   * - R31
+     - The start-up pull-up stays on in power-down (6 to 15 nA), and the register leaks about 10 nA, so the sleep current would be near 17 nA against 1 nA.
+     - serious
+     - The pull-up's gate is ``pd``, a pull-down holds the injector's gate low, the reference's gates go to ``vdd``, and every tail returns through ``foot``, which floats in power-down, since a tail finger at zero gate voltage leaks 0.55 nA at ff and 70 C. The channel draws 0.83 nA at typical and 11.6 nA at fast in power-down (``sleep`` on the working tree, extracted core). The register's 21.4 nA at typical (its Liberty's leakage) is stated apart.
+     - ``sleep`` (own rows ``sleep_current``, ``sleep_current_corners``)
+   * - R32
+     - Lesser points: an NMOS clamp at ``vcm`` has 0.28 V of drive at 1.08 V; doubling G1's own pair costs 0.9 UT of fast headroom; the wake-up is slowest at the lowest bank code; a range change while running steps ``lp`` into the next channel.
+     - minor
+     - The clamps are PMOS. The wide mode adds tail fingers to G1 rather than doubling its pair, so its diodes keep their density with ``q`` low. A second ``ota_g1`` stalled the operating point at slow (design failure notes). The wake-up is measured at code 8. The README says that a range change is made in power-down.
+     - ``sleep`` (``wake_up`` at code 8), ``op`` (``headroom``) with ``q`` low
    * - R33
      - The lead's fingers are 6 um wide and its bias diode's segments 0.5 um, and the kit's narrow-width parameters move differently at each corner. With the lead and its diode alone on an ideal 1.3 nA sink, the lead's conductance over 96 times the diode's current over UT is 0.85 at ss, 0.73 at tt and 0.57 at ff (27 C), so G R moves with the corner, and the peak gain at code 8 spreads from +0.21 dB at fast to +0.32 dB at typical.
      - serious

@@ -14,7 +14,7 @@ cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$dir/"
 
 (cd "$dir" && PDK=ihp-sg13g2 ngspice -b trim_reg_spice.sp > check.log 2>&1) \
   || { echo "error: ngspice stopped, see $dir/check.log" >&2; exit 1; }
-grep -E "code at" "$dir/check.log"
+grep -E "word at" "$dir/check.log"
 grep -qx "failures = 0" "$dir/check.log" \
   || { grep -E "^failures = " "$dir/check.log" >&2; echo "error: see $dir/check.log" >&2; exit 1; }
-echo "spice view: codes shifted, loaded and reset as expected"
+echo "spice view: words shifted, loaded and reset as expected"

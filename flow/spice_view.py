@@ -10,7 +10,7 @@ import re
 import sys
 
 PORT_ORDER = ["vdd", "vss", "clk", "reset_n", "serial_in", "load", "serial_out",
-              "b5", "b4", "b3", "b2", "b1", "b0"]
+              "b5", "b4", "b3", "b2", "b1", "b0", "rng", "q"]
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 CONSTANTS = {"1'b0": "vss", "1'b1": "vdd", "1'h0": "vss", "1'h1": "vdd"}
 

@@ -88,7 +88,7 @@ for part in core["parts"]:
         mosfets.append({"block": "bp_core", "name": part["name"], "pmos": part["model"].endswith("pmos"),
                         "w": microns(part["params"]["w"]), "l": microns(part["params"]["l"]), "d": d, "g": g, "s": s, "b": b})
     elif part["model"] == "cap_cmim":
-        capacitors.append({"top": part["nets"][0], "bottom": part["nets"][1],
+        capacitors.append({"name": part["name"], "top": part["nets"][0], "bottom": part["nets"][1],
                            "w": microns(part["params"]["w"]), "l": microns(part["params"]["l"])})
     else:
         raise SystemExit(f"bp_core: no layout for {part['name']} ({part['model']})")
@@ -158,7 +158,7 @@ def box_distance(box_of_tap, x, y):
     return math.hypot(dx, dy)
 
 
-# one device a row, source buses on the left, drain buses on the right, gate pads above each gate
+# one device a row, source buses on the left, drain buses on the right, gate pads above each gate or beside a short one
 # a mirrored column has its sources on the right, so that a net shared with the next column stays short,
 # and a diode column puts its gate pads at the drain end for the same reason
 def column(x0, rows, tap_every, mirrored=False, gate_near_drain=False):
@@ -196,6 +196,13 @@ def column(x0, rows, tap_every, mirrored=False, gate_near_drain=False):
     length = max(row["drain"].right for row in placed if "device" in row)
     gate_start = max(row["gate"].left for row in placed if "device" in row)
     gate_end = min(row["gate"].right for row in placed if "device" in row)
+    gate_inset = min(1.0, (gate_end - gate_start) / 2)
+    pads = [gate_end - gate_inset - bus_pitch * i if gate_near_drain else gate_start + gate_inset + bus_pitch * i
+            for i in range(len(gate_nets))]
+    if pads and min(pads) < 0.15:
+        raise SystemExit("too many gate nets for the gate length of a column")
+    pad_of = dict(zip(gate_nets, pads))
+    length = max([length] + [pad + 0.3 for pad in pads])
     width_left = 1.0 + bus_pitch * len(left_nets)
     offset = x0 + width_left
 
@@ -205,12 +212,7 @@ def column(x0, rows, tap_every, mirrored=False, gate_near_drain=False):
     left_x = {net: offset - 1.0 - bus_pitch * i for i, net in enumerate(left_nets)}
     right_x = {net: offset + length + 1.0 + bus_pitch * i for i, net in enumerate(right_nets)}
     source_x, drain_x = (right_x, left_x) if mirrored else (left_x, right_x)
-    gate_inset = min(1.0, (gate_end - gate_start) / 2)
-    pads = [gate_end - gate_inset - bus_pitch * i if gate_near_drain else gate_start + gate_inset + bus_pitch * i
-            for i in range(len(gate_nets))]
-    if pads and (min(pads) < gate_start + 0.5 - 1e-6 or max(pads) > gate_end - 0.5 + 1e-6):
-        raise SystemExit("too many gate nets for the gate length of a column")
-    gate_x = {net: world(pad) for net, pad in zip(gate_nets, pads)}
+    gate_x = {net: world(pad) for net, pad in pad_of.items()}
 
     tops = {}
     for row in placed:
@@ -247,7 +249,14 @@ def column(x0, rows, tap_every, mirrored=False, gate_near_drain=False):
             square("via1", x, yc, 0.19)
             tops[net] = max(tops.get(net, -1e9), yc + 0.15)
         gx = gate_x[device["g"]]
-        ptop = y + row["gate"].top
+        ptop = y + gate.top
+        # a pad that would come within 0.5 um of the gate's ends is lifted 0.15 um, clear of the contacts' metal,
+        # and joined to the gate by a poly strip
+        if not gate.left + 0.5 - 1e-6 <= pad_of[device["g"]] <= gate.right - 0.5 + 1e-6:
+            ends = (world(gate.left), world(gate.right), gx - 0.15, gx + 0.15)
+            box("poly", world(gate.left), ptop - 0.05, world(gate.right), ptop + 0.15)
+            ptop += 0.15
+            box("poly", min(ends), ptop - 0.05, max(ends), ptop + 0.28)
         box("poly", gx - 0.15, ptop - 0.05, gx + 0.15, ptop + 0.28)
         box("cont", gx - 0.08, ptop + 0.05, gx + 0.08, ptop + 0.21)
         box("m1", gx - 0.15, ptop - 0.02, gx + 0.15, ptop + 0.28)
@@ -265,8 +274,9 @@ def column(x0, rows, tap_every, mirrored=False, gate_near_drain=False):
 
 
 def kind(device):
-    for role, pattern in (("pmos", r"x[lp]\d"), ("flip", r"xf"), ("pair", r"xm[12]_"), ("diode", r"xd[12]_"), ("tail", r"xt_|xl[sn][ab]?_"),
-                          ("lead", r"xl[rb]"), ("return", r"xl[pc]$")):
+    for role, pattern in (("pmos", r"x[lp]\d"), ("flip", r"xf"), ("pair", r"xm[12]_"), ("diode", r"xd[12]_"), ("tail", r"xtw?_|xl[sn][a-d]"),
+                          ("lead", r"xl[rb]"), ("return", r"xl[pc]$"), ("nswitch", r"(xwn|xlm|xm\d[ab]|xirn)$"),
+                          ("pswitch", r"(xwp|xlu|xr\d|xm\dc|xirp|xk[bxc])$")):
         if re.match(pattern, device["name"]):
             return role
     raise SystemExit(f"no place for {device['block']}.{device['name']}")
@@ -278,7 +288,8 @@ def finger(device):
 
 
 blocks = [block for block in dict.fromkeys(device["block"] for device in mosfets) if block != "bp_core"]
-groups = {role: [] for role in ("lead", "return", "pmos", "flip", "pair", "diode", "tail")}
+roles = ("lead", "return", "pmos", "flip", "pair", "diode", "tail", "nswitch", "pswitch")
+groups = {role: [] for role in roles}
 for block in blocks:
     own = [d for d in mosfets if d["block"] == block]
     by_name = {d["name"]: d for d in own}
@@ -289,82 +300,198 @@ for block in blocks:
         groups[role] += members
     groups["tail"] += sorted((d for d in own if kind(d) == "tail"), key=finger)
 own = [d for d in mosfets if d["block"] == "bp_core"]
-for role in ("lead", "return", "tail"):
+for role in ("lead", "return", "tail", "nswitch", "pswitch"):
     groups[role] += sorted((d for d in own if kind(d) == role), key=lambda d: (d["name"].rstrip("0123456789"), finger(d)))
 if sum(len(g) for g in groups.values()) != len(mosfets) or any(kind(d) != r for r, g in groups.items() for d in g):
     raise SystemExit("the OTA netlists no longer match the placement")
 
+# a bias segment more than twice as long as the tails would stretch the tail column, so it joins the
+# degeneration column, the longest one
+tail_length = max(d["l"] for d in groups["tail"] if d["block"] != "bp_core")
+long_segments = [d for d in groups["tail"] if d["l"] > 2 * tail_length]
+groups["tail"] = [d for d in groups["tail"] if d not in long_segments]
+groups["diode"] += long_segments
+
 # capacitor array, common centroid with a ring of dummies
 
-units = {}
+# a unit whose name ends in a letter after its number is one part of a split unit cell, whose parts
+# are stacked along their length
+cells = {}
+plates = {}
 for capacitor in capacitors:
-    units.setdefault(capacitor["top"], []).append(capacitor)
-if len(units) != 2 or any(c["bottom"] != "vss" for c in capacitors):
-    raise SystemExit("the array expects two capacitors with their bottom plates on vss")
-(net_a, caps_a), (net_b, caps_b) = units.items()
-unit_w, unit_l = caps_a[0]["w"], caps_a[0]["l"]
-if any((c["w"], c["l"]) != (unit_w, unit_l) for c in capacitors) or len(caps_a) % 2 or len(caps_b) % 2:
-    raise SystemExit("the array needs equal units and even counts")
-total = len(caps_a) + len(caps_b)
-rows = 4 if total > 8 else 2
-columns = math.ceil(total / rows)
-cells_in_array = [(r, c) for r in range(rows) for c in range(columns)]
-centre = ((rows - 1) / 2, (columns - 1) / 2)
-pairs = sorted({tuple(sorted([(r, c), (rows - 1 - r, columns - 1 - c)])) for r, c in cells_in_array},
-               key=lambda p: ((p[0][0] - centre[0]) ** 2 + (p[0][1] - centre[1]) ** 2, p))
-assignment = {}
-left = {net_a: len(caps_a), net_b: len(caps_b)}
-turn = [net_a, net_b]
-for i, pair in enumerate(pairs):
-    net = turn[i % 2] if left[turn[i % 2]] else turn[(i + 1) % 2]
-    if not left[net]:
-        net = "vss"
-    else:
-        left[net] -= len(set(pair))
-    for position in pair:
-        assignment[position] = net
-if any(left.values()):
-    raise SystemExit("the array has no common-centroid place for every unit")
+    cells.setdefault(re.sub(r"(?<=\d)[a-z]$", "", capacitor["name"]), []).append(capacitor)
+    plates.setdefault(capacitor["bottom"], set()).add(capacitor["top"])
+units = {}
+for parts in cells.values():
+    units.setdefault(parts[0]["top"], []).append(parts)
+if (len(units) != 2 or any(len({p["top"] for p in parts}) > 1 for parts in cells.values())
+        or any(len(tops) > 1 for bottom, tops in plates.items() if bottom != "vss")):
+    raise SystemExit("the array expects two capacitors, each with bottom plates on vss or on a net of its own")
+(net_a, cells_a), (net_b, cells_b) = units.items()
+whole = [parts[0] for parts in cells.values() if len(parts) == 1]
+unit_w, unit_l = whole[0]["w"], whole[0]["l"]
+if (any((c["w"], c["l"]) != (unit_w, unit_l) for c in whole) or any(c["w"] != unit_w for c in capacitors)
+        or len(cells_a) != len(cells_b) or len(cells_a) % 2):
+    raise SystemExit("the array needs equal unit cells, split only along their length, and two equal, even counts")
 
-array_pitch = unit_w + 1.2
+# parts of a cell 2 um apart, so that their metal5 plates, 0.6 um outside each, clear the 0.6 um of Mn.f
+part_gap = 2.0
+cell_l = max(sum(p["l"] for p in parts) + part_gap * (len(parts) - 1) for parts in cells.values())
+
+
+def staying(parts):
+    return sum(p["l"] for p in parts if p["bottom"] == "vss") / sum(p["l"] for p in parts)
+
+
+# the first capacitor fills the outer two rows and the second the inner two, so that every row's straps
+# reach their own spine without crossing the other capacitor. cells are dealt in pairs about the centre,
+# those with the most on vss first, and a cell in the upper half stacks its parts upside down, so the
+# units that stay and those that switch each keep the array's centroid
+rows, columns = 4, len(cells_a) // 2
+centre = ((rows - 1) / 2, (columns - 1) / 2)
+assignment = {}
+for cells_of, own_rows in ((cells_a, (0, rows - 1)), (cells_b, (1, rows - 2))):
+    pairs = sorted({tuple(sorted([(r, c), (rows - 1 - r, columns - 1 - c)])) for r in own_rows for c in range(columns)},
+                   key=lambda p: ((p[0][0] - centre[0]) ** 2 + (p[0][1] - centre[1]) ** 2, p))
+    queue = sorted(cells_of, key=lambda parts: -staying(parts))
+    for pair in pairs:
+        for position in pair:
+            assignment[position] = queue.pop(0)
+
+
+def stacked(parts, upside_down):
+    y = (cell_l - sum(p["l"] for p in parts) - part_gap * (len(parts) - 1)) / 2
+    offsets_in_cell = []
+    for part in parts:
+        offsets_in_cell.append(cell_l - y - part["l"] if upside_down else y)
+        y += part["l"] + part_gap
+    return zip(parts, offsets_in_cell)
+
+
+# metal5 plates 1.2 um apart, since the bottom plates are on three nets
+pitch_x, pitch_y = unit_w + 2.4, cell_l + 2.4
 array_x = 14.0
 array_y = 0.6
-cmim = pcell("cmim", w=um(unit_w), l=um(unit_l))
+dummy = [{"top": "vss", "bottom": "vss", "w": unit_w, "l": unit_l}]
 ring_rows, ring_columns = rows + 2, columns + 2
 offsets = {net_a: 5.0, "vss": 0.0, net_b: -5.0}
 lines = {}
+placed_units = []
 for r in range(ring_rows):
     for c in range(ring_columns):
-        ux, uy = array_x + c * array_pitch, array_y + r * array_pitch
-        place(cmim, ux, uy)
-        inner = (r - 1, c - 1)
-        net = assignment.get(inner, "vss") if 0 < r < ring_rows - 1 and 0 < c < ring_columns - 1 else "vss"
-        line_y = uy + unit_l / 2 + offsets[net]
-        square("topvia2", ux + unit_w / 2, line_y, 0.9)
+        ux, uy = array_x + c * pitch_x, array_y + r * pitch_y
+        parts = assignment.get((r - 1, c - 1), dummy)
+        net = parts[0]["top"]
+        line_y = uy + cell_l / 2 + offsets[net]
+        for part, dy in stacked(parts, r - 1 >= rows / 2):
+            place(pcell("cmim", w=um(part["w"]), l=um(part["l"])), ux, uy + dy)
+            y_low, y_high = uy + dy, uy + dy + part["l"]
+            if y_low + 0.9 <= line_y <= y_high - 0.9:
+                square("topvia2", ux + unit_w / 2, line_y, 0.9)
+            else:
+                # a part that the line misses takes a stub of topmetal2 from its middle
+                middle_y = (y_low + y_high) / 2
+                square("topvia2", ux + unit_w / 2, middle_y, 0.9)
+                box("tm2", ux + unit_w / 2 - 1.2, min(middle_y, line_y) - 1.2, ux + unit_w / 2 + 1.2, max(middle_y, line_y) + 1.2)
+            if parts is not dummy:
+                placed_units.append((part, r, ux, y_low))
         span = lines.setdefault((r, net), [ux + unit_w / 2, ux + unit_w / 2, line_y])
         span[0], span[1] = min(span[0], ux + unit_w / 2), max(span[1], ux + unit_w / 2)
 
-# bottom plates share one metal5 sheet on vss; dummy tops drop to it beside the array
-array_right = array_x + ring_columns * array_pitch - 1.2
+# centroids of each capacitor, of its units on vss and of its switched units, weighted by area
+middle = (array_x + (ring_columns - 1) * pitch_x / 2 + unit_w / 2, array_y + (ring_rows - 1) * pitch_y / 2 + cell_l / 2)
+sets = {}
+for unit, r, ux, uy in placed_units:
+    for name in (unit["top"], f"{unit['top']} over {unit['bottom']}"):
+        sets.setdefault(name, []).append((ux + unit["w"] / 2, uy + unit["l"] / 2, unit["w"] * unit["l"]))
+for name, centres in sets.items():
+    area = sum(a for x, y, a in centres)
+    mean_x = sum(x * a for x, y, a in centres) / area
+    mean_y = sum(y * a for x, y, a in centres) / area
+    if max(abs(mean_x - middle[0]), abs(mean_y - middle[1])) > 1e-6:
+        raise SystemExit(f"the units of {name} are centred at ({mean_x:.2f}, {mean_y:.2f}), off the array's centre")
+
+# the ring's plates and a frame around them form one metal5 sheet on vss, and every inner plate is an
+# island reached on metal4, a switched plate from a spine on its capacitor's side and a plate on vss
+# from the ring on the other side
+array_right = array_x + (ring_columns - 1) * pitch_x + unit_w
+array_top = array_y + (ring_rows - 1) * pitch_y + cell_l
 sheet_left, sheet_right = array_x - 6.6, array_right + 6.6
-box("m5", sheet_left, array_y - 0.6, sheet_right, array_y + ring_rows * array_pitch - 0.6)
+sheet_bottom, sheet_top = array_y - 0.6, array_top + 0.6
+hole_left, hole_right = array_x + pitch_x - 1.8, array_right - pitch_x + 1.8
+hole_bottom, hole_top = array_y + pitch_y - 1.8, array_top - pitch_y + 1.8
+for x0, y0, x1, y1 in ((sheet_left, sheet_bottom, hole_left, sheet_top), (hole_right, sheet_bottom, sheet_right, sheet_top),
+                       (hole_left, sheet_bottom, hole_right, hole_bottom), (hole_left, hole_top, hole_right, sheet_top)):
+    box("m5", x0, y0, x1, y1)
 spine_b, spine_a = sheet_left - 6.0, sheet_right + 10.0
 stack_vss, stack_b = sheet_right - 4.0, sheet_right + 2.0
 drop_left, drop_right = array_x - 3.7, array_right + 3.7
+
+
+def via4_row(x, y):
+    for step in (-0.5, 0.0, 0.5):
+        square("via4", x + step, y, 0.19)
+
+
+# bottom plate straps, at the middle of the shortest part that they serve
+plate_spines = {}
+straps = []
+bottoms = {}
+for unit, r, ux, uy in placed_units:
+    bottoms.setdefault((r, unit["top"], unit["bottom"]), []).append((ux + unit_w / 2, uy, unit["l"]))
+strap_heights = {}
+for (r, net, bottom), spots in bottoms.items():
+    switched = bottom != "vss"
+    right = (net == net_a) == switched
+    _, y_low, length = min(spots, key=lambda spot: spot[2])
+    strap_y = y_low + length / 2 if length < unit_l else array_y + r * pitch_y + cell_l / 2 + (-4.0 if switched else 4.0)
+    if any(not y - 0.3 <= strap_y <= y + l + 0.3 for x, y, l in spots):
+        raise SystemExit(f"row {r}: no one metal4 strap reaches every plate on {bottom}")
+    if any(abs(strap_y - other) < 2.0 for other in strap_heights.setdefault(r, [])):
+        raise SystemExit(f"row {r}: the metal4 straps of two bottom plate nets come too close")
+    strap_heights[r].append(strap_y)
+    if switched:
+        end = sheet_right + 6.0 if right else sheet_left - 3.0
+        spine = plate_spines.setdefault(bottom, [end, strap_y])
+        spine[1] = max(spine[1], strap_y)
+    else:
+        end = array_right - unit_w / 2 if right else array_x + unit_w / 2
+    xs = [spot[0] for spot in spots]
+    for x in xs + ([] if switched else [end]):
+        via4_row(x, strap_y)
+    x_low, x_high = (min(xs), end) if right else (end, max(xs))
+    box("m4", x_low - 1.0, strap_y - 0.5, x_high + 1.0, strap_y + 0.5)
+    if switched:
+        straps.append((r, net, x_low - 1.0, x_high + 1.0))
+
+# top plate lines, with the dummy tops dropped to the sheet beside the array
 for (r, net), (x_low, x_high, line_y) in lines.items():
     if net == "vss":
-        x_low, x_high = drop_left, drop_right
         for drop in (drop_left, drop_right):
             box("tm1", drop - 1.3, line_y - 3.3, drop + 1.3, line_y + 1.3)
             square("topvia2", drop, line_y, 0.9)
             square("topvia1", drop, line_y - 2.0, 0.42)
+        if 0 < r < ring_rows - 1:
+            # an inner row's line serves only the ring's end units, so it stops at the array's edge
+            box("tm2", drop_left - 1.2, line_y - 1.2, x_low + 1.2, line_y + 1.2)
+            box("tm2", x_high - 1.2, line_y - 1.2, drop_right + 1.2, line_y + 1.2)
+            continue
+        x_low, x_high = drop_left, drop_right
     elif net == net_a:
         x_high = spine_a
     else:
         x_low = spine_b
     box("tm2", x_low - 1.2, line_y - 1.2, x_high + 1.2, line_y + 1.2)
+    if net != "vss":
+        straps.append((r, net, x_low - 1.2, x_high + 1.2))
 lines_a = [v[2] for (r, n), v in lines.items() if n == net_a]
 lines_b = [v[2] for (r, n), v in lines.items() if n == net_b]
+
+# no strap of one capacitor runs over or under a unit of the other
+for r, net, x_low, x_high in straps:
+    for unit, row, ux, uy in placed_units:
+        if row == r and unit["top"] != net and ux < x_high and ux + unit_w > x_low:
+            raise SystemExit(f"a strap of {net} crosses a unit of {unit['top']} in row {r}")
 
 
 # transistors, the outputs' columns nearest the array
@@ -372,7 +499,7 @@ lines_b = [v[2] for (r, n), v in lines.items() if n == net_b]
 # a tap strip every 10 nmos rows keeps each source and drain within the 20 um of LU.b, and a strip
 # between pmos rows does the same for LU.a, since four of the 12 um wide loads span more than 20 um
 x = spine_a + 6.0
-for role in ("lead", "return", "pmos", "flip", "pair", "diode", "tail"):
+for role in roles:
     x, height = column(x, groups[role], 1 if groups[role][0]["pmos"] else 10,
                        mirrored=role in ("pair", "diode", "tail"), gate_near_drain=role == "diode")
 
@@ -400,7 +527,10 @@ for net, segments_of_net in buses.items():
         box("m2", bx - bus_width / 2, track[net] - 0.15, bx + bus_width / 2, y_high)
         square("via2", bx, track[net], 0.19)
 reach = {net: [min(b[0] for b in s) - 0.15, max(b[0] for b in s) + 0.15] for net, s in buses.items()}
-for net, sx in ((net_a, spine_a), (net_b, stack_b), ("vss", stack_vss)):
+for net in plate_spines:
+    if net not in reach:
+        raise SystemExit(f"bottom plate net {net} reaches no switch")
+for net, sx in [(net_a, spine_a), (net_b, stack_b), ("vss", stack_vss)] + [(n, spine[0]) for n, spine in plate_spines.items()]:
     reach[net][0] = min(reach[net][0], sx - 0.15)
 for net in reach:
     reach[net][1] = max(reach[net][1], reach[net][0] + 1.0)
@@ -428,13 +558,16 @@ box("m5", stack_vss - 0.6, track["vss"] - 0.6, stack_vss + 0.6, array_y)
 square("via3", stack_vss, track["vss"], 0.19)
 square("m4", stack_vss, track["vss"], 0.6)
 square("via4", stack_vss, track["vss"], 0.19)
+for net, (sx, y_high) in plate_spines.items():
+    box("m4", sx - 0.5, track[net] - 0.5, sx + 0.5, y_high + 0.5)
+    square("via3", sx, track[net], 0.19)
 for net, (x_low, x_high) in reach.items():
     box("m3", x_low, track[net] - 0.15, x_high, track[net] + 0.15)
 
 
 # pins
 
-for net in ("vdd", "vss", "vin", "vcm", "vtn", "bp", "fb"):
+for net in core["ports"]:
     if net not in track:
         raise SystemExit(f"port {net} reaches no device")
     x_low = reach[net][0]

@@ -8,6 +8,7 @@ import numpy as np
 from measure.budget import inversion_level, read_groups, supply_moves, temperature_slopes
 from measure.errors import MeasureError
 from measure.fit import fit_bandpass, fit_lowpass, response_peak
+from measure.modes import end_code_figures, mode_figures, sleep_figures
 from measure.headroom import assign_needs, margins, mos_devices, read_needs, read_netlist, read_schematics
 from measure.noise import integrated_noise
 from measure.raw import read_plots, read_traces
@@ -217,12 +218,13 @@ def measure_thd(folder: Path) -> dict[str, float]:
 CODE_PINS = [f"v(b{bit})" for bit in range(6)]
 
 # the register's code from reset until the first load
+MODE_PINS = ["v(rng)", "v(q)"]
 RESET_CODE = 32
 
 
 def measure_chan(folder: Path) -> dict[str, float]:
-    settings = read_settings(folder / "chan.txt", ["f0", "cycles", "code", "held_at"])
-    traces = read_traces(folder / "chan.raw", ["time", "v(bp)", "v(vin)", "v(vdd)", *CODE_PINS])
+    settings = read_settings(folder / "chan.txt", ["f0", "cycles", "code", "rng", "q", "held_at"])
+    traces = read_traces(folder / "chan.raw", ["time", "v(bp)", "v(vin)", "v(vdd)", *CODE_PINS, *MODE_PINS])
     f0, cycles = settings["f0"], settings["cycles"]
 
     held = code_at(traces, settings["held_at"])
@@ -231,6 +233,10 @@ def measure_chan(folder: Path) -> dict[str, float]:
     loaded = code_at(traces, traces["time"][-1])
     if loaded != settings["code"]:
         raise MeasureError(f"the register holds code {loaded} at the end of the run, not the trimmed {settings['code']:g}")
+    for pin, name in zip(MODE_PINS, ("rng", "q")):
+        level = pin_level(traces, pin, traces["time"][-1])
+        if level != settings[name]:
+            raise MeasureError(f"{name} ends at {level}, not the {settings[name]:g} shifted in")
     window_s = cycles / f0
 
     gains = {}
@@ -249,6 +255,11 @@ def measure_chan(folder: Path) -> dict[str, float]:
 
 def code_at(traces: dict[str, np.ndarray], time: float) -> int:
     """Code on the pins b5 to b0 at the last sample at or before time; each pin must sit within 10% of a rail."""
+    return sum(pin_level(traces, pin, time) << bit for bit, pin in enumerate(CODE_PINS))
+
+
+def pin_level(traces: dict[str, np.ndarray], pin: str, time: float) -> int:
+    """Logic level of a pin at the last sample at or before time, which must sit within 10% of a rail."""
     times = traces["time"]
     if not times[0] <= time <= times[-1]:
         raise MeasureError(f"no sample at {time:g} s, the run spans {times[0]:g} to {times[-1]:g} s")
@@ -256,14 +267,11 @@ def code_at(traces: dict[str, np.ndarray], time: float) -> int:
     supply = traces["v(vdd)"][index]
     if not supply > 0:
         raise MeasureError(f"supply of {supply:g} V at {times[index]:g} s")
-    code = 0
-    for bit, pin in enumerate(CODE_PINS):
-        level = traces[pin][index]
-        high = level > supply / 2
-        if abs(level - supply * high) > 0.1 * supply:
-            raise MeasureError(f"{pin} is at {level:.3g} V at {times[index]:g} s, not within 10% of a rail")
-        code += int(high) << bit
-    return code
+    level = traces[pin][index]
+    high = level > supply / 2
+    if abs(level - supply * high) > 0.1 * supply:
+        raise MeasureError(f"{pin} is at {level:.3g} V at {times[index]:g} s, not within 10% of a rail")
+    return int(high)
 
 
 def measure_dr(folder: Path) -> dict[str, float]:
@@ -407,6 +415,24 @@ def read_settings(path: Path, keys: list[str] | None = None) -> dict[str, float]
     return {key: values[key] for key in keys}
 
 
+def measure_modes(folder: Path) -> dict[str, float]:
+    return mode_figures(folder, read_settings(folder / "modes.txt", ["code"])["code"])
+
+
+def measure_codes4k(folder: Path) -> list[tuple[str, float]]:
+    runs = _count(read_settings(folder / "codes4k.txt", ["runs"])["runs"], "runs")
+    if runs != 2:
+        raise MeasureError(f"codes4k.txt: {runs} runs, not 2")
+    codes = read_settings(folder / "codes4k.txt", ["code_0", "code_1"])
+    return end_code_figures(folder, [codes["code_0"], codes["code_1"]])
+
+
+def measure_sleep(folder: Path) -> dict[str, float]:
+    settings = read_settings(folder / "sleep.txt", ["pd_rise", "pd_fall", "sleep_from", "sleep_to", "temp", "vdd"])
+    traces = read_traces(folder / "sleep.raw", ["time", "i(vdd)", "v(pd)", "v(xdut.run)", "v(xdut.vtn)", "v(xdut.foot)"])
+    return sleep_figures(traces, settings)
+
+
 KINDS = {
     "ac": measure_ac,
     "op": measure_op,
@@ -417,6 +443,9 @@ KINDS = {
     "codes": measure_codes,
     "core": measure_core,
     "budget": measure_budget,
+    "modes": measure_modes,
+    "codes4k": measure_codes4k,
+    "sleep": measure_sleep,
 }
 
 

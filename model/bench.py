@@ -11,10 +11,15 @@ if str(ROOT) not in sys.path:
 
 from measure.bank import bank_centres, bank_error_pct, error_pct, placement, read_centres  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
+from measure.fit import fit_bandpass, response_peak  # noqa: E402
 from measure.post import measure_ac, print_figures, read_settings  # noqa: E402
+from measure.raw import read_traces  # noqa: E402
 from model.params import CODES, FIRST_RUNNING_CODE, write_params  # noqa: E402
 
-CAPACITANCE_RANGE = (6e-12, 30e-12)
+# node capacitances in each range, rng = 0 and rng = 1; the 4 kHz range keeps two of the twelve units
+CAPACITANCE_RANGES = {0: (6e-12, 30e-12), 1: (1e-12, 8e-12)}
+RANGE_NAMES = {0: "1 kHz", 1: "4 kHz"}
+SUFFIXES = {0: "", 1: "_4k"}
 GM_RANGE = (1e-11, 1e-6)
 
 # a failed operating point falls back to a transient one that can leave the reference off; below
@@ -24,9 +29,14 @@ IREF_RANGE = (10e-9, 40e-9)
 MAX_GM_PHASE = 0.2
 SOURCES = ["model/guavox_model.sv", "model/centre_meter.sv", "model/centres_tb.sv"]
 # files that the simulations and the model write into the run folder
-OUTPUTS = ["channel.txt", "ac.raw", "gm.txt", "tuning.txt", "model.params", "centres.txt", "centres.vvp"]
+OUTPUTS = ["channel.txt", "channel_4k.txt", "wide.txt", "ac.raw", "ac_4k.raw", "ac_wide.raw", "gm.txt", "tuning.txt",
+           "model.params", "centres.txt", "centres_4k.txt", "centres.vvp", "reach.txt"]
 # codes at which the channel's own centre is measured, for the tuning curve
 TUNING_CODES = [1, 2, 4, 8, 16, 24, 32, 40, 48, 56, 63]
+# bank centres 100 * 80^(k/15) Hz for k = 7 to 14, placed over both ranges
+REACH_LOW_HZ = 700.0
+REACH_HIGH_HZ = 6500.0
+REACH_CENTRES = 8
 SPICE_ERROR = re.compile(
     r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|failed!|no such vector|unknown subckt|"
     r"could not find|unable to open|undefined parameter",
@@ -36,11 +46,7 @@ SPICE_ERROR = re.compile(
 # the channel in the ac bench's fixture, with probes for the node capacitances and the gyrator's gm
 # each probe couples a source to its node, or ties a node to ground, through a capacitor that
 # idles at 1e-18 F and is raised to 1 uF only for its own measurement
-CHANNEL_DECK = """channel: trimmed response, node capacitances and gyrator gm in place at the corner
-.include {header}
-.include {netlist}
-{fixture}
-vsig sig cmdiv dc 0 ac 1
+PROBES = """vsig sig cmdiv dc 0 ac 1
 
 vprobebp probebp 0 dc 0 ac 0
 cprobebp probebp bp 1e-18
@@ -49,7 +55,13 @@ cprobex probex xdut.xbp.x 1e-18
 vprobelp probelp 0 dc 0 ac 0
 cprobelp probelp lp 1e-18
 ctiex xdut.xbp.x 0 1e-18
-ctiebp bp 0 1e-18
+ctiebp bp 0 1e-18"""
+
+CHANNEL_DECK = """channel: trimmed response, node capacitances and gyrator gm in place at the corner
+.include {header}
+.include {netlist}
+{fixture}
+{probes}
 
 .control
 set num_threads=1
@@ -75,47 +87,8 @@ echo "centre_zero_hz = $centre" >> channel.txt
 ac dec 100 100 10k
 write ac.raw v(bp) v(lp) v(vin)
 
-* c1: vin and bp driven together, so that g1 sees no input; x tied down
-alter cprobebp = 1e-6
-alter ctiex = 1e-6
-alter @vprobebp[acmag] = 1
-ac lin 1 $centre $centre
-let admittance = -i(vprobebp) / v(bp)
-let c1 = imag(admittance) / (2 * pi * $centre)
-let g_bp = real(admittance)
-echo "c1 = $&c1" >> channel.txt
-echo "g_bp = $&g_bp" >> channel.txt
-alter cprobebp = 1e-18
-alter ctiex = 1e-18
-alter @vprobebp[acmag] = 0
-
-* c2: x driven with vin quiet and bp tied down; the lead resistor and c2 hang on x
-alter @vsig[acmag] = 0
-alter cprobex = 1e-6
-alter ctiebp = 1e-6
-alter @vprobex[acmag] = 1
-ac lin 1 $centre $centre
-let admittance = -i(vprobex) / v(xdut.xbp.x)
-let c2 = imag(admittance) / (2 * pi * $centre)
-let g_x = real(admittance)
-echo "c2 = $&c2" >> channel.txt
-echo "g_x = $&g_x" >> channel.txt
-alter cprobex = 1e-18
-alter ctiebp = 1e-18
-alter @vprobex[acmag] = 0
-
-* c3: vin and lp driven together
-alter @vsig[acmag] = 1
-alter cprobelp = 1e-6
-alter @vprobelp[acmag] = 1
-ac lin 1 $centre $centre
-let admittance = -i(vprobelp) / v(lp)
-let c3 = imag(admittance) / (2 * pi * $centre)
-let g_lp = real(admittance)
-echo "c3 = $&c3" >> channel.txt
-echo "g_lp = $&g_lp" >> channel.txt
-alter cprobelp = 1e-18
-alter @vprobelp[acmag] = 0
+set probe_hz = $centre
+{capacitances}
 
 * g2 and g3 at every code, each near its own centre, the trimmed centre scaled by the code
 * g2: bp driven, x held, the current into the x probe; g3: x driven, bp held, the current into the bp probe
@@ -181,6 +154,111 @@ end
 .endc
 .end
 """
+
+# the 4 kHz range and the wide mode each start a deck of their own at the trimmed code, with the
+# mode pin high from the first operating point: switched inside the channel deck, the next
+# operating point found the reference off on every other solve
+MODE_DECK = """channel, {mode}: trimmed code at the corner
+.include {header}
+.include {netlist}
+{fixture}
+{probes}
+
+.control
+set num_threads=1
+let level = @vdd[dc]
+set level = "$&level"
+set apply = {code}
+{setcode}
+alter {pin} dc = $level
+alter @{pin}[pwl] = [ 0 $level 1 $level ]
+echo "* {mode} at code {code}" > {settings}
+{body}
+.endc
+.end
+"""
+
+RANGE_BODY = """ac dec 100 400 40k
+write ac_4k.raw v(bp) v(lp) v(vin)
+let iref = @n.xdut.xref.xn3.nsg13_lv_nmos[ids]
+echo "iref_sweep_4k = $&iref" >> channel_4k.txt
+let phase = ph(v(bp)/v(vin))
+let zero_coarse = -1
+meas ac zero_coarse when phase=0
+if zero_coarse < 0
+  echo "Error: no phase crossing of the bandpass between 400 hz and 40 khz in the 4 khz range"
+end
+let sweep_low = 0.96 * zero_coarse
+let sweep_high = 1.04 * zero_coarse
+set sweep_low = "$&sweep_low"
+set sweep_high = "$&sweep_high"
+ac lin 161 $sweep_low $sweep_high
+let phase = ph(v(bp)/v(vin))
+let zero_fine = -1
+meas ac zero_fine when phase=0
+if zero_fine < 0
+  echo "Error: no phase crossing of the bandpass between $sweep_low and $sweep_high hz in the 4 khz range"
+end
+set probe_hz = "$&zero_fine"
+echo "centre_zero_4k_hz = $probe_hz" >> channel_4k.txt
+let iref = @n.xdut.xref.xn3.nsg13_lv_nmos[ids]
+echo "iref_zero_4k = $&iref" >> channel_4k.txt
+
+{capacitances}"""
+
+WIDE_BODY = """ac dec 100 100 10k
+write ac_wide.raw v(bp) v(lp) v(vin)
+let iref = @n.xdut.xref.xn3.nsg13_lv_nmos[ids]
+echo "iref_wide = $&iref" >> wide.txt"""
+
+# node capacitances from the AC admittance at $probe_hz, in the range in use
+CAPACITANCE_BLOCK = """* c1: vin and bp driven together, so that g1 sees no input; x tied down
+alter cprobebp = 1e-6
+alter ctiex = 1e-6
+alter @vprobebp[acmag] = 1
+ac lin 1 $probe_hz $probe_hz
+let admittance = -i(vprobebp) / v(bp)
+let c1 = imag(admittance) / (2 * pi * $probe_hz)
+let g_bp = real(admittance)
+echo "c1{suffix} = $&c1" >> {settings}
+echo "g_bp{suffix} = $&g_bp" >> {settings}
+let iref = @n.xdut.xref.xn3.nsg13_lv_nmos[ids]
+echo "iref_c1{suffix} = $&iref" >> {settings}
+alter cprobebp = 1e-18
+alter ctiex = 1e-18
+alter @vprobebp[acmag] = 0
+
+* c2: x driven with vin quiet and bp tied down; the lead resistor and c2 hang on x
+alter @vsig[acmag] = 0
+alter cprobex = 1e-6
+alter ctiebp = 1e-6
+alter @vprobex[acmag] = 1
+ac lin 1 $probe_hz $probe_hz
+let admittance = -i(vprobex) / v(xdut.xbp.x)
+let c2 = imag(admittance) / (2 * pi * $probe_hz)
+let g_x = real(admittance)
+echo "c2{suffix} = $&c2" >> {settings}
+echo "g_x{suffix} = $&g_x" >> {settings}
+let iref = @n.xdut.xref.xn3.nsg13_lv_nmos[ids]
+echo "iref_c2{suffix} = $&iref" >> {settings}
+alter cprobex = 1e-18
+alter ctiebp = 1e-18
+alter @vprobex[acmag] = 0
+
+* c3: vin and lp driven together
+alter @vsig[acmag] = 1
+alter cprobelp = 1e-6
+alter @vprobelp[acmag] = 1
+ac lin 1 $probe_hz $probe_hz
+let admittance = -i(vprobelp) / v(lp)
+let c3 = imag(admittance) / (2 * pi * $probe_hz)
+let g_lp = real(admittance)
+echo "c3{suffix} = $&c3" >> {settings}
+echo "g_lp{suffix} = $&g_lp" >> {settings}
+let iref = @n.xdut.xref.xn3.nsg13_lv_nmos[ids]
+echo "iref_c3{suffix} = $&iref" >> {settings}
+alter cprobelp = 1e-18
+alter @vprobelp[acmag] = 0"""
 
 
 class BenchError(Exception):
@@ -285,12 +363,67 @@ def tuning_curve(folder: Path) -> dict[int, float]:
     return curve
 
 
-def capacitances(values: dict[str, float]) -> dict[str, float]:
-    low, high = CAPACITANCE_RANGE
-    for name in ("c1", "c2", "c3"):
+def capacitances(values: dict[str, float], which: int = 0) -> dict[str, float]:
+    """C1, C2 and C3 of one range, 0 for 1 kHz and 1 for 4 kHz, under their parameter names."""
+    low, high = CAPACITANCE_RANGES[which]
+    names = [f"{name}{SUFFIXES[which]}" for name in ("c1", "c2", "c3")]
+    for name in names:
         if not low <= values[name] <= high:
             raise BenchError(f"{name} measured at {values[name] * 1e12:.4g} pF, outside {low * 1e12:g} to {high * 1e12:g} pF")
-    return {name: values[name] for name in ("c1", "c2", "c3")}
+    return {name: values[name] for name in names}
+
+
+def capacitance_keys(which: int, kind: str = "value") -> list[str]:
+    """Names that the capacitance block writes for one range: the values and conductances, or the
+    reference current of each probe's operating point."""
+    suffix = SUFFIXES[which]
+    if kind == "iref":
+        return [f"iref_{name}{suffix}" for name in ("c1", "c2", "c3")]
+    return [f"{name}{suffix}" for name in ("c1", "c2", "c3", "g_bp", "g_x", "g_lp")]
+
+
+def bandpass_response(path: Path) -> dict[str, float]:
+    """Fitted centre and Q3 and the peak in dB of bp over vin in an AC raw file."""
+    traces = read_traces(path, ["frequency", "v(bp)", "v(vin)"])
+    if (traces["v(vin)"] == 0).any():
+        raise MeasureError(f"{path.name}: v(vin) is zero at some frequency")
+    response = traces["v(bp)"] / traces["v(vin)"]
+    fit = fit_bandpass(traces["frequency"], response)
+    if fit.gain < 0:
+        raise MeasureError(f"{path.name}: inverted response")
+    return {"fc_hz": fit.fc_hz, "q3": fit.q3, "peak_db": response_peak(traces["frequency"], response)[1]}
+
+
+def reach(centres: dict[int, dict[int, float]], targets: list[float]) -> list[tuple[float, int, int, float]]:
+    """For each target, the range and code whose model centre lies nearest in log frequency, and its
+    error in percent; centres holds each range's centres by code, and codes under FIRST_RUNNING_CODE
+    are passed over."""
+    choices = [(which, code, centre) for which, by_code in sorted(centres.items())
+               for code, centre in sorted(by_code.items()) if code >= FIRST_RUNNING_CODE]
+    if not choices:
+        raise MeasureError("no model centres at a running code")
+    if not targets:
+        raise MeasureError("no bank centres to reach")
+    reached = []
+    for target in targets:
+        if not (math.isfinite(target) and target > 0):
+            raise MeasureError(f"bank centre {target} is not a positive frequency")
+        which, code, centre = min(choices, key=lambda choice: abs(math.log(choice[2] / target)))
+        reached.append((target, which, code, error_pct(centre, target)))
+    return reached
+
+
+def bank_reach_pct(reached: list[tuple[float, int, int, float]]) -> float:
+    """Worst error over the targets of their nearest range and code."""
+    return max(error for _, _, _, error in reached)
+
+
+def write_reach(path: Path, reached: list[tuple[float, int, int, float]], centres: dict[int, dict[int, float]],
+                heading: str) -> None:
+    lines = [f"# {heading}", "# target_hz rng code model_hz error_pct"]
+    for target, which, code, error in reached:
+        lines.append(f"{target:.2f} {which} {code} {centres[which][code]:.2f} {error:.3f}")
+    path.write_text("\n".join(lines) + "\n")
 
 
 def commit() -> str:
@@ -302,7 +435,7 @@ def commit() -> str:
     return found.stdout.strip() if found.returncode == 0 and found.stdout.strip() else "unknown (not a git checkout)"
 
 
-def run_model(folder: Path, params: Path, centres: Path, sources=SOURCES) -> None:
+def run_model(folder: Path, params: Path, centres: Path, centres_4k: Path, sources=SOURCES) -> None:
     log = folder / "icarus.log"
     program = folder / "centres.vvp"
     with log.open("w") as handle:
@@ -315,7 +448,7 @@ def run_model(folder: Path, params: Path, centres: Path, sources=SOURCES) -> Non
         raise BenchError(f"the model does not compile; see {log}")
     with log.open("a") as handle:
         ran = subprocess.run(
-            ["vvp", "-n", str(program), f"+params={params}", f"+centres={centres}"],
+            ["vvp", "-n", str(program), f"+params={params}", f"+centres={centres}", f"+centres_4k={centres_4k}"],
             cwd=folder,
             stdout=handle,
             stderr=subprocess.STDOUT,
@@ -346,56 +479,104 @@ def main() -> int:
             (folder / name).unlink(missing_ok=True)
 
         # transistors
+        fixture = inline(ROOT / "benches/fixture.sp", defined_cells(netlist))
+        setcode = inline(ROOT / "benches/setcode.ctl")
         run_spice(
             folder,
             "channel",
             CHANNEL_DECK.format(
                 header=header,
                 netlist=netlist,
-                fixture=inline(ROOT / "benches/fixture.sp", defined_cells(netlist)),
+                fixture=fixture,
+                probes=PROBES,
                 trim=inline(ROOT / "benches/trim.ctl"),
                 centre=inline(ROOT / "benches/centre.ctl"),
-                setcode=inline(ROOT / "benches/setcode.ctl"),
+                setcode=setcode,
                 tuning_codes=" ".join(str(code) for code in TUNING_CODES),
+                capacitances=CAPACITANCE_BLOCK.format(suffix=SUFFIXES[0], settings="channel.txt"),
             ),
         )
-        channel = read_settings(folder / "channel.txt", ["code", "centre_zero_hz", "c1", "c2", "c3", "g_bp", "g_x", "g_lp"])
+        channel = read_settings(folder / "channel.txt", ["code", "centre_zero_hz", *capacitance_keys(0), *capacitance_keys(0, "iref")])
         code = int(channel["code"])
         if code != channel["code"] or code not in range(1, CODES):
             raise BenchError(f"trimmed code {channel['code']} is not a code from 1 to 63")
+        for key in capacitance_keys(0, "iref"):
+            reference_lost(channel[key], code)
         response = measure_ac(folder)
+
+        # 4 kHz range and wide mode
+        modes = {
+            "channel_4k": ("4 khz range", "vrng", "channel_4k.txt",
+                           RANGE_BODY.format(capacitances=CAPACITANCE_BLOCK.format(suffix=SUFFIXES[1], settings="channel_4k.txt"))),
+            "channel_wide": ("wide mode", "vq", "wide.txt", WIDE_BODY),
+        }
+        for name, (mode, pin, settings, body) in modes.items():
+            run_spice(
+                folder,
+                name,
+                MODE_DECK.format(mode=mode, header=header, netlist=netlist, fixture=fixture, probes=PROBES, code=code,
+                                 setcode=setcode, pin=pin, settings=settings, body=body),
+            )
+        operating_points = ["iref_sweep_4k", "iref_zero_4k", *capacitance_keys(1, "iref")]
+        range_4k = read_settings(folder / "channel_4k.txt", ["centre_zero_4k_hz", *capacitance_keys(1), *operating_points])
+        for key in operating_points:
+            reference_lost(range_4k[key], code)
+        reference_lost(read_settings(folder / "wide.txt", ["iref_wide"])["iref_wide"], code)
+        channel |= range_4k
+        response_4k = bandpass_response(folder / "ac_4k.raw")
+        wide = bandpass_response(folder / "ac_wide.raw")
         g2, g3 = transconductance(folder)
         tuning = tuning_curve(folder)
         gm = [math.sqrt(a * b) for a, b in zip(g2, g3)]
-        caps = capacitances(channel)
+        caps = capacitances(channel) | capacitances(channel, 1)
 
         # model
         params = folder / "model.params"
+        at_1k, at_4k = f"{channel['centre_zero_hz']:.6g} Hz", f"{channel['centre_zero_4k_hz']:.6g} Hz"
         write_params(
             params,
-            {**caps, "q3": response["q3"], "gain": 10 ** (response["peak_db"] / 20)},
+            {
+                **caps,
+                "q3": response["q3"],
+                "gain": 10 ** (response["peak_db"] / 20),
+                "q3_4k": response_4k["q3"],
+                "gain_4k": 10 ** (response_4k["peak_db"] / 20),
+            },
             gm,
             {
-                "c1": f"c1 in F: AC admittance at bp, vin driven with it and x tied down, at {channel['centre_zero_hz']:.6g} Hz",
-                "c2": f"c2 in F: AC admittance at x, lead resistor and c2 included, bp tied down, at {channel['centre_zero_hz']:.6g} Hz",
-                "c3": f"c3 in F: AC admittance at lp, vin driven with it, at {channel['centre_zero_hz']:.6g} Hz",
+                "c1": f"c1 in F: AC admittance at bp, vin driven with it and x tied down, at {at_1k}",
+                "c2": f"c2 in F: AC admittance at x, lead resistor and c2 included, bp tied down, at {at_1k}",
+                "c3": f"c3 in F: AC admittance at lp, vin driven with it, at {at_1k}",
                 "q3": f"q3: fit of the channel's AC response at code {code}",
                 "gain": f"gain: largest bp over vin of the channel's AC response at code {code}",
+                "c1_4k": f"c1_4k in F: as c1 with rng = 1, at {at_4k}",
+                "c2_4k": f"c2_4k in F: as c2 with rng = 1, at {at_4k}",
+                "c3_4k": f"c3_4k in F: as c3 with rng = 1, at {at_4k}",
+                "q3_4k": f"q3_4k: fit of the channel's AC response with rng = 1 at code {code}",
+                "gain_4k": f"gain_4k: largest bp over vin of the channel's AC response with rng = 1 at code {code}",
                 "gm": "gm in S: geometric mean of G2 and G3 in place in the channel, each code near its own centre",
             },
             [f"parameters of guavox_model at corner {corner}", "generated by the model bench, model/bench.py", f"run of commit {run}"],
         )
-        centres_path = folder / "centres.txt"
-        run_model(folder, params, centres_path)
+        centres_path, centres_4k_path = folder / "centres.txt", folder / "centres_4k.txt"
+        run_model(folder, params, centres_path, centres_4k_path)
         # a code read as off has no centre in the model
         running = [value for value in range(1, CODES) if gm[value] > 0]
         centres = read_centres(centres_path, running)
+        centres_4k = read_centres(centres_4k_path, running)
 
         # figures; the trim's centre is the phase zero of bp over vin, on both sides
         fc_error = error_pct(centres[code], channel["centre_zero_hz"])
+        fc_4k_error = error_pct(centres_4k[code], channel["centre_zero_4k_hz"])
         placed = placement(centres, bank_centres())
         bank_error = bank_error_pct(centres, bank_centres())
         tuning_error = max(error_pct(centres[value], tuning[value]) for value in tuning if value in centres)
+        targets = bank_centres(REACH_LOW_HZ, REACH_HIGH_HZ)
+        if len(targets) != REACH_CENTRES:
+            raise BenchError(f"{len(targets)} bank centres between {REACH_LOW_HZ:g} and {REACH_HIGH_HZ:g} Hz, not {REACH_CENTRES}")
+        by_range = {0: centres, 1: centres_4k}
+        reached = reach(by_range, targets)
+        write_reach(folder / "reach.txt", reached, by_range, f"best range and code for each bank centre, model at corner {corner}, run of commit {run}")
     except (BenchError, MeasureError, OSError) as err:
         print(f"model: {err}", file=sys.stderr)
         return 1
@@ -406,6 +587,10 @@ def main() -> int:
         log.write(f"model: centre {centres[code]:.6g} Hz at code {code}\n")
         log.write(f"in place at code {code}: g2 {g2[code] * 1e9:.5g} nS, g3 {g3[code] * 1e9:.5g} nS, fitted q3 {response['q3']:.4g}\n")
         log.write(f"conductance at bp {channel['g_bp']:.4g} S, x {channel['g_x']:.4g} S, lp {channel['g_lp']:.4g} S\n")
+        log.write(f"4 kHz range: transistors fit centre {response_4k['fc_hz']:.6g} Hz, zero phase {channel['centre_zero_4k_hz']:.6g} Hz, "
+                  f"model {centres_4k[code]:.6g} Hz, fitted q3 {response_4k['q3']:.4g}\n")
+        log.write(f"4 kHz range: conductance at bp {channel['g_bp_4k']:.4g} S, x {channel['g_x_4k']:.4g} S, lp {channel['g_lp_4k']:.4g} S\n")
+        log.write(f"wide mode: transistors fit centre {wide['fc_hz']:.6g} Hz, q3 {wide['q3']:.4g}, peak {wide['peak_db']:.3f} dB\n")
         for tuning_code in TUNING_CODES:
             if tuning_code not in tuning:
                 log.write(f"code {tuning_code}: operating point lost the reference, not measured\n")
@@ -417,6 +602,8 @@ def main() -> int:
                       f"{error_pct(centres[tuning_code], tuning[tuning_code]):.3f}%\n")
         for target, best, error in placed:
             log.write(f"bank centre {target:.2f} Hz: code {best} at {centres[best]:.2f} Hz, {error:.3f}%\n")
+        for target, which, best, error in reached:
+            log.write(f"reach {target:.2f} Hz: {RANGE_NAMES[which]} range, code {best} at {by_range[which][best]:.2f} Hz, {error:.3f}%\n")
 
     figures = {
         "code": code,
@@ -433,6 +620,17 @@ def main() -> int:
         "fc_error_pct": fc_error,
         "tuning_error_pct": tuning_error,
         "bank_error_pct": bank_error,
+        "fc_4k_hz": channel["centre_zero_4k_hz"],
+        "model_fc_4k_hz": centres_4k[code],
+        "fc_4k_error_pct": fc_4k_error,
+        "q3_4k": response_4k["q3"],
+        "peak_4k_db": response_4k["peak_db"],
+        "c1_4k_pf": caps["c1_4k"] * 1e12,
+        "c2_4k_pf": caps["c2_4k"] * 1e12,
+        "c3_4k_pf": caps["c3_4k"] * 1e12,
+        "q3_wide": wide["q3"],
+        "peak_wide_db": wide["peak_db"],
+        "bank_reach_pct": bank_reach_pct(reached),
     }
     return print_figures("model", figures)
 

@@ -5,12 +5,15 @@ module guavox_model #(
   parameter real VCM = 0.8
 ) (
   input logic [5:0] code,
+  input logic rng,
+  input logic q,
   input real vin,
   output real bp,
   output real lp
 );
 
-  real c1, c2, c3, q3, gain;
+  // index 0 is the 1 kHz range, index 1 the 4 kHz range
+  real c1 [0:1], c2 [0:1], c3 [0:1], q3 [0:1], gain [0:1];
   real gm [0:63];
   bit loaded = 0;
 
@@ -21,9 +24,11 @@ module guavox_model #(
   real vin_last = 0.0;
   bit held = 0;
 
-  // one step's coefficients at the applied code
+  // one step's coefficients at the applied code, range and mode
   real g, g1, b_next, x_next, l_next, u, b_new;
   real bb, bx, bu0, bu1, xb, xx, xu0, xu1, ll, lu0, lu1;
+  logic [7:0] setting;
+  integer range = 0;
   integer coded = -1;
 
   initial begin
@@ -33,18 +38,34 @@ module guavox_model #(
 
   // parameter file
   // lines of `name value`, one `gm CODE VALUE` for each code, `#` comments; every name exactly once
+  // a name ending in _4k belongs to the 4 kHz range, the bare name to the 1 kHz range
+  function string base_name(input integer kind);
+    case (kind)
+      0: return "c1";
+      1: return "c2";
+      2: return "c3";
+      3: return "q3";
+      4: return "gain";
+      default: return "";
+    endcase
+  endfunction
+
+  // a string ?: crashes Icarus 13, hence the two returns
+  function string full_name(input integer kind, input integer which);
+    if (which == 1) return {base_name(kind), "_4k"};
+    return base_name(kind);
+  endfunction
+
   task load_params(input string path);
-    integer fd, count, code_read, line_number;
+    integer fd, count, code_read, line_number, kind, which;
     string line, name, first, second, extra;
     real value;
-    bit seen_c1, seen_c2, seen_c3, seen_q3, seen_gain, code_ok, value_ok;
+    bit code_ok, value_ok;
+    bit seen [0:4][0:1];
     bit seen_gm [0:63];
 
-    seen_c1 = 0;
-    seen_c2 = 0;
-    seen_c3 = 0;
-    seen_q3 = 0;
-    seen_gain = 0;
+    for (int k = 0; k < 5; k++)
+      for (int r = 0; r < 2; r++) seen[k][r] = 0;
     for (int i = 0; i < 64; i++) seen_gm[i] = 0;
 
     fd = $fopen(path, "r");
@@ -79,45 +100,33 @@ module guavox_model #(
         $fatal(1, "guavox_model: %s:%0d: not `name value`: %s", path, line_number, line);
       if (!(value > 0.0) || value > 1.0e3)
         $fatal(1, "guavox_model: %s:%0d: %s = %g out of range", path, line_number, name, value);
-      if (name == "c1") begin
-        if (seen_c1) repeated(path, line_number, name);
-        c1 = value;
-        seen_c1 = 1;
-      end else if (name == "c2") begin
-        if (seen_c2) repeated(path, line_number, name);
-        c2 = value;
-        seen_c2 = 1;
-      end else if (name == "c3") begin
-        if (seen_c3) repeated(path, line_number, name);
-        c3 = value;
-        seen_c3 = 1;
-      end else if (name == "q3") begin
-        if (seen_q3) repeated(path, line_number, name);
-        q3 = value;
-        seen_q3 = 1;
-      end else if (name == "gain") begin
-        if (seen_gain) repeated(path, line_number, name);
-        gain = value;
-        seen_gain = 1;
-      end else begin
-        $fatal(1, "guavox_model: %s:%0d: unknown parameter %s", path, line_number, name);
-      end
+      kind = -1;
+      for (int k = 0; k < 5; k++)
+        for (int r = 0; r < 2; r++)
+          if (name == full_name(k, r)) begin
+            kind = k;
+            which = r;
+          end
+      if (kind < 0) $fatal(1, "guavox_model: %s:%0d: unknown parameter %s", path, line_number, name);
+      if (seen[kind][which]) $fatal(1, "guavox_model: %s:%0d: %s given twice", path, line_number, name);
+      seen[kind][which] = 1;
+      case (kind)
+        0: c1[which] = value;
+        1: c2[which] = value;
+        2: c3[which] = value;
+        3: q3[which] = value;
+        4: gain[which] = value;
+      endcase
     end
     $fclose(fd);
 
-    if (!seen_c1) $fatal(1, "guavox_model: %s: no c1", path);
-    if (!seen_c2) $fatal(1, "guavox_model: %s: no c2", path);
-    if (!seen_c3) $fatal(1, "guavox_model: %s: no c3", path);
-    if (!seen_q3) $fatal(1, "guavox_model: %s: no q3", path);
-    if (!seen_gain) $fatal(1, "guavox_model: %s: no gain", path);
+    for (int k = 0; k < 5; k++)
+      for (int r = 0; r < 2; r++)
+        if (!seen[k][r]) $fatal(1, "guavox_model: %s: no %s", path, full_name(k, r));
     for (int i = 0; i < 64; i++)
       if (!seen_gm[i]) $fatal(1, "guavox_model: %s: no gm for code %0d", path, i);
     coded = -1;
     loaded = 1;
-  endtask
-
-  task repeated(input string path, input integer line_number, input string name);
-    $fatal(1, "guavox_model: %s:%0d: %s given twice", path, line_number, name);
   endtask
 
   task automatic whole_number(input string text, output bit ok, output real value);
@@ -133,26 +142,27 @@ module guavox_model #(
   endtask
 
   // centre of a code from the parameters alone, the frequency that the meter must find
-  function real centre_hz(input integer value);
+  // which is the range, 0 for 1 kHz and 1 for 4 kHz; the wide mode leaves the centre where it is
+  function real centre_hz(input integer value, input integer which = 0);
     if (!loaded) $fatal(1, "guavox_model: centre_hz before load_params");
-    return gm[value] / (2.0 * 3.14159265358979323846 * $sqrt(c1 * c2));
+    return gm[value] / (2.0 * 3.14159265358979323846 * $sqrt(c1[which] * c2[which]));
   endfunction
 
-  // state equations
+  // state equations, with the capacitances, q3 and gain of the range in use
   //   c1 dbp/dt = g1 (gain vin - bp) + g3 (x - vcm)
   //   c2 dx/dt  = g2 (vcm - bp)
   //   c3 dlp/dt = g (vin - lp)
-  // g2 = g3 = g; g1 sets q3, since q3 = g sqrt(c1/c2) / g1
+  // g2 = g3 = g; g1 sets q3, since q3 = g sqrt(c1/c2) / g1, and the wide mode's second g1 doubles it
   function real d_bp(input real u, input real b, input real x);
-    return (g1 * (gain * u - b) + g * x) / c1;
+    return (g1 * (gain[range] * u - b) + g * x) / c1[range];
   endfunction
 
   function real d_x(input real b);
-    return -g * b / c2;
+    return -g * b / c2[range];
   endfunction
 
   function real d_lp(input real u, input real l);
-    return g * (u - l) / c3;
+    return g * (u - l) / c3[range];
   endfunction
 
   // one fourth-order runge-kutta step from (b, x, l), vin a straight line from u0 to u1
@@ -178,11 +188,13 @@ module guavox_model #(
   endtask
 
   // the step is linear in the states and the two vin samples, so its coefficients are taken once
-  // for each code, by stepping each state and each sample alone; this keeps Icarus fast
+  // for each setting, by stepping each state and each sample alone; this keeps Icarus fast
 
-  task discretize(input integer value);
-    g = gm[value];
-    g1 = g * $sqrt(c1 / c2) / q3;
+  task discretize;
+    range = rng;
+    g = gm[code];
+    g1 = g * $sqrt(c1[range] / c2[range]) / q3[range];
+    if (q) g1 = 2.0 * g1;
     rk4(1.0, 0.0, 0.0, 0.0, 0.0);
     bb = b_next;
     xb = x_next;
@@ -199,22 +211,26 @@ module guavox_model #(
     bu1 = b_next;
     xu1 = x_next;
     lu1 = l_next;
-    coded = value;
+    coded = {q, rng, code};
   endtask
 
   // fixed step: vin is sampled at every multiple of STEP_NS, and bp and lp follow in the same time step
-  // an unknown code holds the states, so that a register still in reset leaves the filter at rest
+  // an unknown code, range or mode holds the states, so that a register still in reset leaves the
+  // filter at rest
 
   always begin
     #(STEP_NS);
     u = vin - VCM;
     if (!loaded) $fatal(1, "guavox_model: running without parameters; call load_params first");
-    if ($isunknown(code)) begin
-      if (!held) $display("guavox_model: code is unknown at %t; states held", $realtime);
+    // each input is tested alone, because $isunknown of the concatenation read known bits as
+    // unknown in Icarus 13
+    if ($isunknown(code) || $isunknown(rng) || $isunknown(q)) begin
+      if (!held) $display("guavox_model: code, rng or q is unknown at %t; states held", $realtime);
       held = 1;
     end else begin
       held = 0;
-      if (code != coded) discretize(code);
+      setting = {q, rng, code};
+      if (setting != coded) discretize();
       b_new = bb * bp_dev + bx * x_dev + bu0 * vin_last + bu1 * u;
       x_dev = xb * bp_dev + xx * x_dev + xu0 * vin_last + xu1 * u;
       lp_dev = ll * lp_dev + lu0 * vin_last + lu1 * u;

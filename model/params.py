@@ -3,7 +3,8 @@ from pathlib import Path
 
 from measure.errors import MeasureError
 
-NAMES = ("c1", "c2", "c3", "q3", "gain")
+# the bare names belong to the 1 kHz range, those ending in _4k to the 4 kHz range (rng = 1)
+NAMES = ("c1", "c2", "c3", "q3", "gain", "c1_4k", "c2_4k", "c3_4k", "q3_4k", "gain_4k")
 CODES = 64
 
 # the lowest codes may be off, or unmeasured where the operating point lost the reference;

@@ -11,30 +11,33 @@ module trim_reg (
   output logic b3,
   output logic b2,
   output logic b1,
-  output logic b0
+  output logic b0,
+  output logic rng,
+  output logic q
 );
 
-  localparam logic [5:0] RESET_CODE = 6'd32;
+  // q, rng, then the code; 1 kHz range, Q3 = 2.6 and code 32 at reset
+  localparam logic [7:0] RESET_WORD = {1'b0, 1'b0, 6'd32};
 
-  logic [5:0] shift;
-  logic [5:0] code;
+  logic [7:0] shift;
+  logic [7:0] held;
 
   // shift holds while load is high, so the load edge takes exactly the bits shifted in
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n)
-      shift <= RESET_CODE;
+      shift <= RESET_WORD;
     else if (!load)
-      shift <= {shift[4:0], serial_in};
+      shift <= {shift[6:0], serial_in};
   end
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n)
-      code <= RESET_CODE;
+      held <= RESET_WORD;
     else if (load)
-      code <= shift;
+      held <= shift;
   end
 
-  assign serial_out = shift[5];
-  assign {b5, b4, b3, b2, b1, b0} = code;
+  assign serial_out = shift[7];
+  assign {q, rng, b5, b4, b3, b2, b1, b0} = held;
 
 endmodule

@@ -22,6 +22,14 @@ module trim_reg_tb;
   logic serial_out_second;
   logic [5:0] code_first;
   logic [5:0] code_second;
+  logic rng_first;
+  logic rng_second;
+  logic q_first;
+  logic q_second;
+
+  // each channel's word in shift order: q, rng, b5 to b0
+  wire [7:0] word_first = {q_first, rng_first, code_first};
+  wire [7:0] word_second = {q_second, rng_second, code_second};
 
   real vin;
   real bp;
@@ -38,37 +46,39 @@ module trim_reg_tb;
     .clk, .reset_n, .serial_in, .load,
     .serial_out(serial_out_first),
     .b5(code_first[5]), .b4(code_first[4]), .b3(code_first[3]),
-    .b2(code_first[2]), .b1(code_first[1]), .b0(code_first[0])
+    .b2(code_first[2]), .b1(code_first[1]), .b0(code_first[0]),
+    .rng(rng_first), .q(q_first)
   );
 
   trim_reg second (
     .clk, .reset_n, .serial_in(serial_out_first), .load,
     .serial_out(serial_out_second),
     .b5(code_second[5]), .b4(code_second[4]), .b3(code_second[3]),
-    .b2(code_second[2]), .b1(code_second[1]), .b0(code_second[0])
+    .b2(code_second[2]), .b1(code_second[1]), .b0(code_second[0]),
+    .rng(rng_second), .q(q_second)
   );
 
-  guavox_model model (.code(code_second), .vin, .bp, .lp);
+  guavox_model model (.code(code_second), .rng(rng_second), .q(q_second), .vin, .bp, .lp);
   centre_meter meter (.vin, .bp);
 
   `include "bench_tasks.svh"
 
-  // far code first, each MSB first; the codes on the pins must hold throughout
-  task automatic shift_pair(input logic [5:0] far, input logic [5:0] near,
-                            output logic [11:0] shifted_out);
-    logic [11:0] pattern;
-    logic [5:0] held_first;
-    logic [5:0] held_second;
+  // far word first, each q first; the words on the pins must hold throughout
+  task automatic shift_pair(input logic [7:0] far, input logic [7:0] near,
+                            output logic [15:0] shifted_out);
+    logic [15:0] pattern;
+    logic [7:0] held_first;
+    logic [7:0] held_second;
     pattern = {far, near};
-    held_first = code_first;
-    held_second = code_second;
-    for (int i = 11; i >= 0; i--) begin
+    held_first = word_first;
+    held_second = word_second;
+    for (int i = 15; i >= 0; i--) begin
       serial_in = pattern[i];
       shifted_out[i] = serial_out_second;
       clock_edge();
-      check(code_first === held_first && code_second === held_second,
-            $sformatf("codes moved while shifting: %0d %0d, held %0d %0d",
-                      code_second, code_first, held_second, held_first));
+      check(word_first === held_first && word_second === held_second,
+            $sformatf("words moved while shifting: %b %b, held %b %b",
+                      word_second, word_first, held_second, held_first));
     end
   endtask
 
@@ -78,11 +88,10 @@ module trim_reg_tb;
     load = 0;
   endtask
 
-  logic [5:0] far;
-  logic [5:0] near;
-  logic [5:0] last_far;
-  logic [5:0] last_near;
-  logic [11:0] shifted_out;
+  logic [7:0] far;
+  logic [7:0] near;
+  logic [7:0] last_far;
+  logic [7:0] last_near;
   real fc_hz;
   real expected_hz;
   string params;
@@ -92,6 +101,24 @@ module trim_reg_tb;
     error = value / reference - 1.0;
     return error < 0.0 ? -error : error;
   endfunction
+
+  // the chain must give back the previous words, and the load edge take the new ones
+  task automatic shift_and_load(input logic [7:0] far, input logic [7:0] near);
+    logic [15:0] shifted_out;
+    shift_pair(far, near, shifted_out);
+    check(shifted_out === {last_far, last_near},
+          $sformatf("chain shifted out %b, expected %b", shifted_out, {last_far, last_near}));
+    check(serial_out_second === far[7] && serial_out_first === near[7],
+          $sformatf("serial outputs %b %b before load", serial_out_second, serial_out_first));
+
+    load_pair();
+    check(word_second === far && word_first === near,
+          $sformatf("loaded %b %b, expected %b %b", word_second, word_first, far, near));
+    check(serial_out_second === far[7] && serial_out_first === near[7],
+          $sformatf("serial outputs %b %b after load", serial_out_second, serial_out_first));
+    last_far = far;
+    last_near = near;
+  endtask
 
   initial begin
     // from unknown to low, an edge the flops see at power-up
@@ -104,46 +131,42 @@ module trim_reg_tb;
 
     #(PERIOD) reset_n = 1;
     #(PERIOD);
-    check(code_first === 6'd32 && code_second === 6'd32,
-          $sformatf("reset codes %0d %0d", code_second, code_first));
-    last_far = 6'd32;
-    last_near = 6'd32;
+    check(word_first === 8'd32 && word_second === 8'd32,
+          $sformatf("reset words %b %b", word_second, word_first));
+    last_far = 8'd32;
+    last_near = 8'd32;
 
-    // every code on the far channel, a different one on the near channel
+    // every code on the far channel in the 1 kHz range at Q3 = 2.6, where the model's centres apply
+    // a different code on the near channel, with its mode bits cycling through all four
     for (int code = 0; code < 64; code++) begin
-      far = code;
-      near = code ^ 6'b101101;
-      shift_pair(far, near, shifted_out);
-      check(shifted_out === {last_far, last_near},
-            $sformatf("chain shifted out %b, expected %b", shifted_out, {last_far, last_near}));
-      check(serial_out_second === far[5] && serial_out_first === near[5],
-            $sformatf("serial outputs %b %b before load", serial_out_second, serial_out_first));
-
-      load_pair();
-      check(code_second === far && code_first === near,
-            $sformatf("loaded %0d %0d, expected %0d %0d", code_second, code_first, far, near));
-      check(serial_out_second === far[5] && serial_out_first === near[5],
-            $sformatf("serial outputs %b %b after load", serial_out_second, serial_out_first));
-      last_far = far;
-      last_near = near;
+      far = {2'b00, 6'(code)};
+      near = {2'(code >> 2), 6'(code) ^ 6'b101101};
+      shift_and_load(far, near);
 
       // the centre must be the loaded code's own, which a neighbour misses by 1% or more
       // a wrong code 0 is left to the load check, because it leaves the model frozen, not ringing;
       // so is a code whose gm reads as off or was not measured (the lowest codes at some corners)
-      if (code > 0 && !$isunknown(code_second) && code_second != 0 && model.centre_hz(far) > 0.0) begin
+      if (code > 0 && !$isunknown(code_second) && code_second != 0 && model.centre_hz(code) > 0.0) begin
         // a wrong code that is off freezes the model, so it fails here rather than stopping the meter
         if (model.centre_hz(code_second) == 0.0) begin
-          check(0, $sformatf("loaded code %0d is off, expected %0d", code_second, far));
+          check(0, $sformatf("loaded code %0d is off, expected %0d", code_second, code));
           continue;
         end
         meter.measure(fc_hz);
-        expected_hz = model.centre_hz(far);
+        expected_hz = model.centre_hz(code);
         fc[code] = fc_hz;
         measured[code] = 1;
         check(fc_hz > 0.0 && relative_error(fc_hz, expected_hz) < CODE_TOLERANCE,
-              $sformatf("fc %.2f Hz after loading code %0d, whose centre is %.2f Hz", fc_hz, far, expected_hz));
+              $sformatf("fc %.2f Hz after loading code %0d, whose centre is %.2f Hz", fc_hz, code, expected_hz));
         $display("code %0d fc %.2f Hz", code, fc_hz);
       end
+    end
+
+    // every mode on the far channel, the opposite one on the near channel
+    for (int mode = 0; mode < 4; mode++) begin
+      far = {2'(mode), 6'(29 + mode)};
+      near = {2'(~mode), 6'(45 - mode)};
+      shift_and_load(far, near);
     end
 
     // centre rising with the code, over the bank's range

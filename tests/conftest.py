@@ -51,6 +51,10 @@ DEFAULTS = {
         "held": 32,
         "switch": 1e-3,
         "held_at": 0.999e-3,
+        "rng": 0,
+        "q": 0,
+        "rngend": 0,
+        "qend": 0,
     },
     "rc_noise": {"r": 100e3, "c": 1.5915494309189535e-9, "fstart": 10, "fstop": 100e3},
     "dr_ladder": {

@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-REPORTS = Path(__file__).resolve().parent / "cases" / "flow_reports"
+CASES = Path(__file__).resolve().parent / "cases"
+REPORTS = CASES / "flow_reports"
 
 spec = importlib.util.spec_from_file_location("figures", ROOT / "flow" / "figures.py")
 figures = importlib.util.module_from_spec(spec)
@@ -49,9 +50,13 @@ DRC_REPORT = """<?xml version="1.0" encoding="utf-8"?>
 """
 
 
+# trim_reg_gates.v in pW: one dfrbpq_1, one dfrbp_1, three inv_1, five tielo and one tiehi
+GATES_LEAKAGE_NW = (510.517 + 567.01 + 3 * 63.0032 + 5 * 57.848 + 58.0661) * 1e-3
+
+
 @pytest.fixture
-def flow(tmp_path):
-    """A project with its sources, then a flow folder written after them."""
+def flow(tmp_path, monkeypatch):
+    """A project with its sources, then a flow folder written after them, and a kit with its typical Liberty."""
     root = tmp_path / "project"
     for source in figures.SOURCES:
         (root / source).parent.mkdir(parents=True, exist_ok=True)
@@ -65,12 +70,20 @@ def flow(tmp_path):
     shutil.copy(REPORTS / "fast.timing", work / "trim_reg_fast.timing")
     (work / "reports" / BASE / "6_drc.lyrdb").write_text(DRC_REPORT)
     shutil.copy(REPORTS / "route.json", work / "logs" / BASE / "5_2_route.json")
+    (work / "results" / BASE).mkdir(parents=True)
+    shutil.copy(CASES / "trim_reg_gates.v", work / "results" / BASE / "6_final.v")
+
+    kit = tmp_path / "pdk"
+    liberty = kit / figures.TYPICAL_LIBERTY
+    liberty.parent.mkdir(parents=True)
+    shutil.copy(REPORTS / "typical.lib", liberty)
+    monkeypatch.setenv("PDK_ROOT", str(kit))
     return root, work
 
 
 def test_known_reports(flow):
     root, work = flow
-    slack, violations, detail = figures.figures(work, root)
+    slack, violations, leakage, detail = figures.figures(work, root)
 
     # fast hold is the least of the four slacks
     assert slack == pytest.approx(0.2320)
@@ -78,6 +91,10 @@ def test_known_reports(flow):
     # route 4 + antenna 1 + M1.b twice + V1.a + capacitance 2 + slew 1; density rules left out
     assert violations == 11
     assert detail["density_not_judged"] == {"M1Fil.h/k": 1, "M2.j/k": 1}
+
+    # the cells' own cell_leakage_power, never a state's leakage_power
+    assert leakage == pytest.approx(GATES_LEAKAGE_NW)
+    assert detail["cells"]["sg13g2_tielo"] == 5
 
 
 @pytest.mark.parametrize("corner, other", [("slow", "fast"), ("fast", "slow")])
@@ -87,7 +104,7 @@ def test_worst_slack_at_either_corner(flow, corner, other):
         "setup_ns = -0.5\nhold_ns = 3.0\nslew = 0\ncapacitance = 0\nfanout = 0\n")
     (work / f"trim_reg_{other}.timing").write_text(
         "setup_ns = 2.0\nhold_ns = -0.25\nslew = 0\ncapacitance = 0\nfanout = 0\n")
-    slack, _, _ = figures.figures(work, root)
+    slack, _, _, _ = figures.figures(work, root)
     assert slack == pytest.approx(-0.5)
 
 
@@ -101,7 +118,7 @@ def test_clean_block_counts_zero(flow):
     (work / "reports" / BASE / "6_drc.lyrdb").write_text(drc)
     (work / "logs" / BASE / "5_2_route.json").write_text(json.dumps(
         {"detailedroute__route__drc_errors": 0, "detailedroute__antenna__violating__nets": 0}))
-    _, violations, _ = figures.figures(work, root)
+    _, violations, _, _ = figures.figures(work, root)
     assert violations == 0
 
 
@@ -110,6 +127,7 @@ def test_clean_block_counts_zero(flow):
     "trim_reg_fast.timing",
     f"reports/{BASE}/6_drc.lyrdb",
     f"logs/{BASE}/5_2_route.json",
+    f"results/{BASE}/6_final.v",
 ])
 def test_missing_report_fails(flow, path):
     root, work = flow
@@ -156,7 +174,7 @@ def test_empty_drc_report_counts_no_violation(flow):
     path = work / "reports" / BASE / "6_drc.lyrdb"
     text = path.read_text()
     path.write_text(text[:text.index(" <items>")] + " <items/>\n" + text[text.index(" </items>") + len(" </items>\n"):])
-    slack, violations, detail = figures.figures(work, root)
+    slack, violations, _, detail = figures.figures(work, root)
     # route 4 + antenna 1 + capacitance 2 + slew 1
     assert violations == 8
     assert detail["drc"] == {} and detail["density_not_judged"] == {}
@@ -177,12 +195,13 @@ def test_report_older_than_the_rtl_fails(flow):
         figures.figures(work, root)
 
 
-def test_command_prints_two_figures(flow, capsys, monkeypatch):
+def test_command_prints_three_figures(flow, capsys, monkeypatch):
     root, work = flow
     monkeypatch.chdir(root)
     monkeypatch.setenv("SIGNOFF_DIR", str(work))
     figures.main(["figures.py", str(work)])
-    assert capsys.readouterr().out.splitlines() == ["slack_ns = 0.2320", "violations = 11"]
+    assert capsys.readouterr().out.splitlines() == [
+        "slack_ns = 0.2320", "violations = 11", f"leakage_nw = {GATES_LEAKAGE_NW:.2f}"]
     assert json.loads((work / "flow_figures.json").read_text())["route"]
 
 
@@ -190,5 +209,46 @@ def test_drc_report_of_another_deck_fails(flow):
     root, work = flow
     path = work / "reports" / BASE / "6_drc.lyrdb"
     path.write_text(path.read_text().replace("sg13g2_maximal", "sg13g2_minimal"))
+    with pytest.raises(figures.ReportError):
+        figures.figures(work, root)
+
+
+def test_leakage_in_nanowatts_from_the_unit(flow):
+    root, work = flow
+    liberty = Path(os.environ["PDK_ROOT"]) / figures.TYPICAL_LIBERTY
+    liberty.write_text(liberty.read_text().replace('"1pW"', '"1nW"'))
+    _, _, leakage, _ = figures.figures(work, root)
+    assert leakage == pytest.approx(GATES_LEAKAGE_NW * 1e3)
+
+
+@pytest.mark.parametrize("change", [
+    ("  cell (sg13g2_tiehi) {\n    area : 7.2576;\n    cell_leakage_power : 58.0661;\n  }\n", ""),
+    ("    cell_leakage_power : 58.0661;\n", ""),
+    ('  leakage_power_unit : "1pW";\n', ""),
+    ("cell_leakage_power : 57.848;", "cell_leakage_power : many;"),
+])
+def test_liberty_without_a_cell_leakage_fails(flow, change):
+    root, work = flow
+    liberty = Path(os.environ["PDK_ROOT"]) / figures.TYPICAL_LIBERTY
+    text = liberty.read_text()
+    assert change[0] in text
+    liberty.write_text(text.replace(*change))
+    with pytest.raises(figures.ReportError):
+        figures.figures(work, root)
+
+
+def test_missing_kit_fails(flow, monkeypatch):
+    root, work = flow
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(figures.ReportError):
+        figures.figures(work, root)
+    monkeypatch.setenv("PDK_ROOT", str(work / "nothing"))
+    with pytest.raises(figures.ReportError):
+        figures.figures(work, root)
+
+
+def test_netlist_without_cells_fails(flow):
+    root, work = flow
+    (work / "results" / BASE / "6_final.v").write_text("module trim_reg (clk);\n input clk;\nendmodule\n")
     with pytest.raises(figures.ReportError):
         figures.figures(work, root)

@@ -62,7 +62,7 @@ def instance(result, name):
 
 def test_nodes_follow_the_library_pin_order():
     result = convert()
-    assert ".subckt trim_reg vdd vss clk reset_n serial_in load serial_out b5 b4 b3 b2 b1 b0" in result
+    assert ".subckt trim_reg vdd vss clk reset_n serial_in load serial_out b5 b4 b3 b2 b1 b0 rng q" in result
 
     # verilog lists RESET_B, D, Q, CLK; the kit's order is Q CLK D RESET_B VDD VSS
     flop = instance(result, "xshift_0___DFFE_PN0N_")
@@ -118,8 +118,9 @@ def test_garbled_netlist_fails(change):
         convert(text)
 
 
-def test_missing_port_fails():
-    text = (CASES / "trim_reg_gates.v").read_text().replace("b0, b1", "b1")
+@pytest.mark.parametrize("change", [("b0, b1", "b1"), ("q, reset_n, rng,", "reset_n,")])
+def test_missing_port_fails(change):
+    text = (CASES / "trim_reg_gates.v").read_text().replace(*change)
     with pytest.raises(spice_view.NetlistError):
         convert(text)
 

@@ -274,3 +274,13 @@ def test_drift_worst_in_both_orders(cold, hot):
 def test_drift_needs_trim_point():
     with pytest.raises(MeasureError):
         drift_figures([(27, 1.08, 985.0), (27, 1.32, 1015.0), (-20, 1.2, 990.0)])
+
+
+@pytest.mark.parametrize("rng, rngend, q, qend", [(0, 1, 0, 0), (0, 0, 0, 1), (1, 0, 0, 0), (0, 0, 1, 0)])
+def test_chan_refuses_a_mode_other_than_the_one_shifted_in(spice, rng, rngend, q, qend):
+    check_refused(run_post("chan", spice("tones_tran", rng=rng, rngend=rngend, q=q, qend=qend)))
+
+
+def test_chan_reads_the_modes_shifted_in(spice):
+    result = run_post("chan", spice("tones_tran", rng=1, rngend=1, q=1, qend=1))
+    assert result.returncode == 0, result.stderr

@@ -1,11 +1,35 @@
 import math
+import re
 
 import pytest
 
 from conftest import ROOT
 from measure.errors import MeasureError
-from model.bench import TUNING_CODES, BenchError, capacitances, defined_cells, inline, run_model, transconductance, tuning_curve
-from model.params import write_params
+from model.bench import (
+    CAPACITANCE_BLOCK,
+    MODE_DECK,
+    PROBES,
+    SUFFIXES,
+    TUNING_CODES,
+    WIDE_BODY,
+    BenchError,
+    bandpass_response,
+    bank_reach_pct,
+    capacitance_keys,
+    capacitances,
+    defined_cells,
+    inline,
+    reach,
+    run_model,
+    transconductance,
+    tuning_curve,
+    write_reach,
+)
+from model.params import NAMES, write_params
+
+NOTES = {name: name for name in [*NAMES, "gm"]}
+GOOD = {"c1": 12e-12, "c2": 12e-12, "c3": 12e-12, "q3": 2.6, "gain": 1.0,
+        "c1_4k": 3e-12, "c2_4k": 3e-12, "c3_4k": 3e-12, "q3_4k": 2.6, "gain_4k": 1.0}
 
 pytestmark = pytest.mark.filterwarnings("error")
 
@@ -121,10 +145,33 @@ def test_transconductance_refuses_missing_or_garbled_lines(tmp_path):
 
 
 def test_capacitances_in_range():
-    assert capacitances({"c1": 12.6e-12, "c2": 12.4e-12, "c3": 12.5e-12}) == {"c1": 12.6e-12, "c2": 12.4e-12, "c3": 12.5e-12}
+    values = {"c1": 12.6e-12, "c2": 12.4e-12, "c3": 12.5e-12, "c1_4k": 2.9e-12, "c2_4k": 2.8e-12, "c3_4k": 2.85e-12}
+    assert capacitances(values) == {"c1": 12.6e-12, "c2": 12.4e-12, "c3": 12.5e-12}
+    assert capacitances(values, 1) == {"c1_4k": 2.9e-12, "c2_4k": 2.8e-12, "c3_4k": 2.85e-12}
     for wrong in ({"c1": 1e-18}, {"c2": 12.4}, {"c3": -12.5e-12}):
         with pytest.raises(BenchError):
-            capacitances({"c1": 12.6e-12, "c2": 12.4e-12, "c3": 12.5e-12} | wrong)
+            capacitances(values | wrong)
+
+    # a range switch that stays open leaves the 1 kHz capacitance in place
+    for wrong in ({"c1_4k": 12.6e-12}, {"c3_4k": 0.2e-12}):
+        with pytest.raises(BenchError):
+            capacitances(values | wrong, 1)
+
+
+def test_bandpass_response_known_answer(spice):
+    folder = spice("biquad_ac", fc=4400, q=2.4, gain=0.95, fstart=400, fstop=40e3, density=100)
+    response = bandpass_response(folder / "ac.raw")
+    assert response["fc_hz"] == pytest.approx(4400, rel=1e-3)
+    assert response["q3"] == pytest.approx(2.4, rel=1e-2)
+    assert response["peak_db"] == pytest.approx(20 * math.log10(0.95), abs=0.02)
+
+
+def test_bandpass_response_refuses_an_inverted_or_missing_response(spice, tmp_path):
+    folder = spice("biquad_ac", fc=4400, q=2.4, gain=-1, fstart=400, fstop=40e3)
+    with pytest.raises(MeasureError):
+        bandpass_response(folder / "ac.raw")
+    with pytest.raises(MeasureError):
+        bandpass_response(tmp_path / "absent.raw")
 
 
 def test_inline_reads_nested_includes():
@@ -144,7 +191,7 @@ def test_inline_leaves_out_the_cells_that_the_netlist_supplies(tmp_path):
     text = inline(ROOT / "benches" / "fixture.sp", supplied)
     assert ".subckt bp_core" not in text
     assert ".subckt lowpass" in text and ".subckt guavox" in text
-    assert "xdut vdd 0 vin vcm b0 b1 b2 b3 b4 b5 bp lp bp lp guavox_open" in text
+    assert "xdut vdd 0 vin vcm b0 b1 b2 b3 b4 b5 bp lp bp lp rng q pd guavox_open" in text
 
     # without a supplied cell, the drawn core's schematic is read in
     assert ".subckt bp_core" in inline(ROOT / "benches" / "fixture.sp")
@@ -158,18 +205,20 @@ def test_netlist_without_a_cell_fails(tmp_path):
 
 
 def nominal_params(path):
-    notes = {name: name for name in ("c1", "c2", "c3", "q3", "gain", "gm")}
     unit = 2 * math.pi * 1000 * 12e-12 / 27
-    write_params(path, {"c1": 12e-12, "c2": 12e-12, "c3": 12e-12, "q3": 2.6, "gain": 1.0}, [unit * code for code in range(64)], notes, ["test"])
+    write_params(path, GOOD, [unit * code for code in range(64)], NOTES, ["test"])
     return path
 
 
-def test_run_model_gives_every_centre(tmp_path):
-    centres = tmp_path / "centres.txt"
-    run_model(tmp_path, nominal_params(tmp_path / "model.params"), centres)
+def test_run_model_gives_every_centre_in_both_ranges(tmp_path):
+    centres, centres_4k = tmp_path / "centres.txt", tmp_path / "centres_4k.txt"
+    run_model(tmp_path, nominal_params(tmp_path / "model.params"), centres, centres_4k)
     rows = [line.split() for line in centres.read_text().splitlines()]
     assert [int(code) for code, _ in rows] == list(range(1, 64))
     assert float(rows[26][1]) == pytest.approx(1000, rel=1e-4)
+    rows = [line.split() for line in centres_4k.read_text().splitlines()]
+    assert [int(code) for code, _ in rows] == list(range(1, 64))
+    assert float(rows[26][1]) == pytest.approx(4000, rel=1e-4)
 
 
 def test_run_model_stops_when_the_model_does_not_compile(tmp_path):
@@ -177,35 +226,130 @@ def test_run_model_stops_when_the_model_does_not_compile(tmp_path):
     broken.write_text((ROOT / "model" / "guavox_model.sv").read_text().replace("endmodule", "", 1))
     sources = [str(broken), "model/centre_meter.sv", "model/centres_tb.sv"]
     with pytest.raises(BenchError, match="does not compile"):
-        run_model(tmp_path, nominal_params(tmp_path / "model.params"), tmp_path / "centres.txt", sources)
+        run_model(tmp_path, nominal_params(tmp_path / "model.params"), tmp_path / "centres.txt", tmp_path / "centres_4k.txt", sources)
 
 
-def test_run_model_stops_on_a_bad_parameter_file(tmp_path):
+def test_run_model_finds_every_centre_of_a_sharp_4k_range(tmp_path):
+    # a tone left ringing at one code once set the next code's search off at 2.6 times its centre
+    unit = 2 * math.pi * 1000 * 12e-12 / 27
+    params = tmp_path / "model.params"
+    write_params(params, GOOD | {"c1_4k": 2.4e-12, "c2_4k": 2.2e-12, "q3_4k": 6.0, "gain_4k": 1.65},
+                 [unit * code for code in range(64)], NOTES, ["test"])
+    run_model(tmp_path, params, tmp_path / "centres.txt", tmp_path / "centres_4k.txt")
+    rows = [line.split() for line in (tmp_path / "centres_4k.txt").read_text().splitlines()]
+    exact = {code: unit * code / (2 * math.pi * math.sqrt(2.4e-12 * 2.2e-12)) for code in range(1, 64)}
+    assert [int(code) for code, _ in rows] == list(range(1, 64))
+    for code, centre in rows:
+        assert float(centre) == pytest.approx(exact[int(code)], rel=3e-3)
+
+
+@pytest.mark.parametrize("old, new", [("q3 2.6", "q3 two"), ("c2_4k 3e-12\n", ""), ("gain_4k 1", "gain_4k one")],
+                         ids=["garbled q3", "no c2_4k", "garbled gain_4k"])
+def test_run_model_stops_on_a_bad_parameter_file(tmp_path, old, new):
     params = nominal_params(tmp_path / "model.params")
-    params.write_text(params.read_text().replace("q3 2.6", "q3 two"))
+    assert old in params.read_text()
+    params.write_text(params.read_text().replace(old, new))
     with pytest.raises(BenchError, match="stopped"):
-        run_model(tmp_path, params, tmp_path / "centres.txt")
+        run_model(tmp_path, params, tmp_path / "centres.txt", tmp_path / "centres_4k.txt")
 
 
-@pytest.mark.parametrize("values", [{"c1": 0.0}, {"q3": math.nan}], ids=["zero c1", "nan q3"])
+@pytest.mark.parametrize("values", [{"c1": 0.0}, {"q3": math.nan}, {"c3_4k": -3e-12}, {"gain_4k": math.inf}],
+                         ids=["zero c1", "nan q3", "negative c3_4k", "infinite gain_4k"])
 def test_write_params_refuses_bad_values(tmp_path, values):
-    notes = {name: name for name in ("c1", "c2", "c3", "q3", "gain", "gm")}
-    good = {"c1": 12e-12, "c2": 12e-12, "c3": 12e-12, "q3": 2.6, "gain": 1.0}
     with pytest.raises(MeasureError):
-        write_params(tmp_path / "p.params", good | values, [1e-9 * code for code in range(64)], notes, ["test"])
+        write_params(tmp_path / "p.params", GOOD | values, [1e-9 * code for code in range(64)], NOTES, ["test"])
+
+
+@pytest.mark.parametrize("name", ["q3_4k", "c1_4k", "gain"])
+def test_write_params_refuses_a_missing_value(tmp_path, name):
+    values = {key: value for key, value in GOOD.items() if key != name}
+    with pytest.raises(MeasureError):
+        write_params(tmp_path / "p.params", values, [1e-9 * code for code in range(64)], NOTES, ["test"])
 
 
 def test_write_params_takes_unmeasured_codes_below_4(tmp_path):
-    notes = {name: name for name in ("c1", "c2", "c3", "q3", "gain", "gm")}
-    good = {"c1": 12e-12, "c2": 12e-12, "c3": 12e-12, "q3": 2.6, "gain": 1.0}
-    write_params(tmp_path / "p.params", good, [0.0 if code < 3 else 1e-9 * code for code in range(64)], notes, ["test"])
+    write_params(tmp_path / "p.params", GOOD, [0.0 if code < 3 else 1e-9 * code for code in range(64)], NOTES, ["test"])
     assert "gm 2 0" in (tmp_path / "p.params").read_text()
 
 
 def test_write_params_refuses_bad_gm(tmp_path):
-    notes = {name: name for name in ("c1", "c2", "c3", "q3", "gain", "gm")}
-    good = {"c1": 12e-12, "c2": 12e-12, "c3": 12e-12, "q3": 2.6, "gain": 1.0}
+    good, notes = GOOD, NOTES
     for gm in ([1e-9 * code for code in range(63)], [0.0] * 64, [1e-9 * code for code in range(63)] + [-1e-9],
                [0.0 if code == 4 else 1e-9 * code for code in range(64)]):
         with pytest.raises(MeasureError):
             write_params(tmp_path / "p.params", good, gm, notes, ["test"])
+
+
+def scaled(low, high=None):
+    """Centres of a gm proportional to the code: low Hz a code in the 1 kHz range, high in the 4 kHz range."""
+    centres = {0: {code: low * code for code in range(1, 64)}}
+    if high is not None:
+        centres[1] = {code: high * code for code in range(1, 64)}
+    return centres
+
+
+def test_reach_takes_the_4k_range_above_the_top_of_the_1k_range():
+    reached = reach(scaled(37.0, 160.0), [772.9, 5973.2])
+    assert [(which, code) for _, which, code, _ in reached] == [(0, 21), (1, 37)]
+    assert reached[0][3] == pytest.approx(100 * abs(37 * 21 - 772.9) / 772.9)
+    assert reached[1][3] == pytest.approx(100 * abs(160 * 37 - 5973.2) / 5973.2)
+
+
+def test_reach_takes_the_nearest_in_log_frequency():
+    # 900 Hz is 10% low and 1105 Hz 10.5% high, but 1105 Hz is the nearer in log frequency
+    reached = reach({0: {10: 900.0}, 1: {10: 1105.0}}, [1000.0])
+    assert reached == [(1000.0, 1, 10, pytest.approx(10.5))]
+
+
+def test_reach_passes_over_the_lowest_codes():
+    centres = {0: {2: 1000.0, 30: 1030.0}, 1: {5: 950.0}}
+    reached = reach(centres, [1000.0])
+    assert reached[0][1:3] == (0, 30)
+
+
+@pytest.mark.parametrize("targets", [[1000.0, 2000.0], [2000.0, 1000.0]], ids=["worst second", "worst first"])
+def test_bank_reach_is_the_worst_target(targets):
+    centres = {0: {10: 1010.0}, 1: {10: 2060.0}}
+    reached = reach(centres, targets)
+    errors = {target: error for target, _, _, error in reached}
+    assert errors[1000.0] == pytest.approx(1.0)
+    assert errors[2000.0] == pytest.approx(3.0)
+    assert bank_reach_pct(reached) == pytest.approx(3.0)
+
+
+def test_reach_refuses_no_centres_or_targets():
+    with pytest.raises(MeasureError):
+        reach({0: {2: 1000.0}, 1: {}}, [1000.0])
+    with pytest.raises(MeasureError):
+        reach(scaled(37.0), [])
+    with pytest.raises(MeasureError):
+        reach(scaled(37.0), [math.nan])
+
+
+def test_reach_file_lists_each_centre(tmp_path):
+    centres = scaled(37.0, 160.0)
+    reached = reach(centres, [772.9, 5973.2])
+    write_reach(tmp_path / "reach.txt", reached, centres, "test")
+    lines = (tmp_path / "reach.txt").read_text().splitlines()
+    assert lines[0] == "# test"
+    assert lines[2].split() == ["772.90", "0", "21", "777.00", f"{reached[0][3]:.3f}"]
+    assert lines[3].split() == ["5973.20", "1", "37", "5920.00", f"{reached[1][3]:.3f}"]
+
+
+@pytest.mark.parametrize("which, settings", [(0, "channel.txt"), (1, "channel_4k.txt")], ids=["1 kHz range", "4 kHz range"])
+def test_capacitance_block_writes_the_keys_that_are_read(which, settings):
+    block = CAPACITANCE_BLOCK.format(suffix=SUFFIXES[which], settings=settings)
+    written = re.findall(r'^echo "(\w+) = \$&\w+" >> (\S+)$', block, re.MULTILINE)
+    assert sorted(name for name, _ in written) == sorted(capacitance_keys(which) + capacitance_keys(which, "iref"))
+    assert {path for _, path in written} == {settings}
+
+
+@pytest.mark.parametrize("pin", ["vrng", "vq"])
+def test_mode_deck_raises_its_pin_before_the_first_analysis(pin):
+    deck = MODE_DECK.format(mode="mode", header="header.spice", netlist="cells.spice", fixture="* fixture", probes=PROBES,
+                            code=28, setcode=inline(ROOT / "benches" / "setcode.ctl"), pin=pin, settings="mode.txt",
+                            body=WIDE_BODY)
+    control = deck[deck.index(".control"):]
+    assert control.index(f"alter {pin} dc = $level") < control.index("\nac ")
+    assert control.index(f"alter @{pin}[pwl] = [ 0 $level 1 $level ]") < control.index("\nac ")
+    assert control.index("set apply = 28") < control.index("alter vb$bit dc") < control.index("\nac ")

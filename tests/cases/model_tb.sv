@@ -1,6 +1,7 @@
 `timescale 1ns/1ps
 
-// +params=FILE +code=N: the meter's centre, then bp and lp against a tone at +tone_hz (the centre if absent)
+// +params=FILE +code=N [+rng=0|1 +q=0|1]: the meter's centre, then bp and lp against a tone at +tone_hz
+// (the centre if absent)
 module model_tb;
 
   localparam real STEP_NS = 10000.0;
@@ -9,23 +10,28 @@ module model_tb;
   localparam real PI = 3.14159265358979323846;
 
   logic [5:0] code;
+  logic rng, q;
   real meter_vin, meter_bp, meter_lp, tone_vin, tone_bp, tone_lp;
   real fc_hz, tone_hz, phase, bp_a, bp_b, lp_a, lp_b, ss, cc, sc, det;
   real bp_s, bp_c, lp_s, lp_c, next;
   string params_path;
-  integer value, settle_steps, measure_steps;
+  integer value, range_read, mode_read, settle_steps, measure_steps;
 
-  guavox_model meter_model (.code(code), .vin(meter_vin), .bp(meter_bp), .lp(meter_lp));
+  guavox_model meter_model (.code(code), .rng(rng), .q(q), .vin(meter_vin), .bp(meter_bp), .lp(meter_lp));
   centre_meter meter (.vin(meter_vin), .bp(meter_bp));
-  guavox_model tone_model (.code(code), .vin(tone_vin), .bp(tone_bp), .lp(tone_lp));
+  guavox_model tone_model (.code(code), .rng(rng), .q(q), .vin(tone_vin), .bp(tone_bp), .lp(tone_lp));
 
   initial begin
     tone_vin = VCM;
     if (!$value$plusargs("params=%s", params_path)) $fatal(1, "model_tb: no +params=FILE");
     if (!$value$plusargs("code=%d", value)) $fatal(1, "model_tb: no +code=N");
+    if (!$value$plusargs("rng=%d", range_read)) range_read = 0;
+    if (!$value$plusargs("q=%d", mode_read)) mode_read = 0;
     meter_model.load_params(params_path);
     tone_model.load_params(params_path);
     code = value;
+    rng = range_read;
+    q = mode_read;
 
     meter.measure(fc_hz);
     $display("fc_hz = %.9g", fc_hz);

@@ -1,4 +1,4 @@
-module trim_reg (b0, b1, b2, b3, b4, b5, clk, load, reset_n, serial_in, serial_out);
+module trim_reg (b0, b1, b2, b3, b4, b5, clk, load, q, reset_n, rng, serial_in, serial_out);
  output b0;
  output b1;
  output b2;
@@ -7,7 +7,9 @@ module trim_reg (b0, b1, b2, b3, b4, b5, clk, load, reset_n, serial_in, serial_o
  output b5;
  input clk;
  input load;
+ output q;
  input reset_n;
+ output rng;
  input serial_in;
  output serial_out;
 
@@ -33,4 +35,6 @@ module trim_reg (b0, b1, b2, b3, b4, b5, clk, load, reset_n, serial_in, serial_o
  sg13g2_tielo _15_ (.L_LO(b2));
  sg13g2_tielo _16_ (.L_LO(b3));
  sg13g2_tiehi _17_ (.L_HI(b5));
+ sg13g2_tielo _18_ (.L_LO(rng));
+ sg13g2_tielo _19_ (.L_LO(q));
 endmodule

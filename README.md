@@ -22,32 +22,54 @@ Every transconductor tail is a copy of one weak-inversion beta-multiplier curren
 
 | Cell | File | Contents |
 |---|---|---|
-| `bmref` | `circuits/bmref.sp` | PMOS beta-multiplier in weak inversion, K = 8, 2.8 Mohm of rppd, cascoded NMOS mirror, start-up whose injector is off once the reference runs (its pull-up draws 5 to 15 nA over the corners and -20 to 70 C) |
-| `dac6` | `circuits/dac6.sp` | 63 PMOS unit copies of the reference device (1.25 nA each), a switch and an inverter per bit, and the tail bias: 25 fingers of the tails' own 0.15 x 25 um, whose drains are lifted above `vtn` by a dense NMOS diode with a one-finger sink, and 1 pF across that diode to damp the loop |
-| `ota` | `circuits/ota.sp` | current-mirror OTA: NMOS pair of 13 fingers a side (0.3 x 30 um) with 9 diode fingers a side as degeneration and 12 tail fingers of 0.15 x 25 um, PMOS diode loads copied to the output and to a cascoded NMOS flip mirror whose cascode is stronger than its upper diode |
-| `ota_g1` | `circuits/ota_g1.sp` | the damping transconductor: the same OTA with 6 pair fingers a side of 0.15 x 30 um, 3 diode fingers a side of 220 um, 5 tail fingers and short loads |
-| `bp_core` | `circuits/bp_core.sp`, drawn by `layout/bp_core.py` | G1 follower, G2-G3 gyrator, C1 and C2 of 12 x 1 pF, a subthreshold PMOS lead of 19 fingers in series with C2 whose conductance follows the code current, in a well of its own on `x` with its four-segment bias diode of the fingers' own 0.5 x 1 um, and `fb`, G1's inverting input |
-| `lowpass` | `circuits/lowpass.sp` | one `ota` follower with its inverting input on `fb`, and C3 of 12 x 1 pF |
+| `bmref` | `circuits/bmref.sp` | PMOS beta-multiplier in weak inversion, K = 8, 2.8 Mohm of rppd, cascoded NMOS mirror, start-up whose injector is off once the reference runs (its pull-up draws 5 to 15 nA over the corners and -20 to 70 C and is off in power-down), and the pull-up that takes the pair's gates to `vdd` in power-down |
+| `dac6` | `circuits/dac6.sp` | 63 PMOS unit copies of the reference device (1.25 nA each), a switch and an inverter per bit, the tail bias (27 fingers of the tails' own 0.15 x 25 um, whose drains are lifted above `vtn` by a dense NMOS diode with a one-finger sink, and 1 pF across that diode to damp the loop), the `foot` switch through which every tail returns, and the wake-up timer that drives `run` |
+| `ota` | `circuits/ota.sp` | current-mirror OTA: NMOS pair of 13 fingers a side (0.3 x 30 um) with 9 diode fingers a side as degeneration and 12 tail fingers of 0.15 x 25 um on `foot`, PMOS diode loads copied to the output and to a cascoded NMOS flip mirror whose cascode is stronger than its upper diode |
+| `ota_g1` | `circuits/ota_g1.sp` | the damping transconductor: the same OTA with 6 pair fingers a side of 0.15 x 30 um, 3 diode fingers a side of 220 um, 5 tail fingers on `foot`, 9 more on `wfoot` for the wide mode, and short loads |
+| `bp_core` | `circuits/bp_core.sp`, drawn by `layout/bp_core.py` | G1 follower, G2-G3 gyrator, C1 and C2 of 12 x 1 pF with their range switches, a subthreshold PMOS lead of 19 fingers in series with C2 whose conductance follows the code current, in a well of its own on `x` with its four-segment bias diode of the fingers' own 0.5 x 1 um, the lead's range-switched bias, the wide-mode switches, the clamps of `bp`, `x` and `xc`, and `fb`, G1's inverting input |
+| `lowpass` | `circuits/lowpass.sp` | one `ota` follower with its inverting input on `fb`, C3 of 12 x 1 pF with its range switches, and the clamp of `lp` |
 | `guavox` | `circuits/guavox.sp` | the channel, which ties `fb` of `bp_core` to `bp` and that of `lowpass` to `lp`; the testbenches instantiate `guavox_open`, the same channel with both follower inputs brought out, and make these ties or open the loops themselves |
-| `trim_reg` | `rtl/trim_reg.sv`, routed by `flow/run.sh` | 6-bit serial trim register with a load strobe, reset to code 32 |
+| `trim_reg` | `rtl/trim_reg.sv`, routed by `flow/run.sh` | 8-bit serial trim register (`q`, `rng` and the code) with a load strobe, reset to code 32 in the 1 kHz range at Q3 = 2.6 |
 | `guavox_model` | `model/guavox_model.sv` | real-number model of the channel's state equations, for Icarus (the model reference document, `doc/model.md`) |
 
 ## Trim register
 
-The code is shifted into `trim_reg` serially, MSB first, and copied to `b5` to `b0` on a load strobe, so a channel keeps its code while a bank's codes shift through. The 16 channels of a bank chain their registers from `serial_out` to `serial_in`, and the code of the last channel in the chain is shifted first. Reset is asynchronous and active low, and sets both the shift register and the code to 32.
+The trim register `trim_reg` holds the channel's 6-bit code and its two mode bits, `rng` and `q`. An 8-bit word is shifted in serially and copied to the outputs on a load strobe, so a channel keeps its setting while a bank's words shift through. The power-down pin `pd` is driven by the system, not by the register. The ports are listed in the order of the module and of its SPICE view, which puts `vdd` and `vss` first.
 
 | Port | Direction | Function |
 |---|---|---|
 | `clk` | input | serial clock, rising edge, 1 MHz |
-| `reset_n` | input | asynchronous reset, active low; shift register and code to 32 |
-| `serial_in` | input | serial data, MSB (b5) first, taken on each rising edge of `clk` while `load` is low |
-| `load` | input | load strobe; while it is high, the next rising edge copies the shift register to `b5` to `b0`, and the shift register holds |
-| `serial_out` | output | bit 5 of the shift register, to the next channel's `serial_in` |
-| `b5` to `b0` | output | code to the DAC; changes only on a load edge or on reset |
+| `reset_n` | input | asynchronous reset, active low |
+| `serial_in` | input | serial data, taken on each rising edge of `clk` while `load` is low |
+| `load` | input | load strobe. While it is high, the next rising edge copies the shift register to the outputs, and the shift register holds. |
+| `serial_out` | output | last stage of the shift register, which holds the first bit shifted in, to the next channel's `serial_in` |
+| `b5` to `b0` | output | code to the DAC |
+| `rng` | output | 4 kHz range when high, 1 kHz range when low |
+| `q` | output | wide mode (Q3 = 1.3) when high, Q3 = 2.6 when low |
 
-A bank's 96 bits and the load edge take 97 us at 1 MHz, which is ample for a code written once at power-up, so only hold timing is close. The chain's hold is constrained in `flow/trim_reg.sdc`. The bank clock must reach the `clk` pins of neighbouring channels within 0.5 ns of each other (the clock-skew budget), and `serial_out` must change no sooner than 0.35 ns after the clock at fast, so `serial_in` gets a -min input delay of -0.15 ns and `serial_out` a -min output delay of -0.35 ns. The routed block meets them with 0.38 ns and 0.27 ns of hold slack at fast, and its worst slack (0.232 ns) is the internal hold path from `shift[2]` to `code[2]`. `make flow` takes the register through the stock OpenROAD flow for ihp-sg13g2 into `build/flow`, times the routed block at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, runs the reset test on the routed netlist, runs the kit's maximal KLayout deck (`sg13g2_maximal`, one thread) on it, and writes its SPICE view `build/flow/trim_reg.sp`, the kit's standard-cell transistors with the extracted net capacitance.
+The outputs from `b5` to `q` change only on a load edge or on reset. The word is shifted in with `q` first and `b0` last. Reset sets both the shift register and the outputs to code 32 in the 1 kHz range at Q3 = 2.6.
 
-The whole-channel bench `chan` runs that SPICE view. Its trim search drives the code pins from the bench's sources, and the transient run then resets the register at power-up (code 32), shifts the trimmed code in through 1 kohm with 10 ns edges, and loads it at 1 ms, so the channel runs with the logic that acts in it. The bench's post refuses a run whose pins do not hold code 32 half a clock period before the load edge, or do not end on the trimmed code. `flow/make_tracks.tcl` and `flow/fastroute.tcl` replace the platform's own track and global-routing scripts.
+| Bit shifted | Stage | Output | Reset |
+|---|---|---|---|
+| 1st | 7 (`serial_out`) | `q` | 0 |
+| 2nd | 6 | `rng` | 0 |
+| 3rd | 5 | `b5` | 1 |
+| 4th to 8th | 4 to 0 | `b4` to `b0` | 0 |
+
+The 16 channels of a bank chain their registers from `serial_out` to `serial_in`, and the word of the last channel in the chain is shifted first. A bank's 128 bits and the load edge take 129 us at 1 MHz, which is ample for words written once at power-up, so only hold timing is close. The chain's hold is constrained in `flow/trim_reg.sdc`. The bank clock must reach the `clk` pins of neighbouring channels within 0.5 ns of each other (the clock-skew budget), and `serial_out` must change no sooner than 0.35 ns after the clock at fast, so `serial_in` gets a -min input delay of -0.15 ns and `serial_out` a -min output delay of -0.35 ns.
+
+`make flow` takes the register through the stock OpenROAD flow for ihp-sg13g2 into `build/flow`, times the routed block at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, runs the reset test on the routed netlist, runs the kit's maximal KLayout deck (`sg13g2_maximal`, one thread) on it, and writes its SPICE view `build/flow/trim_reg.sp`, the kit's standard-cell transistors with the extracted net capacitance. `flow/make_tracks.tcl` and `flow/fastroute.tcl` replace the platform's own track and global-routing scripts. The figures below come from a run of `make flow` on the 8-bit register over commit c1ad8ec. The routed block has 82 cells, of which 16 are flip-flops and 24 are delay cells from hold repair. It has no routing, design-rule or electrical violation, and its netlist passes the reset test.
+
+| Corner | Setup slack | Hold slack | Worst hold path |
+|---|---|---|---|
+| slow | 797.68 ns | 0.836 ns | `shift[5]` to `shift[6]` |
+| fast | 798.91 ns | 0.237 ns | `shift[1]` to `held[1]` |
+
+At fast, the chain's hold checks are met with 0.37 ns at `serial_in` and 0.24 ns at `serial_out`.
+
+The register leaks 25.65 nW at the typical corner (1.2 V, 25 C), or 21.4 nA from `vdd`. The figure is the sum of `cell_leakage_power`, the Liberty's average over the input states, in the kit's `sg13g2_stdcell_typ_1p20V_25C.lib` over the cells of the routed netlist `6_final.v`, and `flow/figures.py` prints it as `leakage_nw`. The delay cells take 9.6 nW of it and the flip-flops 8.2 nW. The register stays powered while `pd` is asserted, and the channel's current figures do not include it, so its leakage is added to the channel's sleep current, not contained in it.
+
+The whole-channel bench `chan` runs the SPICE view. Its trim search drives the code and mode pins from the bench's sources while the register's outputs are open. The transient run then connects the outputs to the pins through 10 ohm and cuts the sources off, resets the register at power-up, shifts `q` = 0, `rng` = 0 and the trimmed code in through 1 kohm with 10 ns edges, and loads them at 1 ms, so the channel runs with the logic that acts in it. The bench's post refuses a run whose pins do not hold code 32 half a clock period before the load edge, or do not end on the trimmed code.
 
 ## Ports
 
@@ -60,6 +82,21 @@ The whole-channel bench `chan` runs that SPICE view. Its trim search drives the 
 | `b5` to `b0` | input | CMOS | code; 0 turns the transconductors off |
 | `bp` | output | DC at `vcm` | bandpass tap |
 | `lp` | output | DC at `vcm` | lowpass output to the next channel |
+| `rng` | input | CMOS | 1: the 4 kHz range, every centre about 4.4 times higher on the same code |
+| `q` | input | CMOS | 1: the wide mode, Q3 = 1.3 |
+| `pd` | input | CMOS | 1: power-down; the reference, the DAC and every transconductor off, `bp`, `x`, `xc` and `lp` clamped to `vcm` |
+
+## Modes
+
+`rng` and `q` come from the trim register, and `pd` from the system.
+
+In the 4 kHz range (`rng` = 1) the switched units of C1, C2 and C3 are taken out, their bottom plates shorted to their own node, so every current, inversion level and headroom figure stays as in the 1 kHz range and the power does not rise. About 0.75 pF of `bp` and far less of `xc` do not switch, so 1.5 pF of C1 and 3 pF of C2 stay (two units of each are split), which puts the range ratio between 4.2 and 4.6 at every corner with Q3 near its 1 kHz value. The lead's bias falls to about a tenth, since the mirrors' lag grows with the centre frequency. Switching `rng` while running steps `bp`, `x` and `lp` by up to 0.75 of the signal swing, and the step on `lp` reaches the next channel, so a range change is made in power-down.
+
+In the wide mode (`q` = 1) nine more tail fingers join G1's five, whose sources sit on `wfoot`, lifted to `vdd` while `q` is low. G1's pair and diodes leave weak inversion at 2.8 times the current, which doubles G1, so Q3 is 1.3 and the peak gain stays at unity.
+
+In power-down (`pd` = 1) the reference's gates go to `vdd`, its start-up pull-up is off, `vtn` is pulled to vss and `foot`, the return of every tail, floats, because a tail finger at zero gate voltage still leaks 0.55 nA at ff and 70 C. `bp`, `x`, `xc` and `lp` are clamped to `vcm` by PMOS switches while `run` is low. `run` rises when a 0.3 pF capacitor, charged by one DAC unit copy from the reference's start, crosses an inverter's threshold, so the filter wakes from rest once its bias has settled. The trim register keeps its word in power-down on its own supply in a bank, and its leakage is stated apart (Trim register).
+
+Every switch on `bp`, `x`, `xc` and `lp` is a PMOS that is off at `vcm` - `vdd`, or an NMOS whose source is lifted when it is off, because an off switch at VDS = 0 is a conductance of I_off/UT, and the kit's lv NMOS at zero gate voltage leaks nanoamperes at ff and 70 C.
 
 ## Results
 

@@ -345,3 +345,34 @@ With 26 fingers in the tail bias against 12 in each tail of `ota`, the trimmed c
 ## Tuning floor at the fast corner
 
 At ff and 70 C the 0.15 x 25 um tails carry about their code-8 current with `vtn` at 0 V, so below code 8 the tails no longer follow the DAC. The phase zero at fast is 512, 517, 528 and 568 Hz at codes 1, 2, 4 and 8, against 811 Hz at code 16 (`model` bench on commit c19894a, extracted core), and `vtn` sits at 8 mV at code 8 (hand deck, schematic). With the 400 um tails the phase zero at fast was 141.4 Hz at code 1 (`model` bench in the CI run of a60402b). The bank's lowest centre in the 1 kHz range, 772.9 Hz, takes code 15 at fast, above the floor, so no row moves. Longer or narrower tails would lower the floor but bring back their saturation voltage at ss and -20 C, so the floor stays. The bank placement covers 700 Hz to 1.4 kHz, so no placed centre falls below the floor.
+
+## Range switches: one NMOS to vss leaked from the node
+
+The first cut put the bottom plates of C1's and C2's switched units on vss through one NMOS each, with a PMOS from the node to the plate for the 4 kHz range. In that range the NMOS holds the node's full 0.8 V with its gate at 0 V, and at ff and 70 C the kit's lv NMOS leaks there: 5.9 nA for 1 x 0.5 um, 0.23 nA for 0.15 x 0.13 um, 1.9 nA for two 1 x 0.5 um in series, and 0.55 nA for a 0.15 x 25 um finger (hand deck of single devices, `vds` 0.8 V). A DC current of 2 nA out of `bp` moves it by 70 mV against G1's 27 nS at the fast corner's 1 kHz code. The NMOS is now two in series whose middle is lifted to `vdd` in the 4 kHz range, so the upper one sits at -0.8 V from gate to source. The PMOS that shorts the plate to its node is off at `vcm` - `vdd` and leaks 1.8 pA at ff and 70 C, and a PMOS clamp at `vds` = 0 carries 0.3 pA (hand decks).
+
+## Tails in power-down
+
+With `vtn` pulled to vss, each 0.15 x 25 um tail finger still passes 0.55 nA at ff and 70 C and 17 pA at typical (hand deck, `vds` 0.8 V), and the channel has about 60 of them, so the sleep current would have been near 30 nA at fast and 1 nA at typical. Every tail, the tail bias and the lead's sinks now return through `foot`, which one 0.5 x 0.13 um NMOS in `dac6` ties to vss while running. In power-down `foot` floats up, the tails sit below zero from gate to source, and the sleep current is 0.83 nA at typical and 11.6 nA at fast (`sleep` at typical and fast on the working tree, extracted core). The foot switch's drop cancels in the tails' gate-source voltage, because the tail bias returns through it too.
+
+## Second G1 for the wide mode
+
+A second `ota_g1` with its tails' sources lifted to `vdd` while `q` is low doubled G1 exactly (Q3 1.29 to 1.34 at the three corners, hand decks of the schematic channel with the drawn core's wiring added as capacitors). With `q` low, though, every inner node of that OTA runs on picoamperes, and the operating point at ss and -20 C failed its Newton, gmin and source stepping and ended with the reference off (`vbp` 30 mV under `vdd`). Removing the second OTA alone brought the operating point back. G1 now has nine more tail fingers on `wfoot`, the same lifted source, so its pair and diodes carry 2.8 times the current in the wide mode. Since they leave weak inversion, 2.8 times the current doubles G1: six more fingers gave Q3 1.50 to 1.56, eight gave 1.34 to 1.40, ten gave 1.22 to 1.28, and nine give 1.28 to 1.30 on the drawn core (`modes` at three corners on the working tree).
+
+## The 4 kHz range: stay capacitance and the lead's bias
+
+Every attempt below ran the 4 kHz range at typical, slow and fast. The first two were hand decks of the schematic channel with the drawn core's wiring added as capacitors, and the others used `modes` or `codes4k` on the drawn core.
+
+| Attempt | Stay capacitance | Lead bias in the 4 kHz range | Result |
+|---|---|---|---|
+| 1 | two units of C1 and of C2 | the 1 kHz range's bias over 4.4 | range ratio 4.8, peak gain +2.6 dB and Q3 3.3 at the 1 kHz code (typical) |
+| 2 | two units | about a tenth, from two 0.15 x 230 um segments | peak gain near 0 dB but Q3 3.2 to 3.5 from code 10 to 55 (typical), because `bp` carries about 0.75 pF that does not switch and `xc` much less |
+| 3 | 1.5 pF of C1 and 3 pF of C2, from split units | two segments of 130 to 160 um | Q3 2.3 to 2.5, peak gain +0.8 / -0.3 dB at codes 10 and 55 (typical), but +1.05 dB at slow's lowest bank code and -1.04 dB at fast's highest |
+| 4 | as 3 | 25, 25 and 220 um in series (then 120 um) | on the drawn core -0.33 and -1.63 dB at codes 10 and 28 (typical), and the fit of code 43 fails (residual 0.053 against 0.05) |
+| 5 | as 3 | six 25 um segments in series | -0.38 and -1.40 dB at codes 10 and 28 (typical), -0.91 and -1.88 dB at slow's end codes 12 and 56 |
+| 6 (now) | as 3 | four 25 um segments in series | +0.82 dB at code 10 (typical), +0.17 and -1.08 dB at slow's codes 12 and 56, +1.29 dB at fast's code 8, and the fit fails at the top code at typical and fast |
+
+A long segment's current rises against the tails' from ff to ss and a 25 um segment's falls, so the lead's corner spread changes sign between attempts 3 and 5. The spread over the code between the range's two bank end codes stays 1.2 to 2 dB at every corner, which the +/- 1 dB window cannot hold. At the top code the response also departs from second order: G1's input path lags its damping path by a few degrees at 6 kHz, and the lead's zero, near three times the centre, flattens the upper skirt, so the fit's residual passes 0.05. The mirrors' lag grows with the centre frequency at a fixed current, so the 4 kHz range needs faster mirrors or more current, against the plan's rule that the range costs no power. The rows `peak_gain_4k` and `q3_4k` stand in the pending list with these figures.
+
+## Sleep at slow: timestep too small
+
+The `sleep` bench at ss and -20 C stopped on a timestep too small 1.5 ms into power-down, at the next channel's supply branch, while every node of the sleeping channel moved on femtoamperes. The transient now runs with `trtol` 1, as the start-up bench does.
