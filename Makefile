@@ -2,7 +2,7 @@ CONFIG = signoff/guavox.toml
 CROSSINGS = crossings/guavox.toml
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES = ac codes drift budget thd dr power op startup leak stability chan
+BENCHES = ac codes drift budget thd dr power op startup leak stability chan modes codes4k drift4k thd4k dr4k sleep
 
 PYTHON_EXE ?= python3
 

@@ -1,5 +1,3 @@
-import itertools
-
 import pytest
 
 from conftest import ROOT
@@ -86,12 +84,9 @@ def test_generator_refuses_an_unnamed_or_broken_run(tmp_path, broken):
     assert not (tmp_path / "out.params").exists()
 
 
-# only the heading is read, because the committed files lag the model's parameter list until
-# `make model-params` runs again; the logic bench stops on an incomplete file
 @pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
 def test_committed_parameters_come_from_a_run(corner):
-    lines = (ROOT / "model" / f"{corner}.params").read_text().splitlines()
-    heading = [line[2:] for line in itertools.takewhile(lambda line: line.startswith("# "), lines)]
+    _, _, _, heading = read_params(ROOT / "model" / f"{corner}.params")
     text = "\n".join(heading)
     assert f"corner {corner}, from a transistor run" in text
     assert f"--corner {corner}`, run of commit " in text and "-dirty" not in text

@@ -154,6 +154,6 @@ Run the tests and the whole sign-off (this is the test command that CI runs):
 
 Both commands first run `make setup`, which installs `patch` and Icarus Verilog if they are missing and the Python packages pinned in `requirements.txt` (numpy, scipy, spicelib and pytest), and stops with an error if ngspice, Yosys, OpenROAD, the stock flow, `signoff` or the kit is missing. spicelib is a maintained reader of ngspice raw files, used by the measurement code in `measure/`.
 
-`make BENCH CORNER=slow` runs one bench at one corner with nominal devices, and `make model CORNER=slow` the model bench. `make model-params` runs the model bench at the three corners on a committed checkout and writes `model/tt.params`, `slow.params` and `fast.params`, which the logic bench reads, with `model/run_params.py` (each file names its run). `make layout` draws the filter core into `build/gds/bp_core.gds`, which every bench then simulates extracted, and `make picture` renders `doc/bp_core_layout.png` from it. `make flow` builds the routed trim register (about a minute), and `make trim-spice` shifts, loads and resets two chained copies of its SPICE view at typical (about 10 minutes). `make check` draws the core and runs the flow before the sign-off. `make datasheet RUN=build/signoff/guavox` redraws the datasheet's curves from a finished sign-off run, with matplotlib from `requirements-doc.txt`.
+`make BENCH CORNER=slow` runs one bench at one corner with nominal devices, and `make model CORNER=slow` the model bench. `make model-params` runs the model bench at the three corners on a committed checkout and writes `model/tt.params`, `slow.params` and `fast.params`, which the logic bench reads, with `model/run_params.py` (each file names its run). `make layout` draws the filter core into `build/gds/bp_core.gds`, which every bench then simulates extracted, and `make picture` renders `doc/bp_core_layout.png` from it. `make flow` builds the routed trim register (about two minutes), and `make trim-spice` shifts, loads and resets two chained copies of its SPICE view at typical (about 28 minutes on one thread). `make check` draws the core and runs the flow before the sign-off. `make datasheet RUN=build/signoff/guavox` redraws the datasheet's curves from a finished sign-off run, with matplotlib from `requirements-doc.txt`.
 
 `make crossings` runs the shortest bench of each block (`startup`, `leak`, `op` and `ac`) at the corners where the specification's ranges cross, which `crossings/guavox.toml` adds to the sign-off configuration, and writes `doc/crossings.md`. CI does not run it, because CI runs only the configurations in `signoff/`. It took 19 minutes and 38 CPU-minutes on 8 cores.

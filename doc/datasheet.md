@@ -1,6 +1,6 @@
 # Guavox datasheet
 
-Guavox is one channel of a cochlear filter bank, designed on IHP SG13G2 for hearing aids and always-on speech chips. It contains a second-order subthreshold gm-C bandpass with its tap at `bp` and a first-order lowpass at `lp`, which drives the next channel of the bank. A 6-bit code sets the centre frequency near 1 kHz. Once the code is trimmed at 27 C and 1.2 V, it is held, and the centre stays within the specification's drift limit over 1.08 to 1.32 V and -20 to 70 C.
+Guavox is one channel of a cochlear filter bank, designed on IHP SG13G2 for hearing aids and always-on speech chips. It contains a second-order subthreshold gm-C bandpass with its tap at `bp` and a first-order lowpass at `lp`, which drives the next channel of the bank. A 6-bit code sets the centre frequency near 1 kHz, a range pin takes every centre about 4.4 times higher, a second pin halves Q3 for loud input, and a power-down pin puts the channel to sleep between frames. Once the code is trimmed at 27 C and 1.2 V, it is held, and the centre stays within the specification's drift limit over 1.08 to 1.32 V and -20 to 70 C.
 
 Every transconductor tail is a copy of one weak-inversion beta-multiplier current, Iref = UT ln(8) / R, scaled by the code. The transconductance of a degenerated pair in weak inversion is proportional to I/UT, so UT cancels and the centre frequency is set by an rppd resistor and the cap_cmim capacitors.
 
@@ -39,6 +39,9 @@ The filter core `bp_core` is drawn and extracted. The reference, the DAC and the
 | `b5` to `b0` | input | CMOS, static | centre-frequency code, `b5` the most significant bit |
 | `bp` | output | DC at `vcm` | bandpass tap |
 | `lp` | output | DC at `vcm` | lowpass output to the next channel |
+| `rng` | input | CMOS, static | 0: 1 kHz range; 1: 4 kHz range, every centre about 4.4 times higher |
+| `q` | input | CMOS, static | 0: Q3 = 2.6; 1: wide mode, Q3 = 1.3 |
+| `pd` | input | CMOS | 0: running; 1: power-down, `bp`, `x`, `xc` and `lp` held at `vcm` |
 
 ## Operating conditions
 
@@ -73,18 +76,28 @@ The code is trimmed once, at 27 C and 1.2 V, to the code whose centre lies neare
 
 The trimmed codes are 29 at the typical corner, 37 at slow and 22 at fast, and the `codes` testbench's codes for 772.9 and 1386.3 Hz are 20 and 45, 26 and 59, and 15 and 33.
 
-In a bank, each channel's code comes from the 6-bit serial trim register `trim_reg`. The registers of the 16 channels are chained from `serial_out` to `serial_in`, so the codes of the whole bank are shifted in along one chain, the last channel's code first and each code MSB first, and they take effect on the next rising clock edge with `load` high. The code pins change only on that edge or on reset, which is asynchronous and loads code 32.
+In a bank, each channel's code and modes come from the 8-bit serial trim register `trim_reg`. The registers of the 16 channels are chained from `serial_out` to `serial_in`, so the words of the whole bank are shifted in along one chain, the last channel's word first and each word in the order `q`, `rng`, `b5` to `b0`, and they take effect on the next rising clock edge with `load` high. The outputs change only on that edge or on reset, which is asynchronous and loads `q` = 0, `rng` = 0 and code 32.
 
 | Port | Direction | Function |
 |---|---|---|
 | `clk` | input | serial clock, rising edge, 1 MHz |
-| `reset_n` | input | asynchronous reset, active low; shift register and code to 32 |
-| `serial_in` | input | serial data, MSB first, taken on each rising edge while `load` is low |
-| `load` | input | while high, the next rising edge copies the shift register to the code, and the shift register holds |
-| `serial_out` | output | bit 5 of the shift register, to the next channel |
-| `b5` to `b0` | output | code to the channel's code pins |
+| `reset_n` | input | asynchronous reset, active low; shift register and outputs to `q` = 0, `rng` = 0, code 32 |
+| `serial_in` | input | serial data, `q` first and `b0` last, taken on each rising edge while `load` is low |
+| `load` | input | while high, the next rising edge copies the shift register to the outputs, and the shift register holds |
+| `serial_out` | output | the first-shifted stage of the shift register, to the next channel |
+| `b5` to `b0`, `rng`, `q` | output | code and modes to the channel's pins |
 
-A bank's 96 bits and the load edge take 97 us. The whole-channel testbench runs the register's routed gate-level netlist as the kit's standard-cell transistors: it resets the register during power-up, shifts the trimmed code in through 1 kohm with 10 ns edges, and loads it at 1 ms.
+A bank's 128 bits and the load edge take 129 us. The register stays powered in power-down, on a supply of its own in a bank, and leaks 21.4 nA at typical (the kit's Liberty, README), which is not part of the channel's sleep current. The whole-channel testbench runs the register's routed gate-level netlist as the kit's standard-cell transistors: it resets the register during power-up, shifts `q` = 0, `rng` = 0 and the trimmed code in through 1 kohm with 10 ns edges, and loads them at 1 ms.
+
+## Modes
+
+In the 4 kHz range (`rng` = 1) the switched units of C1, C2 and C3 are out, their bottom plates shorted to their own node, so every current and inversion level stays as in the 1 kHz range and the power does not rise. 1.5 pF of C1 and 3 pF of C2 stay, because `bp` carries about 0.75 pF that does not switch and `xc` far less, and the lead's bias falls to about a tenth. In the wide mode (`q` = 1) nine more tail fingers join G1's five, which doubles G1. In power-down (`pd` = 1) the reference's gates go to `vdd`, its start-up pull-up is off, and every tail's return `foot` floats, so the transconductors are off. `bp`, `x`, `xc` and `lp` are clamped to `vcm` and released once a timer, charged by one DAC unit copy from the reference's start, crosses its threshold, so the filter wakes from rest. A range change is made in power-down, because switching `rng` while running steps `lp`, which reaches the next channel.
+
+Each mode row is taken on its own trim at 27 C and 1.2 V at each corner and then held, from the testbenches named in the table (extracted core).
+
+@MODES_TABLE@
+
+@BANK_REACH@
 
 ## Specification
 
