@@ -8,7 +8,7 @@ import numpy as np
 from measure.budget import inversion_level, read_groups, supply_moves, temperature_slopes
 from measure.errors import MeasureError
 from measure.fit import fit_bandpass, fit_lowpass, response_peak
-from measure.modes import end_code_figures, mode_figures, sleep_figures
+from measure.modes import bandpass_run, end_code_figures, mode_figures, sleep_figures
 from measure.headroom import assign_needs, margins, mos_devices, read_needs, read_netlist, read_schematics
 from measure.noise import integrated_noise
 from measure.raw import read_plots, read_traces
@@ -56,15 +56,9 @@ def measure_codes(folder: Path) -> list[tuple[str, float]]:
 
     figures, centres = [], []
     for index in range(runs):
-        traces = read_traces(folder / f"codes_{index}.raw", ["frequency", "v(bp)", "v(vin)"])
-        if np.any(traces["v(vin)"] == 0):
-            raise MeasureError(f"codes_{index}.raw: v(vin) is zero at some frequency")
-        response = traces["v(bp)"] / traces["v(vin)"]
-        fit = fit_bandpass(traces["frequency"], response)
-        if fit.gain < 0:
-            raise MeasureError(f"codes_{index}.raw: inverted response")
+        fit, peak_db = bandpass_run(folder / f"codes_{index}.raw")
         if index in PEAK_RUNS:
-            figures.append(("peak_db", response_peak(traces["frequency"], response)[1]))
+            figures.append(("peak_db", peak_db))
             centres.append((PEAK_CENTRES[index], fit.fc_hz))
         else:
             figures += [("code", codes[index]), ("fc_hz", fit.fc_hz), ("q3", fit.q3)]

@@ -36,8 +36,8 @@ From left to right the core contains the capacitor array and nine transistor col
 | PMOS | `xl1`, `xl2`, `xp1`, `xp2` of each OTA | `xp1 xl1 xl2 xp2`, so each copy sits beside its diode |
 | flip mirror | `xfd1`, `xfd2`, `xfc`, `xfm` of each OTA | `xfc xfd1 xfd2 xfm` |
 | pair | `xm1_k`, `xm2_k` | interdigitated, `xm1` and `xm2` alternating |
-| degeneration | `xd1_k`, `xd2_k`, then the lead's long bias segments `xlnc_3` and `xlsc_3` | interdigitated alike |
-| tail | `xt_k` and G1's `xtw_k`, then the lead's other bias segments (`xlna_k`, `xlnb_k`, `xlnc_1`, `xlnc_2` and their `xls` twins) | one common column on `vtn` |
+| degeneration | `xd1_k`, `xd2_k`, and any lead bias segment more than twice as long as a tail (none in the present core) | interdigitated alike |
+| tail | `xt_k` and G1's `xtw_k`, then the lead's bias segments (`xlna_k`, `xlnb_k`, `xlnc_k` and their `xls` twins) | one common column on `vtn` |
 | NMOS switches | `xirn`, `xlm`, `xm1a`, `xm1b`, `xm2a`, `xm2b`, `xwn` | by name |
 | PMOS switches | `xirp`, `xkb`, `xkc`, `xkx`, `xlu`, `xm1c`, `xm2c`, `xr1`, `xr2`, `xwp` | by name |
 
@@ -67,26 +67,26 @@ No isolated p-well is drawn, so every NMOS device sits in the substrate and its 
 
 `signoff/bp_core.toml` (kind analog) judges the core at the typical, slow and fast corners of the channel. Its one row, `core_q3`, runs `benches/core.sp`: the extracted core at code 32 in the 1 kHz range and the normal mode, biased by the schematic `bmref` and `dac6`, with `fb` tied to `bp`, the input through 10 kohm, `vcm` from the channel's divider and the next channel's input as the load. Q3 comes from the same fit as the channel's `q3` row (`measure.post core`). Peak gain would be a poor row here, because the follower makes it unity by topology whatever the layout does, while Q3 moves with the OTAs' matching and the node capacitance. Only `bp_core` is listed there, with `ota.sp` and `ota_g1.sp` as its further schematic files. The bias cells and the load come from the bench's own includes.
 
-Figures from `signoff run signoff/bp_core.toml -j 2` on the working tree of commit c1ad8ec with the range and wide modes in the netlists, before they were committed (SIGNOFF PASS):
+Figures from `signoff run signoff/bp_core.toml` in a run of `.ci/run` on a clean clone of commit e5fd1e9 (SIGNOFF PASS):
 
 | Check | Result |
 |---|---|
 | DRC (kit's KLayout decks, one thread each) | no violation |
-| LVS (Magic and netgen) | "252 devices and 11 ports match", that is 224 MOS devices and 28 capacitor parts, with the 24 shorted dummies dropped |
-| Area (`bp_core.area_um2`) | 182,549 um2, 827.7 x 220.6 um |
-| Extracted wiring (`bp_core.wiring_fF`) | 3,977 fF |
+| LVS (Magic and netgen) | "254 devices and 11 ports match", that is 226 MOS devices and 28 capacitor parts, with the 24 shorted dummies dropped |
+| Area (`bp_core.area_um2`) | 185,740 um2, 836.1 x 222.2 um |
+| Extracted wiring (`bp_core.wiring_fF`) | 3,960 fF |
 | Planted fault `bp_core_c2_on_c1_line` | caught by LVS |
 
 | Corner | Q3 at code 32 (extracted) | Centre frequency at code 32 (extracted) | Peak gain (extracted) |
 |---|---|---|---|
-| tt | 2.634 | 1106 Hz | -0.11 dB |
-| slow | 2.601 | 907 Hz | -0.14 dB |
-| fast | 2.674 | 1379 Hz | -0.13 dB |
+| tt | 2.632 | 1106 Hz | -0.11 dB |
+| slow | 2.600 | 907 Hz | -0.15 dB |
+| fast | 2.673 | 1379 Hz | -0.14 dB |
 
 The centre and peak gain come from the same runs' raw files through `measure.post core`, which the row does not judge.
 
 The limit is 2.21 to 2.99. Mismatch was not simulated in this configuration, and neither the 4 kHz range nor the wide mode is simulated on the drawn core. The bias cells and the load of `benches/core.sp` are schematics, which the spec check notes as kit devices that are in no layout.
 
-Most of the extracted capacitance is gate poly beyond the 0.15 um channels of the long fingers, not routing. With the provisional OTA (0.15 x 150 um pair fingers), `signoff extract signoff/bp_core.toml bp_core` gave, counting every coupling to the net, 477 fF on `bp`, 284 fF on `x`, 206 fF on `xc`, 522 fF on `vcm` and 1,261 fF on `vtn`, against the former estimate of 60 fF on `bp` and on `x`. The 30 um pair fingers brought the total wiring from 5,484 fF to 4,085 fF, and the core without the modes (25 um tails, 0.3 um pairs of `ota`, the 19-finger lead) had 3,062 fF. The estimates that remain in the schematics (`lp` in `lowpass`, `vtn` and `vbp` in `guavox`) were raised after these figures. The present core has 3,977 fF, with G1's wide-mode tails, the longer bias segments, the switches and the split bottom plates.
+Most of the extracted capacitance is gate poly beyond the 0.15 um channels of the long fingers, not routing. With the provisional OTA (0.15 x 150 um pair fingers), `signoff extract signoff/bp_core.toml bp_core` gave, counting every coupling to the net, 477 fF on `bp`, 284 fF on `x`, 206 fF on `xc`, 522 fF on `vcm` and 1,261 fF on `vtn`, against the former estimate of 60 fF on `bp` and on `x`. The 30 um pair fingers brought the total wiring from 5,484 fF to 4,085 fF, and the core without the modes (25 um tails, 0.3 um pairs of `ota`, the 19-finger lead) had 3,062 fF. The estimates that remain in the schematics (`lp` in `lowpass`, `vtn` and `vbp` in `guavox`) were raised after these figures. The present core has 3,960 fF, with G1's wide-mode tails, the lead's range-switched bias, the switches and the split bottom plates.
 
 The fault `tests/faults/bp_core_c2_on_c1_line.patch` runs the C2 lines out to C1's spine in the script, so every C2 part's top plate joins `bp` and `xc` keeps no capacitor. LVS then finds three distinct capacitors in the layout against four in the schematic, and the net `xc` unmatched.
