@@ -292,7 +292,7 @@ def tuning(run: Path, corners: list[Corner], rows: dict, path: Path) -> None:
                           label=f"{corner.name}, {label}")
     axes.set_xlim(0, 64)
     axes.set_xlabel("Code")
-    axes.set_ylabel("Centre frequency (Hz), bank centres dotted")
+    axes.set_ylabel("Centre frequency (Hz)")
     axes.grid(True, axis="x", alpha=0.3)
     axes.legend(fontsize=7, ncol=2, loc="lower right")
     save(fig, path)

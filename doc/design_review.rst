@@ -161,12 +161,12 @@ The plan was reviewed before the first circuit, and reviewed again later. Each f
    * - R28
      - Each node carries about 0.5 pF that does not switch, so 3 of 12 units give a range ratio near 3.5, and at slow code 63 falls 7.7% short of 5973.2 Hz.
      - serious
-     - The capacitance that stays was sized from the drawn core's node capacitance: 1.5 pF of C1 and 3 pF of C2 (two units of each split), since ``bp`` carries about 0.75 pF that does not switch and ``xc`` much less. The range ratio is 4.26 to 4.44 over the corners (``modes`` at three corners on the working tree before the sign-off commit, extracted core). The lead's bias in the 4 kHz range is about a tenth of the 1 kHz range's, and the peak gain and Q3 at the range's bank end codes are still missed at some corners (design failure notes, pending list).
+     - The capacitance that stays was sized from the drawn core's node capacitance: 1.5 pF of C1 and 3 pF of C2 (two units of each split), since ``bp`` carries about 0.75 pF that does not switch and ``xc`` much less. The range ratio is 4.26 to 4.44 over the corners (CI run of e5fd1e9, extracted core). The lead's bias in the 4 kHz range is about a tenth of the 1 kHz range's, and the peak gain and Q3 at the range's bank end codes are still missed at some corners (design failure notes, pending list).
      - ``modes`` (own row ``range_ratio``), ``codes4k`` (own rows ``peak_gain_4k``, ``q3_4k``), ``model`` (own row ``bank_reach``)
    * - R29
      - Power-down leaves C2 charged, so ``bp`` rings at the centre for 6 to 8 ms after every wake.
      - serious
-     - ``bp``, ``x``, ``xc`` and ``lp`` are clamped to ``vcm`` by PMOS switches while ``run`` is low. ``run`` rises when a capacitor charged by one DAC unit copy from the reference's start crosses an inverter's threshold, so the clamps hold until the bias has settled whatever the start-up takes. The wake-up at code 8 is 254 us at typical and 653 us at fast (``sleep`` on the working tree, extracted core).
+     - ``bp``, ``x``, ``xc`` and ``lp`` are clamped to ``vcm`` by PMOS switches while ``run`` is low. ``run`` rises when a capacitor charged by one DAC unit copy from the reference's start crosses an inverter's threshold, so the clamps hold until the bias has settled whatever the start-up takes. The wake-up at code 8 is 251 us at typical, 587 us at slow and 654 us at fast (CI run of e5fd1e9, extracted core).
      - ``sleep`` (own row ``wake_up``)
    * - R30
      - An off switch at VDS = 0 on a signal node is a conductance of I_off/UT that damps the filter.
@@ -176,7 +176,7 @@ The plan was reviewed before the first circuit, and reviewed again later. Each f
    * - R31
      - The start-up pull-up stays on in power-down (6 to 15 nA), and the register leaks about 10 nA, so the sleep current would be near 17 nA against 1 nA.
      - serious
-     - The pull-up's gate is ``pd``, a pull-down holds the injector's gate low, the reference's gates go to ``vdd``, and every tail returns through ``foot``, which floats in power-down, since a tail finger at zero gate voltage leaks 0.55 nA at ff and 70 C. The channel draws 0.83 nA at typical and 11.6 nA at fast in power-down (``sleep`` on the working tree, extracted core). The register's 21.4 nA at typical (its Liberty's leakage) is stated apart.
+     - The pull-up's gate is ``pd``, a pull-down holds the injector's gate low, the reference's gates go to ``vdd``, and every tail returns through ``foot``, which floats in power-down, since a tail finger at zero gate voltage leaks 0.55 nA at ff and 70 C. The channel draws 0.83 nA at typical and 11.6 nA at fast in power-down (CI run of e5fd1e9, extracted core). The register's 21.4 nA at typical (its Liberty's leakage) is stated apart.
      - ``sleep`` (own rows ``sleep_current``, ``sleep_current_corners``)
    * - R32
      - Lesser points: an NMOS clamp at ``vcm`` has 0.28 V of drive at 1.08 V; doubling G1's own pair costs 0.9 UT of fast headroom; the wake-up is slowest at the lowest bank code; a range change while running steps ``lp`` into the next channel.

@@ -100,45 +100,59 @@ Every switch on `bp`, `x`, `xc` and `lp` is a PMOS that is off at `vcm` - `vdd`,
 
 ## Results
 
-The filter core `bp_core` is drawn by `layout/bp_core.py` (see the filter core layout document, `doc/bp_core_layout.md`), and every bench of the channel simulates its extracted netlist. The reference, the DAC, the transconductor cells outside the core and the lowpass stay schematics with estimated wire loads, and the whole-channel bench runs the trim register's routed gate-level netlist as the kit's standard-cell transistors. The figures below come from `signoff run signoff/guavox.toml` in a run of `.ci/run` (`make check`) on a clean clone of commit 2a78c46, worst over the typical, slow and fast corners (the run's table is `build/signoff/guavox/spec/table.md`). The sign-off prints "met on the schematic" for the channel's rows because the other blocks are schematics. The datasheet (`doc/datasheet.md`) gives every row with its margin and the main curves.
+The filter core `bp_core` is drawn by `layout/bp_core.py` (see the filter core layout document, `doc/bp_core_layout.md`), and every bench of the channel simulates its extracted netlist. The reference, the DAC, the transconductor cells outside the core and the lowpass stay schematics with estimated wire loads, and the whole-channel bench runs the trim register's routed gate-level netlist as the kit's standard-cell transistors. The figures below come from `signoff run signoff/guavox.toml` in a run of `.ci/run` (`make check`) on a clean clone of commit e5fd1e9, worst over the typical, slow and fast corners (the run's table is `build/signoff/guavox/spec/table.md`), except the whole-channel rows, whose runs timed out there (below) and which come from `signoff sim signoff/guavox.toml chan --corner tt` on the same circuits. The sign-off prints "met on the schematic" for the channel's rows because the other blocks are schematics. The datasheet (`doc/datasheet.md`) gives the rows with their margins and the main curves.
 
-| Row | Limit | Worst | Where | Netlist | Status |
-|---|---|---|---|---|---|
-| Centre-frequency drift over -20 to 70 C and 1.08 to 1.32 V | at most 8% | 1.69% | slow | extracted core | met |
-| Centre-frequency move across 1.08 to 1.32 V at 27 C | at most 2% | 1.37% | fast | extracted core | met |
-| Peak gain | 0 +/- 1 dB | -0.21 dB | slow | extracted core | met |
-| Peak gain over 20 mismatch samples | 0 +/- 1 dB | -0.16 dB | typical, sample 1 | extracted core | met |
-| Q3 | 2.21 to 2.99 | 2.67 | fast | extracted core | met |
-| THD, 15 mV rms at the centre | at most 2% | 0.049% | slow | extracted core | met |
-| Dynamic range | at least 40 dB | 62.5 dB | fast | extracted core | met |
-| Total current | at most 330 nA | 195 nA | typical | extracted core | met |
-| Whole channel from power-up, gain at 1 kHz | 0 +/- 1 dB | -0.48 dB | typical | extracted core, gate-level register | met |
-| Whole channel, rejection two octaves away | at least 15 dB | 18.7 dB | typical | extracted core, gate-level register | met |
-| Phase margin of the followers | at least 60 deg | 84.7 deg | fast | extracted core | met |
-| Start-up, three starts | at most 1000 us | 397 us | slow | extracted core | met |
-| Model against transistors, centre at the 1 kHz code | at most 3% | 0.042% | slow | model against the extracted core | met |
-| Bank placement, best code for each centre from 700 Hz to 1.4 kHz | at most 4% | 1.76% | typical | model | met |
-| Trim register bench and reset test failures | 0 | 0 | | SystemVerilog and the model | met |
-| Worst slack of the routed register, slow and fast with a 5% derate | at least 0 ns | 0.232 ns | hold, fast | routed block | met |
-| Routing and design-rule violations of the routed register | 0 | 0 | | routed block | met |
-| Peak gain at codes 8 and 63 (own row) | 0 +/- 0.5 dB | +0.37 dB | typical, code 8 | extracted core | met |
-| Q3 at the codes for 772.9 and 1386.3 Hz (own row) | 2.21 to 2.99 | 2.68 | fast, code 15 | extracted core | met |
-| Q3 over 20 mismatch samples (own row) | 2.21 to 2.99 | 2.73 | typical, sample 19 | extracted core | met |
-| Headroom (own row) | at least 0 UT | +0.18 UT | fast | extracted core | met |
-| OTA DC gain (own row) | at least 46 dB | 47.5 dB | fast | extracted core, G1 on a schematic copy | met |
-| Start-up leakage at -20 and 70 C (own row) | at most 0.1 nA | 0.0021 nA | fast, 70 C | extracted core | met |
-| Start-up leakage over 20 mismatch samples at fast (own row) | at most 0.1 nA | 0.0029 nA | fast, 70 C, sample 18 | extracted core | met |
-| Tail bias overshoot after a current step (own row) | at most 10% | 8.5% | slow, code 63 | extracted core | met |
-| Drift budget residue (own row) | at most 20 ppm/K | 14.3 ppm/K | typical | extracted core | met |
-| Drift, stretch | at most 3% | 1.69% | slow | extracted core | met |
-| Dynamic range, stretch | at least 46 dB | 62.5 dB | fast | extracted core | met |
-| Core area (reported) | | 151,174 um2 | | drawn core | reported |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Centre-frequency drift over -20 to 70 C and 1.08 to 1.32 V | at most 8% | 1.69% | slow | met |
+| Centre-frequency move across 1.08 to 1.32 V at 27 C | at most 2% | 1.39% | fast | met |
+| Peak gain | 0 +/- 1 dB | -0.19 dB | slow | met |
+| Peak gain over 20 mismatch samples | 0 +/- 1 dB | -0.12 dB | typical, sample 14 | met |
+| Q3 | 2.21 to 2.99 | 2.68 | fast | met |
+| THD, 15 mV rms at the centre | at most 2% | 0.051% | slow | met |
+| Dynamic range | at least 40 dB | 62.3 dB | fast | met |
+| Total current | at most 330 nA | 191 nA | typical | met |
+| Whole channel from power-up, gain at 1 kHz | 0 +/- 1 dB | -0.07 dB | typical, lone run | met (timed out in the CI run) |
+| Whole channel, rejection two octaves away | at least 15 dB | 19.8 dB | typical, lone run | slow and fast not run (timed out in the CI run) |
+| Phase margin of the followers | at least 60 deg | 84.7 deg | fast | met |
+| Start-up, three starts | at most 1000 us | 392 us | slow | met |
+| Model against transistors, centre at the 1 kHz code | at most 3% | 0.036% | slow | met |
+| Bank placement, 700 Hz to 1.4 kHz | at most 4% | 0.98% | typical | met |
+| Trim register bench and reset test failures | 0 | 0 | | met |
+| Worst slack of the routed register, slow and fast, 5% derate | at least 0 ns | 0.237 ns | hold, fast | met |
+| Routing and design-rule violations of the routed register | 0 | 0 | | met |
+| Peak gain at codes 8 and 63 (own row) | 0 +/- 0.5 dB | +0.40 dB | typical, code 8 | met |
+| Q3 at the codes for 772.9 and 1386.3 Hz (own row) | 2.21 to 2.99 | 2.68 | fast | met |
+| Q3 over 20 mismatch samples (own row) | 2.21 to 2.99 | 2.86 | typical, sample 6 | met |
+| Headroom (own row) | at least 0 UT | +0.06 UT | fast | met |
+| OTA DC gain (own row) | at least 46 dB | 46.5 dB | fast (G2) | met |
+| Start-up leakage at -20 and 70 C (own row) | at most 0.1 nA | 0.0021 nA | fast, 70 C | met |
+| Start-up leakage over 20 mismatch samples at fast (own row) | at most 0.1 nA | 0.0027 nA | fast, 70 C, sample 16 | met |
+| Tail bias overshoot (own row) | at most 10% | 3.7% | typical | met |
+| Drift budget residue (own row) | at most 20 ppm/K | 11.3 ppm/K | typical | met |
+| Wide mode, peak gain (own row) | 0 +/- 1 dB | -0.11 dB | slow | met |
+| Wide mode, Q3 (own row) | 1.105 to 1.495 | 1.28 | fast | met |
+| Range ratio (own row) | 4.2 to 4.6 | 4.26 | fast | met |
+| 4 kHz range, peak gain at its bank end codes (own row) | 0 +/- 1 dB | +1.29 dB | fast, code 8 | missed, pending |
+| 4 kHz range, Q3 at its bank end codes (own row) | 2.21 to 2.99 | no fit at the top code | typical and fast | missed, pending |
+| 4 kHz range, drift (own row) | at most 8% | 1.50% | typical | met |
+| 4 kHz range, THD (own row) | at most 2% | 0.18% | fast | met |
+| 4 kHz range, dynamic range (own row) | at least 46 dB | 50.5 dB | fast | met |
+| Sleep current at typical (own row) | at most 1 nA | 0.83 nA | typical | met |
+| Sleep current at every corner (own row) | at most 20 nA | 11.6 nA | fast | met |
+| Wake-up at code 8 (own row) | at most 1000 us | 654 us | fast | met |
+| Bank reach, 772.9 Hz to 5973.3 Hz over both ranges (own row) | at most 4% | 2.39% | slow | met |
+| Drift, stretch | at most 3% | 1.69% | slow | met |
+| Dynamic range, stretch | at least 46 dB | 62.3 dB | fast | met |
+| Core area (reported) | | 185,740 um2 | | reported |
 
-The trimmed 1 kHz code is 29 at typical, 37 at slow and 22 at fast, and the `codes` bench's codes for 772.9 and 1386.3 Hz, found at 27 C and 1.2 V by the same search that the `op` bench uses, are 20 and 45, 26 and 59, and 15 and 33. The tails are 0.15 x 25 um fingers on a tail bias whose drain a dense NMOS diode lifts above its gate, so the bias device stays saturated at ff and 70 C without the density that a diode needs there, and the tails sit far from their saturation voltage at ss and -20 C. Gate current then takes under 0.2% of the DAC's current at ff (hand deck), against 9 to 12% with the 400 um tails, and the drift stretch is met at every corner (1.46%, 1.69% and 1.24%, against 4.21% at fast before). The headroom row judges tails, mirror outputs, copies and cascodes against their own saturation voltage (the model's vdss) plus 1 UT, never less than 4 UT, and diodes and the followers' output-side inputs against 5 UT, a diode of segments in series across the whole stack. It is met at every corner: +1.75 UT at typical, +0.38 UT at slow (the lowpass tail at code 59, 1.08 V, `vcm` at 0.78 V and the input 70 mV below) and +0.18 UT at fast (G3's lower flip-mirror diode). The OTA gain row reads G2, G3 and the lowpass OTA in place, and G1 on a copy (50.1 dB at fast), since G1 shares `bp` with G3. The lead's sink and return copy are two 25 um segments over two, whose upper pair holds the lower pair's drain still, so they load `x` less than one 25 um finger. The lead is 19 fingers of its bias segments' own 0.5 x 1 um, so its conductance stays within 0.91 to 0.94 of its designed value at every corner and temperature. Q3 at the trimmed code is 2.59 to 2.67 over the corners and 2.55 to 2.73 over the 20 mismatch samples at typical. The bias loop's overshoot (own row `bias_overshoot`) is 8.5% at slow with one 1 pF unit across the level shift. Two units gave 6.6% but stalled the whole-channel transient (design failure notes). The violation count of the routed register comes from the platform's maximal KLayout deck and leaves out its 15 global density and coverage rules, which are judged on the whole chip after its fill (the design failure notes, `doc/failures.md`, give the reason). The drawn core's own configuration, `signoff/bp_core.toml`, passes with its layout fault caught by LVS (SIGNOFF PASS: DRC clean, LVS match, core Q3 2.59 to 2.68 at code 32). The design review table is in `doc/design_review.rst`, and the crossing record `doc/crossings.md` (`make crossings` on the circuit of commit c45142d, which had 26 bias fingers) meets every row at the four crossings.
+The trimmed 1 kHz code is 28 at typical, 37 at slow and 21 at fast. The drawn core's own configuration, `signoff/bp_core.toml`, passes there with its layout fault caught by LVS (SIGNOFF PASS, core Q3 2.60 to 2.67 at code 32).
 
-The `budget` testbench splits the held code's centre slope over -20 to 70 C at 1.2 V into the reference current, the DAC's copy, the tail copy, the transconductors' gm over their tail current and the capacitance (the datasheet's drift budget). On the circuits of commit 3c5438e it placed the fast corner's excess in the tail copy, whose Itail / Idac was -444 ppm/K at fast. With the lifted bias the tail copy rises by +258 to +408 ppm/K instead, and the fitted centre's slope is -150, -177 and -0.3 ppm/K at typical, slow and fast. The fitted slope stays within 15 ppm/K of the terms' sum at each corner, which the own row `drift_budget_residue` holds to 20 ppm/K.
+The 4 kHz range misses its peak gain and Q3 at the bank end codes of that range: +0.82 dB at typical (code 10), +0.17 and -1.08 dB at slow (codes 12 and 56) and +1.29 dB at fast (code 8), and at the top code at typical and fast the response departs from second order, so the fit refuses it (residual 0.050 to 0.054 against 0.05). The mirrors' lag grows with the centre frequency at a fixed current, and the lead that cancels it spreads by 1.2 to 2 dB over the codes of that range at every corner. Six recorded attempts are in the design failure notes, and both rows stand in `signoff/pending`.
 
-A run of `.ci/run` on a clean clone of 2a78c46 with `../shared` beside it and an empty HOME took 36 minutes on 8 cores, with `make crossings` sharing the machine, and used 165 CPU-minutes (user 9,806 s and system 85 s). Every row of both configurations was met there and the drawn core ended in SIGNOFF PASS, but the channel ended in SIGNOFF FAIL because the patch of the planted DAC fault no longer applied to the bit switches, which now drive the lifted drain. The patch is mended in the commits after it, and the patched model bench misses the bank placement by 21.6% at typical and 25.4% at fast, so the fault is caught. The circuits of the last commit are those of 2a78c46. No whole run of `.ci/run` on the last commit has finished, and no lone run was timed, so the 30-minute aim is not shown met.
+The mode rows are the project's own, each on its own trim at 27 C and 1.2 V and held at the corner. The range ratio is 4.36 at typical, 4.44 at slow and 4.26 at fast. The wide mode's Q3 is 1.28 to 1.30. The sleep current is 0.83 nA at typical, 0.22 nA at slow and 11.6 nA at fast, and the wake-up at code 8 is 251 us at typical, 587 us at slow and 654 us at fast. The register's 21.4 nA at typical is stated apart (Trim register). The bank reach puts each of the eight centres from 772.9 Hz to 5973.3 Hz within 1.47%, 2.39% and 1.98% at typical, slow and fast (model, with the parameters of both ranges measured at the corner).
+
+Two runs of `.ci/run` on clean clones of e5fd1e9, one with `../shared` beside it and one with nothing beside it, were started together with an empty HOME on 8 cores. The first ended in SIGNOFF FAIL on two counts: the whole-channel transient did not finish within the 30-minute time-out at any corner on the shared machine, and the planted mode fault of that commit was not caught, because it left the range ratio unmeasured rather than missed. It used 207 CPU-minutes (user 12,401 s). The second was stopped after its drawn core passed. The mode fault now puts C2's range switches on `rng`, which the `modes` bench measures as a range ratio of 1.25 at typical, and a lone run of `chan` at typical took 14.7 minutes and met both whole-channel rows. The CPU time of a whole run is over the 180 CPU-minute budget, and the 30-minute aim is not shown met.
 
 ## Use
 

@@ -352,11 +352,11 @@ The first cut put the bottom plates of C1's and C2's switched units on vss throu
 
 ## Tails in power-down
 
-With `vtn` pulled to vss, each 0.15 x 25 um tail finger still passes 0.55 nA at ff and 70 C and 17 pA at typical (hand deck, `vds` 0.8 V), and the channel has about 60 of them, so the sleep current would have been near 30 nA at fast and 1 nA at typical. Every tail, the tail bias and the lead's sinks now return through `foot`, which one 0.5 x 0.13 um NMOS in `dac6` ties to vss while running. In power-down `foot` floats up, the tails sit below zero from gate to source, and the sleep current is 0.83 nA at typical and 11.6 nA at fast (`sleep` at typical and fast on the working tree, extracted core). The foot switch's drop cancels in the tails' gate-source voltage, because the tail bias returns through it too.
+With `vtn` pulled to vss, each 0.15 x 25 um tail finger still passes 0.55 nA at ff and 70 C and 17 pA at typical (hand deck, `vds` 0.8 V), and the channel has about 60 of them, so the sleep current would have been near 30 nA at fast and 1 nA at typical. Every tail, the tail bias and the lead's sinks now return through `foot`, which one 0.5 x 0.13 um NMOS in `dac6` ties to vss while running. In power-down `foot` floats up, the tails sit below zero from gate to source, and the sleep current is 0.83 nA at typical and 11.6 nA at fast (CI run of e5fd1e9, extracted core). The foot switch's drop cancels in the tails' gate-source voltage, because the tail bias returns through it too.
 
 ## Second G1 for the wide mode
 
-A second `ota_g1` with its tails' sources lifted to `vdd` while `q` is low doubled G1 exactly (Q3 1.29 to 1.34 at the three corners, hand decks of the schematic channel with the drawn core's wiring added as capacitors). With `q` low, though, every inner node of that OTA runs on picoamperes, and the operating point at ss and -20 C failed its Newton, gmin and source stepping and ended with the reference off (`vbp` 30 mV under `vdd`). Removing the second OTA alone brought the operating point back. G1 now has nine more tail fingers on `wfoot`, the same lifted source, so its pair and diodes carry 2.8 times the current in the wide mode. Since they leave weak inversion, 2.8 times the current doubles G1: six more fingers gave Q3 1.50 to 1.56, eight gave 1.34 to 1.40, ten gave 1.22 to 1.28, and nine give 1.28 to 1.30 on the drawn core (`modes` at three corners on the working tree).
+A second `ota_g1` with its tails' sources lifted to `vdd` while `q` is low doubled G1 exactly (Q3 1.29 to 1.34 at the three corners, hand decks of the schematic channel with the drawn core's wiring added as capacitors). With `q` low, though, every inner node of that OTA runs on picoamperes, and the operating point at ss and -20 C failed its Newton, gmin and source stepping and ended with the reference off (`vbp` 30 mV under `vdd`). Removing the second OTA alone brought the operating point back. G1 now has nine more tail fingers on `wfoot`, the same lifted source, so its pair and diodes carry 2.8 times the current in the wide mode. Since they leave weak inversion, 2.8 times the current doubles G1: six more fingers gave Q3 1.50 to 1.56, eight gave 1.34 to 1.40, ten gave 1.22 to 1.28, and nine give 1.28 to 1.30 on the drawn core (CI run of e5fd1e9).
 
 ## The 4 kHz range: stay capacitance and the lead's bias
 

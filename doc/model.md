@@ -87,39 +87,39 @@ The bench writes `model.params` and runs `model/centres_tb.sv` for codes 1 to 63
 
 ## Results
 
-From `model` bench runs on the working tree of commit c1ad8ec with its circuits still being tuned (the bench names the run c1ad8ec681ef-dirty), one corner a run: `signoff sim signoff/guavox.toml model --corner CORNER --samples 0 --schematic`. The figures come from the model with parameters from transistor runs of the schematic channel with the schematic core, because the drawn core did not match its netlist at the time. The typical and slow runs simulated one netlist. The fast run simulated a later one, in which the 4 kHz lead bias stack of `bp_core` had been changed, so its row is not the same circuit. gm is read in place in the channel, and every centre is the phase zero of `bp` over `vin`.
+From the `model` bench in the CI run of commit e5fd1e9 (`signoff run signoff/guavox.toml` at the three corners). The figures come from the model with parameters from transistor runs of the channel with the extracted core and every other block as a schematic. gm is read in place in the channel, and every centre is the phase zero of `bp` over `vin`.
 
 | Corner | Code | Transistors | Model | fc_error_pct | bank_error_pct | tuning_error_pct | C1 | C2 | C3 | Q3 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 988.18 Hz | 988.07 Hz | 0.011 | 1.60 | 0.17 | 12.37 pF | 12.15 pF | 12.58 pF | 2.69 |
-| slow | 36 | 1003.7 Hz | 1003.7 Hz | 0.004 | 1.43 | 0.11 | 13.56 pF | 13.35 pF | 13.80 pF | 2.66 |
-| fast | 21 | 1029.6 Hz | 1029.3 Hz | 0.027 | 1.67 | 0.28 | 11.18 pF | 10.97 pF | 11.36 pF | 2.75 |
+| tt | 28 | 989.55 Hz | 989.79 Hz | 0.024 | 0.98 | 0.27 | 12.71 pF | 12.48 pF | 12.58 pF | 2.63 |
+| slow | 37 | 1000.1 Hz | 1000.5 Hz | 0.036 | 0.78 | 0.15 | 13.90 pF | 13.67 pF | 13.80 pF | 2.60 |
+| fast | 21 | 1000.7 Hz | 1000.9 Hz | 0.016 | 0.56 | 0.46 | 11.51 pF | 11.29 pF | 11.36 pF | 2.68 |
 
 At the same code in the 4 kHz range, and in the wide mode:
 
 | Corner | Transistors, 4 kHz | Model, 4 kHz | fc_4k_error_pct | C1_4k | C2_4k | C3_4k | Q3_4k | Peak, 4 kHz | Q3 wide | Peak, wide |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 5130.9 Hz | 5127.9 Hz | 0.058 | 1.82 pF | 3.06 pF | 2.55 pF | 2.38 | -0.40 dB | 1.29 | 0.07 dB |
-| slow | 5239.2 Hz | 5214.6 Hz | 0.47 | 1.97 pF | 3.40 pF | 2.77 pF | 2.31 | -0.28 dB | 1.31 | 0.00 dB |
-| fast | 5297.0 Hz | 5237.9 Hz | 1.12 | 1.67 pF | 2.84 pF | 2.33 pF | 3.42 | 2.16 dB | 1.30 | 0.14 dB |
+| tt | 4321 Hz | 4253.6 Hz | 1.56 | 2.34 pF | 3.67 pF | 2.55 pF | 2.44 | -0.42 dB | 1.29 | -0.04 dB |
+| slow | 4443.7 Hz | 4381.1 Hz | 1.41 | 2.50 pF | 3.97 pF | 2.77 pF | 2.24 | -0.90 dB | 1.30 | -0.11 dB |
+| fast | 4279.4 Hz | 4203.7 Hz | 1.77 | 2.18 pF | 3.38 pF | 2.33 pF | 2.77 | +0.22 dB | 1.28 | +0.01 dB |
 
-The transistors' Q3 in the wide mode is 0.48, 0.49 and 0.47 of the 1 kHz Q3, against the model's 0.5. The range ratio of the centres at the trimmed code is 5.19 at typical, 5.22 at slow and 5.14 at fast.
+The transistors' Q3 in the wide mode is 0.49, 0.50 and 0.48 of the 1 kHz Q3, against the model's 0.5. The range ratio of the transistors' centres at the trimmed code is 4.37 at typical, 4.44 at slow and 4.28 at fast.
 
-Bank reach, each bank centre at its nearest range (`rng`) and code:
+Bank reach, each bank centre at its nearest range (`rng`, 0 for the 1 kHz range and 1 for the 4 kHz range) and code:
 
 | Bank centre | tt | slow | fast |
 |---|---|---|---|
-| 772.87 Hz | 0, code 20, 1.60% | 0, code 25, 1.43% | 0, code 14, 1.67% |
-| 1035.10 Hz | 0, code 29, 0.72% | 1, code 5, 0.27% | 0, code 21, 0.56% |
-| 1386.29 Hz | 0, code 43, 0.37% | 0, code 56, 0.27% | 0, code 32, 1.07% |
-| 1856.64 Hz | 0, code 63, 2.03% | 1, code 10, 1.86% | 0, code 48, 0.39% |
-| 2486.56 Hz | 1, code 11, 1.60% | 1, code 14, 0.50% | 0, code 63, 9.81% |
-| 3330.21 Hz | 1, code 15, 2.44% | 1, code 20, 0.12% | 1, code 11, 0.34% |
-| 4460.10 Hz | 1, code 22, 1.64% | 1, code 29, 0.57% | 1, code 17, 0.25% |
-| 5973.34 Hz | 1, code 33, 0.32% | 1, code 43, 0.53% | 1, code 25, 0.24% |
-| `bank_reach_pct` | 2.44 | 1.86 | 9.81 |
+| 772.87 Hz | 0, code 20, 0.98% | 0, code 26, 0.78% | 0, code 15, 0.56% |
+| 1035.10 Hz | 1, code 5, 0.67% | 0, code 39, 0.49% | 0, code 22, 0.10% |
+| 1386.29 Hz | 0, code 44, 0.51% | 0, code 58, 0.12% | 0, code 33, 0.47% |
+| 1856.64 Hz | 1, code 10, 1.47% | 1, code 12, 2.39% | 0, code 50, 0.46% |
+| 2486.56 Hz | 1, code 14, 0.24% | 1, code 18, 1.30% | 1, code 9, 0.03% |
+| 3330.21 Hz | 1, code 20, 1.24% | 1, code 26, 0.84% | 1, code 15, 1.98% |
+| 4460.10 Hz | 1, code 30, 0.41% | 1, code 38, 0.18% | 1, code 23, 0.83% |
+| 5973.34 Hz | 1, code 44, 0.79% | 1, code 57, 0.25% | 1, code 34, 0.05% |
+| `bank_reach_pct` | 1.47 | 2.39 | 1.98 |
 
-The specification limits are 3% for the model's agreement, and 4% for both the bank placement and the bank reach. The fast run misses 2486.56 Hz because its ranges do not overlap. Its transistors' centre stays near 550 Hz from code 1 to code 8 (544 Hz at code 1) and reaches only 2236 Hz at code 63, so the 1 kHz range ends at 2243 Hz in the model and the 4 kHz range starts at 2766 Hz. The model follows the transistors there within 0.28% at every measured code.
+The specification limits are 3% for the model's agreement, and 4% for both the bank placement and the bank reach. At fast the centre stays near 550 Hz from code 1 to code 8, because the tails carry about their code-8 current with `vtn` at 0 V, and the 4 kHz range starts near 2.2 kHz there, which still reaches 2486.56 Hz.
 
 The model takes gm from the 1 kHz range in both ranges, so `fc_4k_error_pct` includes any change of G2 and G3 in place between the ranges, which the bench does not measure.
 
