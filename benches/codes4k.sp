@@ -12,21 +12,9 @@ set vdd_corner = "$&vdd_read"
 
 * codes for 1856.6 and 5973.3 hz, found at 27 c and 1.2 v and held at the corner
 set mode_rng = 1
-option temp=27
-alter vdd dc=1.2
-alter @vdd[pwl] = [ 0 1.2 1 1.2 ]
-set vdd_now = 1.2
-set target = 1856.6
-.include $ROOT/benches/seek.ctl
-set code_low = $found
-set target = 5973.3
-.include $ROOT/benches/seek.ctl
-set code_high = $found
-
-option temp=$temp_corner
-alter vdd dc=$vdd_corner
-alter @vdd[pwl] = [ 0 $vdd_corner 1 $vdd_corner ]
-set level = $vdd_corner
+set bank_low = 1856.6
+set bank_high = 5973.3
+.include $ROOT/benches/bank_codes.ctl
 echo "runs = 2" > codes4k.txt
 set index = 0
 foreach apply $code_low $code_high

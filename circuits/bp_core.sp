@@ -95,9 +95,9 @@ xlc x lr vdd vdd sg13_lv_pmos w=2.6u l=20u
 * c1 and c2, 12 units of 1 pf each
 * 12 pf puts the 1 khz code at 27 at typical, 33 at slow and 23 at fast, drawn core included
 * in the 4 khz range the units on p1 and p2 go out, bottom plate shorted to their top plate
-* 1.5 pf of c1 and 3 pf of c2 stay, from two units split 0.75 to 0.25 and two split in halves: bp
-* carries about 0.75 pf that does not switch (gates, wiring, the next channel's input) and xc far
-* less, and two units each left the range ratio near 4.8 and q3 near 3.3 (hand deck)
+* 1.5 pf of c1 and 3 pf of c2 stay, from two units split 0.75 to 0.25 and two split in halves:
+* each node keeps 0.7 to 0.8 pf that does not switch (gates, wiring, the next channel's input), and
+* two units each left the range ratio near 4.8 and q3 near 3.3 (hand deck)
 xc1_1a bp vss cap_cmim w=25.8u l=19u
 xc1_1b bp p1 cap_cmim w=25.8u l=6u
 xc1_2a bp vss cap_cmim w=25.8u l=19u

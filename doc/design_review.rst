@@ -161,7 +161,7 @@ The plan was reviewed before the first circuit, and reviewed again later. Each f
    * - R28
      - Each node carries about 0.5 pF that does not switch, so 3 of 12 units give a range ratio near 3.5, and at slow code 63 falls 7.7% short of 5973.2 Hz.
      - serious
-     - The capacitance that stays was sized from the drawn core's node capacitance: 1.5 pF of C1 and 3 pF of C2 (two units of each split), since ``bp`` carries about 0.75 pF that does not switch and ``xc`` much less. The range ratio is 4.26 to 4.44 over the corners (CI run of e5fd1e9, extracted core). The lead's bias in the 4 kHz range is about a tenth of the 1 kHz range's, and the peak gain and Q3 at the range's bank end codes are still missed at some corners (design failure notes, pending list).
+     - The capacitance that stays was sized from the drawn core's node capacitance: 1.5 pF of C1 and 3 pF of C2 (two units of each split), since two units each gave a range ratio near 4.8 and Q3 near 3.3 (hand deck). The range ratio is 4.26 to 4.44 over the corners (CI run of e5fd1e9, extracted core). The lead's bias in the 4 kHz range is about a tenth of the 1 kHz range's, and the peak gain and Q3 at the range's bank end codes are still missed at some corners (design failure notes, pending list).
      - ``modes`` (own row ``range_ratio``), ``codes4k`` (own rows ``peak_gain_4k``, ``q3_4k``), ``model`` (own row ``bank_reach``)
    * - R29
      - Power-down leaves C2 charged, so ``bp`` rings at the centre for 6 to 8 ms after every wake.

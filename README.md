@@ -90,7 +90,7 @@ The whole-channel bench `chan` runs the SPICE view. Its trim search drives the c
 
 `rng` and `q` come from the trim register, and `pd` from the system.
 
-In the 4 kHz range (`rng` = 1) the switched units of C1, C2 and C3 are taken out, their bottom plates shorted to their own node, so every current, inversion level and headroom figure stays as in the 1 kHz range and the power does not rise. About 0.75 pF of `bp` and far less of `xc` do not switch, so 1.5 pF of C1 and 3 pF of C2 stay (two units of each are split), which puts the range ratio between 4.2 and 4.6 at every corner with Q3 near its 1 kHz value. The lead's bias falls to about a tenth, since the mirrors' lag grows with the centre frequency. Switching `rng` while running steps `bp`, `x` and `lp` by up to 0.75 of the signal swing, and the step on `lp` reaches the next channel, so a range change is made in power-down.
+In the 4 kHz range (`rng` = 1) the switched units of C1, C2 and C3 are taken out, their bottom plates shorted to their own node, so every current, inversion level and headroom figure stays as in the 1 kHz range and the power does not rise. 1.5 pF of C1 and 3 pF of C2 stay (two units of each are split). Each node keeps about 0.7 to 0.8 pF that does not switch (2.34 pF at `bp` and 3.67 pF at `x` in the 4 kHz range at typical, by AC admittance in the `model` bench), and two units each gave a range ratio near 4.8 and Q3 near 3.3 (hand deck), so C2 keeps more than C1. The range ratio is then 4.26 to 4.44 over the corners. The lead's bias falls to about a tenth, since the mirrors' lag grows with the centre frequency. Switching `rng` while running steps `bp`, `x` and `lp` by up to 0.75 of the signal swing, and the step on `lp` reaches the next channel, so a range change is made in power-down.
 
 In the wide mode (`q` = 1) nine more tail fingers join G1's five, whose sources sit on `wfoot`, lifted to `vdd` while `q` is low. G1's pair and diodes leave weak inversion at 2.8 times the current, which doubles G1, so Q3 is 1.3 and the peak gain stays at unity.
 
@@ -152,7 +152,7 @@ The 4 kHz range misses its peak gain and Q3 at the bank end codes of that range:
 
 The mode rows are the project's own, each on its own trim at 27 C and 1.2 V and held at the corner. The range ratio is 4.36 at typical, 4.44 at slow and 4.26 at fast. The wide mode's Q3 is 1.28 to 1.30. The sleep current is 0.83 nA at typical, 0.22 nA at slow and 11.6 nA at fast, and the wake-up at code 8 is 251 us at typical, 587 us at slow and 654 us at fast. The register's 21.4 nA at typical is stated apart (Trim register). The bank reach puts each of the eight centres from 772.9 Hz to 5973.3 Hz within 1.47%, 2.39% and 1.98% at typical, slow and fast (model, with the parameters of both ranges measured at the corner).
 
-Two runs of `.ci/run` on clean clones of e5fd1e9, one with `../shared` beside it and one with nothing beside it, were started together with an empty HOME on 8 cores. The first ended in SIGNOFF FAIL on two counts: the whole-channel transient did not finish within the 30-minute time-out at any corner on the shared machine, and the planted mode fault of that commit was not caught, because it left the range ratio unmeasured rather than missed. It used 207 CPU-minutes (user 12,401 s). The second was stopped after its drawn core passed. The mode fault now puts C2's range switches on `rng`, which the `modes` bench measures as a range ratio of 1.25 at typical, and a lone run of `chan` at typical took 14.7 minutes and met both whole-channel rows. The CPU time of a whole run is over the 180 CPU-minute budget, and the 30-minute aim is not shown met.
+Two runs of `.ci/run` on clean clones of e5fd1e9, one with `../shared` beside it and one with nothing beside it, were started together with an empty HOME on 8 cores. The first ended in SIGNOFF FAIL on two counts: the whole-channel transient did not finish within the 30-minute time-out at any corner on the shared machine, and the planted mode fault of that commit was not caught, because it left the range ratio unmeasured rather than missed. It used 207 CPU-minutes (user 12,401 s). The second was stopped after its drawn core passed. The mode fault now puts C2's range switches on `rng`, which the `modes` bench measures as a range ratio of 1.25 at typical. A lone run of `.ci/run` on a clean clone of commit 8d863b4, the circuits of e5fd1e9 with that fault, with `../shared` beside it and an empty HOME, exited 0 in 51 minutes on 8 cores and used 250 CPU-minutes (user 14,878 s and system 95 s): the drawn core SIGNOFF PASS, and the channel SIGNOFF OPEN with 36 of 38 rows met, the two pending rows missed, the whole-channel rows met at every corner (gain -0.07 dB, rejection 19.8 to 19.9 dB) and all four channel faults caught. That is over the 30-minute aim and the 180 CPU-minute budget, and on a 2-core machine the same work would take at least 125 minutes (250 CPU-minutes over two cores, an estimate, not run), over the 120-minute bound. No run with nothing beside the clone has finished on these circuits.
 
 ## Use
 

@@ -91,7 +91,7 @@ A bank's 128 bits and the load edge take 129 us. The register stays powered in p
 
 ## Modes
 
-In the 4 kHz range (`rng` = 1) the switched units of C1, C2 and C3 are out, their bottom plates shorted to their own node, so every current and inversion level stays as in the 1 kHz range and the power does not rise. 1.5 pF of C1 and 3 pF of C2 stay, because `bp` carries about 0.75 pF that does not switch and `xc` far less, and the lead's bias falls to about a tenth. In the wide mode (`q` = 1) nine more tail fingers join G1's five, which doubles G1. In power-down (`pd` = 1) the reference's gates go to `vdd`, its start-up pull-up is off, and every tail's return `foot` floats, so the transconductors are off. `bp`, `x`, `xc` and `lp` are clamped to `vcm` and released once a timer, charged by one DAC unit copy from the reference's start, crosses its threshold, so the filter wakes from rest. A range change is made in power-down, because switching `rng` while running steps `lp`, which reaches the next channel.
+In the 4 kHz range (`rng` = 1) the switched units of C1, C2 and C3 are out, their bottom plates shorted to their own node, so every current and inversion level stays as in the 1 kHz range and the power does not rise. 1.5 pF of C1 and 3 pF of C2 stay, because two units each gave a range ratio near 4.8 and Q3 near 3.3 (hand deck), and the lead's bias falls to about a tenth. In the wide mode (`q` = 1) nine more tail fingers join G1's five, which doubles G1. In power-down (`pd` = 1) the reference's gates go to `vdd`, its start-up pull-up is off, and every tail's return `foot` floats, so the transconductors are off. `bp`, `x`, `xc` and `lp` are clamped to `vcm` and released once a timer, charged by one DAC unit copy from the reference's start, crosses its threshold, so the filter wakes from rest. A range change is made in power-down, because switching `rng` while running steps `lp`, which reaches the next channel.
 
 Each mode row is taken on its own trim at 27 C and 1.2 V at each corner and then held, from the testbenches named in the table (extracted core).
 

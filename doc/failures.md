@@ -365,13 +365,13 @@ Every attempt below ran the 4 kHz range at typical, slow and fast. The first two
 | Attempt | Stay capacitance | Lead bias in the 4 kHz range | Result |
 |---|---|---|---|
 | 1 | two units of C1 and of C2 | the 1 kHz range's bias over 4.4 | range ratio 4.8, peak gain +2.6 dB and Q3 3.3 at the 1 kHz code (typical) |
-| 2 | two units | about a tenth, from two 0.15 x 230 um segments | peak gain near 0 dB but Q3 3.2 to 3.5 from code 10 to 55 (typical), because `bp` carries about 0.75 pF that does not switch and `xc` much less |
+| 2 | two units | about a tenth, from two 0.15 x 230 um segments | peak gain near 0 dB but Q3 3.2 to 3.5 from code 10 to 55 (typical); a larger C2 than C1 in this range brought Q3 down (attempt 3) |
 | 3 | 1.5 pF of C1 and 3 pF of C2, from split units | two segments of 130 to 160 um | Q3 2.3 to 2.5, peak gain +0.8 / -0.3 dB at codes 10 and 55 (typical), but +1.05 dB at slow's lowest bank code and -1.04 dB at fast's highest |
 | 4 | as 3 | 25, 25 and 220 um in series (then 120 um) | on the drawn core -0.33 and -1.63 dB at codes 10 and 28 (typical), and the fit of code 43 fails (residual 0.053 against 0.05) |
 | 5 | as 3 | six 25 um segments in series | -0.38 and -1.40 dB at codes 10 and 28 (typical), -0.91 and -1.88 dB at slow's end codes 12 and 56 |
 | 6 (now) | as 3 | four 25 um segments in series | +0.82 dB at code 10 (typical), +0.17 and -1.08 dB at slow's codes 12 and 56, +1.29 dB at fast's code 8, and the fit fails at the top code at typical and fast |
 
-A long segment's current rises against the tails' from ff to ss and a 25 um segment's falls, so the lead's corner spread changes sign between attempts 3 and 5. The spread over the code between the range's two bank end codes stays 1.2 to 2 dB at every corner, which the +/- 1 dB window cannot hold. At the top code the response also departs from second order: G1's input path lags its damping path by a few degrees at 6 kHz, and the lead's zero, near three times the centre, flattens the upper skirt, so the fit's residual passes 0.05. The mirrors' lag grows with the centre frequency at a fixed current, so the 4 kHz range needs faster mirrors or more current, against the plan's rule that the range costs no power. The rows `peak_gain_4k` and `q3_4k` stand in the pending list with these figures.
+A long segment's current rises against the tails' from ff to ss and a 25 um segment's falls, so the lead's corner spread changes sign between attempts 3 and 5. The spread over the code between the range's two bank end codes stays 1.2 to 2 dB at every corner, which the +/- 1 dB window cannot hold. At the top code the response also departs from second order, so the fit's residual passes 0.05: at code 43 at typical (attempt 6) the phase at the peak is -4.4 degrees, the phase half an octave below the centre sits 10 degrees under a second-order response's, and the upper skirt flattens to -18.7 dB at four times the centre against -19.8 dB. Likely causes, not isolated by a run, are G1's flip mirror, which carries its damping input, and the lead's zero near three times the centre. The mirrors' lag grows with the centre frequency at a fixed current, so the 4 kHz range needs faster mirrors or more current, against the plan's rule that the range costs no power. The rows `peak_gain_4k` and `q3_4k` stand in the pending list with these figures.
 
 ## Sleep at slow: timestep too small
 
